@@ -1,0 +1,67 @@
+# Knitag build and benches
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := bias csa opamp tag_core level_up level_down probe_buffer
+CONFIG := signoff/knitag.toml
+CORNERS := tt ss_cold ff_hot
+BENCHES := frames threshold inl droop probe power noise stability
+BENCH ?= frames
+CORNER ?= tt
+
+NETLISTS := $(CELLS:%=build/cells/%.spice)
+COSIM := build/rtl/sequencer_cosim.vvp
+
+.PHONY: all netlists rtl check test-rtl test-benches demo sim corners signoff $(BENCHES) clean
+
+all: netlists rtl
+
+netlists: $(NETLISTS)
+
+rtl: $(COSIM)
+
+# Netlist a leaf cell with its top .subckt kept
+build/cells/%.spice: cells/%.sch
+	@mkdir -p build/cells $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/cells $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
+
+$(COSIM): rtl/sequencer.sv benches/sequencer_cosim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $^
+
+build/rtl/sequencer_tb.vvp: rtl/sequencer.sv tests/sequencer_tb.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $^
+
+# Run the project's own tests
+check: all test-rtl test-benches
+
+test-rtl: build/rtl/sequencer_tb.vvp
+	python3 tests/run_sequencer_test.py $<
+
+test-benches:
+	python3 -m unittest discover -s tests -p 'test_*.py' -v
+
+# Run one bench at one corner while designing
+sim: all
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+$(BENCHES): all
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+corners: all
+	for corner in $(CORNERS); do signoff sim $(CONFIG) $(BENCH) --corner $$corner || exit 1; done
+
+# Decide a few frames at typical and plot them
+demo: all
+	python3 -m pip install --quiet matplotlib
+	signoff sim $(CONFIG) frames --corner tt
+	python3 doc/plot_frames.py build/signoff/knitag doc/frames_tt.png
+
+signoff: all
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build spec

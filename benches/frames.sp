@@ -1,0 +1,47 @@
+Knitag frames: eight decisions at a 0.3 pe threshold
+
+.include benches/channel.spice
+
+* frame timing and tester procedure constants
+.param sync_first=507n sync_high=100n test_level={dvdd}
+.param probe_delay=10n sync_latency=3 tester_from=0.9u tester_to=2.3u
+.csparam sync_first={sync_first} probe_delay={probe_delay} sync_latency={sync_latency}
+.csparam tester_from={tester_from} tester_to={tester_to} dvdd={dvdd}
+
+* threshold at 0.3 pe, with the VTH scale fixed at typical
+.param alpha_typical=0.952 threshold_pe=0.3 vth={0.2 / alpha_typical * threshold_pe}
+
+* anode charge: a 2 pe tester frame, then 0 0.15 0.45 1 5 0 0.2 0.6 pe
+.param pe=0.144p amp={pe / 5n} lead=20n
+.param q0=2 q1=0 q2=0.15 q3=0.45 q4=1 q5=5 q6=0 q7=0.2 q8=0.6
+.param t0={sync_first + lead} t1={t0 + 4u} t2={t1 + 4u} t3={t2 + 4u} t4={t3 + 4u}
+.param t5={t4 + 4u} t6={t5 + 4u} t7={t6 + 4u} t8={t7 + 4u}
+iin IN 0 pwl(0 0
++ {t0} 0 {t0 + 1n} {q0 * amp} {t0 + 5n} {q0 * amp} {t0 + 6n} 0
++ {t1} 0 {t1 + 1n} {q1 * amp} {t1 + 5n} {q1 * amp} {t1 + 6n} 0
++ {t2} 0 {t2 + 1n} {q2 * amp} {t2 + 5n} {q2 * amp} {t2 + 6n} 0
++ {t3} 0 {t3 + 1n} {q3 * amp} {t3 + 5n} {q3 * amp} {t3 + 6n} 0
++ {t4} 0 {t4 + 1n} {q4 * amp} {t4 + 5n} {q4 * amp} {t4 + 6n} 0
++ {t5} 0 {t5 + 1n} {q5 * amp} {t5 + 5n} {q5 * amp} {t5 + 6n} 0
++ {t6} 0 {t6 + 1n} {q6 * amp} {t6 + 5n} {q6 * amp} {t6 + 6n} 0
++ {t7} 0 {t7 + 1n} {q7 * amp} {t7 + 5n} {q7 * amp} {t7 + 6n} 0
++ {t8} 0 {t8 + 1n} {q8 * amp} {t8 + 5n} {q8 * amp} {t8 + 6n} 0)
+.param last_stage_gain=9
+.csparam last_stage_gain={last_stage_gain}
+.csparam q1={q1} q2={q2} q3={q3} q4={q4} q5={q5} q6={q6} q7={q7} q8={q8} threshold_pe={threshold_pe}
+
+.control
+save v(HIT) v(PROBE) v(xdut.sh) v(xdut.vbl) v(xdut.hold_pk) v(xdut.xcore.az_top) v(xdut.az_track)
++ v(xdut.pk_track) v(xdut.cmp_strobe) v(xdut.th_sel) v(xdut.dec) v(xdut.csa_out) i(vavdd) i(vdvdd)
+stop when time > $&tester_to
+tran 2n 36.4u
+.include benches/measure/tester.control
+delete all
+resume
+
+.include benches/measure/judge_frames.control
+let big_start = sync_first + 20u
+.include benches/measure/vbl_movement.control
+wrdata frames.dat v(xdut.sh) v(xdut.hold_pk) v(xdut.xcore.az_top) v(HIT) v(PROBE) v(xdut.cmp_strobe)
+.endc
+.end

@@ -1,0 +1,30 @@
+* Sequencer in d_cosim with standard-cell output drivers
+
+.subckt sequencer CLK RST_N SYNC TEST DELAY0 DELAY1 DELAY2 DELAY3 DELAY4 DELAY5 DEC
++ AZ_TRACK PK_TRACK TH_SEL CMP_STROBE PROBE_EN HIT DVDD DVSS
+
+* sample the logic inputs at half the logic supply
+aseq_in [CLK RST_N SYNC TEST DELAY0 DELAY1 DELAY2 DELAY3 DELAY4 DELAY5 DEC]
++ [clk_d rst_n_d sync_d test_d delay0_d delay1_d delay2_d delay3_d delay4_d delay5_d dec_d] seq_in
+.model seq_in adc_bridge(in_low={dvdd/2} in_high={dvdd/2})
+
+* run the RTL
+aseq [clk_d rst_n_d sync_d test_d delay0_d delay1_d delay2_d delay3_d delay4_d delay5_d dec_d]
++ [az_n pk_n th_d stb_d probe_d hit_d] seq_rtl
+.model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_cosim.vvp"]
+
+* restore the track phases, which leave the wrapper inverted
+aseq_az az_n az_d seq_not
+aseq_pk pk_n pk_d seq_not
+.model seq_not d_inverter(rise_delay=1p fall_delay=1p)
+
+* drive the outputs through kit buffers
+aseq_out [az_d pk_d th_d stb_d probe_d hit_d] [az_a pk_a th_a stb_a probe_a hit_a] seq_out
+.model seq_out dac_bridge(out_low=0 out_high={dvdd} out_undef=0 t_rise=100p t_fall=100p)
+xbuf_az AZ_TRACK az_a DVDD DVSS sg13g2_buf_1
+xbuf_pk PK_TRACK pk_a DVDD DVSS sg13g2_buf_1
+xbuf_th TH_SEL th_a DVDD DVSS sg13g2_buf_1
+xbuf_stb CMP_STROBE stb_a DVDD DVSS sg13g2_buf_1
+xbuf_probe PROBE_EN probe_a DVDD DVSS sg13g2_buf_1
+xbuf_hit HIT hit_a DVDD DVSS sg13g2_buf_1
+.ends

@@ -1,0 +1,27 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -120 -20 120 -20 {}
+L 4 -120 80 120 80 {}
+L 4 -120 -20 -120 80 {}
+L 4 120 -20 120 80 {}
+B 5 -162.5 -2.5 -157.5 2.5 {name=A dir=in}
+L 4 -160 0 -120 0 {}
+T {A} -115 -6 0 0 0.2 0.2 {}
+B 5 157.5 -2.5 162.5 2.5 {name=Y dir=out}
+L 4 120 0 160 0 {}
+T {Y} 115 -6 0 1 0.2 0.2 {}
+B 5 157.5 17.5 162.5 22.5 {name=DVDD dir=inout}
+L 4 120 20 160 20 {}
+T {DVDD} 115 14 0 1 0.2 0.2 {}
+B 5 157.5 37.5 162.5 42.5 {name=AVSS dir=inout}
+L 4 120 40 160 40 {}
+T {AVSS} 115 34 0 1 0.2 0.2 {}
+T {@symname} -40 85 0 0 0.3 0.3 {}
+T {@name} -40 -45 0 0 0.3 0.3 {}

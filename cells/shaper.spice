@@ -1,0 +1,56 @@
+* Knitag shaper
+
+* first Sallen-Key biquad, low Q pair
+.subckt sk_stage1 IN OUT FB IB AVDD AVSS
+XR1 IN A AVSS rppd w=1.0u l=63.23u m=1 b=0 $ 16.3 k, fitted with R2 to place the low-Q pair, also loads PZ (included in the fit)
+XR2 A B AVSS rppd w=1.0u l=103.79u m=1 b=0 $ 26.7 k, fitted to place the pair
+XC1 A FB cap_cmim w=78.83u l=78.83u m=1 $ 9.32 p, positive feedback cap, fitted, C1/C2 above 4Q^2
+XC2 B AVSS cap_cmim w=44.72u l=44.72u m=1 $ 3.00 p, fixed, sets the impedance level and so the resistor noise
+XOP B FB OUT IB AVDD AVSS opamp
+.ends sk_stage1
+
+* second Sallen-Key biquad, high Q pair
+.subckt sk_stage2 IN OUT FB IB AVDD AVSS
+XR1 IN A AVSS rppd w=1.0u l=81.65u m=1 b=0 $ 21.0 k, fitted to place the high-Q pair
+XR2 A B AVSS rppd w=1.0u l=79.23u m=1 b=0 $ 20.4 k, fitted to place the high-Q pair
+XC1 A FB cap_cmim w=101.55u l=101.55u m=1 $ 15.47 p, positive feedback cap, fitted, C1/C2 above 4Q^2
+XC2 B AVSS cap_cmim w=63.25u l=63.25u m=1 $ 6.00 p, fixed, sets the impedance level and so the resistor noise
+XOP B FB OUT IB AVDD AVSS opamp
+.ends sk_stage2
+
+* real pole and gain
+* The real pole is the closed-loop pole of the opamp (GBW over the noise gain), so
+* the Miller capacitor of the opamp is part of the pole placement.
+.subckt gain_stage IN OUT FB VBL IB AVDD AVSS
+XOP IN M OUT IB AVDD AVSS opamp
+XRF FB M AVSS rppd w=1.0u l=1002.34u m=1 b=0 $ 258.2 k, gain 1 + RF/RG, trimmed for 200 mV/pe at tt
+XRG M VBL AVSS rppd w=1.0u l=116.46u m=1 b=0 $ 30.0 k, 30 k keeps the signal current into VBL near 3 uA
+.ends gain_stage
+
+* VBL buffer
+.subckt vbl_buffer IN OUT FB IB AVDD AVSS
+XOP IN FB OUT IB AVDD AVSS opamp
+.ends vbl_buffer
+
+.subckt shaper IN OUT VBL VBLREF IB_SK1 IB_SK2 IB_LAST IB_VBL AVDD AVSS
+
+* pole-zero network
+XCPZ IN PZ cap_cmim w=36.51u l=36.51u m=1 $ 2.00 p, Rpz Cpz = 1.5 us matches the CSA decay
+XRPZ IN PZ AVSS rppd w=0.5u l=1477.34u m=1 b=0 $ 750.0 k, cancels the CSA pole with Cpz
+XRP PZ VBL AVSS rppd w=1.0u l=446.43u m=1 b=0 $ 115.0 k, (Rp || Rpz) Cpz = 200 ns
+
+* filter chain
+XSK1 PZ SK1 SK1 IB_SK1 AVDD AVSS sk_stage1
+XSK2 SK1 SK2 SK2 IB_SK2 AVDD AVSS sk_stage2
+XLAST SK2 OUT OUT VBL IB_LAST AVDD AVSS gain_stage
+
+* baseline reference
+XBUF VBLREF VBL VBL IB_VBL AVDD AVSS vbl_buffer
+
+* estimated wire load
+Cw_PZ PZ AVSS 20f
+Cw_SK1 SK1 AVSS 30f
+Cw_SK2 SK2 AVSS 30f
+Cw_OUT OUT AVSS 60f
+Cw_VBL VBL AVSS 60f
+.ends shaper

@@ -1,0 +1,153 @@
+Design review findings
+======================
+
+The plan of the channel was reviewed before any design work by reviewers who had no part in it. They worked
+concrete cases through the plan by hand, and each fault they could show is listed below with its failing case,
+its severity, the fix taken into the architecture, and the testbench or run that now covers it. A second review
+of the plan added cases R1 to R4. Where no test covers a finding yet, the table says so and the item stands in
+``signoff/pending``.
+
+Serious findings
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 26 38
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - With the gain of about 10 placed right after the CR high-pass, that node rose 1.6 to 2.1 V at 5 pe and
+       clipped at ss, -20 C, 3.0 V, so the held 5 pe peak was 3% to 11% low.
+     - The real pole with the gain is the last stage, after the two unity-gain biquads.
+     - ``inl`` at every corner (row ``inl``). The crossing run at ss, -20 C, 3.0 V with bcs passives has not
+       been run yet.
+   * - S2
+     - VCM at 1.2 V against VBL at 1.0 V drove DC through the pole-zero network and lifted the baseline to
+       1.36 V at ss_cold, putting the 5 pe peak outside the hold switches' range.
+     - VCM and VBL come from one reference branch at one DC level.
+     - ``frames`` prints the shaper baseline (project row ``shaper_baseline``, 0.9 to 1.1 V), and ``inl`` at
+       every corner.
+   * - S3
+     - A 100 uA probe buffer could not reach 60 degrees into 10 pF at ff_hot with enough bandwidth for the
+       peak time.
+     - 200 to 300 uA when on, GBW of at least 12 MHz, and the DELAY procedure subtracts the buffer's delay.
+     - ``stability`` (probe loop into 10 pF) and ``probe`` at every corner.
+   * - S4
+     - The VCM reference, amplified by 1 + Cin/Cf, was missing from the noise budget and alone exceeded it
+       once the auto-zero sample was added.
+     - VCM passes an rhigh and cap_cmim low-pass below 5 kHz, and every source has a budget line.
+     - ``noise`` at every corner, printing each source's share.
+   * - S5
+     - The comparator's gate capacitance on the AZ top plate gave alpha = 0.952, so the threshold was 0.014 pe
+       low at typical and the error reached -0.081 pe at ff_hot.
+     - The VTH scale k_th = 200 mV / alpha is fixed at typical and printed in the datasheet, with equal
+       parasitics on both top plates.
+     - ``threshold`` at every corner with 16 mismatch samples. The core's own alpha run is a unit testbench
+       and is not in CI yet.
+   * - S6
+     - A pulse above about 14 pe saturated the CSA for up to 10 us, so the next one or two frames held their
+       baseline and peak on a railed output and read no hit.
+     - A pulse of up to 100 pe must leave the next frame deciding correctly, with a clamp across Cf if needed.
+     - Not covered yet. The overload testbench (20, 50 and 100 pe each followed by 0.45 pe and 0.15 pe) is on
+       the pending list.
+   * - S7
+     - SYNC sampled as a level lost short pulses between clock edges, and a SYNC held high past the sequence
+       started a second frame on the previous tail.
+     - Cycle 0 is the synchronised rising edge, SYNC is at least 50 ns, and SYNC is re-armed at cycle 120.
+     - The sequencer test (50 ns SYNC at two phases, 50% and 90% duty, spurious SYNC 1.5 us after a hit).
+   * - S8
+     - Five real 240 ns poles left 0.32% of a 5 pe pulse at the next baseline hold at ss_cold, raising the
+       threshold by 0.016 pe.
+     - Near-Gaussian complex poles, with the tail under 0.05% of the peak 4 us later.
+     - The tail figure of ``inl`` at every corner (project row ``tail``).
+
+Minor findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 26 38
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - M1
+     - A 25 ns miss of the peak hold costs 0.16% to 0.32% of the peak, and rounding, SYNC phase and the probe
+       delay could add up to 60 ns.
+     - The DELAY formula subtracts the probe delay and the latency L centres the hold.
+     - ``probe`` prints the DELAY code and the hold's timing error (project row ``hold_timing``).
+   * - M2
+     - Releasing TEST at cycle 30 of a 1 pe frame held the baseline on the pulse.
+     - TEST takes effect only while the sequencer is idle and armed.
+     - The sequencer test (TEST released mid-frame, TEST asserted during a frame).
+   * - M3
+     - A spurious SYNC 1.5 us after a hit was accepted at cycle D + 6 and overwrote the hit.
+     - SYNC is re-armed at cycle 120.
+     - The sequencer test (spurious SYNC).
+   * - M4
+     - An error before auto-zero of about 0.3 pe could not be shown by a bisection over 0.1 to 0.5 pe.
+     - The error before auto-zero is computed from the held baseline's departure from VBL, divided by the gain.
+     - ``threshold`` prints ``error_before_az_pe``.
+   * - M5
+     - An rhigh resistor in the high-pass time constant moved it 3% to 5% against the rppd low-pass poles.
+     - Every ratio-setting resistor is rppd.
+     - ``inl`` and ``threshold`` at every corner. The passives-against-transistors crossing has not been run.
+   * - M6
+     - The CSA loaded by the pole-zero network has 46 to 52 dB of gain, so its decay is about 3% longer than
+       Rpz Cpz and the next baseline drifts about 1 mV after 5 pe.
+     - The CSA gain is stated with its real load, and the pole-zero is matched to the loaded decay.
+     - The tail figure of ``inl``.
+   * - M7
+     - An unbuffered VBL took 0.4 to 1.6 pC from Rp on each 5 pe pulse and bounced by 21 to 160 mV.
+     - VBL is buffered so that it moves under 1 mV between the baseline and the peak hold.
+     - ``frames`` prints the VBL movement (project row ``vbl_movement``).
+   * - M8
+     - Bias lines, the last stage and a VBL buffer brought the real total to 1.75 to 1.98 mW.
+     - The budget is re-tallied at 465 uA.
+     - ``power`` prints each supply's current.
+   * - M9
+     - The threshold row with a planted fault and the extracted core came to about 18 minutes on 8 cores.
+     - Planted faults aim at short testbenches.
+     - The sign-off run time printed by every CI run.
+   * - M10
+     - The CSA input charges to VCM through Rf for about 15 us after power-up.
+     - The datasheet asks for RST_N to be held after AVDD rises.
+     - Not covered yet. The power-up testbench with both supply orders is on the pending list.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 26 38
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - No row holds the extracted tag_core to the threshold limit, so 10 fF from the strobe wiring to the AZ top
+       plate (0.08 pe) would pass on the schematic.
+     - tag_core gets a configuration of kind analog whose testbench runs the whole-channel threshold
+       measurement on the extracted netlist at the same corners, samples and limit.
+     - Not built yet. The drawn core and its configuration are on the pending list.
+   * - R2
+     - The last stage gains a VBL movement by about 8, so 1 mV at VBL between the two holds is 6 mV at SH
+       (0.03 pe), and single frames from the operating point never show it.
+     - VBL is held to 0.1 mV so that SH moves under 1 mV, and every measured frame of the threshold testbench
+       follows a 5 pe frame.
+     - ``threshold`` (5 pe frame ahead of each measured frame), ``frames`` (VBL movement).
+   * - R3
+     - The VCM low-pass has a time constant of 32 us or more, so a 20 us reset leaves VCM and the CSA output
+       drifting by about 0.06 pe between the holds of the first frames.
+     - The reset time is derived from the VCM filter at its slowest corner (about ten time constants) and
+       stated in the datasheet. The power-up testbench starts its first judged frame there.
+     - Not built yet. The power-up testbench is on the pending list.
+   * - R4
+     - Probe and model errors had only an upper limit, so a probe 5% low printed -5 and passed.
+     - The probe figures are magnitudes, each peak taken from its own baseline.
+     - ``probe`` prints magnitudes. The model figure is not built yet.

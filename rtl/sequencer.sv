@@ -1,0 +1,119 @@
+// Knitag frame sequencer
+
+`timescale 1ns / 1ps
+
+module sequencer (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       sync,
+    input  logic       test,
+    input  logic [5:0] delay,
+    input  logic       dec,
+    output logic       az_track,
+    output logic       pk_track,
+    output logic       th_sel,
+    output logic       cmp_strobe,
+    output logic       probe_en,
+    output logic       hit
+);
+
+  localparam logic [6:0] REARM_CYCLE = 7'd120;
+  localparam logic [5:0] MIN_DELAY = 6'd4;
+
+  logic       reset_meta, reset_n;
+  logic       sync_meta, sync_stage2, sync_stage3;
+  logic       test_meta, test_sync;
+  logic       running, test_mode;
+  logic [6:0] cycle, next_cycle;
+  logic [5:0] peak_cycle;
+  logic       sync_rise, frame_start;
+
+  // Release reset synchronously
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      reset_meta <= 1'b0;
+      reset_n    <= 1'b0;
+    end else begin
+      reset_meta <= 1'b1;
+      reset_n    <= reset_meta;
+    end
+  end
+
+  // Synchronise SYNC and TEST
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      sync_meta   <= 1'b0;
+      sync_stage2 <= 1'b0;
+      sync_stage3 <= 1'b0;
+      test_meta   <= 1'b0;
+      test_sync   <= 1'b0;
+    end else begin
+      sync_meta   <= sync;
+      sync_stage2 <= sync_meta;
+      sync_stage3 <= sync_stage2;
+      test_meta   <= test;
+      test_sync   <= test_meta;
+    end
+  end
+
+  assign sync_rise   = sync_stage2 & ~sync_stage3;
+  assign frame_start = sync_rise & ~running & ~test_mode;
+  assign next_cycle  = cycle + 7'd1;
+
+  // Count the frame and re-arm at cycle 120
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      running    <= 1'b0;
+      cycle      <= 7'd0;
+      peak_cycle <= MIN_DELAY;
+    end else if (frame_start) begin
+      running    <= 1'b1;
+      cycle      <= 7'd0;
+      peak_cycle <= (delay < MIN_DELAY) ? MIN_DELAY : delay;
+    end else if (running) begin
+      cycle <= next_cycle;
+      if (next_cycle == REARM_CYCLE) running <= 1'b0;
+    end
+  end
+
+  // Take TEST only while idle and armed
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) test_mode <= 1'b0;
+    else if (!running && !frame_start) test_mode <= test_sync;
+  end
+
+  // Drive the phases of the frame
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      az_track   <= 1'b1;
+      pk_track   <= 1'b1;
+      th_sel     <= 1'b0;
+      cmp_strobe <= 1'b0;
+      hit        <= 1'b0;
+    end else if (test_mode) begin
+      az_track   <= 1'b1;
+      pk_track   <= 1'b1;
+      th_sel     <= 1'b0;
+      cmp_strobe <= 1'b0;
+      hit        <= 1'b0;
+    end else if (frame_start) begin
+      az_track <= 1'b0;
+    end else if (running) begin
+      if (next_cycle == 7'd1) th_sel <= 1'b1;
+      if (next_cycle == {1'b0, peak_cycle}) pk_track <= 1'b0;
+      if (next_cycle == peak_cycle + 7'd2) cmp_strobe <= 1'b1;
+      if (next_cycle == peak_cycle + 7'd4) hit <= dec;
+      if (next_cycle == peak_cycle + 7'd5) begin
+        cmp_strobe <= 1'b0;
+        th_sel     <= 1'b0;
+      end
+      if (next_cycle == peak_cycle + 7'd6) begin
+        az_track <= 1'b1;
+        pk_track <= 1'b1;
+      end
+    end
+  end
+
+  assign probe_en = test_mode;
+
+endmodule

@@ -1,0 +1,330 @@
+"""Measurement snippets of the testbenches on signals with known answers"""
+
+import math
+import re
+import subprocess
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+MEASURE = ROOT / "benches" / "measure"
+VALUE = re.compile(r"^\s*(?:[a-z]+\d*\.)?([A-Za-z_]\w*)\s*=\s*(\S+)", re.M)
+ERROR = re.compile(r"(?im)^\s*(error|.*failed!)")
+
+
+def snippet(name):
+    return (MEASURE / f"{name}.control").read_text()
+
+
+def run(deck):
+    """Run a deck in a fresh folder; return (values, output)."""
+    with tempfile.TemporaryDirectory() as folder:
+        (Path(folder) / ".spiceinit").write_text("set num_threads=1\n")
+        (Path(folder) / "deck.sp").write_text(deck)
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    output = done.stdout + done.stderr
+    values = {}
+    for name, text in VALUE.findall(output):
+        try:
+            values[name.lower()] = float(text)
+        except ValueError:
+            pass
+    return values, output
+
+
+def pulse(start, end, low, high, edge=1e-9):
+    """PWL points of one pulse from low to high between start and end."""
+    return [(start, low), (start + edge, high), (end, high), (end + edge, low)]
+
+
+def pwl(points, final):
+    points = sorted(points)
+    text = " ".join(f"{time:.6e} {level:.6e}" for time, level in points)
+    return f"pwl(0 {points[0][1]:.6e} {text} {final:.6e} {points[-1][1]:.6e})"
+
+
+def gaussian(name, node, center, base, height, width=200e-9):
+    return f"b{name} {node} 0 v = {base} + {height} * exp(-((time - {center}) / {width}) ^ 2)\nr{name} {node} 0 1meg\n"
+
+
+def frame_phases(sync_first, frames, peak_cycle=36, latency=2.7, period=25e-9):
+    """PWL levels of az_track, pk_track and cmp_strobe for frames SYNC at sync_first + 4 us k."""
+    az, pk, strobe = [], [], []
+    for frame in frames:
+        start = sync_first + 4e-6 * frame + latency * period
+        az += pulse(start, start + (peak_cycle + 6) * period, 1.2, 0.0)
+        pk += pulse(start + peak_cycle * period, start + (peak_cycle + 6) * period, 1.2, 0.0)
+        strobe += pulse(start + (peak_cycle + 2) * period, start + (peak_cycle + 5) * period, 0.0, 1.2)
+    return az, pk, strobe
+
+
+class TesterProcedure(unittest.TestCase):
+    """DELAY = round((t_peak - t_probe) / 25 ns) - L, clamped to 0..63, and TEST released"""
+
+    def code(self, peak_after_sync, probe_delay="10n"):
+        deck = f"""tester procedure on a known probe peak
+.param sync_first=507n probe_delay={probe_delay} sync_latency=3 tester_from=0.9u tester_to=2.3u dvdd=1.2
+.csparam sync_first={{sync_first}} probe_delay={{probe_delay}} sync_latency={{sync_latency}}
+.csparam tester_from={{tester_from}} tester_to={{tester_to}} dvdd={{dvdd}}
+{gaussian("probe", "PROBE", 507e-9 + peak_after_sync, 1.0, 0.4)}
+""" + "".join(f"vdelay{bit} delay{bit} 0 dc 0\nrdelay{bit} delay{bit} 0 1k\n" for bit in range(6)) + f"""vtest test 0 dc 1.2
+rtest test 0 1k
+.control
+stop when time > $&tester_to
+tran 1n 3u
+{snippet("tester")}
+delete all
+resume
+""" + "".join(f"meas tran level{bit} find v(delay{bit}) at=2.9u\n" for bit in range(6)) + """meas tran test_level find v(test) at=2.9u
+.endc
+.end
+"""
+        values, output = run(deck)
+        self.assertIn("delay_code", values, output)
+        bits = sum((values[f"level{bit}"] > 0.6) << bit for bit in range(6))
+        self.assertEqual(bits, values["delay_code"], "pins disagree with the printed code")
+        self.assertLess(values["test_level"], 0.1, "TEST not released")
+        return values["delay_code"]
+
+    def test_code_of_a_typical_peak(self):
+        print("tester procedure: typical peak", flush=True)
+        self.assertEqual(self.code(1.05e-6), 39)
+
+    def test_rounding_and_probe_delay_sign(self):
+        print("tester procedure: probe delay subtracted", flush=True)
+        self.assertEqual(self.code(1.0375e-6), 38)
+        self.assertEqual(self.code(1.0375e-6, "-10n"), 39)
+
+    def test_clamped_at_63(self):
+        print("tester procedure: clamp", flush=True)
+        self.assertEqual(self.code(1.74e-6), 63)
+
+
+class HeldValues(unittest.TestCase):
+    """Baseline 20 ns after the AZ hold, peak at the strobe rise"""
+
+    def test_held_amplitude(self):
+        print("held values: known frame", flush=True)
+        az, pk, strobe = frame_phases(0.507e-6, [1])
+        start = 0.507e-6 + 4e-6 + 2.7 * 25e-9
+        base = [(0, 1.0), (start + 10e-9, 1.0), (start + 12e-9, 1.004), (start + 40e-9, 1.004), (start + 45e-9, 1.07)]
+        peak = [(0, 1.0), (start + 0.5e-6, 1.0), (start + 0.9e-6, 1.55), (start + 36 * 25e-9, 1.6), (6e-6, 1.6)]
+        deck = f"""held values on known phases
+.param dvdd=1.2
+.csparam dvdd={{dvdd}}
+.subckt fake
+vaz az_track 0 {pwl(az, 9e-6)}
+vstb cmp_strobe 0 {pwl(strobe, 9e-6)}
+vpk hold_pk 0 {pwl(peak, 9e-6)}
+xcore core
+.ends
+.subckt core
+vbase az_top 0 {pwl(base, 9e-6)}
+.ends
+xdut fake
+.control
+tran 1n 8u
+let half = dvdd / 2
+let frame_start = 4.5u
+{snippet("held")}
+print held_base held_peak held_amplitude
+.endc
+.end
+"""
+        values, output = run(deck)
+        self.assertAlmostEqual(values.get("held_base", math.nan), 1.004, places=4, msg=output)
+        self.assertAlmostEqual(values["held_peak"], 1.6, places=4)
+        self.assertAlmostEqual(values["held_amplitude"], 0.596, places=4)
+
+
+class ProbeComparison(unittest.TestCase):
+    """Peak error and peak time error are magnitudes, each peak from its own baseline"""
+
+    def compare(self, gain, lag, offset=0.05):
+        deck = f"""probe against shaper
+.param sync_first=507n tester_from=0.9u tester_to=2.3u
+.csparam sync_first={{sync_first}} tester_from={{tester_from}} tester_to={{tester_to}}
+.subckt fake
+{gaussian("shaper", "sh", 1.55e-6, 1.0, 0.4)}.ends
+xdut fake
+{gaussian("probe", "PROBE", 1.55e-6 + lag, 1.0 + offset, 0.4 * gain)}
+.control
+tran 1n 2.4u
+{snippet("compare_probe")}
+.endc
+.end
+"""
+        return run(deck)
+
+    def test_probe_high_and_late(self):
+        print("probe comparison: 2% high, 12 ns late", flush=True)
+        values, output = self.compare(1.02, 12e-9)
+        self.assertAlmostEqual(values.get("peak_error_pct", math.nan), 2.0, delta=0.02, msg=output)
+        self.assertAlmostEqual(values["peak_time_error_ns"], 12.0, delta=1.0)
+        self.assertAlmostEqual(values["probe_lag_ns"], 12.0, delta=1.0)
+
+    def test_probe_low_and_early(self):
+        print("probe comparison: 3% low, 20 ns early", flush=True)
+        values, output = self.compare(0.97, -20e-9, offset=-0.03)
+        self.assertAlmostEqual(values.get("peak_error_pct", math.nan), 3.0, delta=0.02, msg=output)
+        self.assertAlmostEqual(values["peak_time_error_ns"], 20.0, delta=1.0)
+        self.assertAlmostEqual(values["probe_lag_ns"], -20.0, delta=1.0)
+
+    def test_missing_probe_node_fails(self):
+        print("probe comparison: missing node", flush=True)
+        deck = f"""probe node missing
+.param sync_first=507n tester_from=0.9u tester_to=2.3u
+.csparam sync_first={{sync_first}} tester_from={{tester_from}} tester_to={{tester_to}}
+.subckt fake
+{gaussian("shaper", "sh", 1.55e-6, 1.0, 0.4)}.ends
+xdut fake
+.control
+tran 1n 2.4u
+{snippet("compare_probe")}
+.endc
+.end
+"""
+        values, output = run(deck)
+        self.assertTrue(ERROR.search(output), "a missing probe node gave no error")
+
+
+class Linearity(unittest.TestCase):
+    """Least-squares line over six amplitudes, largest deviation in % of the 5 pe span"""
+
+    @staticmethod
+    def expected(amplitudes):
+        charges = range(6)
+        count = 6
+        sum_q, sum_a = sum(charges), sum(amplitudes)
+        sum_qq = sum(q * q for q in charges)
+        sum_qa = sum(q * a for q, a in zip(charges, amplitudes))
+        slope = (count * sum_qa - sum_q * sum_a) / (count * sum_qq - sum_q * sum_q)
+        offset = (sum_a - slope * sum_q) / count
+        return 100 * max(abs(a - slope * q - offset) for q, a in zip(charges, amplitudes)) / (5 * slope), slope
+
+    def fit(self, amplitudes):
+        lines = "".join(f"let amplitude[{step}] = {value}\nlet charge[{step}] = {step}\n" for step, value in enumerate(amplitudes))
+        deck = f"""linearity fit
+v1 a 0 1
+r1 a 0 1
+.control
+op
+let amplitude = vector(6)
+let charge = vector(6)
+{lines}{snippet("fit_inl")}
+.endc
+.end
+"""
+        return run(deck)
+
+    def check(self, amplitudes):
+        values, output = self.fit(amplitudes)
+        inl, slope = self.expected(amplitudes)
+        self.assertAlmostEqual(values.get("inl_pct", math.nan), inl, places=4, msg=output)
+        self.assertAlmostEqual(values["gain_mv_per_pe"], 1000 * slope, places=3)
+        return inl
+
+    def test_straight_line(self):
+        print("linearity: straight line", flush=True)
+        self.assertLess(self.check([0.003 + 0.2 * q for q in range(6)]), 1e-6)
+
+    def test_bent_high_and_low(self):
+        print("linearity: deviations of either sign", flush=True)
+        high = self.check([0.2 * q + (0.01 if q == 3 else 0) for q in range(6)])
+        low = self.check([0.2 * q - (0.02 if q == 1 else 0) for q in range(6)])
+        self.assertGreater(high, 0.5)
+        self.assertGreater(low, high)
+
+    def test_compressed_top(self):
+        print("linearity: compressed top", flush=True)
+        self.assertGreater(self.check([0.2 * q - 0.004 * q * q for q in range(6)]), 1.0)
+
+
+class FrameJudgement(unittest.TestCase):
+    """A frame is wrong when HIT disagrees with the charge or no strobe occurs"""
+
+    charges = [0, 0.15, 0.45, 1, 5, 0, 0.2, 0.6]
+
+    def judge(self, hits, strobed):
+        sync_first = 0.507e-6
+        az, pk, strobe = frame_phases(sync_first, [frame + 1 for frame, on in enumerate(strobed) if on])
+        hit = [(0, 0.0)]
+        for frame, level in enumerate(hits):
+            change = sync_first + 4e-6 * (frame + 1) + 1.1e-6
+            hit += [(change, hit[-1][1]), (change + 1e-9, 1.2 * level)]
+        charges = " ".join(f"q{frame + 1}={charge}" for frame, charge in enumerate(self.charges))
+        deck = f"""frame judgement
+.param sync_first=507n dvdd=1.2 threshold_pe=0.3 {charges}
+.csparam sync_first={{sync_first}} dvdd={{dvdd}} threshold_pe={{threshold_pe}}
+.csparam {" ".join(f"q{frame}={{q{frame}}}" for frame in range(1, 9))}
+.subckt fake
+vstb cmp_strobe 0 {pwl(strobe + [(0, 0.0)], 37e-6)}
+.ends
+xdut fake
+vhit HIT 0 {pwl(hit, 37e-6)}
+.control
+tran 2n 36.4u
+{snippet("judge_frames")}
+.endc
+.end
+"""
+        values, output = run(deck)
+        self.assertIn("wrong_decisions", values, output)
+        return values["wrong_decisions"]
+
+    def test_all_right(self):
+        print("frame judgement: all right", flush=True)
+        self.assertEqual(self.judge([0, 0, 1, 1, 1, 0, 0, 1], [True] * 8), 0)
+
+    def test_wrong_hits(self):
+        print("frame judgement: one false hit, one missed hit", flush=True)
+        self.assertEqual(self.judge([0, 1, 1, 1, 1, 0, 0, 1], [True] * 8), 1)
+        self.assertEqual(self.judge([0, 0, 1, 1, 1, 0, 0, 0], [True] * 8), 1)
+
+    def test_missing_strobe(self):
+        print("frame judgement: no decision in frame 6", flush=True)
+        self.assertEqual(self.judge([0, 0, 1, 1, 1, 0, 0, 1], [True] * 5 + [False] + [True] * 2), 1)
+
+
+class VblMovement(unittest.TestCase):
+    """Largest VBL excursion of either sign between the two holds, and its image at SH"""
+
+    def movement(self, bump):
+        sync_first = 0.507e-6
+        az, pk, strobe = frame_phases(sync_first, [5])
+        hold = sync_first + 20e-6 + 2.7 * 25e-9
+        vbl = [(0, 1.0), (hold + 0.3e-6, 1.0), (hold + 0.5e-6, 1.0 + bump), (hold + 0.6e-6, 1.0), (hold + 2e-6, 1.0 + 3 * bump)]
+        deck = f"""vbl movement
+.param sync_first=507n dvdd=1.2 last_stage_gain=9
+.csparam sync_first={{sync_first}} dvdd={{dvdd}} last_stage_gain={{last_stage_gain}}
+.subckt fake
+vaz az_track 0 {pwl(az, 30e-6)}
+vpk pk_track 0 {pwl(pk, 30e-6)}
+vvbl vbl 0 {pwl(vbl, 30e-6)}
+vsh sh 0 dc 1.02
+.ends
+xdut fake
+.control
+tran 2n 26u
+let big_start = sync_first + 20u
+{snippet("vbl_movement")}
+.endc
+.end
+"""
+        values, output = run(deck)
+        self.assertIn("vbl_move_mv", values, output)
+        self.assertAlmostEqual(values["baseline_v"], 1.02, places=4)
+        return values["vbl_move_mv"], values["vbl_at_sh_mv"]
+
+    def test_rise_and_dip(self):
+        print("vbl movement: rise and dip", flush=True)
+        rise, rise_at_sh = self.movement(0.5e-3)
+        dip, _ = self.movement(-0.7e-3)
+        self.assertAlmostEqual(rise, 0.5, delta=0.01)
+        self.assertAlmostEqual(rise_at_sh, 4.0, delta=0.08)
+        self.assertAlmostEqual(dip, 0.7, delta=0.01)
+
+
+if __name__ == "__main__":
+    unittest.main()
