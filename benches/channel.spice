@@ -15,12 +15,10 @@ cdvdd DVDD 0 1n
 * clock, reset and SYNC with real edges
 vclk clk_source 0 pulse(0 {dvdd} 0 1n 1n 11.5n 25n)
 rclk clk_source CLK 50
-cclk CLK 0 1p
 vrst rst_source 0 pwl(0 0 200n 0 201n {dvdd})
 rrst rst_source RST_N 50
 vsync sync_source 0 pulse(0 {dvdd} {sync_first} 1n 1n {sync_high} 4u)
 rsync sync_source SYNC 50
-csync SYNC 0 1p
 vtest test_source 0 dc {test_level}
 rtest test_source TEST 50
 

@@ -34,7 +34,7 @@ iin IN 0 pwl(0 0
 save v(HIT) v(PROBE) v(xdut.sh) v(xdut.vbl) v(xdut.hold_pk) v(xdut.xcore.az_top) v(xdut.az_track)
 + v(xdut.pk_track) v(xdut.cmp_strobe) v(xdut.th_sel) v(xdut.dec) v(xdut.csa_out) i(vavdd) i(vdvdd)
 stop when time > $&tester_to
-tran 2n 36.4u
+tran 20n 36.4u
 .include benches/measure/tester.control
 delete all
 resume

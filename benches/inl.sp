@@ -1,33 +1,40 @@
 Knitag linearity of the held peak and tail after 5 pe
 
-.include benches/channel.spice
+.include benches/channel_phased.spice
 
 * frame timing and tester procedure constants
-.param sync_first=507n sync_high=100n test_level={dvdd}
-.param probe_delay=10n sync_latency=3 tester_from=0.9u tester_to=2.3u
+.param sync_first=507n probe_delay=10n sync_latency=3 tester_from=0.9u tester_to=2.3u
 .csparam sync_first={sync_first} probe_delay={probe_delay} sync_latency={sync_latency}
 .csparam tester_from={tester_from} tester_to={tester_to} dvdd={dvdd}
-.param vth=0
+.param vth=0 test_mode=1 peak_cycle=36 phase_first={sync_first} frame_period=4u
 
-* anode charge: a 2 pe tester frame, then 0 0 1 2 3 4 5 0 pe
-.param pe=0.144p amp={pe / 5n} lead=20n
+* anode charge: 2 pe in the TEST transient, then 0 0 1 2 3 4 5 0 pe
+.param pe=0.144p amp={pe / 5n} lead=20n c0=2
 .param t0={sync_first + lead} t1={t0 + 4u} t2={t1 + 4u} t3={t2 + 4u} t4={t3 + 4u}
-.param t5={t4 + 4u} t6={t5 + 4u} t7={t6 + 4u} t8={t7 + 4u}
+.param t5={t4 + 4u} t6={t5 + 4u} t7={t6 + 4u}
 iin IN 0 pwl(0 0
-+ {t0} 0 {t0 + 1n} {2 * amp} {t0 + 5n} {2 * amp} {t0 + 6n} 0
-+ {t3} 0 {t3 + 1n} {1 * amp} {t3 + 5n} {1 * amp} {t3 + 6n} 0
-+ {t4} 0 {t4 + 1n} {2 * amp} {t4 + 5n} {2 * amp} {t4 + 6n} 0
-+ {t5} 0 {t5 + 1n} {3 * amp} {t5 + 5n} {3 * amp} {t5 + 6n} 0
-+ {t6} 0 {t6 + 1n} {4 * amp} {t6 + 5n} {4 * amp} {t6 + 6n} 0
-+ {t7} 0 {t7 + 1n} {5 * amp} {t7 + 5n} {5 * amp} {t7 + 6n} 0)
++ {t0} 0 {t0 + 1n} {c0 * amp} {t0 + 5n} {c0 * amp} {t0 + 6n} 0
++ {t2} 0 {t2 + 1n} {1 * amp} {t2 + 5n} {1 * amp} {t2 + 6n} 0
++ {t3} 0 {t3 + 1n} {2 * amp} {t3 + 5n} {2 * amp} {t3 + 6n} 0
++ {t4} 0 {t4 + 1n} {3 * amp} {t4 + 5n} {3 * amp} {t4 + 6n} 0
++ {t5} 0 {t5 + 1n} {4 * amp} {t5 + 5n} {4 * amp} {t5 + 6n} 0
++ {t6} 0 {t6 + 1n} {5 * amp} {t6 + 5n} {5 * amp} {t6 + 6n} 0)
 
 .control
-save v(HIT) v(PROBE) v(xdut.sh) v(xdut.hold_pk) v(xdut.xcore.az_top) v(xdut.az_track) v(xdut.cmp_strobe)
-stop when time > $&tester_to
-tran 2n 36.4u
-.include benches/measure/tester.control
-delete all
-resume
+save v(PROBE) v(xdut.sh) v(xdut.hold_pk) v(xdut.xcore.az_top) v(xdut.az_track) v(xdut.cmp_strobe)
+
+* tester procedure, then the frames at the code it found
+tran 20n $&tester_to
+.include benches/measure/time_probe.control
+let peak = delay_code
+if peak < 4
+  let peak = 4
+end
+alterparam peak_cycle = $&peak
+alterparam test_mode = 0
+alterparam c0 = 0
+reset
+tran 20n 32u
 
 * held amplitude of the frames at 0 to 5 pe
 let half = dvdd / 2
@@ -35,7 +42,7 @@ let amplitude = vector(6)
 let charge = vector(6)
 let step = 0
 while step < 6
-  let frame_start = sync_first + 4u * (step + 2)
+  let frame_start = sync_first + 4u * (step + 1)
 .include benches/measure/held.control
   let amplitude[step] = held_amplitude
   let charge[step] = step
@@ -44,11 +51,10 @@ while step < 6
   end
   let step = step + 1
 end
-
 .include benches/measure/fit_inl.control
 
 * tail of the 5 pe pulse at the next baseline sample and at the next peak
-let frame_start = sync_first + 32u
+let frame_start = sync_first + 28u
 .include benches/measure/held.control
 let tail_pct = 100 * abs(held_base - settled_base) / amplitude[5]
 let tail_pe = held_amplitude / slope

@@ -19,7 +19,7 @@ iin IN 0 pwl(0 0
 .control
 save i(vavdd) i(vdvdd) v(PROBE)
 stop when time > $&tester_to
-tran 2n 12.6u
+tran 20n 12.6u
 .include benches/measure/tester.control
 delete all
 resume

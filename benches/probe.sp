@@ -16,7 +16,7 @@ iin IN 0 pulse(0 {2 * amp} {sync_first + lead} 1n 1n 4n 4u)
 .control
 save v(PROBE) v(xdut.sh) v(xdut.pk_track) v(xdut.hold_pk) v(xdut.az_track)
 stop when time > $&tester_to
-tran 1n 6.4u
+tran 10n 6.4u
 
 .include benches/measure/compare_probe.control
 .include benches/measure/tester.control

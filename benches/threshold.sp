@@ -1,10 +1,9 @@
 Knitag threshold: trip charge at a programmed 0.3 pe by bisection
 
-.include benches/channel.spice
+.include benches/channel_phased.spice
 
 * frame timing and tester procedure constants
-.param sync_first=507n sync_high=100n test_level={dvdd}
-.param probe_delay=10n sync_latency=3 tester_from=0.9u tester_to=2.3u
+.param sync_first=507n probe_delay=10n sync_latency=3 tester_from=0.9u tester_to=2.3u
 .csparam sync_first={sync_first} probe_delay={probe_delay} sync_latency={sync_latency}
 .csparam tester_from={tester_from} tester_to={tester_to} dvdd={dvdd}
 
@@ -12,54 +11,69 @@ Knitag threshold: trip charge at a programmed 0.3 pe by bisection
 .param alpha_typical=0.952 threshold_pe=0.3 vth={0.2 / alpha_typical * threshold_pe}
 .csparam threshold_pe={threshold_pe}
 
-* anode charge: a 2 pe tester frame, then 5 pe frames between the measured ones
-.param pe=0.144p amp={pe / 5n} lead=20n
-.param t_test={sync_first + lead} t_big={t_test + 4u} t_measured={t_test + 8u}
+* Every measured frame follows a 5 pe frame by 4 us. Only the measured frames hold and
+* decide, because only the tail and the VBL disturbance of the 5 pe frame reach them.
+.param test_mode=1 peak_cycle=36 phase_first={sync_first + 4u} frame_period=8u
+.csparam peak_cycle={peak_cycle} phase_first={phase_first}
+
+* anode: 2 pe in the TEST transient, then 5 pe frames and the measured frames between them
+.param pe=0.144p amp={pe / 5n} test_charge=2 big_charge=0
+.param t_first={sync_first + 20n} t_measured={t_first + 4u}
 .csparam amp={amp} t_measured={t_measured}
-itest IN 0 pwl(0 0 {t_test} 0 {t_test + 1n} {2 * amp} {t_test + 5n} {2 * amp} {t_test + 6n} 0)
-ibig IN 0 pulse(0 {5 * amp} {t_big} 1n 1n 4n 8u)
+ifirst IN 0 pulse(0 {(test_charge + big_charge) * amp} {t_first} 1n 1n 4n 8u)
 imeasured IN 0 pulse(0 {0.3 * amp} {t_measured} 1n 1n 4n 8u)
 
 .control
-save v(HIT) v(PROBE) v(xdut.hold_pk) v(xdut.xcore.az_top) v(xdut.vbl) v(xdut.az_track) v(xdut.cmp_strobe)
-stop when time > $&tester_to
-tran 2n 68.1u
-.include benches/measure/tester.control
-let half = dvdd / 2
+save v(PROBE) v(xdut.dec) v(xdut.hold_pk) v(xdut.xcore.az_top) v(xdut.vbl) v(xdut.az_track) v(xdut.cmp_strobe)
 
-* bisect the charge over 0.1 to 0.5 pe, one measured frame a step
+* tester procedure, then normal frames at the code it found
+tran 20n $&tester_to
+.include benches/measure/time_probe.control
+let peak = delay_code
+if peak < 4
+  let peak = 4
+end
+alterparam peak_cycle = $&peak
+alterparam test_mode = 0
+alterparam test_charge = 0
+alterparam big_charge = 5
+reset
+let run_end = phase_first + 8u * 7 + 68.5n + (peak + 4) * 25n + 20n
+stop when time > 0.1u
+tran 20n $&run_end
+
+* bisect over 0.1 to 0.5 pe, one measured frame a step
 let low = 0.1
 let high = 0.5
 let step = 0
 while step < 8
   let charge = (low + high) / 2
   let level = charge * amp
-  alter @imeasured[pulse] = [ 0 $&level $&t_measured 1n 1n 4n 8u ]
-  let frame_start = sync_first + 8u * (step + 1)
-  let decided_at = frame_start + 3.5u
+  let start = t_measured + 8u * step
+  alter @imeasured[pulse] = [ 0 $&level $&start 1n 1n 4n 8u ]
+  let decided_at = phase_first + 8u * step + 68.5n + (peak_cycle + 4) * 25n
   delete all
   stop when time > $&decided_at
   resume
-  meas tran hit_level find v(HIT) at=$&decided_at
-  if hit_level > half
+  meas tran decision find v(xdut.dec) at=$&decided_at
+  if decision > dvdd / 2
     let high = charge
   else
     let low = charge
   end
-  echo "step $&step charge $&charge pe: hit $&hit_level"
+  echo "step $&step charge $&charge pe: decision $&decision"
   let step = step + 1
 end
 delete all
 resume
 let error_pe = (low + high) / 2 - threshold_pe
 
-* gain from the last 5 pe frame, baseline departure from the last measured frame
-let frame_start = sync_first + 4u * 15
-.include benches/measure/held.control
-let gain_per_pe = held_amplitude / 5
-let frame_start = sync_first + 4u * 16
+* gain and baseline departure from the last measured frame
+let half = dvdd / 2
+let frame_start = phase_first + 8u * 7
 .include benches/measure/held.control
 meas tran vbl_level find v(xdut.vbl) at=$&baseline_time
+let gain_per_pe = held_amplitude / charge
 let error_before_az_pe = error_pe - (held_base - vbl_level) / gain_per_pe
 print error_pe error_before_az_pe gain_per_pe
 .endc

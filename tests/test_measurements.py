@@ -14,7 +14,9 @@ ERROR = re.compile(r"(?im)^\s*(error|.*failed!)")
 
 
 def snippet(name):
-    return (MEASURE / f"{name}.control").read_text()
+    """A snippet with its own .include lines read in, as the sign-off tool reads a deck."""
+    text = (MEASURE / f"{name}.control").read_text()
+    return re.sub(r"(?m)^\.include (\S+)$", lambda match: (ROOT / match[1]).read_text(), text)
 
 
 def run(deck):

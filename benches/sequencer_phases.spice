@@ -1,0 +1,22 @@
+* Frame-table phases in place of the sequencer, for long analog testbenches
+
+.subckt sequencer CLK RST_N SYNC TEST DELAY0 DELAY1 DELAY2 DELAY3 DELAY4 DELAY5 DEC
++ AZ_TRACK PK_TRACK TH_SEL CMP_STROBE PROBE_EN HIT DVDD DVSS
+
+* cycle 0 falls 68.5 ns after a SYNC edge, as the sequencer's three stages put it
+.param cycle=25n frame_zero={phase_first + 68.5n} low={dvdd * (1 - test_mode)} high={dvdd * (1 - test_mode)}
+vaz az_a DVSS pulse({dvdd} {dvdd - low} {frame_zero} 100p 100p {(peak_cycle + 6) * cycle - 100p} {frame_period})
+vpk pk_a DVSS pulse({dvdd} {dvdd - low} {frame_zero + peak_cycle * cycle} 100p 100p {6 * cycle - 100p} {frame_period})
+vth th_a DVSS pulse(0 {high} {frame_zero + cycle} 100p 100p {(peak_cycle + 4) * cycle - 100p} {frame_period})
+vstb stb_a DVSS pulse(0 {high} {frame_zero + (peak_cycle + 2) * cycle} 100p 100p {3 * cycle - 100p} {frame_period})
+vprobe probe_a DVSS dc {dvdd * test_mode}
+
+* drive the level shifters through kit buffers, as the logic does
+xbuf_az AZ_TRACK az_a DVDD DVSS sg13g2_buf_1
+xbuf_pk PK_TRACK pk_a DVDD DVSS sg13g2_buf_1
+xbuf_th TH_SEL th_a DVDD DVSS sg13g2_buf_1
+xbuf_stb CMP_STROBE stb_a DVDD DVSS sg13g2_buf_1
+xbuf_probe PROBE_EN probe_a DVDD DVSS sg13g2_buf_1
+xbuf_hit HIT DVSS DVDD DVSS sg13g2_buf_1
+cdec DEC DVSS 5f
+.ends
