@@ -5,7 +5,7 @@ Knitag droop of the held baseline at VTH = 0
 * frame timing and tester procedure constants
 .param sync_first=507n probe_delay=10n sync_latency=3 tester_from=0.9u tester_to=2.3u
 .csparam sync_first={sync_first} probe_delay={probe_delay} sync_latency={sync_latency}
-.csparam tester_from={tester_from} tester_to={tester_to} dvdd={dvdd}
+.csparam tester_from={tester_from} tester_to={tester_to} logic_supply={dvdd}
 .param vth=0 test_mode=1 peak_cycle=36 phase_first={sync_first} frame_period=4u
 
 * anode charge: 2 pe in the TEST transient, then 0 pe and 5 pe
@@ -32,7 +32,7 @@ reset
 tran 20n 6.5u
 
 * change of the held baseline from its sample to the decision
-let half = dvdd / 2
+let half = logic_supply / 2
 let frame = 0
 while frame < 2
   let frame_start = sync_first + 4u * frame

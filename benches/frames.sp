@@ -6,7 +6,7 @@ Knitag frames: eight decisions at a 0.3 pe threshold
 .param sync_first=507n sync_high=100n test_level={dvdd}
 .param probe_delay=10n sync_latency=3 tester_from=0.9u tester_to=2.3u
 .csparam sync_first={sync_first} probe_delay={probe_delay} sync_latency={sync_latency}
-.csparam tester_from={tester_from} tester_to={tester_to} dvdd={dvdd}
+.csparam tester_from={tester_from} tester_to={tester_to} logic_supply={dvdd}
 
 * threshold at 0.3 pe, with the VTH scale fixed at typical
 .param alpha_typical=0.952 threshold_pe=0.3 vth={0.2 / alpha_typical * threshold_pe}

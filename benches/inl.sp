@@ -5,7 +5,7 @@ Knitag linearity of the held peak and tail after 5 pe
 * frame timing and tester procedure constants
 .param sync_first=507n probe_delay=10n sync_latency=3 tester_from=0.9u tester_to=2.3u
 .csparam sync_first={sync_first} probe_delay={probe_delay} sync_latency={sync_latency}
-.csparam tester_from={tester_from} tester_to={tester_to} dvdd={dvdd}
+.csparam tester_from={tester_from} tester_to={tester_to} logic_supply={dvdd}
 .param vth=0 test_mode=1 peak_cycle=36 phase_first={sync_first} frame_period=4u
 
 * anode charge: 2 pe in the TEST transient, then 0 0 1 2 3 4 5 0 pe
@@ -37,7 +37,7 @@ reset
 tran 20n 32u
 
 * held amplitude of the frames at 0 to 5 pe
-let half = dvdd / 2
+let half = logic_supply / 2
 let amplitude = vector(6)
 let charge = vector(6)
 let step = 0

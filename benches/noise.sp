@@ -1,5 +1,7 @@
 Knitag input-referred noise at the shaper output
 
+.include cells/shaper.spice
+
 * supplies, reference and anode
 vavdd AVDD 0 {vdd}
 vdvdd DVDD 0 {dvdd}
@@ -36,21 +38,21 @@ rtemperature temperature 0 1meg
 .csparam start={start}
 
 .control
-save v(SH) v(temperature)
+
 tran 1n 3.5u
 meas tran temperature_c find v(temperature) at=0
 meas tran shaper_base find v(SH) at=$&start
 meas tran shaper_top max v(SH) from=$&start to=3.5u
 let gain_v_per_pe = shaper_top - shaper_base
 
-* output noise from 100 Hz to 1 GHz, one summary for the device terms
-noise v(SH) iin dec 20 100 1g 1
+* output noise from 100 Hz to 1 GHz
+noise v(SH) iin dec 20 100 1g
 setplot noise2
-print all > noise_terms.txt
 
 * auto-zero sample: two samples of the output noise and kT/C of both holds
 let boltzmann = 1.380649e-23
-let hold_ktc = boltzmann * (temperature_c + 273.15) / 2p
+let hold_ktc = boltzmann * (tran1.temperature_c + 273.15) / 2p
+let gain_v_per_pe = tran1.gain_v_per_pe
 let shaper_noise_pe = onoise_total / gain_v_per_pe
 let noise_pe = sqrt(2 * onoise_total^2 + 2 * hold_ktc) / gain_v_per_pe
 let noise_electrons = noise_pe * 0.144p / 1.602176634e-19

@@ -6,7 +6,7 @@ Knitag supply power over two normal frames
 .param sync_first=507n sync_high=100n test_level={dvdd}
 .param probe_delay=10n sync_latency=3 tester_from=0.9u tester_to=2.3u
 .csparam sync_first={sync_first} probe_delay={probe_delay} sync_latency={sync_latency}
-.csparam tester_from={tester_from} tester_to={tester_to} dvdd={dvdd} vdd={vdd}
+.csparam tester_from={tester_from} tester_to={tester_to} logic_supply={dvdd} analog_supply={vdd}
 .param alpha_typical=0.952 vth={0.2 / alpha_typical * 0.3}
 
 * anode charge: a 2 pe tester frame, then 1 pe and 0 pe
@@ -31,7 +31,7 @@ meas tran avdd_current avg i(vavdd) from=$&from_time to=$&to_time
 meas tran dvdd_current avg i(vdvdd) from=$&from_time to=$&to_time
 let avdd_ua = -1e6 * avdd_current
 let dvdd_ua = -1e6 * dvdd_current
-let power_mw = 1e3 * (vdd * avdd_ua + dvdd * dvdd_ua) * 1e-6
+let power_mw = 1e3 * (analog_supply * avdd_ua + logic_supply * dvdd_ua) * 1e-6
 print avdd_ua dvdd_ua power_mw
 .endc
 .end

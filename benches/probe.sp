@@ -6,7 +6,7 @@ Knitag test mode: probe pin against the shaper at 2 pe
 .param sync_first=507n sync_high=100n test_level={dvdd}
 .param probe_delay=10n sync_latency=3 tester_from=0.9u tester_to=2.3u
 .csparam sync_first={sync_first} probe_delay={probe_delay} sync_latency={sync_latency}
-.csparam tester_from={tester_from} tester_to={tester_to} dvdd={dvdd}
+.csparam tester_from={tester_from} tester_to={tester_to} logic_supply={dvdd}
 .param alpha_typical=0.952 vth={0.2 / alpha_typical * 0.3}
 
 * anode charge: 2 pe in the test frame and in the following normal frame
@@ -24,7 +24,7 @@ delete all
 resume
 
 * time the peak hold of the next frame against the shaper peak
-let half = dvdd / 2
+let half = logic_supply / 2
 let frame_start = sync_first + 4u
 let frame_end = frame_start + 2u
 meas tran hold_at when v(xdut.pk_track)=$&half fall=1 from=$&frame_start

@@ -5,7 +5,7 @@ Knitag threshold: trip charge at a programmed 0.3 pe by bisection
 * frame timing and tester procedure constants
 .param sync_first=507n probe_delay=10n sync_latency=3 tester_from=0.9u tester_to=2.3u
 .csparam sync_first={sync_first} probe_delay={probe_delay} sync_latency={sync_latency}
-.csparam tester_from={tester_from} tester_to={tester_to} dvdd={dvdd}
+.csparam tester_from={tester_from} tester_to={tester_to} logic_supply={dvdd}
 
 * threshold at 0.3 pe, with the VTH scale fixed at typical
 .param alpha_typical=0.952 threshold_pe=0.3 vth={0.2 / alpha_typical * threshold_pe}
@@ -56,7 +56,7 @@ while step < 8
   stop when time > $&decided_at
   resume
   meas tran decision find v(xdut.dec) at=$&decided_at
-  if decision > dvdd / 2
+  if decision > logic_supply / 2
     let high = charge
   else
     let low = charge
@@ -69,7 +69,7 @@ resume
 let error_pe = (low + high) / 2 - threshold_pe
 
 * gain and baseline departure from the last measured frame
-let half = dvdd / 2
+let half = logic_supply / 2
 let frame_start = phase_first + 8u * 7
 .include benches/measure/held.control
 meas tran vbl_level find v(xdut.vbl) at=$&baseline_time

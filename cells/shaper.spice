@@ -1,5 +1,12 @@
 * Knitag shaper
 
+* pole-zero CR high-pass
+.subckt pole_zero IN PZ VBL AVSS
+XCPZ IN PZ cap_cmim w=36.51u l=36.51u m=1 $ 2.00 p, Rpz Cpz = 1.5 us matches the CSA decay
+XRPZ IN PZ AVSS rppd w=0.5u l=1477.34u m=1 b=0 $ 750.0 k, cancels the CSA pole with Cpz
+XRP PZ VBL AVSS rppd w=1.0u l=446.43u m=1 b=0 $ 115.0 k, (Rp || Rpz) Cpz = 200 ns
+.ends pole_zero
+
 * first Sallen-Key biquad, low Q pair
 .subckt sk_stage1 IN OUT FB IB AVDD AVSS
 XR1 IN A AVSS rppd w=1.0u l=63.23u m=1 b=0 $ 16.3 k, fitted with R2 to place the low-Q pair, also loads PZ (included in the fit)
@@ -35,9 +42,7 @@ XOP IN FB OUT IB AVDD AVSS opamp
 .subckt shaper IN OUT VBL VBLREF IB_SK1 IB_SK2 IB_LAST IB_VBL AVDD AVSS
 
 * pole-zero network
-XCPZ IN PZ cap_cmim w=36.51u l=36.51u m=1 $ 2.00 p, Rpz Cpz = 1.5 us matches the CSA decay
-XRPZ IN PZ AVSS rppd w=0.5u l=1477.34u m=1 b=0 $ 750.0 k, cancels the CSA pole with Cpz
-XRP PZ VBL AVSS rppd w=1.0u l=446.43u m=1 b=0 $ 115.0 k, (Rp || Rpz) Cpz = 200 ns
+XPZ IN PZ VBL AVSS pole_zero
 
 * filter chain
 XSK1 PZ SK1 SK1 IB_SK1 AVDD AVSS sk_stage1

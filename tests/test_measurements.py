@@ -68,7 +68,7 @@ class TesterProcedure(unittest.TestCase):
         deck = f"""tester procedure on a known probe peak
 .param sync_first=507n probe_delay={probe_delay} sync_latency=3 tester_from=0.9u tester_to=2.3u dvdd=1.2
 .csparam sync_first={{sync_first}} probe_delay={{probe_delay}} sync_latency={{sync_latency}}
-.csparam tester_from={{tester_from}} tester_to={{tester_to}} dvdd={{dvdd}}
+.csparam tester_from={{tester_from}} tester_to={{tester_to}} logic_supply={{dvdd}}
 {gaussian("probe", "PROBE", 507e-9 + peak_after_sync, 1.0, 0.4)}
 """ + "".join(f"vdelay{bit} delay{bit} 0 dc 0\nrdelay{bit} delay{bit} 0 1k\n" for bit in range(6)) + f"""vtest test 0 dc 1.2
 rtest test 0 1k
@@ -114,7 +114,7 @@ class HeldValues(unittest.TestCase):
         peak = [(0, 1.0), (start + 0.5e-6, 1.0), (start + 0.9e-6, 1.55), (start + 36 * 25e-9, 1.6), (6e-6, 1.6)]
         deck = f"""held values on known phases
 .param dvdd=1.2
-.csparam dvdd={{dvdd}}
+.csparam logic_supply={{dvdd}}
 .subckt fake
 vaz az_track 0 {pwl(az, 9e-6)}
 vstb cmp_strobe 0 {pwl(strobe, 9e-6)}
@@ -127,7 +127,7 @@ vbase az_top 0 {pwl(base, 9e-6)}
 xdut fake
 .control
 tran 1n 8u
-let half = dvdd / 2
+let half = logic_supply / 2
 let frame_start = 4.5u
 {snippet("held")}
 print held_base held_peak held_amplitude
@@ -258,7 +258,7 @@ class FrameJudgement(unittest.TestCase):
         charges = " ".join(f"q{frame + 1}={charge}" for frame, charge in enumerate(self.charges))
         deck = f"""frame judgement
 .param sync_first=507n dvdd=1.2 threshold_pe=0.3 {charges}
-.csparam sync_first={{sync_first}} dvdd={{dvdd}} threshold_pe={{threshold_pe}}
+.csparam sync_first={{sync_first}} logic_supply={{dvdd}} threshold_pe={{threshold_pe}}
 .csparam {" ".join(f"q{frame}={{q{frame}}}" for frame in range(1, 9))}
 .subckt fake
 vstb cmp_strobe 0 {pwl(strobe + [(0, 0.0)], 37e-6)}
@@ -299,7 +299,7 @@ class VblMovement(unittest.TestCase):
         vbl = [(0, 1.0), (hold + 0.3e-6, 1.0), (hold + 0.5e-6, 1.0 + bump), (hold + 0.6e-6, 1.0), (hold + 2e-6, 1.0 + 3 * bump)]
         deck = f"""vbl movement
 .param sync_first=507n dvdd=1.2 last_stage_gain=9
-.csparam sync_first={{sync_first}} dvdd={{dvdd}} last_stage_gain={{last_stage_gain}}
+.csparam sync_first={{sync_first}} logic_supply={{dvdd}} last_stage_gain={{last_stage_gain}}
 .subckt fake
 vaz az_track 0 {pwl(az, 30e-6)}
 vpk pk_track 0 {pwl(pk, 30e-6)}

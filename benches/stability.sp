@@ -1,0 +1,146 @@
+Knitag stability: loop gain of every feedback amplifier by Tian's method
+
+.include cells/shaper.spice
+
+* supplies and references shared by the copies
+vavdd AVDD 0 {vdd}
+vdvdd DVDD 0 {dvdd}
+vtrack track 0 dc {dvdd}
+
+* Each copy of the chain has one loop broken by a probe between out_LOOP and fb_LOOP.
+* The probes are excited together, which is sound because the copies share only ideal supplies.
+
+* preamplifier loop, loaded by the shaper
+iref_csa 0 iref_csa 10u
+xbias_csa iref_csa vcm_csa vblref_csa ib1_csa ib2_csa ib3_csa ib4_csa ib5_csa ib6_csa ib7_csa AVDD 0 bias
+cin_csa in_csa 0 10p
+xcsa in_csa out_csa fb_csa vcm_csa ib1_csa AVDD 0 csa
+vprobe_csa fb_csa out_csa dc 0 ac 1
+iprobe_csa 0 out_csa dc 0 ac 0
+xshaper_csa out_csa sh_csa vbl_csa vblref_csa ib2_csa ib3_csa ib4_csa ib5_csa AVDD 0 shaper
+csh_csa sh_csa 0 4.3p
+rcore_csa ib6_csa 0 100k
+rprobe_csa ib7_csa 0 100k
+
+* first Sallen-Key loop
+* With its own loop open, a stage opamp would see the return through the last stage's gain
+* resistor, VBL, the VBLREF filter and Rp at full open-loop gain, which in the closed
+* channel is a return of about 5e-5. The pole-zero network of the Sallen-Key and last-stage
+* copies therefore takes VBL from a buffer of its own, fed from a 1.0 V source and a
+* 10 uA bias source, so the loop read is the stage's own.
+iref_sk1 0 iref_sk1 10u
+xbias_sk1 iref_sk1 vcm_sk1 vblref_sk1 ib1_sk1 ib2_sk1 ib3_sk1 ib4_sk1 ib5_sk1 ib6_sk1 ib7_sk1 AVDD 0 bias
+xcsa_sk1 in_sk1 csa_sk1 csa_sk1 vcm_sk1 ib1_sk1 AVDD 0 csa
+cin_sk1 in_sk1 0 10p
+xpz_sk1 csa_sk1 pz_sk1 vblpz_sk1 0 pole_zero
+vref2_sk1 vblref2_sk1 0 dc 1.0
+ib8_sk1 0 ib8_sk1 10u
+xbufpz_sk1 vblref2_sk1 vblpz_sk1 vblpz_sk1 ib8_sk1 AVDD 0 vbl_buffer
+rcore_sk1 ib6_sk1 0 100k
+xstage_sk1 pz_sk1 out_sk1 fb_sk1 ib2_sk1 AVDD 0 sk_stage1
+vprobe_sk1 fb_sk1 out_sk1 dc 0 ac 1
+iprobe_sk1 0 out_sk1 dc 0 ac 0
+xnext_sk1 out_sk1 sk2_sk1 sk2_sk1 ib3_sk1 AVDD 0 sk_stage2
+xlast_sk1 sk2_sk1 sh_sk1 sh_sk1 vbl_sk1 ib4_sk1 AVDD 0 gain_stage
+xbuf_sk1 vblref_sk1 vbl_sk1 vbl_sk1 ib5_sk1 AVDD 0 vbl_buffer
+csh_sk1 sh_sk1 0 4.3p
+rprobe_sk1 ib7_sk1 0 100k
+
+* second Sallen-Key loop
+iref_sk2 0 iref_sk2 10u
+xbias_sk2 iref_sk2 vcm_sk2 vblref_sk2 ib1_sk2 ib2_sk2 ib3_sk2 ib4_sk2 ib5_sk2 ib6_sk2 ib7_sk2 AVDD 0 bias
+xcsa_sk2 in_sk2 csa_sk2 csa_sk2 vcm_sk2 ib1_sk2 AVDD 0 csa
+cin_sk2 in_sk2 0 10p
+xpz_sk2 csa_sk2 pz_sk2 vblpz_sk2 0 pole_zero
+vref2_sk2 vblref2_sk2 0 dc 1.0
+ib8_sk2 0 ib8_sk2 10u
+xbufpz_sk2 vblref2_sk2 vblpz_sk2 vblpz_sk2 ib8_sk2 AVDD 0 vbl_buffer
+rcore_sk2 ib6_sk2 0 100k
+xfirst_sk2 pz_sk2 sk1_sk2 sk1_sk2 ib2_sk2 AVDD 0 sk_stage1
+xstage_sk2 sk1_sk2 out_sk2 fb_sk2 ib3_sk2 AVDD 0 sk_stage2
+vprobe_sk2 fb_sk2 out_sk2 dc 0 ac 1
+iprobe_sk2 0 out_sk2 dc 0 ac 0
+xlast_sk2 out_sk2 sh_sk2 sh_sk2 vbl_sk2 ib4_sk2 AVDD 0 gain_stage
+xbuf_sk2 vblref_sk2 vbl_sk2 vbl_sk2 ib5_sk2 AVDD 0 vbl_buffer
+csh_sk2 sh_sk2 0 4.3p
+rprobe_sk2 ib7_sk2 0 100k
+
+* last stage loop, loaded by the tracking holds and the comparator
+iref_last 0 iref_last 10u
+xbias_last iref_last vcm_last vblref_last ib1_last ib2_last ib3_last ib4_last ib5_last ib6_last ib7_last AVDD 0 bias
+xcsa_last in_last csa_last csa_last vcm_last ib1_last AVDD 0 csa
+cin_last in_last 0 10p
+xpz_last csa_last pz_last vblpz_last 0 pole_zero
+vref2_last vblref2_last 0 dc 1.0
+ib8_last 0 ib8_last 10u
+xbufpz_last vblref2_last vblpz_last vblpz_last ib8_last AVDD 0 vbl_buffer
+xfirst_last pz_last sk1_last sk1_last ib2_last AVDD 0 sk_stage1
+xsecond_last sk1_last sk2_last sk2_last ib3_last AVDD 0 sk_stage2
+xstage_last sk2_last out_last fb_last vbl_last ib4_last AVDD 0 gain_stage
+vprobe_last fb_last out_last dc 0 ac 1
+iprobe_last 0 out_last dc 0 ac 0
+xbuf_last vblref_last vbl_last vbl_last ib5_last AVDD 0 vbl_buffer
+xcore_last out_last vth_last hold_last az_trk az_trkb pk_trk pk_trkb th_h th_hb stb stbb dec_last ib6_last AVDD 0 tag_core
+vvth_last vth_last 0 dc 0
+xprobe_last hold_last probe_off probe_offb probe_last probe_last ib7_last AVDD 0 probe_buffer
+cprobe_last probe_last 0 10p
+xup_az track az_trk az_trkb DVDD AVDD 0 level_up
+xup_pk track pk_trk pk_trkb DVDD AVDD 0 level_up
+xup_th 0 th_h th_hb DVDD AVDD 0 level_up
+xup_stb 0 stb stbb DVDD AVDD 0 level_up
+xup_off 0 probe_off probe_offb DVDD AVDD 0 level_up
+
+* VBL buffer loop, loaded by Rp and the last stage's gain resistor
+iref_vbl 0 iref_vbl 10u
+xbias_vbl iref_vbl vcm_vbl vblref_vbl ib1_vbl ib2_vbl ib3_vbl ib4_vbl ib5_vbl ib6_vbl ib7_vbl AVDD 0 bias
+xcsa_vbl in_vbl csa_vbl csa_vbl vcm_vbl ib1_vbl AVDD 0 csa
+cin_vbl in_vbl 0 10p
+xpz_vbl csa_vbl pz_vbl fb_vbl 0 pole_zero
+xfirst_vbl pz_vbl sk1_vbl sk1_vbl ib2_vbl AVDD 0 sk_stage1
+xsecond_vbl sk1_vbl sk2_vbl sk2_vbl ib3_vbl AVDD 0 sk_stage2
+xlast_vbl sk2_vbl sh_vbl sh_vbl fb_vbl ib4_vbl AVDD 0 gain_stage
+xstage_vbl vblref_vbl out_vbl fb_vbl ib5_vbl AVDD 0 vbl_buffer
+vprobe_vbl fb_vbl out_vbl dc 0 ac 1
+iprobe_vbl 0 out_vbl dc 0 ac 0
+csh_vbl sh_vbl 0 4.3p
+rcore_vbl ib6_vbl 0 100k
+rprobe_vbl ib7_vbl 0 100k
+
+* probe buffer loop into the tester load
+iref_probe 0 iref_probe 10u
+xbias_probe iref_probe vcm_probe vblref_probe ib1_probe ib2_probe ib3_probe ib4_probe ib5_probe ib6_probe ib7_probe AVDD 0 bias
+vhold_probe hold_probe 0 dc 1.4
+xup_probe track probe_on probe_onb DVDD AVDD 0 level_up
+xstage_probe hold_probe probe_on probe_onb out_probe fb_probe ib7_probe AVDD 0 probe_buffer
+vprobe_probe fb_probe out_probe dc 0 ac 1
+iprobe_probe 0 out_probe dc 0 ac 0
+cload_probe out_probe 0 10p
+rbias_probe1 ib1_probe 0 100k
+rbias_probe2 ib2_probe 0 100k
+rbias_probe3 ib3_probe 0 50k
+rbias_probe4 ib4_probe 0 100k
+rbias_probe5 ib5_probe 0 100k
+rbias_probe6 ib6_probe 0 100k
+
+.control
+* voltage injection, then current injection
+ac dec 40 1k 10g
+alter vprobe_csa acmag=0
+alter vprobe_sk1 acmag=0
+alter vprobe_sk2 acmag=0
+alter vprobe_last acmag=0
+alter vprobe_vbl acmag=0
+alter vprobe_probe acmag=0
+alter iprobe_csa acmag=1
+alter iprobe_sk1 acmag=1
+alter iprobe_sk2 acmag=1
+alter iprobe_last acmag=1
+alter iprobe_vbl acmag=1
+alter iprobe_probe acmag=1
+ac dec 40 1k 10g
+
+foreach loop csa sk1 sk2 last vbl probe
+.include benches/measure/loop_gain.control
+end
+.endc
+.end
