@@ -44,8 +44,9 @@ iref 0 IREF 10u
 riref IREF 0 100meg
 cin IN 0 10p
 
-* tester load on PROBE and logic load on HIT
+* tester input on PROBE (10 pF and 1 MOhm) and logic load on HIT
 cprobe PROBE 0 10p
+rprobe PROBE 0 1meg
 chit HIT 0 5p
 
 xdut IN VTH IREF PROBE CLK RST_N SYNC TEST DELAY0 DELAY1 DELAY2 DELAY3 DELAY4 DELAY5 HIT

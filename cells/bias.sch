@@ -176,3 +176,22 @@ C {sg13g2_pr/cap_cmim.sym} 1040 880 0 0 {name=CFB model=cap_cmim w=81.65u l=81.6
 C {lab_pin.sym} 1040 850 0 0 {name=l101 lab=VBLREF}
 C {lab_pin.sym} 1040 910 0 0 {name=l102 lab=AVSS}
 T {same as CFV} 1000 930 0 0 0.2 0.2 {}
+T {estimated wire loads} 1580 -80 0 0 0.2 0.2 {}
+C {capa.sym} 1620 0 0 0 {name=Cw_VREF m=1 value=20f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 1620 -30 0 0 {name=lw0a lab=VREF}
+C {lab_pin.sym} 1620 30 0 0 {name=lw0b lab=AVSS}
+C {capa.sym} 1740 0 0 0 {name=Cw_PA m=1 value=60f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 1740 -30 0 0 {name=lw1a lab=PA}
+C {lab_pin.sym} 1740 30 0 0 {name=lw1b lab=AVSS}
+C {capa.sym} 1860 0 0 0 {name=Cw_PG m=1 value=60f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 1860 -30 0 0 {name=lw2a lab=PG}
+C {lab_pin.sym} 1860 30 0 0 {name=lw2b lab=AVSS}
+C {capa.sym} 1980 0 0 0 {name=Cw_NG m=1 value=20f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 1980 -30 0 0 {name=lw3a lab=NG}
+C {lab_pin.sym} 1980 30 0 0 {name=lw3b lab=AVSS}
+C {capa.sym} 2100 0 0 0 {name=Cw_VCM m=1 value=20f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 2100 -30 0 0 {name=lw4a lab=VCM}
+C {lab_pin.sym} 2100 30 0 0 {name=lw4b lab=AVSS}
+C {capa.sym} 2220 0 0 0 {name=Cw_VBLREF m=1 value=20f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 2220 -30 0 0 {name=lw5a lab=VBLREF}
+C {lab_pin.sym} 2220 30 0 0 {name=lw5b lab=AVSS}

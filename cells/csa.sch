@@ -179,3 +179,22 @@ C {lab_pin.sym} -20 1100 0 0 {name=l104 lab=IN}
 C {lab_pin.sym} 20 1130 0 0 {name=l105 lab=IN}
 C {lab_pin.sym} 20 1100 0 0 {name=l106 lab=FB}
 T {weak diode, opens beyond 6 pe} -40 1150 0 0 0.2 0.2 {}
+T {estimated wire loads} 1580 -80 0 0 0.2 0.2 {}
+C {capa.sym} 1620 0 0 0 {name=Cw_IN m=1 value=50f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 1620 -30 0 0 {name=lw0a lab=IN}
+C {lab_pin.sym} 1620 30 0 0 {name=lw0b lab=AVSS}
+C {capa.sym} 1740 0 0 0 {name=Cw_OUT m=1 value=30f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 1740 -30 0 0 {name=lw1a lab=OUT}
+C {lab_pin.sym} 1740 30 0 0 {name=lw1b lab=AVSS}
+C {capa.sym} 1860 0 0 0 {name=Cw_FB m=1 value=20f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 1860 -30 0 0 {name=lw2a lab=FB}
+C {lab_pin.sym} 1860 30 0 0 {name=lw2b lab=AVSS}
+C {capa.sym} 1980 0 0 0 {name=Cw_X1 m=1 value=10f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 1980 -30 0 0 {name=lw3a lab=X1}
+C {lab_pin.sym} 1980 30 0 0 {name=lw3b lab=AVSS}
+C {capa.sym} 2100 0 0 0 {name=Cw_X2 m=1 value=10f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 2100 -30 0 0 {name=lw4a lab=X2}
+C {lab_pin.sym} 2100 30 0 0 {name=lw4b lab=AVSS}
+C {capa.sym} 2220 0 0 0 {name=Cw_TAIL m=1 value=20f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 2220 -30 0 0 {name=lw5a lab=TAIL}
+C {lab_pin.sym} 2220 30 0 0 {name=lw5b lab=AVSS}

@@ -33,3 +33,10 @@ C {lab_pin.sym} 940 0 0 0 {name=l14 lab=YB}
 C {lab_pin.sym} 980 30 2 0 {name=l15 lab=AVSS}
 C {lab_pin.sym} 980 0 2 0 {name=l16 lab=AVSS}
 T {restores the edge for one logic input} 900 50 0 0 0.2 0.2 {}
+T {estimated wire loads} 1240 -80 0 0 0.2 0.2 {}
+C {capa.sym} 1280 0 0 0 {name=Cw_Y m=1 value=10f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 1280 -30 0 0 {name=lw0a lab=Y}
+C {lab_pin.sym} 1280 30 0 0 {name=lw0b lab=AVSS}
+C {capa.sym} 1400 0 0 0 {name=Cw_YB m=1 value=5f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 1400 -30 0 0 {name=lw1a lab=YB}
+C {lab_pin.sym} 1400 30 0 0 {name=lw1b lab=AVSS}

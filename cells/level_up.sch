@@ -71,3 +71,16 @@ C {lab_pin.sym} 940 260 0 0 {name=l38 lab=XP}
 C {lab_pin.sym} 980 290 2 0 {name=l39 lab=AVSS}
 C {lab_pin.sym} 980 260 2 0 {name=l40 lab=AVSS}
 T {drives 100 fF in a few ns} 900 310 0 0 0.2 0.2 {}
+T {estimated wire loads} 1880 -80 0 0 0.2 0.2 {}
+C {capa.sym} 1920 0 0 0 {name=Cw_Y m=1 value=20f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 1920 -30 0 0 {name=lw0a lab=Y}
+C {lab_pin.sym} 1920 30 0 0 {name=lw0b lab=AVSS}
+C {capa.sym} 2040 0 0 0 {name=Cw_YB m=1 value=20f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 2040 -30 0 0 {name=lw1a lab=YB}
+C {lab_pin.sym} 2040 30 0 0 {name=lw1b lab=AVSS}
+C {capa.sym} 2160 0 0 0 {name=Cw_XN m=1 value=5f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 2160 -30 0 0 {name=lw2a lab=XN}
+C {lab_pin.sym} 2160 30 0 0 {name=lw2b lab=AVSS}
+C {capa.sym} 2280 0 0 0 {name=Cw_XP m=1 value=5f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 2280 -30 0 0 {name=lw3a lab=XP}
+C {lab_pin.sym} 2280 30 0 0 {name=lw3b lab=AVSS}

@@ -78,3 +78,16 @@ C {sg13g2_pr/cap_cmim.sym} 600 600 0 0 {name=CC model=cap_cmim w=44.4e-6 l=44.4e
 C {lab_pin.sym} 600 570 0 0 {name=l43 lab=NZ}
 C {lab_pin.sym} 600 630 0 0 {name=l44 lab=OUT}
 T {Miller capacitor, GBW sets the real pole of the shaper gain stage} 560 660 0 0 0.12 0.12 {}
+T {estimated wire loads} 880 -80 0 0 0.2 0.2 {}
+C {capa.sym} 920 0 0 0 {name=Cw_OUT m=1 value=20f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 920 -30 0 0 {name=lw0a lab=OUT}
+C {lab_pin.sym} 920 30 0 0 {name=lw0b lab=AVSS}
+C {capa.sym} 1040 0 0 0 {name=Cw_N1 m=1 value=5f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 1040 -30 0 0 {name=lw1a lab=N1}
+C {lab_pin.sym} 1040 30 0 0 {name=lw1b lab=AVSS}
+C {capa.sym} 1160 0 0 0 {name=Cw_N2 m=1 value=10f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 1160 -30 0 0 {name=lw2a lab=N2}
+C {lab_pin.sym} 1160 30 0 0 {name=lw2b lab=AVSS}
+C {capa.sym} 1280 0 0 0 {name=Cw_TAIL m=1 value=10f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 1280 -30 0 0 {name=lw3a lab=TAIL}
+C {lab_pin.sym} 1280 30 0 0 {name=lw3b lab=AVSS}

@@ -93,3 +93,16 @@ C {lab_pin.sym} 300 520 0 0 {name=l50 lab=EN}
 C {lab_pin.sym} 340 490 2 0 {name=l51 lab=AVDD}
 C {lab_pin.sym} 340 520 2 0 {name=l52 lab=AVDD}
 T {off, holds the load mirror off} 260 570 0 0 0.2 0.2 {}
+T {estimated wire loads} 1880 -80 0 0 0.2 0.2 {}
+C {capa.sym} 1920 0 0 0 {name=Cw_OUT m=1 value=50f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 1920 -30 0 0 {name=lw0a lab=OUT}
+C {lab_pin.sym} 1920 30 0 0 {name=lw0b lab=AVSS}
+C {capa.sym} 2040 0 0 0 {name=Cw_X m=1 value=10f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 2040 -30 0 0 {name=lw1a lab=X}
+C {lab_pin.sym} 2040 30 0 0 {name=lw1b lab=AVSS}
+C {capa.sym} 2160 0 0 0 {name=Cw_TAIL m=1 value=10f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 2160 -30 0 0 {name=lw2a lab=TAIL}
+C {lab_pin.sym} 2160 30 0 0 {name=lw2b lab=AVSS}
+C {capa.sym} 2280 0 0 0 {name=Cw_NB m=1 value=10f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 2280 -30 0 0 {name=lw3a lab=NB}
+C {lab_pin.sym} 2280 30 0 0 {name=lw3b lab=AVSS}

@@ -288,3 +288,25 @@ C {lab_pin.sym} 940 1820 0 0 {name=l174 lab=QB}
 C {lab_pin.sym} 980 1850 2 0 {name=l175 lab=AVSS}
 C {lab_pin.sym} 980 1820 2 0 {name=l176 lab=AVSS}
 T {drives the level_down input} 900 1870 0 0 0.2 0.2 {}
+T {estimated wire loads} 1880 -80 0 0 0.2 0.2 {}
+C {capa.sym} 1920 0 0 0 {name=Cw_AZ_TOP m=1 value=10f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 1920 -30 0 0 {name=lw0a lab=AZ_TOP}
+C {lab_pin.sym} 1920 30 0 0 {name=lw0b lab=AVSS}
+C {capa.sym} 2040 0 0 0 {name=Cw_HOLD_PK m=1 value=10f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 2040 -30 0 0 {name=lw1a lab=HOLD_PK}
+C {lab_pin.sym} 2040 30 0 0 {name=lw1b lab=AVSS}
+C {capa.sym} 2160 0 0 0 {name=Cw_SH m=1 value=30f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 2160 -30 0 0 {name=lw2a lab=SH}
+C {lab_pin.sym} 2160 30 0 0 {name=lw2b lab=AVSS}
+C {capa.sym} 2280 0 0 0 {name=Cw_TAIL m=1 value=10f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 2280 -30 0 0 {name=lw3a lab=TAIL}
+C {lab_pin.sym} 2280 30 0 0 {name=lw3b lab=AVSS}
+C {capa.sym} 2400 0 0 0 {name=Cw_PAN m=1 value=5f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 2400 -30 0 0 {name=lw4a lab=PAN}
+C {lab_pin.sym} 2400 30 0 0 {name=lw4b lab=AVSS}
+C {capa.sym} 2520 0 0 0 {name=Cw_PAP m=1 value=5f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 2520 -30 0 0 {name=lw5a lab=PAP}
+C {lab_pin.sym} 2520 30 0 0 {name=lw5b lab=AVSS}
+C {capa.sym} 2640 0 0 0 {name=Cw_AZ_BOT m=1 value=10f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 2640 -30 0 0 {name=lw6a lab=AZ_BOT}
+C {lab_pin.sym} 2640 30 0 0 {name=lw6b lab=AVSS}

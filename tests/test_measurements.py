@@ -328,5 +328,66 @@ let big_start = sync_first + 20u
         self.assertAlmostEqual(dip, 0.7, delta=0.01)
 
 
+class LoopGain(unittest.TestCase):
+    """Tian's probe on a three-pole loop whose margins are known in closed form"""
+
+    @staticmethod
+    def expected(gain, first, second, third):
+        count = 200001
+        best_unity, best_phase = None, None
+        for index in range(count):
+            frequency = 10 ** (1 + 9 * index / (count - 1))
+            value = gain / ((1 + 1j * frequency / first) * (1 + 1j * frequency / second) * (1 + 1j * frequency / third))
+            phase = -sum(math.degrees(math.atan(frequency / pole)) for pole in (first, second, third))
+            if best_unity is None and abs(value) < 1:
+                best_unity = 180 + phase
+            if best_phase is None and phase < -180:
+                best_phase = -20 * math.log10(abs(value))
+        return best_unity, best_phase
+
+    def margins(self, gain, first, second, third):
+        deck = f"""loop gain of a known loop
+vin inp 0 dc 0
+e1 x 0 inp fb_one {gain}
+r1 x y 1k
+c1 y 0 {1 / (2 * math.pi * 1e3 * first)}
+e2 z 0 y 0 1
+r2 z y2 1k
+c2 y2 0 {1 / (2 * math.pi * 1e3 * second)}
+e3 driver 0 y2 0 1
+rout driver out_one 100
+cload fb_one 0 {1 / (2 * math.pi * 100 * third)}
+vprobe_one fb_one out_one dc 0 ac 1
+iprobe_one 0 out_one dc 0 ac 0
+.control
+ac dec 50 10 10g
+alter vprobe_one acmag=0
+alter iprobe_one acmag=1
+ac dec 50 10 10g
+set loop = one
+{snippet("loop_gain")}
+.endc
+.end
+"""
+        values, output = run(deck)
+        self.assertIn("phase_margin_deg", values, output)
+        return values["phase_margin_deg"], values["gain_margin_db"]
+
+    def test_comfortable_loop(self):
+        print("loop gain: comfortable loop", flush=True)
+        phase, gain = self.margins(1000, 1e3, 10e6, 1.59e9)
+        expected_phase, expected_gain = self.expected(1000, 1e3, 10e6, 1.59e9)
+        self.assertAlmostEqual(phase, expected_phase, delta=0.5)
+        self.assertAlmostEqual(gain, expected_gain, delta=0.5)
+
+    def test_marginal_loop(self):
+        print("loop gain: marginal loop", flush=True)
+        phase, gain = self.margins(10000, 1e3, 3e6, 30e6)
+        expected_phase, expected_gain = self.expected(10000, 1e3, 3e6, 30e6)
+        self.assertLess(phase, 40)
+        self.assertAlmostEqual(phase, expected_phase, delta=0.5)
+        self.assertAlmostEqual(gain, expected_gain, delta=0.5)
+
+
 if __name__ == "__main__":
     unittest.main()
