@@ -58,7 +58,7 @@ corners: all
 demo: all
 	python3 -m pip install --quiet matplotlib
 	signoff sim $(CONFIG) frames --corner tt
-	python3 doc/plot_frames.py build/signoff/knitag doc/frames_tt.png
+	python3 doc/plot_frames.py build/signoff doc/frames_tt.png
 
 signoff: all
 	signoff run $(CONFIG)

@@ -3,8 +3,10 @@ Knitag test mode: probe pin against the shaper at 2 pe
 .include benches/channel.spice
 
 * frame timing and tester procedure constants
-.param sync_first=507n sync_high=100n test_level={dvdd}
-.param probe_delay=10n sync_latency=3 tester_from=0.9u tester_to=2.3u
+* The probe buffer is off until reset ends, so the test frame waits 2 us for PROBE to settle
+* on its baseline.
+.param sync_first=2507n sync_high=100n test_level={dvdd}
+.param probe_delay=10n sync_latency=3 tester_from={sync_first + 0.4u} tester_to={sync_first + 1.8u}
 .csparam sync_first={sync_first} probe_delay={probe_delay} sync_latency={sync_latency}
 .csparam tester_from={tester_from} tester_to={tester_to} logic_supply={dvdd}
 .param alpha_typical=0.952 vth={0.2 / alpha_typical * 0.3}
@@ -16,7 +18,7 @@ iin IN 0 pulse(0 {2 * amp} {sync_first + lead} 1n 1n 4n 4u)
 .control
 save v(PROBE) v(xdut.sh) v(xdut.pk_track) v(xdut.hold_pk) v(xdut.az_track)
 stop when time > $&tester_to
-tran 10n 6.4u
+tran 10n 8.4u
 
 .include benches/measure/compare_probe.control
 .include benches/measure/tester.control

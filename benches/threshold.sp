@@ -2,6 +2,10 @@ Knitag threshold: trip charge at a programmed 0.3 pe by bisection
 
 .include benches/channel_phased.spice
 
+* A looser tolerance halves the time points; the trip charge moved by one bisection step
+* (0.0016 pe) against reltol=1e-4 at tt.
+.options reltol=1e-3
+
 * frame timing and tester procedure constants
 .param sync_first=507n probe_delay=10n sync_latency=3 tester_from=0.9u tester_to=2.3u
 .csparam sync_first={sync_first} probe_delay={probe_delay} sync_latency={sync_latency}

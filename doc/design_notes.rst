@@ -24,3 +24,85 @@ measurement snippets are tested on signals with known answers, which is how this
 **Reset never asserted in the sequencer test.** With RST_N low from time zero, Icarus saw no falling edge and the
 flip-flops stayed unknown. The test now starts with RST_N high and pulls it low after 1 ns, as a power-on reset
 does.
+
+**Operating point lost before reset.** The first whole-channel run fell back to a transient operating point and
+left VCM at 0.13 V. d_cosim holds every output low in the operating point, so both holds were open and their top
+plates floated. The wrapper now hands the two track phases out inverted and the deck restores them with XSPICE
+inverters, so both holds track in the operating point as they do after reset.
+
+**Operating point lost in one mismatch sample.** One of 16 threshold samples at tt read an error of 0.2 pe with
+the shaper baseline at 0.35 V. With the probe buffer off, PROBE had only its 10 pF and no DC path, and the
+operating point fell back to a transient one. The testbenches now give PROBE the tester's 1 MOhm input beside
+its 10 pF.
+
+Testbench run time
+------------------
+
+**Co-simulated clock.** The first frames run had not finished after 10 minutes. The 40 MHz clock gave about
+1,000 time points a microsecond: the 1 pF pin capacitance behind 50 Ohm forced 50 ps steps at every edge, and
+each clock event of d_cosim restarts the step. The clock pin keeps its 50 Ohm but no pin capacitor, the
+transients take a 20 ns maximum step, and XSPICE's truncation tolerance is set back to 7. The frames testbench
+then takes 5.5 minutes a corner.
+
+**Threshold bisection.** With the sequencer in the loop a bisection of eight frames would take over 10 minutes a
+sample, and the Icarus simulation cannot be restarted. The threshold, linearity and droop testbenches therefore
+drive the level shifters from phase sources that follow the frame table cycle for cycle, through the same kit
+buffers as the sequencer. The frames, probe and power testbenches keep the sequencer. The threshold testbench
+then took 2.9 minutes a sample with eight transients from the operating point, and 1.5 minutes with one
+transient in which only the measured frames hold and decide, which is still above the 1 minute planned.
+
+Blocks
+------
+
+**CSA folded branches.** The first cut carried 6 of 10 uA in the folded branches with the PMOS mirror in triode,
+because the mirror diodes and the tail and sinks had unequal drain voltages. The IBIAS diode and the PMOS
+reference are now cascoded, and the tail and load mirror are cascoded through a resistor.
+
+**CSA sink noise.** The folding sinks gave a third of the input noise power. Degeneration of about 0.24 V in
+rppd halved it, with the cascode bias taken from an rppd copy so that the sinks stay saturated at every corner.
+
+**CSA overload.** Without a clamp, 100 pe held the CSA output at 3.2 V until 4.4 us at tt. A PMOS diode across Cf
+(1 um by 6 um, bulk on FB) passes about 5 nA at 0.55 V at ff_hot and recovers 100 pe in 1.4 to 1.8 us.
+
+**Opamp mirror headroom.** The first mirror load needed 1.56 V at 32 uA when hot, which put the input pair into
+triode at ff_hot and dropped the shaper baseline to 0.47 V. The mirror is now 8 um by 2 um.
+
+**Sallen-Key loading.** The first stage's input resistor loads the pole-zero node, so textbook values did not
+give the intended poles, and a first fit left 0.5% of tail at ss_cold. All stages were fitted together with the
+real opamps, with the tail region weighted, and the last stage's gain resistor was raised to 30 kOhm to keep its
+signal current out of VBL.
+
+**Sallen-Key loop reading.** Tian's probe on a Sallen-Key opamp first read a loop gain of -1,700 at 1 kHz. With
+its own loop open, the opamp saw the return through the last stage's gain resistor, VBL, the VBLREF filter and
+Rp at full open-loop gain. The stability testbench gives those copies a VBL buffer of their own, and the loop
+then reads 96 degrees at tt, as the stage's own testbench had found.
+
+**Comparator latch hysteresis.** A NAND latch driven straight from the regenerative latch loaded its two sides
+differently after each decision and moved the trip point by about 1 mV. Equal inverters now drive a NOR latch.
+
+**Comparator offset.** A 60 um2 input pair gave 1.1 mV of offset sigma. The pair is now 120 um2 a device
+(0.8 mV sigma), at the cost of alpha falling from 0.960 to 0.953.
+
+**Held baseline pulled by a large peak.** The droop testbench read 168 mV on the held baseline of a 5 pe frame at
+85 C. While the peak hold tracks the pulse, the comparator pair's shared tail and well follow it and pull the
+floating AZ top plate through the AZ-side device's gate capacitance. Tying the pair's well to AVDD halved the
+pull to 89 mV but moved the threshold by 0.019 pe, so it was taken back. The decisions stay right, because the
+pull only follows a peak far above the threshold. The droop row stands open.
+
+**Probe buffer margin.** The first compensation (4 pF, 1.5 kOhm) gave 49 degrees at ff_hot and 16.5 ns of delay.
+3 pF with 4.5 kOhm gives 69 to 78 degrees and 12.3 ns.
+
+**VBL movement.** The frames testbench read 1.11 mV of VBL movement at tt during a 5 pe frame, which the last stage
+shows as 8.9 mV at SH. A 10 pF cap_cmim at the VBL buffer output was tried as the first attempt.
+It made matters worse: the buffer's phase margin fell to 25 degrees at ff_hot and VBL rang, moving 3.9 mV at
+tt. The second attempt put 5 kOhm of rppd in series with the 10 pF. It kept the margin above 66 degrees at
+ss_cold and ff_hot, but the stability testbench then lost its operating point at tt, and it was taken back
+before its frames run. Both VBL rows stand open with the buffer as it was.
+
+**Threshold run time, reltol.** With reltol=1e-3 in the threshold testbench alone, one sample takes 51 s at tt
+against 95 s, and the trip charge moved by one bisection step (0.0016 pe).
+
+**Probe baseline not settled.** Once PROBE had its 1 MOhm tester input, the probe testbench read an 84% peak error
+at ss_cold. The probe buffer is off until reset ends and the sequencer takes TEST, so PROBE started from 0 V and
+was still slewing at the first SYNC edge. The probe testbench now puts its test frame 2 us later. The frames and
+power testbenches keep their test frame at 0.5 us, because the tester procedure takes only the peak time there.

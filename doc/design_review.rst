@@ -39,14 +39,15 @@ Serious findings
      - The VCM reference, amplified by 1 + Cin/Cf, was missing from the noise budget and alone exceeded it
        once the auto-zero sample was added.
      - VCM passes an rhigh and cap_cmim low-pass below 5 kHz, and every source has a budget line.
-     - ``noise`` at every corner, printing each source's share.
+     - ``noise`` at every corner. The share of each source is not printed yet, because ngspice's per-device
+       terms for the kit's devices do not add up to the total, and it stands in the pending list.
    * - S5
      - The comparator's gate capacitance on the AZ top plate gave alpha = 0.952, so the threshold was 0.014 pe
        low at typical and the error reached -0.081 pe at ff_hot.
      - The VTH scale k_th = 200 mV / alpha is fixed at typical and printed in the datasheet, with equal
        parasitics on both top plates.
-     - ``threshold`` at every corner with 16 mismatch samples. The core's own alpha run is a unit testbench
-       and is not in CI yet.
+     - ``threshold`` at every corner with 16 mismatch samples. Alpha was measured by the core's unit testbench
+       (0.953 at tt) outside CI.
    * - S6
      - A pulse above about 14 pe saturated the CSA for up to 10 us, so the next one or two frames held their
        baseline and peak on a railed output and read no hit.
@@ -62,7 +63,7 @@ Serious findings
      - Five real 240 ns poles left 0.32% of a 5 pe pulse at the next baseline hold at ss_cold, raising the
        threshold by 0.016 pe.
      - Near-Gaussian complex poles, with the tail under 0.05% of the peak 4 us later.
-     - The tail figure of ``inl`` at every corner (project row ``tail``).
+     - The tail figure of ``inl`` at every corner (project row ``tail``), still unmet and pending.
 
 Minor findings
 --------------
@@ -138,9 +139,10 @@ Second review
    * - R2
      - The last stage gains a VBL movement by about 8, so 1 mV at VBL between the two holds is 6 mV at SH
        (0.03 pe), and single frames from the operating point never show it.
-     - VBL is held to 0.1 mV so that SH moves under 1 mV, and every measured frame of the threshold testbench
-       follows a 5 pe frame.
-     - ``threshold`` (5 pe frame ahead of each measured frame), ``frames`` (VBL movement).
+     - The 1 mV limit applies to the movement at SH, so VBL must stay within about 0.12 mV, and every measured
+       frame of the threshold testbench follows a 5 pe frame.
+     - ``threshold`` (5 pe frame ahead of each measured frame). ``frames`` prints the VBL movement and its image
+       at SH (project rows ``vbl_movement`` and ``vbl_at_sh``), both still unmet and pending.
    * - R3
      - The VCM low-pass has a time constant of 32 us or more, so a 20 us reset leaves VCM and the CSA output
        drifting by about 0.06 pe between the holds of the first frames.
