@@ -4,14 +4,6 @@
 .include cells/knitag.spice
 .include benches/sequencer_phases.spice
 
-* supplies through their package resistance
-vavdd avdd_source 0 {vdd}
-ravdd avdd_source AVDD 0.5
-cavdd AVDD 0 1n
-vdvdd dvdd_source 0 {dvdd}
-rdvdd dvdd_source DVDD 0.5
-cdvdd DVDD 0 1n
-
 * logic pins, unused by the phase sources
 rclk CLK 0 1meg
 rrst RST_N 0 1meg
@@ -24,18 +16,4 @@ rdelay3 DELAY3 0 1meg
 rdelay4 DELAY4 0 1meg
 rdelay5 DELAY5 0 1meg
 
-* threshold DAC, bias reference and anode capacitance
-vvth vth_source 0 dc {vth}
-rvth vth_source VTH 200
-cvth VTH 0 10p
-iref 0 IREF 10u
-riref IREF 0 100meg
-cin IN 0 10p
-
-* tester input on PROBE (10 pF and 1 MOhm) and logic load on HIT
-cprobe PROBE 0 10p
-rprobe PROBE 0 1meg
-chit HIT 0 5p
-
-xdut IN VTH IREF PROBE CLK RST_N SYNC TEST DELAY0 DELAY1 DELAY2 DELAY3 DELAY4 DELAY5 HIT
-+ AVDD 0 DVDD 0 knitag
+.include benches/channel_pins.spice

@@ -20,13 +20,7 @@ save v(PROBE) v(xdut.xcore.az_top) v(xdut.hold_pk) v(xdut.az_track) v(xdut.cmp_s
 
 * tester procedure, then the frames at the code it found
 tran 20n $&tester_to
-.include benches/measure/time_probe.control
-let peak = delay_code
-if peak < 4
-  let peak = 4
-end
-alterparam peak_cycle = $&peak
-alterparam test_mode = 0
+.include benches/measure/normal_frames.control
 alterparam c0 = 0
 reset
 tran 20n 6.5u

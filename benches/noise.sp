@@ -38,7 +38,6 @@ rtemperature temperature 0 1meg
 .csparam start={start}
 
 .control
-
 tran 1n 3.5u
 meas tran temperature_c find v(temperature) at=0
 meas tran shaper_base find v(SH) at=$&start

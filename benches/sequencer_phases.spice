@@ -4,11 +4,11 @@
 + AZ_TRACK PK_TRACK TH_SEL CMP_STROBE PROBE_EN HIT DVDD DVSS
 
 * cycle 0 falls 68.5 ns after a SYNC edge, as the sequencer's three stages put it
-.param cycle=25n frame_zero={phase_first + 68.5n} low={dvdd * (1 - test_mode)} high={dvdd * (1 - test_mode)}
-vaz az_a DVSS pulse({dvdd} {dvdd - low} {frame_zero} 100p 100p {(peak_cycle + 6) * cycle - 100p} {frame_period})
-vpk pk_a DVSS pulse({dvdd} {dvdd - low} {frame_zero + peak_cycle * cycle} 100p 100p {6 * cycle - 100p} {frame_period})
-vth th_a DVSS pulse(0 {high} {frame_zero + cycle} 100p 100p {(peak_cycle + 4) * cycle - 100p} {frame_period})
-vstb stb_a DVSS pulse(0 {high} {frame_zero + (peak_cycle + 2) * cycle} 100p 100p {3 * cycle - 100p} {frame_period})
+.param cycle=25n frame_zero={phase_first + 68.5n} swing={dvdd * (1 - test_mode)}
+vaz az_a DVSS pulse({dvdd} {dvdd - swing} {frame_zero} 100p 100p {(peak_cycle + 6) * cycle - 100p} {frame_period})
+vpk pk_a DVSS pulse({dvdd} {dvdd - swing} {frame_zero + peak_cycle * cycle} 100p 100p {6 * cycle - 100p} {frame_period})
+vth th_a DVSS pulse(0 {swing} {frame_zero + cycle} 100p 100p {(peak_cycle + 4) * cycle - 100p} {frame_period})
+vstb stb_a DVSS pulse(0 {swing} {frame_zero + (peak_cycle + 2) * cycle} 100p 100p {3 * cycle - 100p} {frame_period})
 vprobe probe_a DVSS dc {dvdd * test_mode}
 
 * drive the level shifters through kit buffers, as the logic does

@@ -32,13 +32,7 @@ save v(PROBE) v(xdut.dec) v(xdut.hold_pk) v(xdut.xcore.az_top) v(xdut.vbl) v(xdu
 
 * tester procedure, then normal frames at the code it found
 tran 20n $&tester_to
-.include benches/measure/time_probe.control
-let peak = delay_code
-if peak < 4
-  let peak = 4
-end
-alterparam peak_cycle = $&peak
-alterparam test_mode = 0
+.include benches/measure/normal_frames.control
 alterparam test_charge = 0
 alterparam big_charge = 5
 reset

@@ -21,6 +21,16 @@ sets the DELAY pins this way, and the threshold testbench changes the next frame
 a file named after the threshold instead of comparing. Comparisons inside ``let`` use ``gt`` and ``lt``. The
 measurement snippets are tested on signals with known answers, which is how this was found.
 
+**Control vector hidden by a node.** After a transient, ``let half = dvdd / 2`` in the threshold testbench read
+the node voltage v(dvdd) of the transient plot instead of the parameter, and the following measures failed with
+too many arguments. The parameters that the control scripts read are now named apart from every node
+(``logic_supply``, ``analog_supply``).
+
+**Noise terms that do not add up.** The per-device noise terms that ngspice prints for the kit's devices summed to
+80 mV at the shaper output against a total of 0.9 mV at tt, so they cannot give each source's share. The noise
+testbench prints only the total, which agreed with the shaper's and the CSA's own estimates, and the shares stand
+in the pending list.
+
 **Reset never asserted in the sequencer test.** With RST_N low from time zero, Icarus saw no falling edge and the
 flip-flops stayed unknown. The test now starts with RST_N high and pulls it low after 1 ns, as a power-on reset
 does.

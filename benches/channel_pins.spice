@@ -1,0 +1,25 @@
+* Channel pins, loads and supplies shared by both fixtures
+
+* supplies through their package resistance
+vavdd avdd_source 0 {vdd}
+ravdd avdd_source AVDD 0.5
+cavdd AVDD 0 1n
+vdvdd dvdd_source 0 {dvdd}
+rdvdd dvdd_source DVDD 0.5
+cdvdd DVDD 0 1n
+
+* threshold DAC, bias reference and anode capacitance
+vvth vth_source 0 dc {vth}
+rvth vth_source VTH 200
+cvth VTH 0 10p
+iref 0 IREF 10u
+riref IREF 0 100meg
+cin IN 0 10p
+
+* tester input on PROBE (10 pF and 1 MOhm) and logic load on HIT
+cprobe PROBE 0 10p
+rprobe PROBE 0 1meg
+chit HIT 0 5p
+
+xdut IN VTH IREF PROBE CLK RST_N SYNC TEST DELAY0 DELAY1 DELAY2 DELAY3 DELAY4 DELAY5 HIT
++ AVDD 0 DVDD 0 knitag
