@@ -9,7 +9,7 @@ Knitag frames: eight decisions at a 0.3 pe threshold
 .csparam tester_from={tester_from} tester_to={tester_to} logic_supply={dvdd}
 
 * threshold at 0.3 pe, with the VTH scale fixed at typical
-.param alpha_typical=0.952 threshold_pe=0.3 vth={0.2 / alpha_typical * threshold_pe}
+.param threshold_pe=0.3 vth={k_th * threshold_pe}
 
 * anode charge: a 2 pe tester frame, then 0 0.15 0.45 1 5 0 0.2 0.6 pe
 .param pe=0.144p amp={pe / 5n} lead=20n

@@ -7,7 +7,7 @@ Knitag supply power over two normal frames
 .param probe_delay=10n sync_latency=3 tester_from=0.9u tester_to=2.3u
 .csparam sync_first={sync_first} probe_delay={probe_delay} sync_latency={sync_latency}
 .csparam tester_from={tester_from} tester_to={tester_to} logic_supply={dvdd} analog_supply={vdd}
-.param alpha_typical=0.952 vth={0.2 / alpha_typical * 0.3}
+.param vth={k_th * 0.3}
 
 * anode charge: a 2 pe tester frame, then 1 pe and 0 pe
 .param pe=0.144p amp={pe / 5n} lead=20n

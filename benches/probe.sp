@@ -9,7 +9,7 @@ Knitag test mode: probe pin against the shaper at 2 pe
 .param probe_delay=10n sync_latency=3 tester_from={sync_first + 0.4u} tester_to={sync_first + 1.8u}
 .csparam sync_first={sync_first} probe_delay={probe_delay} sync_latency={sync_latency}
 .csparam tester_from={tester_from} tester_to={tester_to} logic_supply={dvdd}
-.param alpha_typical=0.952 vth={0.2 / alpha_typical * 0.3}
+.param vth={k_th * 0.3}
 
 * anode charge: 2 pe in the test frame and in the following normal frame
 .param pe=0.144p amp={pe / 5n} lead=20n

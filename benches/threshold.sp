@@ -12,7 +12,7 @@ Knitag threshold: trip charge at a programmed 0.3 pe by bisection
 .csparam tester_from={tester_from} tester_to={tester_to} logic_supply={dvdd}
 
 * threshold at 0.3 pe, with the VTH scale fixed at typical
-.param alpha_typical=0.952 threshold_pe=0.3 vth={0.2 / alpha_typical * threshold_pe}
+.param threshold_pe=0.3 vth={k_th * threshold_pe}
 .csparam threshold_pe={threshold_pe}
 
 * Every measured frame follows a 5 pe frame by 4 us. Only the measured frames hold and

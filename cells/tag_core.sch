@@ -112,32 +112,32 @@ C {lab_pin.sym} 940 520 0 0 {name=l58 lab=PB}
 C {lab_pin.sym} 980 490 2 0 {name=l59 lab=AVDD}
 C {lab_pin.sym} 980 520 2 0 {name=l60 lab=AVDD}
 T {PMOS reference diode} 900 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1280 520 0 0 {name=M15 l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1300 550 2 0 {name=l61 lab=TAIL}
-C {lab_pin.sym} 1260 520 0 0 {name=l62 lab=PB}
-C {lab_pin.sym} 1300 490 2 0 {name=l63 lab=AVDD}
-C {lab_pin.sym} 1300 520 2 0 {name=l64 lab=AVDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1280 520 0 0 {name=M15 l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1300 490 2 0 {name=l61 lab=TAIL}
+C {lab_pin.sym} 1260 520 0 0 {name=l62 lab=IBIAS}
+C {lab_pin.sym} 1300 550 2 0 {name=l63 lab=AVSS}
+C {lab_pin.sym} 1300 520 2 0 {name=l64 lab=AVSS}
 T {20 uA preamplifier tail} 1220 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 520 0 0 {name=M16 l=1u w=120u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 550 2 0 {name=l65 lab=PAN}
-C {lab_pin.sym} 1580 520 0 0 {name=l66 lab=HOLD_PK}
-C {lab_pin.sym} 1620 490 2 0 {name=l67 lab=TAIL}
-C {lab_pin.sym} 1620 520 2 0 {name=l68 lab=TAIL}
-T {offset, common centroid later} 1540 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 780 0 0 {name=M17 l=1u w=120u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 810 2 0 {name=l69 lab=PAP}
-C {lab_pin.sym} -20 780 0 0 {name=l70 lab=AZ_TOP}
-C {lab_pin.sym} 20 750 2 0 {name=l71 lab=TAIL}
-C {lab_pin.sym} 20 780 2 0 {name=l72 lab=TAIL}
-T {offset, common centroid later} -60 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 320 780 0 0 {name=R1 w=1u l=460u model=rppd body=AVSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 320 750 0 0 {name=l73 lab=PAN}
-C {lab_pin.sym} 320 810 0 0 {name=l74 lab=AVSS}
-T {120 kOhm, gain near 20, 1.2 V output level} 260 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 640 780 0 0 {name=R2 w=1u l=460u model=rppd body=AVSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 640 750 0 0 {name=l75 lab=PAP}
-C {lab_pin.sym} 640 810 0 0 {name=l76 lab=AVSS}
-T {120 kOhm, gain near 20, 1.2 V output level} 580 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 520 0 0 {name=M16 l=1u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 490 2 0 {name=l65 lab=PAN}
+C {lab_pin.sym} 1580 520 0 0 {name=l66 lab=FP}
+C {lab_pin.sym} 1620 550 2 0 {name=l67 lab=TAIL}
+C {lab_pin.sym} 1620 520 2 0 {name=l68 lab=AVSS}
+T {80 um2 for offset, near weak inversion for gain} 1540 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 780 0 0 {name=M17 l=1u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 750 2 0 {name=l69 lab=PAP}
+C {lab_pin.sym} -20 780 0 0 {name=l70 lab=FA}
+C {lab_pin.sym} 20 810 2 0 {name=l71 lab=TAIL}
+C {lab_pin.sym} 20 780 2 0 {name=l72 lab=AVSS}
+T {same as M16} -60 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 320 780 0 0 {name=R1 w=1u l=345u model=rppd body=AVSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 320 750 0 0 {name=l73 lab=AVDD}
+C {lab_pin.sym} 320 810 0 0 {name=l74 lab=PAN}
+T {90 kOhm, gain 16 to 19 over the corners} 260 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 640 780 0 0 {name=R2 w=1u l=345u model=rppd body=AVSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 640 750 0 0 {name=l75 lab=AVDD}
+C {lab_pin.sym} 640 810 0 0 {name=l76 lab=PAP}
+T {same as R1} 580 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 960 780 0 0 {name=M18 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 750 2 0 {name=l77 lab=TS}
 C {lab_pin.sym} 940 780 0 0 {name=l78 lab=STB}
@@ -288,6 +288,34 @@ C {lab_pin.sym} 940 1820 0 0 {name=l174 lab=QB}
 C {lab_pin.sym} 980 1850 2 0 {name=l175 lab=AVSS}
 C {lab_pin.sym} 980 1820 2 0 {name=l176 lab=AVSS}
 T {drives the level_down input} 900 1870 0 0 0.2 0.2 {}
+T {hold followers} -60 1990 0 0 0.3 0.3 {}
+T {The pair's steering moves its common source by hundreds of mV. Constant-current followers,
+each in its own well, keep that off the floating top plates, whose charge then sees only
+nodes that stay put.} -60 2010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2080 0 0 {name=MF1 l=2u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2110 2 0 {name=l177 lab=AVSS}
+C {lab_pin.sym} -20 2080 0 0 {name=l178 lab=AZ_TOP}
+C {lab_pin.sym} 20 2050 2 0 {name=l179 lab=FA}
+C {lab_pin.sym} 20 2080 2 0 {name=l180 lab=FA}
+T {80 um2 for offset, bulk on source} -60 2130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 320 2080 0 0 {name=MF2 l=2u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 340 2110 2 0 {name=l181 lab=AVSS}
+C {lab_pin.sym} 300 2080 0 0 {name=l182 lab=HOLD_PK}
+C {lab_pin.sym} 340 2050 2 0 {name=l183 lab=FP}
+C {lab_pin.sym} 340 2080 2 0 {name=l184 lab=FP}
+T {same as MF1} 260 2130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 640 2080 0 0 {name=MS1 l=4u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 2110 2 0 {name=l185 lab=FA}
+C {lab_pin.sym} 620 2080 0 0 {name=l186 lab=PB}
+C {lab_pin.sym} 660 2050 2 0 {name=l187 lab=AVDD}
+C {lab_pin.sym} 660 2080 2 0 {name=l188 lab=AVDD}
+T {5 uA, long for matching} 580 2130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 2080 0 0 {name=MS2 l=4u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 2110 2 0 {name=l189 lab=FP}
+C {lab_pin.sym} 940 2080 0 0 {name=l190 lab=PB}
+C {lab_pin.sym} 980 2050 2 0 {name=l191 lab=AVDD}
+C {lab_pin.sym} 980 2080 2 0 {name=l192 lab=AVDD}
+T {same as MS1} 900 2130 0 0 0.2 0.2 {}
 T {estimated wire loads} 1880 -80 0 0 0.2 0.2 {}
 C {capa.sym} 1920 0 0 0 {name=Cw_AZ_TOP m=1 value=10f footprint=1206 device="estimated wire load"}
 C {lab_pin.sym} 1920 -30 0 0 {name=lw0a lab=AZ_TOP}
@@ -310,3 +338,9 @@ C {lab_pin.sym} 2520 30 0 0 {name=lw5b lab=AVSS}
 C {capa.sym} 2640 0 0 0 {name=Cw_AZ_BOT m=1 value=10f footprint=1206 device="estimated wire load"}
 C {lab_pin.sym} 2640 -30 0 0 {name=lw6a lab=AZ_BOT}
 C {lab_pin.sym} 2640 30 0 0 {name=lw6b lab=AVSS}
+C {capa.sym} 2760 0 0 0 {name=Cw_FA m=1 value=5f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 2760 -30 0 0 {name=lw7a lab=FA}
+C {lab_pin.sym} 2760 30 0 0 {name=lw7b lab=AVSS}
+C {capa.sym} 2880 0 0 0 {name=Cw_FP m=1 value=5f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 2880 -30 0 0 {name=lw8a lab=FP}
+C {lab_pin.sym} 2880 30 0 0 {name=lw8b lab=AVSS}

@@ -97,7 +97,22 @@ differently after each decision and moved the trip point by about 1 mV. Equal in
 85 C. While the peak hold tracks the pulse, the comparator pair's shared tail and well follow it and pull the
 floating AZ top plate through the AZ-side device's gate capacitance. Tying the pair's well to AVDD halved the
 pull to 89 mV but moved the threshold by 0.019 pe, so it was taken back. The decisions stay right, because the
-pull only follows a peak far above the threshold. The droop row stands open.
+pull only follows a peak far above the threshold.
+
+The inner nodes showed why a saturated pair alone would not do. With the same testbench at 0.35 pe and VTH = 0,
+TAIL moved only 50 mV (1.573 V to 1.623 V) while the pair was still saturated, and AZ_TOP still rose 10.2 mV: the
+120 um2 thick-oxide device adds about 0.5 pF of gate capacitance to the 2 pF plate, so one fifth of every move
+of the common source reaches the held baseline. At 5 pe TAIL went to 2.416 V, PAP to 2.409 V (the AZ-side device
+in triode) and AZ_TOP rose 168 mV. A load that keeps the pair saturated would still leave the common source
+moving by the change of its gate-source voltage from half to full tail current, tens of mV, which is too much.
+
+The fix places a constant-current PMOS follower (40 um by 2 um, 5 uA, bulk on its own source) on each hold and
+drives an NMOS pair (80 um by 1 um, 20 uA tail, 90 kOhm rppd loads to AVDD) from the follower outputs. The
+follower's source moves only with its own gate, so the floating plate sees no node that depends on the
+comparison. The droop testbench now reads 0.005 to 0.023 mV at tt for 0, 0.35 and 5 pe (schematic,
+``signoff sim ... droop --corner tt``), the preamplifier gain is 16 to 19 over the corners, alpha rose from
+0.952 to 0.958 because the followers' gate capacitance is bootstrapped, and the power at tt went from 1.73 mW to
+1.76 mW.
 
 **Probe buffer margin.** The first compensation (4 pF, 1.5 kOhm) gave 49 degrees at ff_hot and 16.5 ns of delay.
 3 pF with 4.5 kOhm gives 69 to 78 degrees and 12.3 ns.
