@@ -5,14 +5,17 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := bias csa opamp tag_core level_up level_down probe_buffer
 CONFIG := signoff/knitag.toml
 CORNERS := tt ss_cold ff_hot
+CROSSINGS := ss_cold_3v6,ff_hot_3v0,ss_cold_bcs,ff_hot_wcs,tt_wcs,tt_bcs
+CROSSING_BENCHES := droop probe stability noise inl threshold frames
 BENCHES := frames threshold inl droop probe power noise stability
 BENCH ?= frames
 CORNER ?= tt
+VIEWS ?= schematic
 
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 COSIM := build/rtl/sequencer_cosim.vvp
 
-.PHONY: all netlists rtl check test-rtl test-benches demo sim corners signoff $(BENCHES) clean
+.PHONY: all netlists rtl check test-rtl test-benches demo plots sim corners crossings signoff $(BENCHES) clean
 
 all: netlists rtl
 
@@ -54,11 +57,26 @@ $(BENCHES): all
 corners: all
 	for corner in $(CORNERS); do signoff sim $(CONFIG) $(BENCH) --corner $$corner || exit 1; done
 
+# Run each block's short testbenches at the corner crossings, outside CI
+crossings: all
+	@mkdir -p build/crossings
+	failed=""; for bench in $(CROSSING_BENCHES); do \
+	  signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 > build/crossings/$$bench.log 2>&1 \
+	    || failed="$$failed $$bench"; \
+	  cat build/crossings/$$bench.log; \
+	done; \
+	test -z "$$failed" || { echo "crossing runs that failed:$$failed"; exit 1; }
+
 # Decide a few frames at typical and plot them
 demo: all
 	python3 -m pip install --quiet matplotlib
 	signoff sim $(CONFIG) frames --corner tt
-	python3 doc/plot_frames.py build/signoff doc/frames_tt.png
+	@mkdir -p build/demo
+	python3 doc/plot_frames.py build/signoff build/demo/frames_tt.png "$(VIEWS)"
+
+# Regenerate the committed plots
+plots: demo
+	cp build/demo/frames_tt.png doc/frames_tt.png
 
 signoff: all
 	signoff run $(CONFIG)

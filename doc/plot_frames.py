@@ -1,5 +1,9 @@
 #!/usr/bin/env python3
-"""Frames plot"""
+"""Frames plot
+
+Generates doc/frames_tt.png, the committed plot of the README, from a typical run of the frames testbench
+(make plots). The main job, make demo, writes its own copy under build/ instead.
+"""
 
 import sys
 from pathlib import Path
@@ -22,7 +26,7 @@ def read(path):
     return time, {name: [row[2 * index + 1] for row in rows] for index, name in enumerate(COLUMNS)}
 
 
-def main(folder, output):
+def main(folder, output, views):
     # Find the typical run of the frames testbench
     found = sorted(Path(folder).glob("**/frames/tt/frames.dat"))
     if not found:
@@ -47,7 +51,7 @@ def main(folder, output):
     logic.set_ylabel("V")
     logic.set_xlabel("time (us)")
     logic.legend(loc="upper right", fontsize=8)
-    figure.suptitle("Knitag frames at tt, 0.3 pe threshold (schematic, frames testbench)", fontsize=10)
+    figure.suptitle(f"Knitag frames at tt, 0.3 pe threshold ({views}, frames testbench)", fontsize=10)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
     print(f"wrote {output}")
@@ -55,4 +59,7 @@ def main(folder, output):
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1], sys.argv[2]))
+    if len(sys.argv) != 4:
+        print("usage: plot_frames.py RUN_FOLDER OUTPUT_PNG VIEWS", file=sys.stderr)
+        sys.exit(2)
+    sys.exit(main(*sys.argv[1:]))
