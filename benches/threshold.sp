@@ -3,8 +3,9 @@ Knitag threshold: trip charge at a programmed 0.3 pe by bisection
 .include benches/channel_phased.spice
 
 * A looser tolerance halves the time points; the trip charge moved by one bisection step
-* (0.0016 pe) against reltol=1e-4 at tt.
-.options reltol=1e-3
+* (0.0016 pe) against reltol=1e-4 at tt. The tighter truncation tolerance keeps the steps short
+* across the strobe edge, which some mismatch samples otherwise crossed in one step or failed on.
+.options reltol=1e-3 trtol=1
 
 * frame timing and tester procedure constants
 .param sync_first=507n probe_delay=10n sync_latency=3 tester_from=0.9u tester_to=2.3u

@@ -130,152 +130,152 @@ C {lab_pin.sym} -20 780 0 0 {name=l70 lab=FA}
 C {lab_pin.sym} 20 810 2 0 {name=l71 lab=TAIL}
 C {lab_pin.sym} 20 780 2 0 {name=l72 lab=AVSS}
 T {same as M16} -60 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 320 780 0 0 {name=R1 w=1u l=345u model=rppd body=AVSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 320 780 0 0 {name=R1 w=1u l=422u model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 750 0 0 {name=l73 lab=AVDD}
 C {lab_pin.sym} 320 810 0 0 {name=l74 lab=PAN}
-T {90 kOhm, gain 16 to 19 over the corners} 260 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 640 780 0 0 {name=R2 w=1u l=345u model=rppd body=AVSS spiceprefix=X b=0 m=1}
+T {110 kOhm, 1.1 V drop sets the latch input's gate drive} 260 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 640 780 0 0 {name=R2 w=1u l=422u model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 750 0 0 {name=l75 lab=AVDD}
 C {lab_pin.sym} 640 810 0 0 {name=l76 lab=PAP}
 T {same as R1} 580 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 780 0 0 {name=M18 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 750 2 0 {name=l77 lab=TS}
-C {lab_pin.sym} 940 780 0 0 {name=l78 lab=STB}
-C {lab_pin.sym} 980 810 2 0 {name=l79 lab=AVSS}
-C {lab_pin.sym} 980 780 2 0 {name=l80 lab=AVSS}
-T {fast regeneration} 900 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1280 780 0 0 {name=M19 l=0.5u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 750 2 0 {name=l81 lab=X1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 780 0 0 {name=M18 l=0.45u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 810 2 0 {name=l77 lab=TS}
+C {lab_pin.sym} 940 780 0 0 {name=l78 lab=STBB}
+C {lab_pin.sym} 980 750 2 0 {name=l79 lab=AVDD}
+C {lab_pin.sym} 980 780 2 0 {name=l80 lab=AVDD}
+T {strobe switch, wide to keep TS near AVDD} 900 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1280 780 0 0 {name=M19 l=0.5u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1300 810 2 0 {name=l81 lab=X1}
 C {lab_pin.sym} 1260 780 0 0 {name=l82 lab=PAP}
-C {lab_pin.sym} 1300 810 2 0 {name=l83 lab=TS}
-C {lab_pin.sym} 1300 780 2 0 {name=l84 lab=AVSS}
-T {offset under the preamp gain} 1220 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 780 0 0 {name=M20 l=0.5u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 750 2 0 {name=l85 lab=X2}
+C {lab_pin.sym} 1300 750 2 0 {name=l83 lab=TS}
+C {lab_pin.sym} 1300 780 2 0 {name=l84 lab=TS}
+T {strong enough to outrun the strobe kickback} 1220 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 780 0 0 {name=M20 l=0.5u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 810 2 0 {name=l85 lab=X2}
 C {lab_pin.sym} 1580 780 0 0 {name=l86 lab=PAN}
-C {lab_pin.sym} 1620 810 2 0 {name=l87 lab=TS}
-C {lab_pin.sym} 1620 780 2 0 {name=l88 lab=AVSS}
-T {offset under the preamp gain} 1540 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1040 0 0 {name=M21 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1010 2 0 {name=l89 lab=LN}
+C {lab_pin.sym} 1620 750 2 0 {name=l87 lab=TS}
+C {lab_pin.sym} 1620 780 2 0 {name=l88 lab=TS}
+T {same as M19} 1540 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1040 0 0 {name=M21 l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1070 2 0 {name=l89 lab=LN}
 C {lab_pin.sym} -20 1040 0 0 {name=l90 lab=LP}
-C {lab_pin.sym} 20 1070 2 0 {name=l91 lab=X1}
-C {lab_pin.sym} 20 1040 2 0 {name=l92 lab=AVSS}
+C {lab_pin.sym} 20 1010 2 0 {name=l91 lab=X1}
+C {lab_pin.sym} 20 1040 2 0 {name=l92 lab=AVDD}
 T {regeneration} -60 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 320 1040 0 0 {name=M22 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 1010 2 0 {name=l93 lab=LP}
+C {sg13g2_pr/sg13_hv_pmos.sym} 320 1040 0 0 {name=M22 l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 340 1070 2 0 {name=l93 lab=LP}
 C {lab_pin.sym} 300 1040 0 0 {name=l94 lab=LN}
-C {lab_pin.sym} 340 1070 2 0 {name=l95 lab=X2}
-C {lab_pin.sym} 340 1040 2 0 {name=l96 lab=AVSS}
+C {lab_pin.sym} 340 1010 2 0 {name=l95 lab=X2}
+C {lab_pin.sym} 340 1040 2 0 {name=l96 lab=AVDD}
 T {regeneration} 260 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 1040 0 0 {name=M23 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 1070 2 0 {name=l97 lab=LN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 640 1040 0 0 {name=M23 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 1010 2 0 {name=l97 lab=LN}
 C {lab_pin.sym} 620 1040 0 0 {name=l98 lab=LP}
-C {lab_pin.sym} 660 1010 2 0 {name=l99 lab=AVDD}
-C {lab_pin.sym} 660 1040 2 0 {name=l100 lab=AVDD}
+C {lab_pin.sym} 660 1070 2 0 {name=l99 lab=AVSS}
+C {lab_pin.sym} 660 1040 2 0 {name=l100 lab=AVSS}
 T {regeneration} 580 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 960 1040 0 0 {name=M24 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 1070 2 0 {name=l101 lab=LP}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 1040 0 0 {name=M24 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 1010 2 0 {name=l101 lab=LP}
 C {lab_pin.sym} 940 1040 0 0 {name=l102 lab=LN}
-C {lab_pin.sym} 980 1010 2 0 {name=l103 lab=AVDD}
-C {lab_pin.sym} 980 1040 2 0 {name=l104 lab=AVDD}
+C {lab_pin.sym} 980 1070 2 0 {name=l103 lab=AVSS}
+C {lab_pin.sym} 980 1040 2 0 {name=l104 lab=AVSS}
 T {regeneration} 900 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1280 1040 0 0 {name=M25 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1300 1070 2 0 {name=l105 lab=LN}
-C {lab_pin.sym} 1260 1040 0 0 {name=l106 lab=STB}
-C {lab_pin.sym} 1300 1010 2 0 {name=l107 lab=AVDD}
-C {lab_pin.sym} 1300 1040 2 0 {name=l108 lab=AVDD}
-T {reset while STB is low} 1220 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1040 0 0 {name=M26 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 1070 2 0 {name=l109 lab=LP}
-C {lab_pin.sym} 1580 1040 0 0 {name=l110 lab=STB}
-C {lab_pin.sym} 1620 1010 2 0 {name=l111 lab=AVDD}
-C {lab_pin.sym} 1620 1040 2 0 {name=l112 lab=AVDD}
-T {reset while STB is low} 1540 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1300 0 0 {name=M27 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1330 2 0 {name=l113 lab=X1}
-C {lab_pin.sym} -20 1300 0 0 {name=l114 lab=STB}
-C {lab_pin.sym} 20 1270 2 0 {name=l115 lab=AVDD}
-C {lab_pin.sym} 20 1300 2 0 {name=l116 lab=AVDD}
-T {reset while STB is low} -60 1350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 320 1300 0 0 {name=M28 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 1330 2 0 {name=l117 lab=X2}
-C {lab_pin.sym} 300 1300 0 0 {name=l118 lab=STB}
-C {lab_pin.sym} 340 1270 2 0 {name=l119 lab=AVDD}
-C {lab_pin.sym} 340 1300 2 0 {name=l120 lab=AVDD}
-T {reset while STB is low} 260 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1280 1040 0 0 {name=M25 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1300 1010 2 0 {name=l105 lab=LN}
+C {lab_pin.sym} 1260 1040 0 0 {name=l106 lab=STBB}
+C {lab_pin.sym} 1300 1070 2 0 {name=l107 lab=AVSS}
+C {lab_pin.sym} 1300 1040 2 0 {name=l108 lab=AVSS}
+T {reset while the strobe is off} 1220 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1040 0 0 {name=M26 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1010 2 0 {name=l109 lab=LP}
+C {lab_pin.sym} 1580 1040 0 0 {name=l110 lab=STBB}
+C {lab_pin.sym} 1620 1070 2 0 {name=l111 lab=AVSS}
+C {lab_pin.sym} 1620 1040 2 0 {name=l112 lab=AVSS}
+T {reset while the strobe is off} 1540 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1300 0 0 {name=M27 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1270 2 0 {name=l113 lab=X1}
+C {lab_pin.sym} -20 1300 0 0 {name=l114 lab=STBB}
+C {lab_pin.sym} 20 1330 2 0 {name=l115 lab=AVSS}
+C {lab_pin.sym} 20 1300 2 0 {name=l116 lab=AVSS}
+T {reset while the strobe is off} -60 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 320 1300 0 0 {name=M28 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 1270 2 0 {name=l117 lab=X2}
+C {lab_pin.sym} 300 1300 0 0 {name=l118 lab=STBB}
+C {lab_pin.sym} 340 1330 2 0 {name=l119 lab=AVSS}
+C {lab_pin.sym} 340 1300 2 0 {name=l120 lab=AVSS}
+T {reset while the strobe is off} 260 1350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 640 1300 0 0 {name=M29 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 1330 2 0 {name=l121 lab=SET}
-C {lab_pin.sym} 620 1300 0 0 {name=l122 lab=LN}
+C {lab_pin.sym} 660 1330 2 0 {name=l121 lab=SETB}
+C {lab_pin.sym} 620 1300 0 0 {name=l122 lab=LP}
 C {lab_pin.sym} 660 1270 2 0 {name=l123 lab=AVDD}
 C {lab_pin.sym} 660 1300 2 0 {name=l124 lab=AVDD}
 T {equal loads on LN and LP in either state} 580 1350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 960 1300 0 0 {name=M30 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 1270 2 0 {name=l125 lab=SET}
-C {lab_pin.sym} 940 1300 0 0 {name=l126 lab=LN}
+C {lab_pin.sym} 980 1270 2 0 {name=l125 lab=SETB}
+C {lab_pin.sym} 940 1300 0 0 {name=l126 lab=LP}
 C {lab_pin.sym} 980 1330 2 0 {name=l127 lab=AVSS}
 C {lab_pin.sym} 980 1300 2 0 {name=l128 lab=AVSS}
 T {equal loads on LN and LP in either state} 900 1350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1280 1300 0 0 {name=M31 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1300 1330 2 0 {name=l129 lab=RST}
-C {lab_pin.sym} 1260 1300 0 0 {name=l130 lab=LP}
+C {lab_pin.sym} 1300 1330 2 0 {name=l129 lab=RSTB}
+C {lab_pin.sym} 1260 1300 0 0 {name=l130 lab=LN}
 C {lab_pin.sym} 1300 1270 2 0 {name=l131 lab=AVDD}
 C {lab_pin.sym} 1300 1300 2 0 {name=l132 lab=AVDD}
 T {equal loads on LN and LP in either state} 1220 1350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1300 0 0 {name=M32 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 1270 2 0 {name=l133 lab=RST}
-C {lab_pin.sym} 1580 1300 0 0 {name=l134 lab=LP}
+C {lab_pin.sym} 1620 1270 2 0 {name=l133 lab=RSTB}
+C {lab_pin.sym} 1580 1300 0 0 {name=l134 lab=LN}
 C {lab_pin.sym} 1620 1330 2 0 {name=l135 lab=AVSS}
 C {lab_pin.sym} 1620 1300 2 0 {name=l136 lab=AVSS}
 T {equal loads on LN and LP in either state} 1540 1350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1560 0 0 {name=M33 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1590 2 0 {name=l137 lab=PQ}
-C {lab_pin.sym} -20 1560 0 0 {name=l138 lab=RST}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1560 0 0 {name=M33 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1590 2 0 {name=l137 lab=Q}
+C {lab_pin.sym} -20 1560 0 0 {name=l138 lab=SETB}
 C {lab_pin.sym} 20 1530 2 0 {name=l139 lab=AVDD}
 C {lab_pin.sym} 20 1560 2 0 {name=l140 lab=AVDD}
-T {series pair, twice the width} -60 1610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 320 1560 0 0 {name=M34 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {NAND latch} -60 1610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 320 1560 0 0 {name=M34 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 1590 2 0 {name=l141 lab=Q}
 C {lab_pin.sym} 300 1560 0 0 {name=l142 lab=QB}
-C {lab_pin.sym} 340 1530 2 0 {name=l143 lab=PQ}
+C {lab_pin.sym} 340 1530 2 0 {name=l143 lab=AVDD}
 C {lab_pin.sym} 340 1560 2 0 {name=l144 lab=AVDD}
-T {series pair, twice the width} 260 1610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 640 1560 0 0 {name=M35 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {NAND latch} 260 1610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 640 1560 0 0 {name=M35 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 1530 2 0 {name=l145 lab=Q}
-C {lab_pin.sym} 620 1560 0 0 {name=l146 lab=RST}
-C {lab_pin.sym} 660 1590 2 0 {name=l147 lab=AVSS}
+C {lab_pin.sym} 620 1560 0 0 {name=l146 lab=SETB}
+C {lab_pin.sym} 660 1590 2 0 {name=l147 lab=NQ}
 C {lab_pin.sym} 660 1560 2 0 {name=l148 lab=AVSS}
-T {minimum logic} 580 1610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 1560 0 0 {name=M36 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 1530 2 0 {name=l149 lab=Q}
+T {series pair, twice the width} 580 1610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 1560 0 0 {name=M36 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 1530 2 0 {name=l149 lab=NQ}
 C {lab_pin.sym} 940 1560 0 0 {name=l150 lab=QB}
 C {lab_pin.sym} 980 1590 2 0 {name=l151 lab=AVSS}
 C {lab_pin.sym} 980 1560 2 0 {name=l152 lab=AVSS}
-T {minimum logic} 900 1610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1280 1560 0 0 {name=M37 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1300 1590 2 0 {name=l153 lab=PQB}
-C {lab_pin.sym} 1260 1560 0 0 {name=l154 lab=SET}
+T {series pair, twice the width} 900 1610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1280 1560 0 0 {name=M37 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1300 1590 2 0 {name=l153 lab=QB}
+C {lab_pin.sym} 1260 1560 0 0 {name=l154 lab=RSTB}
 C {lab_pin.sym} 1300 1530 2 0 {name=l155 lab=AVDD}
 C {lab_pin.sym} 1300 1560 2 0 {name=l156 lab=AVDD}
-T {series pair, twice the width} 1220 1610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1560 0 0 {name=M38 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {NAND latch} 1220 1610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1560 0 0 {name=M38 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 1590 2 0 {name=l157 lab=QB}
 C {lab_pin.sym} 1580 1560 0 0 {name=l158 lab=Q}
-C {lab_pin.sym} 1620 1530 2 0 {name=l159 lab=PQB}
+C {lab_pin.sym} 1620 1530 2 0 {name=l159 lab=AVDD}
 C {lab_pin.sym} 1620 1560 2 0 {name=l160 lab=AVDD}
-T {series pair, twice the width} 1540 1610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1820 0 0 {name=M39 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {NAND latch} 1540 1610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1820 0 0 {name=M39 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1790 2 0 {name=l161 lab=QB}
-C {lab_pin.sym} -20 1820 0 0 {name=l162 lab=SET}
-C {lab_pin.sym} 20 1850 2 0 {name=l163 lab=AVSS}
+C {lab_pin.sym} -20 1820 0 0 {name=l162 lab=RSTB}
+C {lab_pin.sym} 20 1850 2 0 {name=l163 lab=NQB}
 C {lab_pin.sym} 20 1820 2 0 {name=l164 lab=AVSS}
-T {minimum logic} -60 1870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 320 1820 0 0 {name=M40 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 1790 2 0 {name=l165 lab=QB}
+T {series pair, twice the width} -60 1870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 320 1820 0 0 {name=M40 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 1790 2 0 {name=l165 lab=NQB}
 C {lab_pin.sym} 300 1820 0 0 {name=l166 lab=Q}
 C {lab_pin.sym} 340 1850 2 0 {name=l167 lab=AVSS}
 C {lab_pin.sym} 340 1820 2 0 {name=l168 lab=AVSS}
-T {minimum logic} 260 1870 0 0 0.2 0.2 {}
+T {series pair, twice the width} 260 1870 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 640 1820 0 0 {name=M41 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 1850 2 0 {name=l169 lab=DEC_H}
 C {lab_pin.sym} 620 1820 0 0 {name=l170 lab=QB}

@@ -114,6 +114,24 @@ comparison. The droop testbench now reads 0.005 to 0.023 mV at tt for 0, 0.35 an
 0.952 to 0.958 because the followers' gate capacitance is bootstrapped, and the power at tt went from 1.73 mW to
 1.76 mW.
 
+**Latch decided against a 0.3 V input.** With the NMOS preamplifier, 3 of 16 threshold samples at tt read
+-0.10 pe. In one of them the second bisection frame (0.2 pe, 19 mV below the threshold) decided a hit although
+PAP sat 0.32 V below PAN at the strobe. The preamplifier outputs now sit about 0.9 V below AVDD, so the NMOS
+latch inputs M19 and M20 had 2.4 V of gate drive, went into triode as X1 and X2 fell, and left the decision to
+the mismatch of the cross-coupled pair (LN and LP hung near 1.4 V for 1 ns before they split). The latch is now
+mirrored: PMOS inputs from a PMOS strobe switch, NMOS cross-coupled pair and resets, and a NAND latch behind
+the two inverters. Its inputs see AVDD less the load drop, 1.1 V with 110 kOhm loads, whatever the supply, so
+they stay saturated at every corner. The same sample then read -0.009 pe.
+
+**Threshold runs stopped at the strobe edge.** With the mirrored latch, 8 of 48 threshold samples ended with
+"timestep too small, trouble with node avdd" at or just after the rising edge of the strobe phase source,
+while every node was quiet and the steps had grown to 15 ns. Slower phase-source edges (500 ps) and a 1 TOhm
+shunt on every node each moved the failures to other samples, method=trap stalled, and reltol=1e-4 finished
+them at several times the run time. The step was the cause: with reltol=1e-3 the solver reached the strobe edge
+with 15 ns steps and could cross it in one. The threshold testbench now sets trtol=1 (the default is 7), and
+the seven samples that had failed finish with trip charges in line with the rest, at about 50 s a sample at tt
+against 30 s.
+
 **Probe buffer margin.** The first compensation (4 pF, 1.5 kOhm) gave 49 degrees at ff_hot and 16.5 ns of delay.
 3 pF with 4.5 kOhm gives 69 to 78 degrees and 12.3 ns.
 
