@@ -1,12 +1,4 @@
-* Channel pins, loads and supplies shared by both fixtures
-
-* supplies through their package resistance
-vavdd avdd_source 0 {vdd}
-ravdd avdd_source AVDD 0.5
-cavdd AVDD 0 1n
-vdvdd dvdd_source 0 {dvdd}
-rdvdd dvdd_source DVDD 0.5
-cdvdd DVDD 0 1n
+* Channel pins and loads shared by the fixtures
 
 * threshold DAC, bias reference and anode capacitance
 * The VTH scale is k_th = 200 mV / alpha, with alpha fixed at its typical value.
