@@ -16,19 +16,21 @@ Knitag frames: eight decisions at a 0.3 pe threshold
 .param q0=2 q1=0 q2=0.15 q3=0.45 q4=1 q5=5 q6=0 q7=0.2 q8=0.6
 .param t0={sync_first + lead} t1={t0 + 4u} t2={t1 + 4u} t3={t2 + 4u} t4={t3 + 4u}
 .param t5={t4 + 4u} t6={t5 + 4u} t7={t6 + 4u} t8={t7 + 4u}
-iin IN 0 pwl(0 0
-+ {t0} 0 {t0 + 1n} {q0 * amp} {t0 + 5n} {q0 * amp} {t0 + 6n} 0
-+ {t1} 0 {t1 + 1n} {q1 * amp} {t1 + 5n} {q1 * amp} {t1 + 6n} 0
-+ {t2} 0 {t2 + 1n} {q2 * amp} {t2 + 5n} {q2 * amp} {t2 + 6n} 0
-+ {t3} 0 {t3 + 1n} {q3 * amp} {t3 + 5n} {q3 * amp} {t3 + 6n} 0
-+ {t4} 0 {t4 + 1n} {q4 * amp} {t4 + 5n} {q4 * amp} {t4 + 6n} 0
-+ {t5} 0 {t5 + 1n} {q5 * amp} {t5 + 5n} {q5 * amp} {t5 + 6n} 0
-+ {t6} 0 {t6 + 1n} {q6 * amp} {t6 + 5n} {q6 * amp} {t6 + 6n} 0
-+ {t7} 0 {t7 + 1n} {q7 * amp} {t7 + 5n} {q7 * amp} {t7 + 6n} 0
-+ {t8} 0 {t8 + 1n} {q8 * amp} {t8 + 5n} {q8 * amp} {t8 + 6n} 0)
+* Each pulse has a source of its own. A PWL source sets its next corner only when a step lands exactly
+* on the last one, so one missed corner leaves every later pulse to coarse steps and loses charge.
+iin0 IN 0 pulse(0 {q0 * amp} {t0} 1n 1n 4n 1)
+iin1 IN 0 pulse(0 {q1 * amp} {t1} 1n 1n 4n 1)
+iin2 IN 0 pulse(0 {q2 * amp} {t2} 1n 1n 4n 1)
+iin3 IN 0 pulse(0 {q3 * amp} {t3} 1n 1n 4n 1)
+iin4 IN 0 pulse(0 {q4 * amp} {t4} 1n 1n 4n 1)
+iin5 IN 0 pulse(0 {q5 * amp} {t5} 1n 1n 4n 1)
+iin6 IN 0 pulse(0 {q6 * amp} {t6} 1n 1n 4n 1)
+iin7 IN 0 pulse(0 {q7 * amp} {t7} 1n 1n 4n 1)
+iin8 IN 0 pulse(0 {q8 * amp} {t8} 1n 1n 4n 1)
 .param last_stage_gain=9
 .csparam last_stage_gain={last_stage_gain}
-.csparam q1={q1} q2={q2} q3={q3} q4={q4} q5={q5} q6={q6} q7={q7} q8={q8} threshold_pe={threshold_pe}
+.csparam q1={q1} q2={q2} q3={q3} q4={q4} q5={q5} q6={q6} q7={q7} q8={q8}
+.csparam threshold_pe={threshold_pe} pulse_lead={lead}
 
 .control
 save v(HIT) v(PROBE) v(xdut.sh) v(xdut.vbl) v(xdut.hold_pk) v(xdut.xcore.az_top) v(xdut.az_track)
@@ -39,6 +41,7 @@ tran 20n 36.4u
 delete all
 resume
 
+compose charges values $&q1 $&q2 $&q3 $&q4 $&q5 $&q6 $&q7 $&q8
 .include benches/measure/judge_frames.control
 let big_start = sync_first + 20u
 .include benches/measure/vbl_movement.control

@@ -246,32 +246,40 @@ let charge = vector(6)
 class FrameJudgement(unittest.TestCase):
     """A frame is wrong when HIT disagrees with the charge or no strobe occurs"""
 
-    charges = [0, 0.15, 0.45, 1, 5, 0, 0.2, 0.6]
+    frames_charges = [0, 0.15, 0.45, 1, 5, 0, 0.2, 0.6]
+    overload_charges = [20, 0.45, 0.15, 50, 0.45, 0.15, 100, 0.45, 0.15]
 
-    def judge(self, hits, strobed):
+    def deck(self, charges, hits, strobed, hit_node="HIT", compose=True, pulsed=None):
         sync_first = 0.507e-6
+        pulsed = [True] * len(charges) if pulsed is None else pulsed
+        anode = "".join(
+            f"iin{frame} anode 0 pulse(0 1u {sync_first + 4e-6 * (frame + 1) + 20e-9:.6e} 1n 1n 4n 1)\n"
+            for frame, on in enumerate(pulsed) if on)
         az, pk, strobe = frame_phases(sync_first, [frame + 1 for frame, on in enumerate(strobed) if on])
         hit = [(0, 0.0)]
         for frame, level in enumerate(hits):
             change = sync_first + 4e-6 * (frame + 1) + 1.1e-6
             hit += [(change, hit[-1][1]), (change + 1e-9, 1.2 * level)]
-        charges = " ".join(f"q{frame + 1}={charge}" for frame, charge in enumerate(self.charges))
-        deck = f"""frame judgement
-.param sync_first=507n dvdd=1.2 threshold_pe=0.3 {charges}
-.csparam sync_first={{sync_first}} logic_supply={{dvdd}} threshold_pe={{threshold_pe}}
-.csparam {" ".join(f"q{frame}={{q{frame}}}" for frame in range(1, 9))}
+        stop = sync_first + 4e-6 * (len(charges) + 1)
+        listed = f"compose charges values {' '.join(str(charge) for charge in charges)}\n" if compose else ""
+        return f"""frame judgement
+.param sync_first=507n dvdd=1.2 threshold_pe=0.3 lead=20n
+.csparam sync_first={{sync_first}} logic_supply={{dvdd}} threshold_pe={{threshold_pe}} pulse_lead={{lead}}
 .subckt fake
-vstb cmp_strobe 0 {pwl(strobe + [(0, 0.0)], 37e-6)}
+vstb cmp_strobe 0 {pwl(strobe + [(0, 0.0)], stop + 1e-6)}
 .ends
 xdut fake
-vhit HIT 0 {pwl(hit, 37e-6)}
+vhit {hit_node} 0 {pwl(hit, stop + 1e-6)}
+{anode}ranode anode 0 1k
 .control
-tran 2n 36.4u
-{snippet("judge_frames")}
+tran 2n {stop:.6e}
+{listed}{snippet("judge_frames")}
 .endc
 .end
 """
-        values, output = run(deck)
+
+    def judge(self, hits, strobed, charges=None):
+        values, output = run(self.deck(charges or self.frames_charges, hits, strobed))
         self.assertIn("wrong_decisions", values, output)
         return values["wrong_decisions"]
 
@@ -287,6 +295,42 @@ tran 2n 36.4u
     def test_missing_strobe(self):
         print("frame judgement: no decision in frame 6", flush=True)
         self.assertEqual(self.judge([0, 0, 1, 1, 1, 0, 0, 1], [True] * 5 + [False] + [True] * 2), 1)
+
+    def test_overload_frames_right(self):
+        print("frame judgement: nine overload frames, all right", flush=True)
+        self.assertEqual(self.judge([1, 1, 0] * 3, [True] * 9, self.overload_charges), 0)
+
+    def test_overload_frames_wrong_in_both_orders(self):
+        print("frame judgement: blinded frames early and late", flush=True)
+        early = self.judge([1, 0, 0, 1, 1, 0, 1, 1, 0], [True] * 9, self.overload_charges)
+        late = self.judge([1, 1, 0, 1, 1, 0, 1, 0, 1], [True] * 9, self.overload_charges)
+        self.assertEqual(early, 1)
+        self.assertEqual(late, 2)
+
+    def test_overload_frame_without_hit_or_strobe(self):
+        print("frame judgement: overload frame missed, last frame undecided", flush=True)
+        hits = [0, 1, 0, 1, 1, 0, 1, 1, 0]
+        self.assertEqual(self.judge(hits, [True] * 8 + [False], self.overload_charges), 2)
+
+    def test_missing_hit_node_fails(self):
+        print("frame judgement: missing HIT node", flush=True)
+        deck = self.deck(self.frames_charges, [0] * 8, [True] * 8, hit_node="NOHIT")
+        values, output = run(deck)
+        self.assertNotIn("wrong_decisions", values, output)
+        self.assertTrue(ERROR.search(output), "a missing HIT node gave no error")
+
+    def test_unresolved_pulse_fails(self):
+        print("frame judgement: anode pulse of frame 4 stepped over", flush=True)
+        pulsed = [True] * 3 + [False] + [True] * 4
+        values, output = run(self.deck(self.frames_charges, [0, 0, 1, 1, 1, 0, 0, 1], [True] * 8, pulsed=pulsed))
+        self.assertNotIn("wrong_decisions", values, output)
+        self.assertIn("1 anode pulses unresolved", output)
+
+    def test_missing_charges_fails(self):
+        print("frame judgement: no charges listed", flush=True)
+        values, output = run(self.deck(self.frames_charges, [0] * 8, [True] * 8, compose=False))
+        self.assertNotIn("wrong_decisions", values, output)
+        self.assertTrue(ERROR.search(output), "a missing charge list gave no error")
 
 
 class VblMovement(unittest.TestCase):
