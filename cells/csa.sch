@@ -173,12 +173,18 @@ C {sg13g2_pr/rppd.sym} 1300 880 0 0 {name=RF w=0.5u l=120.9u model=rppd body=AVS
 C {lab_pin.sym} 1300 850 0 0 {name=l101 lab=IN}
 C {lab_pin.sym} 1300 910 0 0 {name=l102 lab=FB}
 T {1 MOhm, 1.5 us with CF} 1260 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1100 0 0 {name=MCL l=6u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1100 0 0 {name=MCL l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1070 0 0 {name=l103 lab=FB}
 C {lab_pin.sym} -20 1100 0 0 {name=l104 lab=IN}
 C {lab_pin.sym} 20 1130 0 0 {name=l105 lab=IN}
-C {lab_pin.sym} 20 1100 0 0 {name=l106 lab=FB}
-T {weak diode, opens beyond 6 pe} -40 1150 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1100 0 0 {name=l106 lab=AVDD}
+T {well on AVDD, opens beyond 1.1 V} -40 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 1100 0 0 {name=MSU l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 1070 0 0 {name=l107 lab=PBC}
+C {lab_pin.sym} 240 1100 0 0 {name=l108 lab=IBIAS}
+C {lab_pin.sym} 280 1130 0 0 {name=l109 lab=VCN}
+C {lab_pin.sym} 280 1100 0 0 {name=l110 lab=AVSS}
+T {start-up, off once VCN is above IBIAS} 220 1150 0 0 0.2 0.2 {}
 T {estimated wire loads} 1580 -80 0 0 0.2 0.2 {}
 C {capa.sym} 1620 0 0 0 {name=Cw_IN m=1 value=50f footprint=1206 device="estimated wire load"}
 C {lab_pin.sym} 1620 -30 0 0 {name=lw0a lab=IN}
