@@ -165,10 +165,10 @@ C {lab_pin.sym} 760 880 0 0 {name=l96 lab=NB}
 C {lab_pin.sym} 800 910 0 0 {name=l97 lab=OUT}
 C {lab_pin.sym} 800 880 0 0 {name=l98 lab=AVDD}
 T {matches MP10} 740 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 880 0 0 {name=CF model=cap_cmim w=31.62u l=31.62u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 880 0 0 {name=CF model=cap_cmim w=31.72u l=31.72u m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 850 0 0 {name=l99 lab=IN}
 C {lab_pin.sym} 1040 910 0 0 {name=l100 lab=FB}
-T {1.5 pF, 96 mV/pe} 1000 930 0 0 0.2 0.2 {}
+T {1.51 pF, keeps Rf Cf at the 1.5 us of Rpz Cpz} 1000 930 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1300 880 0 0 {name=RF w=0.5u l=120.9u model=rppd body=AVSS spiceprefix=X b=15 m=1}
 C {lab_pin.sym} 1300 850 0 0 {name=l101 lab=IN}
 C {lab_pin.sym} 1300 910 0 0 {name=l102 lab=FB}
