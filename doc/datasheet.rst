@@ -76,13 +76,56 @@ The threshold scale is k_th = 200 mV / alpha, with alpha = 0.952 fixed at the ty
 k_th = 210 mV/pe and a 0.3 pe threshold is VTH = 63.0 mV. Keep VTH on a low-impedance source (the testbenches
 use 200 Ohm and 10 pF at the pin), because the AZ capacitor's 2 pF is switched onto it at cycle 1.
 
+Overload
+--------
+
+A pulse of up to 100 pe is decided as a hit and leaves the next frame deciding correctly.
+A PMOS clamp across the CSA feedback capacitor opens beyond about 11 pe and returns the CSA input to VCM within
+1 us of a 100 pe pulse. The ``overload`` testbench checks 20, 50 and 100 pe frames, each followed by 0.45 pe
+and 0.15 pe, and a 0.15 pe frame right after 100 pe, at tt, ss_cold and ff_hot (schematic,
+``signoff sim signoff/knitag.toml overload --corner tt``, and the same at ss_cold and ff_hot).
+
 Power-up and reset
 ------------------
 
-VCM and VBL are filtered by rhigh and cap_cmim low-pass sections of about 60 us at typical and 83 us at the
-slow corner (rhigh +25%, cap_cmim +10%). You must hold RST_N low for at least 1 ms after AVDD reaches 3.0 V,
-which is ten time constants at the slow corner, so that the baseline no longer drifts between the two holds
-of the first frame. No testbench checks power-up yet.
+You must hold RST_N low until 1.1 ms after AVDD reaches 3.0 V. Ten time constants of the VCM and VBLREF
+low-passes at the slow corner come to 1.02 ms, and 1.1 ms rounds that up, so that the baseline no longer
+drifts between the two holds of a frame. DVDD must be inside its range before RST_N rises, and either supply
+can come up first. CLK need not run while RST_N is low, because the sequencer is held in asynchronous reset.
+The first SYNC edge can come 300 ns after RST_N rises, and that first frame is the one in which you run the
+tester procedure below.
+
+Both low-passes are an rhigh resistor (0.5 um wide, 2028.5 um long with its 14 bends) into 6,667 um2 of
+cap_cmim. At the slow corner (ss, 3.0 V, -20 C, rhigh and cap_cmim wcs) the resistor is 1700 ohm/sq times
+2028.5 um / 0.42 um of effective width, raised by 11.3% at -20 C through its -2300 ppm/K coefficient, which
+gives 9.14 MOhm, and the capacitor is 11.0 pF, so the schematic values give 100.6 us. With the gates of the
+CSA and the VBL buffer on them, the two sections read as follows (schematic, ``signoff sim signoff/knitag.toml
+vcm_filter --corner ss_cold,tt,ff_hot``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VCM
+     - VBLREF
+     - Ten time constants
+   * - tt
+     - 67.0 us
+     - 66.7 us
+     - 0.67 ms
+   * - ss_cold
+     - 102.3 us
+     - 101.9 us
+     - 1.02 ms
+   * - ff_hot
+     - 39.6 us
+     - 39.4 us
+     - 0.40 ms
+
+The ``power_up`` testbench ramps each supply from 0 V over 10 us, DVDD first and DVDD last, holds RST_N for
+1.1 ms, sends the first SYNC 307 ns after RST_N rises and decides frames of 0.45 and 0.15 pe correctly from
+the next frame on at tt, ss_cold and ff_hot (schematic,
+``signoff sim signoff/knitag.toml power_up --corner tt``, and the same at ss_cold and ff_hot).
 
 Tester procedure
 ----------------

@@ -372,6 +372,57 @@ let big_start = sync_first + 20u
         self.assertAlmostEqual(dip, 0.7, delta=0.01)
 
 
+class LowPass(unittest.TestCase):
+    """Time constant of each reference low-pass from its corner, ten of the slower printed"""
+
+    def deck(self, vcm_tau, vblref_tau, vcm_node="vcm"):
+        return f"""two known low-passes
+.subckt bias
+vref vref 0 dc 1 ac 1
+.ends
+.subckt fake
+xbias bias
+rvcm xbias.vref {vcm_node} 1meg
+cvcm {vcm_node} 0 {vcm_tau / 1e6}
+rvblref xbias.vref vblref 1meg
+cvblref vblref 0 {vblref_tau / 1e6}
+.ends
+xdut fake
+.control
+ac dec 100 10 100k
+{snippet("low_pass")}
+.endc
+.end
+"""
+
+    def measure(self, vcm_tau, vblref_tau):
+        values, output = run(self.deck(vcm_tau, vblref_tau))
+        self.assertIn("ten_tau_us", values, output)
+        return values
+
+    def test_known_filters_in_both_orders(self):
+        print("low-pass: 60 and 83 us, both orders", flush=True)
+        first = self.measure(60e-6, 83e-6)
+        second = self.measure(83e-6, 60e-6)
+        self.assertAlmostEqual(first["vcm_tau_us"], 60.0, delta=0.3)
+        self.assertAlmostEqual(first["vblref_tau_us"], 83.0, delta=0.4)
+        self.assertAlmostEqual(first["ten_tau_us"], 830.0, delta=4)
+        self.assertAlmostEqual(second["vcm_tau_us"], 83.0, delta=0.4)
+        self.assertAlmostEqual(second["ten_tau_us"], 830.0, delta=4)
+
+    def test_missing_filter_node_fails(self):
+        print("low-pass: missing VCM node", flush=True)
+        values, output = run(self.deck(60e-6, 83e-6, vcm_node="vcm_elsewhere"))
+        self.assertNotIn("ten_tau_us", values, output)
+        self.assertTrue(ERROR.search(output), "a missing VCM node gave no error")
+
+    def test_corner_outside_the_sweep_fails(self):
+        print("low-pass: corner below the sweep", flush=True)
+        values, output = run(self.deck(60e-6, 0.1))
+        self.assertNotIn("ten_tau_us", values, output)
+        self.assertTrue(ERROR.search(output), "a corner outside the sweep gave no error")
+
+
 class LoopGain(unittest.TestCase):
     """Tian's probe on a three-pole loop whose margins are known in closed form"""
 
