@@ -28,7 +28,7 @@ rrst rst_source RST_N 50
 
 * The tester drives no logic pin high while the supplies come up, and starts CLK and TEST 1 us
 * ahead of the reset release. The sequencer is held in asynchronous reset until then, and CLK
-* reaches nothing analog, so the 40,000 clock cycles of the reset are left out of the run.
+* reaches nothing analog, so the 44,000 clock cycles of the reset are left out of the run.
 .param clock_start={reset_release - 1u}
 vclk clk_source 0 pulse(0 {dvdd} {clock_start} 1n 1n 11.5n 25n)
 rclk clk_source CLK 50
