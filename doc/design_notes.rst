@@ -61,25 +61,25 @@ buffers as the sequencer. The frames, probe and power testbenches keep the seque
 then took 2.9 minutes a sample with eight transients from the operating point, and 1.5 minutes with one
 transient in which only the measured frames hold and decide, which is still above the 1 minute planned.
 
-**Anode pulses lost to a missed breakpoint.** At ss_cold the overload testbench read the 0.45 pe frame after
-50 pe 16 mV low, and every later frame low as well. Its anode was one PWL source for all frames, and from the
-50 pe frame on no time step fell on a corner of any pulse: the input dipped 3.7 mV instead of 5.2 mV for
-0.45 pe, and the shaped pulse came out 16% low. A PWL source sets its next breakpoint only when a step lands
-exactly on the last one, so one missed corner drops every later pulse to coarse steps. Each frame now has a pulse source of its own, and the frame judgement fails the run when a
-charged frame has no time step within 1 ps of each corner of its pulse. The frames testbench uses the same
-sources. The power-up testbench still lost the corners of its later pulses with 1 us steps, and runs with
-100 ns steps for that reason.
+**Anode pulses lost to a missed breakpoint.** At ss_cold the overload testbench read the 0.45 pe frame after 50 pe
+16 mV low, and every later frame low as well. Its anode was one PWL source for all frames, and from the 50 pe frame
+on no time step fell on a corner of any pulse: the input dipped 3.7 mV instead of 5.2 mV for 0.45 pe, and the
+shaped pulse came out 16% low. A PWL source sets its next breakpoint only when a step lands exactly on the last
+one, so one missed corner drops every later pulse to coarse steps. Each frame now has a pulse source of its own,
+and the frame judgement fails the run when a charged frame has no time step within 1 ps of each corner of its
+pulse. The frames testbench uses the same sources. The power-up testbench still lost the corners of its later
+pulses with 1 us steps, and runs with 100 ns steps for that reason.
 
-**Level shifter flip in the DVDD ramp.** With AVDD up first, the first power-up runs stopped at DVDD = 0.63 V
-with "timestep too small". The latch of the th_sel level shifter sat at XN = 1.59 V while both of its pull-downs
-were off, and was flipping as the inverter inside the cell turned on. A 10 ns maximum step ran through, but over the whole reset it would take 110,000 steps, so a pacing source gives breakpoints every
-50 ns for the first 30 us only.
+**Level shifter flip in the DVDD ramp.** With AVDD up first, the first power-up runs stopped at DVDD = 0.63 V with
+"timestep too small". The latch of the th_sel level shifter sat at XN = 1.59 V while both of its pull-downs were
+off, and was flipping as the inverter inside the cell turned on. A 10 ns maximum step ran through, but over the
+whole reset it would take 110,000 steps, so a pacing source gives breakpoints every 50 ns for the first 30 us only.
 
-**Power-up run time.** The clock is left out of the reset, which the sequencer holds in asynchronous reset,
-because 44,000 cycles of CLK would take about an hour of CPU at the frames testbench's 120 s for 36 us. CLK and TEST start 1 us before RST_N rises.
-With 100 ns steps through the quiet part, one supply order takes 88 s of CPU at tt, 157 s at ss_cold and 87 s
-at ff_hot (``signoff sim signoff/knitag.toml power_up --corner tt`` and so on, schematic). The overload
-testbench takes 168 s at tt, 267 s at ss_cold and 168 s at ff_hot.
+**Power-up run time.** The clock is left out of the reset, which the sequencer holds in asynchronous reset, because
+44,000 cycles of CLK would take about an hour of CPU at the frames testbench's 120 s for 36 us. CLK and TEST start
+1 us before RST_N rises. With 100 ns steps through the quiet part, one supply order takes 88 s of CPU at tt, 157 s
+at ss_cold and 87 s at ff_hot (``signoff sim signoff/knitag.toml power_up --corner tt`` and so on, schematic). The
+overload testbench takes 168 s at tt, 267 s at ss_cold and 168 s at ff_hot.
 
 Blocks
 ------
@@ -94,22 +94,22 @@ rppd halved it, with the cascode bias taken from an rppd copy so that the sinks 
 **CSA overload.** Without a clamp, 100 pe held the CSA output at 3.2 V until 4.4 us at tt. A PMOS diode across Cf
 (1 um by 6 um, bulk on FB) passes about 5 nA at 0.55 V at ff_hot and recovers 100 pe in 1.4 to 1.8 us.
 
-**CSA overload, the next frame.** The overload testbench first read every decision right, but the 0.45 pe
-frame right after 100 pe held 114 mV above the held baseline plus threshold at ss_cold, against 22 mV for a
-settled frame (0.51 pe high), 46 mV against 30 mV at tt (0.08 pe) and 43 mV against 39 mV at ff_hot
-(0.02 pe). A copy of the ss_cold run with a 0.15 pe frame right after 100 pe, run by hand in ngspice, gave a
-false hit. The inner nodes at ss_cold showed why. The diode passed only 1.7 to 4.2 uA at 1.5 to 2 V, so the
-CSA output sat at the rail, 1.82 V above VCM, until 1.6 us and came down to 0.93 V only at 2.5 us. The
-pole-zero node stayed 300 to 500 mV up from 0.3 to 1.6 us, the complex poles overshot the end of that step by 24 mV at SK2, and
-the last stage showed it as 0.843 V at SH 3.5 us after the pulse against a 1.067 V baseline. SH was still
-at 0.938 V and rising at the next baseline hold, which lifted that frame.
+**CSA overload, the next frame.** The overload testbench first read every decision right, but the 0.45 pe frame
+right after 100 pe held 114 mV above the held baseline plus threshold at ss_cold, against 22 mV for a settled frame
+(0.51 pe high), 46 mV against 30 mV at tt (0.08 pe) and 43 mV against 39 mV at ff_hot (0.02 pe). A copy of the
+ss_cold run with a 0.15 pe frame right after 100 pe, run by hand in ngspice, gave a false hit. The inner nodes at
+ss_cold showed why. The diode passed only 1.5 to 4.2 uA at 1.5 to 2 V, so the CSA output sat at the rail, 1.82 V
+above VCM, until 1.6 us and came down to 0.93 V only at 2.5 us. The pole-zero node stayed 300 to 500 mV up from 0.3
+to 1.6 us, the complex poles overshot the end of that step by 24 mV at SK2, and the last stage showed it as 0.843 V
+at SH 3.5 us after the pulse against a 1.067 V baseline. SH was still at 0.938 V and rising at the next baseline
+hold, which lifted that frame.
 
-The clamp is now 8 um by 2 um with its well on AVDD. The body effect raises its knee, so at every corner it
-passes 1 uA near 1.2 V, 11 to 20 uA at 1.5 V and at most 2 pA at 0.6 V (the well junction at 85 C). It stays
-off up to about 11 pe, and its gate-to-well capacitance now loads the input instead of Cf. 100 pe now returns IN to VCM within
-1 us, limited by the output current of the OTA, and the pole-zero node within 3 us. The testbench ends with
-a 0.15 pe frame right after 100 pe. The frames after an overload now read within 0.016 pe of a settled frame
-at every corner (``signoff sim signoff/knitag.toml overload --corner tt`` and the same at ss_cold and ff_hot,
+The clamp is now 8 um by 2 um with its well on AVDD. The body effect raises its knee, so at every corner it passes
+1 uA near 1.2 V, 11 to 20 uA at 1.5 V and at most 2 pA at 0.6 V (the well junction at 85 C). It stays off up to
+about 11 pe, and its gate-to-well capacitance now loads the input instead of Cf. 100 pe now returns IN to VCM
+within 1 us, limited by the output current of the OTA, and the pole-zero node within 3 us. The testbench ends with
+a 0.15 pe frame right after 100 pe. The frames after an overload now read within 0.016 pe of a settled frame at
+every corner (``signoff sim signoff/knitag.toml overload --corner tt`` and the same at ss_cold and ff_hot,
 schematic).
 
 .. list-table::
@@ -136,35 +136,33 @@ schematic).
      - -0.015 pe
      - +0.004 pe
 
-Each figure is the held peak less the held baseline plus threshold, against the same for the 0.15 pe frame
-8 us after an overload, divided by the gain of the ``inl`` testbench.
+Each figure is the held peak less the held baseline plus threshold, against the same for the 0.15 pe frame 8 us
+after an overload, divided by the gain of the ``inl`` testbench.
 
-**Clamp size and the operating point.** With the clamp at 4 um by 1 um, the noise testbench lost its
-operating point at tt: gmin and source stepping failed, and the transient operating point left VCM at
-0.13 V and the CSA bias off. Widths of 2, 8 and 10 um converged at every corner, as did 8 um by 2 um, which has
-the same W/L as the 4 um by 1 um device that was tried in the overload runs.
+**Clamp size and the operating point.** With the clamp at 4 um by 1 um, the noise testbench lost its operating
+point at tt: gmin and source stepping failed, and the transient operating point left VCM at 0.13 V and the CSA bias
+off. Widths of 2, 8 and 10 um converged at every corner, as did 8 um by 2 um, which has the same W/L as the 4 um by
+1 um device that was tried in the overload runs.
 
-**CSA decay after the clamp change.** The old clamp's gate capacitance sat across Cf and made the CSA decay
-1.5006 us at tt, which the pole-zero network was matched to. Without it the decay was 1.4906 us, and the tail
-figure of ``inl`` rose from 0.075% to 0.134% at tt, from 0.121% to 0.204% at ss_cold and from 0.020% to
-0.057% at ff_hot. Cf is now 31.72 um
-square (1.51 pF), which gives 1.5001 us, and ``inl`` reads a tail of 0.077% at tt, 0.114% at ss_cold and
-0.026% at ff_hot, an INL of 0.024%, 0.033% and 0.039%, and 198.3, 180.9 and 219.0 mV/pe (schematic).
+**CSA decay after the clamp change.** The old clamp's gate capacitance sat across Cf and made the CSA decay 1.5006
+us at tt, which the pole-zero network was matched to. Without it the decay was 1.4906 us, and the tail figure of
+``inl`` rose from 0.075% to 0.134% at tt, from 0.121% to 0.204% at ss_cold and from 0.020% to 0.057% at ff_hot. Cf
+is now 31.72 um square (1.51 pF), which gives 1.5001 us, and ``inl`` reads a tail of 0.077% at tt, 0.114% at
+ss_cold and 0.026% at ff_hot, an INL of 0.024%, 0.033% and 0.039%, and 198.3, 180.9 and 219.0 mV/pe (schematic).
 
-**CSA bias start-up.** The first power-up runs read a DELAY code of 13 and missed both 0.45 pe frames at tt in
-both supply orders. The CSA's cascode bias is a loop: VCN gates MNB2 and MN7, MN7 sets PBC and so the PMOS
-reference, and the PMOS reference feeds VCN through MP6. From 0 V the loop stayed off (VCN at 0.25 V, PB at
-3.1 V, IBIAS pulled to AVDD by the bias block's current), and the CSA output simply followed VBL through the
-pole-zero network. The operating point of the other testbenches finds the live state, so only a transient
-from 0 V showed it. MSU (NMOS, 1 um by 4 um) now pulls PBC towards VCN with its gate on IBIAS. In the dead
-state IBIAS is at AVDD and MSU is on; in the live state IBIAS sits 0.29 to 0.36 V below VCN and MSU is off.
-The bias is up by the time AVDD reaches 2.0 V at tt. With a 1 um by 1 um device the transient stopped with
-"timestep too small" at that point.
+**CSA bias start-up.** The first power-up runs read a DELAY code of 13 and missed both 0.45 pe frames at tt in both
+supply orders. The CSA's cascode bias is a loop. VCN gates MNB2 and MN7, MN7 sets PBC and so the PMOS reference,
+and the PMOS reference feeds VCN through MP6. From 0 V the loop stayed off (VCN at 0.25 V, PB at 3.1 V, IBIAS
+pulled to AVDD by the bias block's current), and the CSA output simply followed VBL through the pole-zero network.
+The operating point of the other testbenches finds the live state, so only a transient from 0 V showed it. MSU
+(NMOS, 1 um by 4 um) now pulls PBC towards VCN with its gate on IBIAS. In the dead state IBIAS is at AVDD and MSU
+is on. In the live state IBIAS sits 0.29 to 0.36 V below VCN and MSU is off. The bias is up by the time AVDD
+reaches 2.0 V at tt. With a 1 um by 1 um device the transient stopped with "timestep too small" at that point.
 
 **Reset time.** The first estimate of the slow-corner time constant of the VCM low-pass, 83 us, left out the
-temperature coefficient of rhigh (-2300 ppm/K, 11% more at -20 C). The ``vcm_filter`` testbench reads
-102.3 us there, so ten time constants came to 1.02 ms against the 1 ms that the datasheet asked for, and the
-reset time was raised to 1.1 ms.
+temperature coefficient of rhigh (-2300 ppm/K, 11% more at -20 C). The ``vcm_filter`` testbench reads 102.3 us
+there, so ten time constants came to 1.02 ms against the 1 ms that the datasheet asked for, and the reset time was
+raised to 1.1 ms.
 
 **Opamp mirror headroom.** The first mirror load needed 1.56 V at 32 uA when hot, which put the input pair into
 triode at ff_hot and dropped the shaper baseline to 0.47 V. The mirror is now 8 um by 2 um.
