@@ -156,10 +156,12 @@ C {lab_pin.sym} 1280 660 0 0 {name=l90 lab=PG}
 C {lab_pin.sym} 1320 690 0 0 {name=l91 lab=VREF}
 C {lab_pin.sym} 1320 660 0 0 {name=l92 lab=AVDD}
 T {cascode} 1260 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 880 0 0 {name=RV w=0.5u l=38.6u model=rppd body=AVSS spiceprefix=X b=4 m=1}
-C {lab_pin.sym} 0 850 0 0 {name=l93 lab=VREF}
-C {lab_pin.sym} 0 910 0 0 {name=l94 lab=AVSS}
-T {100 kOhm, 1.0 V at 10 uA} -40 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 880 0 0 {name=MNV l=10u w=10.7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 850 0 0 {name=l93 lab=VREF}
+C {lab_pin.sym} -20 880 0 0 {name=l94 lab=VREF}
+C {lab_pin.sym} 20 910 0 0 {name=l103 lab=AVSS}
+C {lab_pin.sym} 20 880 0 0 {name=l104 lab=AVSS}
+T {reference diode at its zero-TC current, 1.03 V at 10 uA whatever the resistor corner} -40 930 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 260 880 0 0 {name=RFV w=0.5u l=134.6u model=rhigh body=AVSS spiceprefix=X b=14 m=1}
 C {lab_pin.sym} 260 850 0 0 {name=l95 lab=VREF}
 C {lab_pin.sym} 260 910 0 0 {name=l96 lab=VCM}

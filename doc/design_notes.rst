@@ -124,6 +124,18 @@ tt. The second attempt put 5 kOhm of rppd in series with the 10 pF. It kept the 
 ss_cold and ff_hot, but the stability testbench then lost its operating point at tt, and it was taken back
 before its frames run. Both VBL rows stand open with the buffer as it was.
 
+**Shaper baseline at the resistor corners.** The frames testbench read a baseline of 0.972 V at tt, 1.067 V at
+ss_cold and 0.877 V at ff_hot against 0.9 to 1.1 V. VREF was 10 uA into 100 kOhm of rppd, so it followed the
+resistor corner of plus and minus 10% and read 0.996, 1.088 and 0.907 V. IREF is the only accurate quantity
+that the channel receives, so a level that does not follow the resistor has to come from a device. A sweep of hv
+NMOS and PMOS diodes over tt, ss and ff at -20, 27 and 85 C showed that a 10 um by 10 um NMOS at 10 uA sits
+near its zero-temperature-coefficient current. Its VGS moves by about 15 mV over the temperature range at each
+process corner, and what remains is the threshold shift of the ss and ff models, about 6%, which no MOS-only
+level removes. The 100 kOhm resistor is now an NMOS diode of 10.7 um by 10 um, and VREF reads 1.028, 1.093 and
+0.960 V. VCM and VBLREF still come from that one node through equal rhigh filters, so findings S2 and S4 hold
+as before. The baseline is 1.005, 1.073 and 0.931 V (frames, schematic), and the held 5 pe peak reaches 2.006,
+1.985 and 2.038 V (inl, schematic), inside the hold switches' 2.1 V.
+
 **Threshold run time, reltol.** With reltol=1e-3 in the threshold testbench alone, one sample takes 51 s at tt
 against 95 s, and the trip charge moved by one bisection step (0.0016 pe).
 
