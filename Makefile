@@ -2,7 +2,7 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := bias csa opamp tag_core level_up level_down probe_buffer
+CELLS := bias csa opamp vbl_opamp tag_core level_up level_down probe_buffer
 CONFIG := signoff/knitag.toml
 CORNERS := tt ss_cold ff_hot
 BENCHES := frames threshold inl droop probe power noise stability

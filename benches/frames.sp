@@ -26,7 +26,7 @@ iin IN 0 pwl(0 0
 + {t6} 0 {t6 + 1n} {q6 * amp} {t6 + 5n} {q6 * amp} {t6 + 6n} 0
 + {t7} 0 {t7 + 1n} {q7 * amp} {t7 + 5n} {q7 * amp} {t7 + 6n} 0
 + {t8} 0 {t8 + 1n} {q8 * amp} {t8 + 5n} {q8 * amp} {t8 + 6n} 0)
-.param last_stage_gain=9
+.param last_stage_gain=9.6
 .csparam last_stage_gain={last_stage_gain}
 .csparam q1={q1} q2={q2} q3={q3} q4={q4} q5={q5} q6={q6} q7={q7} q8={q8} threshold_pe={threshold_pe}
 

@@ -30,13 +30,13 @@ XOP B FB OUT IB AVDD AVSS opamp
 * the Miller capacitor of the opamp is part of the pole placement.
 .subckt gain_stage IN OUT FB VBL IB AVDD AVSS
 XOP IN M OUT IB AVDD AVSS opamp
-XRF FB M AVSS rppd w=1.0u l=1002.34u m=1 b=0 $ 258.2 k, gain 1 + RF/RG, trimmed for 200 mV/pe at tt
-XRG M VBL AVSS rppd w=1.0u l=116.46u m=1 b=0 $ 30.0 k, 30 k keeps the signal current into VBL near 3 uA
+XRF FB M AVSS rppd w=1.0u l=2004.68u m=1 b=0 $ 516.4 k, gain 1 + RF/RG, trimmed for 200 mV/pe at tt
+XRG M VBL AVSS rppd w=1.0u l=232.92u m=1 b=0 $ 60.0 k, keeps the signal current into VBL under 1.7 uA
 .ends gain_stage
 
 * VBL buffer
 .subckt vbl_buffer IN OUT FB IB AVDD AVSS
-XOP IN FB OUT IB AVDD AVSS opamp
+XOP IN FB OUT IB AVDD AVSS vbl_opamp
 .ends vbl_buffer
 
 .subckt shaper IN OUT VBL VBLREF IB_SK1 IB_SK2 IB_LAST IB_VBL AVDD AVSS

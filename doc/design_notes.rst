@@ -122,7 +122,34 @@ shows as 8.9 mV at SH. A 10 pF cap_cmim at the VBL buffer output was tried as th
 It made matters worse: the buffer's phase margin fell to 25 degrees at ff_hot and VBL rang, moving 3.9 mV at
 tt. The second attempt put 5 kOhm of rppd in series with the 10 pF. It kept the margin above 66 degrees at
 ss_cold and ff_hot, but the stability testbench then lost its operating point at tt, and it was taken back
-before its frames run. Both VBL rows stand open with the buffer as it was.
+before its frames run.
+
+The third attempt started from the waveforms. With the linearity testbench copied to a scratch folder and VBL,
+PZ, SK2 and the gain node saved, VBL in a 5 pe frame at tt showed three parts. It jumped 3.3 mV 20 ns after the
+pulse, when the PZ node rose by 160 mV and Rp passed a 1.1 uA step, rang to -0.67 mV at 80 ns, and then rose
+slowly to +0.43 mV at 0.58 us while the current in the gain resistor climbed to 3.3 uA. An AC current into VBL,
+in a scratch copy of the stability testbench, gave the buffer's closed-loop output impedance as 49, 121 and
+388 Ohm at 100 kHz, 300 kHz and 1 MHz. That is an inductance of about 62 uH, as expected of a Miller follower,
+whose output impedance rises as omega Cc / (gm1 gm2) below its GBW, and it accounts for the step (L di/dt) and
+for the slow rise. A 10 pF capacitor is far too small to shunt that inductance below 1 MHz and resonates with it
+near 6 MHz, which is what attempt 1 saw.
+
+The buffer now has an opamp of its own, ``vbl_opamp``, with the topology of ``opamp`` but a 200 um by 1 um
+output device at 64 uA (gm2 of 1.09 mS at tt, 45 mV above threshold), a 0.94 pF Miller capacitor and RZ halved
+for the gain margin. Its output impedance is 7, 13 and 39 Ohm at 100 kHz, 300 kHz and 1 MHz at tt. RF and RG
+were doubled (520 k and 60 k), which halves the signal current of the last stage. Two other candidates were
+tried in the same scratch testbench and dropped. A class-AB output, with the PMOS source coupled to the first
+stage through 1 pF, gave 72 against 76 Ohm at 1 MHz, because the coupling capacitor loads the first stage and
+the PMOS gm is small at 40 uA. A 4 pF capacitor to AVSS at the middle of Rp smoothed the step but changed the
+high-pass and the tail. A separate buffer for RG was not built, because the random offset between two buffers
+moves the baseline by 8.6 times their difference and because it needs a second strong buffer.
+
+VBL now moves 0.070, 0.055 and 0.081 mV at tt, ss_cold and ff_hot, which is 0.60, 0.47 and 0.70 mV at SH
+(frames, schematic). The frames testbench had taken the last stage's gain as 9 and now takes 9.6, its real 1 +
+RF/RG, so that the image at SH is not understated. The buffer's loop crosses unity at 34 to 40 MHz with 74 to
+87 degrees of phase margin and 13.8 to 17.4 dB of gain margin (stability, schematic). The cost is 0.16 mW of
+power (1.76 mW to 1.92 mW at tt), 0.0005 pe of noise from the doubled RF and RG (0.0065 pe to 0.0070 pe at tt)
+and 10 degrees of the last stage's phase margin (80 to 70 degrees at tt).
 
 **Shaper baseline at the resistor corners.** The frames testbench read a baseline of 0.972 V at tt, 1.067 V at
 ss_cold and 0.877 V at ff_hot against 0.9 to 1.1 V. VREF was 10 uA into 100 kOhm of rppd, so it followed the

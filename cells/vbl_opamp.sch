@@ -1,0 +1,93 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -400 0 0 0 {name=p1 lab=INP}
+C {ipin.sym} -400 40 0 0 {name=p2 lab=INN}
+C {opin.sym} -400 80 0 0 {name=p3 lab=OUT}
+C {iopin.sym} -400 120 0 0 {name=p4 lab=IBIAS}
+C {iopin.sym} -400 160 0 0 {name=p5 lab=AVDD}
+C {iopin.sym} -400 200 0 0 {name=p6 lab=AVSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MNB w=10u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=IBIAS}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IBIAS}
+C {lab_pin.sym} 20 30 0 0 {name=l3 lab=AVSS}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=AVSS}
+T {IBIAS diode, long L for mirror accuracy, about 0.9 V at 10 uA} -40 60 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=MNM w=5u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=PB}
+C {lab_pin.sym} 180 0 0 0 {name=l6 lab=IBIAS}
+C {lab_pin.sym} 220 30 0 0 {name=l7 lab=AVSS}
+C {lab_pin.sym} 220 0 0 0 {name=l8 lab=AVSS}
+T {half of MNB, sets the PMOS reference at IBIAS/2} 160 60 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=MPB w=10u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 0 {name=l9 lab=AVDD}
+C {lab_pin.sym} 380 0 0 0 {name=l10 lab=PB}
+C {lab_pin.sym} 420 30 0 0 {name=l11 lab=PB}
+C {lab_pin.sym} 420 0 0 0 {name=l12 lab=AVDD}
+T {PMOS reference diode, unit finger of the PMOS sources} 360 60 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=MPT w=60u l=2u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 0 {name=l13 lab=AVDD}
+C {lab_pin.sym} 580 0 0 0 {name=l14 lab=PB}
+C {lab_pin.sym} 620 30 0 0 {name=l15 lab=TAIL}
+C {lab_pin.sym} 620 0 0 0 {name=l16 lab=AVDD}
+T {tail, 6 unit fingers = 3 x IBIAS} 560 60 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MP1 w=120u l=1u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 270 0 0 {name=l17 lab=TAIL}
+C {lab_pin.sym} -20 300 0 0 {name=l18 lab=INN}
+C {lab_pin.sym} 20 330 0 0 {name=l19 lab=N1}
+C {lab_pin.sym} 20 300 0 0 {name=l20 lab=TAIL}
+T {input pair near weak inversion for gm and low noise, body on TAIL for input range} -40 360 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 300 0 0 {name=MP2 w=120u l=1u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 270 0 0 {name=l21 lab=TAIL}
+C {lab_pin.sym} 180 300 0 0 {name=l22 lab=INP}
+C {lab_pin.sym} 220 330 0 0 {name=l23 lab=N2}
+C {lab_pin.sym} 220 300 0 0 {name=l24 lab=TAIL}
+T {matched to MP1} 160 360 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 300 0 0 {name=MN3 w=8u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 270 0 0 {name=l25 lab=N1}
+C {lab_pin.sym} 380 300 0 0 {name=l26 lab=N1}
+C {lab_pin.sym} 420 330 0 0 {name=l27 lab=AVSS}
+C {lab_pin.sym} 420 300 0 0 {name=l28 lab=AVSS}
+T {mirror load, W/L 4 keeps N1 low enough for a 0.9 V input at ff_hot} 360 360 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 300 0 0 {name=MN4 w=8u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 270 0 0 {name=l29 lab=N2}
+C {lab_pin.sym} 580 300 0 0 {name=l30 lab=N1}
+C {lab_pin.sym} 620 330 0 0 {name=l31 lab=AVSS}
+C {lab_pin.sym} 620 300 0 0 {name=l32 lab=AVSS}
+T {matched to MN3} 560 360 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MN5 w=200u l=1u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 570 0 0 {name=l33 lab=OUT}
+C {lab_pin.sym} -20 600 0 0 {name=l34 lab=N2}
+C {lab_pin.sym} 20 630 0 0 {name=l35 lab=AVSS}
+C {lab_pin.sym} 20 600 0 0 {name=l36 lab=AVSS}
+T {output device near weak inversion, its gm sets the output impedance} -40 660 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 600 0 0 {name=MP5 w=120u l=2u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 570 0 0 {name=l37 lab=AVDD}
+C {lab_pin.sym} 180 600 0 0 {name=l38 lab=PB}
+C {lab_pin.sym} 220 630 0 0 {name=l39 lab=OUT}
+C {lab_pin.sym} 220 600 0 0 {name=l40 lab=AVDD}
+T {output source, 12 unit fingers = 6 x IBIAS} 160 660 0 0 0.12 0.12 {}
+C {sg13g2_pr/rppd.sym} 400 600 0 0 {name=RZ w=1e-6 l=10e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 570 0 0 {name=l41 lab=N2}
+C {lab_pin.sym} 400 630 0 0 {name=l42 lab=NZ}
+T {nulling resistor, halved with CC for the gain margin} 360 660 0 0 0.12 0.12 {}
+C {sg13g2_pr/cap_cmim.sym} 600 600 0 0 {name=CC model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 600 570 0 0 {name=l43 lab=NZ}
+C {lab_pin.sym} 600 630 0 0 {name=l44 lab=OUT}
+T {Miller capacitor, 0.94 pF for about 35 MHz of GBW} 560 660 0 0 0.12 0.12 {}
+T {estimated wire loads} 880 -80 0 0 0.2 0.2 {}
+C {capa.sym} 920 0 0 0 {name=Cw_OUT m=1 value=20f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 920 -30 0 0 {name=lw0a lab=OUT}
+C {lab_pin.sym} 920 30 0 0 {name=lw0b lab=AVSS}
+C {capa.sym} 1040 0 0 0 {name=Cw_N1 m=1 value=5f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 1040 -30 0 0 {name=lw1a lab=N1}
+C {lab_pin.sym} 1040 30 0 0 {name=lw1b lab=AVSS}
+C {capa.sym} 1160 0 0 0 {name=Cw_N2 m=1 value=10f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 1160 -30 0 0 {name=lw2a lab=N2}
+C {lab_pin.sym} 1160 30 0 0 {name=lw2b lab=AVSS}
+C {capa.sym} 1280 0 0 0 {name=Cw_TAIL m=1 value=10f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 1280 -30 0 0 {name=lw3a lab=TAIL}
+C {lab_pin.sym} 1280 30 0 0 {name=lw3b lab=AVSS}
