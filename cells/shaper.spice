@@ -2,25 +2,25 @@
 
 * pole-zero CR high-pass
 .subckt pole_zero IN PZ VBL AVSS
-XCPZ IN PZ cap_cmim w=36.51u l=36.51u m=1 $ 2.00 p, Rpz Cpz = 1.5 us matches the CSA decay
-XRPZ IN PZ AVSS rppd w=0.5u l=1477.34u m=1 b=0 $ 750.0 k, cancels the CSA pole with Cpz
-XRP PZ VBL AVSS rppd w=1.0u l=446.43u m=1 b=0 $ 115.0 k, (Rp || Rpz) Cpz = 200 ns
+XCPZ IN PZ cap_cmim w=36.51u l=36.51u m=1 $ 2.00 p, Rpz Cpz = 1.49 us matches the CSA decay with its real load
+XRPZ IN PZ AVSS rppd w=0.5u l=1468.79u m=1 b=0 $ 745.7 k, cancels the CSA pole with Cpz
+XRP PZ VBL AVSS rppd w=1.0u l=433.70u m=1 b=0 $ 111.7 k, (Rp || Rpz) Cpz = 194 ns
 .ends pole_zero
 
 * first Sallen-Key biquad, low Q pair
 .subckt sk_stage1 IN OUT FB IB AVDD AVSS
-XR1 IN A AVSS rppd w=1.0u l=63.23u m=1 b=0 $ 16.3 k, fitted with R2 to place the low-Q pair, also loads PZ (included in the fit)
-XR2 A B AVSS rppd w=1.0u l=103.79u m=1 b=0 $ 26.7 k, fitted to place the pair
-XC1 A FB cap_cmim w=78.83u l=78.83u m=1 $ 9.32 p, positive feedback cap, fitted, C1/C2 above 4Q^2
+XR1 IN A AVSS rppd w=1.0u l=57.80u m=1 b=0 $ 14.9 k, fitted with R2 to place the low-Q pair, also loads PZ (included in the fit)
+XR2 A B AVSS rppd w=1.0u l=99.20u m=1 b=0 $ 25.5 k, fitted to place the pair
+XC1 A FB cap_cmim w=78.59u l=78.59u m=1 $ 9.26 p, positive feedback cap, fitted, C1/C2 above 4Q^2
 XC2 B AVSS cap_cmim w=44.72u l=44.72u m=1 $ 3.00 p, fixed, sets the impedance level and so the resistor noise
 XOP B FB OUT IB AVDD AVSS opamp
 .ends sk_stage1
 
 * second Sallen-Key biquad, high Q pair
 .subckt sk_stage2 IN OUT FB IB AVDD AVSS
-XR1 IN A AVSS rppd w=1.0u l=81.65u m=1 b=0 $ 21.0 k, fitted to place the high-Q pair
-XR2 A B AVSS rppd w=1.0u l=79.23u m=1 b=0 $ 20.4 k, fitted to place the high-Q pair
-XC1 A FB cap_cmim w=101.55u l=101.55u m=1 $ 15.47 p, positive feedback cap, fitted, C1/C2 above 4Q^2
+XR1 IN A AVSS rppd w=1.0u l=78.52u m=1 b=0 $ 20.2 k, fitted to place the high-Q pair
+XR2 A B AVSS rppd w=1.0u l=75.73u m=1 b=0 $ 19.5 k, fitted to place the high-Q pair
+XC1 A FB cap_cmim w=94.16u l=94.16u m=1 $ 13.30 p, positive feedback cap, fitted, C1/C2 above 4Q^2
 XC2 B AVSS cap_cmim w=63.25u l=63.25u m=1 $ 6.00 p, fixed, sets the impedance level and so the resistor noise
 XOP B FB OUT IB AVDD AVSS opamp
 .ends sk_stage2
@@ -30,7 +30,7 @@ XOP B FB OUT IB AVDD AVSS opamp
 * the Miller capacitor of the opamp is part of the pole placement.
 .subckt gain_stage IN OUT FB VBL IB AVDD AVSS
 XOP IN M OUT IB AVDD AVSS opamp
-XRF FB M AVSS rppd w=1.0u l=2004.68u m=1 b=0 $ 516.4 k, gain 1 + RF/RG, trimmed for 200 mV/pe at tt
+XRF FB M AVSS rppd w=1.0u l=2019.92u m=1 b=0 $ 520.3 k, gain 1 + RF/RG, trimmed for 200 mV/pe at tt
 XRG M VBL AVSS rppd w=1.0u l=232.92u m=1 b=0 $ 60.0 k, keeps the signal current into VBL under 1.7 uA
 .ends gain_stage
 

@@ -151,6 +151,22 @@ RF/RG, so that the image at SH is not understated. The buffer's loop crosses uni
 power (1.76 mW to 1.92 mW at tt), 0.0005 pe of noise from the doubled RF and RG (0.0065 pe to 0.0070 pe at tt)
 and 10 degrees of the last stage's phase margin (80 to 70 degrees at tt).
 
+**Tail after 5 pe.** The linearity testbench read a tail of 0.075%, 0.121% and 0.020% at tt, ss_cold and
+ff_hot. At tt the 5 pe response crossed zero at 3.1 us and undershot to -1.4 mV (-0.14%) at 3.5 us, and a slower
+part of -0.1 to -0.3 mV followed with the CSA's 1.5 us decay. At ss_cold every RC product is 21% longer and the
+undershoot lay on the next baseline hold (-1.2 mV at 4.25 us), while at ff_hot it had passed before the hold.
+The pole-zero match is the most sensitive term: 3% on Rpz moves the tail by 0.27% at tt.
+
+The third attempt fitted the pole placement at all three corners together with the real opamps. The AC response
+from IN to SH of the analog chain (bias, CSA and shaper, with tag_core tracking) was turned into the 1 to 5 pe
+frame sequence of the linearity testbench by an inverse FFT, and it reproduced the transient tails within 10%. A
+damped Gauss-Newton fit moved R1, R2 and C1 of both Sallen-Key stages, Rpz, Rp and RF together. Its residuals
+were the tail at each corner, the 5 pe response 0.3 us before and after the hold (for margin against timing),
+the peak time and the gain. Six iterations gave the values now in ``shaper.spice``, and RF was trimmed
+afterwards for 200 mV/pe at tt. The fit scripts were run outside the repository and are not part of it. The
+tail is now 0.0032%, 0.0127% and 0.0075% at tt, ss_cold and ff_hot with the new VBL buffer (inl, schematic),
+and the peak came 60 ns earlier at tt, for which the tester procedure picks DELAY = 33 in place of 35.
+
 **Shaper baseline at the resistor corners.** The frames testbench read a baseline of 0.972 V at tt, 1.067 V at
 ss_cold and 0.877 V at ff_hot against 0.9 to 1.1 V. VREF was 10 uA into 100 kOhm of rppd, so it followed the
 resistor corner of plus and minus 10% and read 0.996, 1.088 and 0.907 V. IREF is the only accurate quantity
