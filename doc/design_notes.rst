@@ -182,6 +182,17 @@ as before. The baseline is 1.005, 1.073 and 0.931 V (frames, schematic), and the
 **Threshold run time, reltol.** With reltol=1e-3 in the threshold testbench alone, one sample takes 51 s at tt
 against 95 s, and the trip charge moved by one bisection step (0.0016 pe).
 
+**Latch decisions at the strobe edge.** Sixteen mismatch samples at each corner of the threshold testbench,
+run after the shaper changes above, gave one wrong trip charge and one crash. At ss_cold sample 7 the 0.4 pe
+frame decided low and the bisection ended at +0.101 pe. The saved waveforms show STB crossing from 0 to 1.7 V
+in a single 0.6 ns time step, after which the latch resolved against a preamplifier difference of 0.23 V. At tt
+sample 5 the run stopped with "timestep too small" at the same strobe edge. Run by hand at reltol=1e-4, both
+decks decide right (+0.041 pe and +0.010 pe), and all 48 samples lie within -0.041 to +0.043 pe, except tt
+sample 13, which then stops with "timestep too small" at that edge. The channel as it was before the shaper
+changes shows the same failures at reltol=1e-3 (three tt samples at -0.101 pe, a crash at tt sample 4 and at
+ss_cold sample 2), so they belong to the testbench's time step at the strobe and not to the shaper. The
+threshold testbench is not changed here.
+
 **Probe baseline not settled.** Once PROBE had its 1 MOhm tester input, the probe testbench read an 84% peak error
 at ss_cold. The probe buffer is off until reset ends and the sequencer takes TEST, so PROBE started from 0 V and
 was still slewing at the first SYNC edge. The probe testbench now puts its test frame 2 us later. The frames and
