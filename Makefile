@@ -2,7 +2,7 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := bias csa opamp tag_core level_up level_down probe_buffer
+CELLS := bias csa opamp vbl_opamp tag_core level_up level_down probe_buffer
 CONFIG := signoff/knitag.toml
 CORNERS := tt ss_cold ff_hot
 CROSSINGS := ss_cold_3v6,ff_hot_3v0,ss_cold_bcs,ff_hot_wcs,tt_wcs,tt_bcs

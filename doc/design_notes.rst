@@ -230,10 +230,76 @@ shows as 8.9 mV at SH. A 10 pF cap_cmim at the VBL buffer output was tried as th
 It made matters worse: the buffer's phase margin fell to 25 degrees at ff_hot and VBL rang, moving 3.9 mV at
 tt. The second attempt put 5 kOhm of rppd in series with the 10 pF. It kept the margin above 66 degrees at
 ss_cold and ff_hot, but the stability testbench then lost its operating point at tt, and it was taken back
-before its frames run. Both VBL rows stand open with the buffer as it was.
+before its frames run.
+
+The third attempt started from the waveforms. With the linearity testbench copied to a scratch folder and VBL,
+PZ, SK2 and the gain node saved, VBL in a 5 pe frame at tt showed three parts. It jumped 3.3 mV 20 ns after the
+pulse, when the PZ node rose by 160 mV and Rp passed a 1.1 uA step, rang to -0.67 mV at 80 ns, and then rose
+slowly to +0.43 mV at 0.58 us while the current in the gain resistor climbed to 3.3 uA. An AC current into VBL,
+in a scratch copy of the stability testbench, gave the buffer's closed-loop output impedance as 49, 121 and
+388 Ohm at 100 kHz, 300 kHz and 1 MHz. That is an inductance of about 62 uH, as expected of a Miller follower,
+whose output impedance rises as omega Cc / (gm1 gm2) below its GBW, and it accounts for the step (L di/dt) and
+for the slow rise. A 10 pF capacitor is far too small to shunt that inductance below 1 MHz and resonates with it
+near 6 MHz, which is what attempt 1 saw.
+
+The buffer now has an opamp of its own, ``vbl_opamp``, with the topology of ``opamp`` but a 200 um by 1 um
+output device at 64 uA (gm2 of 1.09 mS at tt, 45 mV above threshold), a 0.94 pF Miller capacitor and RZ halved
+for the gain margin. Its output impedance is 7, 13 and 39 Ohm at 100 kHz, 300 kHz and 1 MHz at tt. RF and RG
+were doubled (520 k and 60 k), which halves the signal current of the last stage. Two other candidates were
+tried in the same scratch testbench and dropped. A class-AB output, with the PMOS source coupled to the first
+stage through 1 pF, gave 72 against 76 Ohm at 1 MHz, because the coupling capacitor loads the first stage and
+the PMOS gm is small at 40 uA. A 4 pF capacitor to AVSS at the middle of Rp smoothed the step but changed the
+high-pass and the tail. A separate buffer for RG was not built, because the random offset between two buffers
+moves the baseline by 8.6 times their difference and because it needs a second strong buffer.
+
+VBL now moves 0.070, 0.055 and 0.081 mV at tt, ss_cold and ff_hot, which is 0.60, 0.47 and 0.70 mV at SH
+(frames, schematic). The frames testbench had taken the last stage's gain as 9 and now takes 9.6, its real 1 +
+RF/RG, so that the image at SH is not understated. The buffer's loop crosses unity at 34 to 40 MHz with 74 to
+87 degrees of phase margin and 13.8 to 17.4 dB of gain margin (stability, schematic). The cost is 0.16 mW of
+power (1.76 mW to 1.92 mW at tt), 0.0005 pe of noise from the doubled RF and RG (0.0065 pe to 0.0070 pe at tt)
+and 10 degrees of the last stage's phase margin (80 to 70 degrees at tt).
+
+**Tail after 5 pe.** The linearity testbench read a tail of 0.075%, 0.121% and 0.020% at tt, ss_cold and
+ff_hot. At tt the 5 pe response crossed zero at 3.1 us and undershot to -1.4 mV (-0.14%) at 3.5 us, and a slower
+part of -0.1 to -0.3 mV followed with the CSA's 1.5 us decay. At ss_cold every RC product is 21% longer and the
+undershoot lay on the next baseline hold (-1.2 mV at 4.25 us), while at ff_hot it had passed before the hold.
+The pole-zero match is the most sensitive term: 3% on Rpz moves the tail by 0.27% at tt.
+
+The third attempt fitted the pole placement at all three corners together with the real opamps. The AC response
+from IN to SH of the analog chain (bias, CSA and shaper, with tag_core tracking) was turned into the 1 to 5 pe
+frame sequence of the linearity testbench by an inverse FFT, and it reproduced the transient tails within 10%. A
+damped Gauss-Newton fit moved R1, R2 and C1 of both Sallen-Key stages, Rpz, Rp and RF together. Its residuals
+were the tail at each corner, the 5 pe response 0.3 us before and after the hold (for margin against timing),
+the peak time and the gain. Six iterations gave the values now in ``shaper.spice``, and RF was trimmed
+afterwards for 200 mV/pe at tt. The fit scripts were run outside the repository and are not part of it. The
+tail is now 0.0032%, 0.0127% and 0.0075% at tt, ss_cold and ff_hot with the new VBL buffer (inl, schematic),
+and the peak came 60 ns earlier at tt, for which the tester procedure picks DELAY = 33 in place of 35.
+
+**Shaper baseline at the resistor corners.** The frames testbench read a baseline of 0.972 V at tt, 1.067 V at
+ss_cold and 0.877 V at ff_hot against 0.9 to 1.1 V. VREF was 10 uA into 100 kOhm of rppd, so it followed the
+resistor corner of plus and minus 10% and read 0.996, 1.088 and 0.907 V. IREF is the only accurate quantity
+that the channel receives, so a level that does not follow the resistor has to come from a device. A sweep of hv
+NMOS and PMOS diodes over tt, ss and ff at -20, 27 and 85 C showed that a 10 um by 10 um NMOS at 10 uA sits
+near its zero-temperature-coefficient current. Its VGS moves by about 15 mV over the temperature range at each
+process corner, and what remains is the threshold shift of the ss and ff models, about 6%, which no MOS-only
+level removes. The 100 kOhm resistor is now an NMOS diode of 10.7 um by 10 um, and VREF reads 1.028, 1.093 and
+0.960 V. VCM and VBLREF still come from that one node through equal rhigh filters, so findings S2 and S4 hold
+as before. The baseline is 1.005, 1.073 and 0.931 V (frames, schematic), and the held 5 pe peak reaches 2.006,
+1.985 and 2.038 V (inl, schematic), inside the hold switches' 2.1 V.
 
 **Threshold run time, reltol.** With reltol=1e-3 in the threshold testbench alone, one sample takes 51 s at tt
 against 95 s, and the trip charge moved by one bisection step (0.0016 pe).
+
+**Latch decisions at the strobe edge.** Sixteen mismatch samples at each corner of the threshold testbench,
+run after the shaper changes above, gave one wrong trip charge and one crash. At ss_cold sample 7 the 0.4 pe
+frame decided low and the bisection ended at +0.101 pe. The saved waveforms show STB crossing from 0 to 1.7 V
+in a single 0.6 ns time step, after which the latch resolved against a preamplifier difference of 0.23 V. At tt
+sample 5 the run stopped with "timestep too small" at the same strobe edge. Run by hand at reltol=1e-4, both
+decks decide right (+0.041 pe and +0.010 pe), and all 48 samples lie within -0.041 to +0.043 pe, except tt
+sample 13, which then stops with "timestep too small" at that edge. The channel as it was before the shaper
+changes shows the same failures at reltol=1e-3 (three tt samples at -0.101 pe, a crash at tt sample 4 and at
+ss_cold sample 2), so they belong to the testbench's time step at the strobe and not to the shaper. The
+threshold testbench is not changed here.
 
 **Probe baseline not settled.** Once PROBE had its 1 MOhm tester input, the probe testbench read an 84% peak error
 at ss_cold. The probe buffer is off until reset ends and the sequencer takes TEST, so PROBE started from 0 V and
