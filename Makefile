@@ -2,6 +2,7 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout PDK_ROOT=$(PDK_ROOT) klayout -zz
 CELLS := bias csa opamp tag_core level_up level_down probe_buffer
 CONFIG := signoff/knitag.toml
 CORNERS := tt ss_cold ff_hot
@@ -11,10 +12,11 @@ CORNER ?= tt
 
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 COSIM := build/rtl/sequencer_cosim.vvp
+GDS := build/gds/tag_core.gds
 
-.PHONY: all netlists rtl check test-rtl test-benches demo sim corners signoff $(BENCHES) clean
+.PHONY: all netlists rtl layout layout-png check test-rtl test-benches demo sim corners signoff $(BENCHES) clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -26,6 +28,18 @@ build/cells/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/cells $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
+
+# Draw the core with the kit's PCells
+layout: $(GDS)
+
+$(GDS): layout/tag_core.py
+	@mkdir -p build/gds
+	$(KLAYOUT) -rd output=$@ -r $<
+	@test -s $@ || { echo "KLayout wrote no $@"; exit 1; }
+
+# Plot the drawn core for the documents
+layout-png: $(GDS)
+	$(KLAYOUT) -rd gds=$(GDS) -rd png=doc/tag_core_layout.png -r doc/plot_layout.py
 
 $(COSIM): rtl/sequencer.sv benches/sequencer_cosim.sv
 	@mkdir -p build/rtl
@@ -62,6 +76,7 @@ demo: all
 
 signoff: all
 	signoff run $(CONFIG)
+	signoff run signoff/tag_core.toml
 
 clean:
 	rm -rf build spec
