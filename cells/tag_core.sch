@@ -130,11 +130,11 @@ C {lab_pin.sym} -20 780 0 0 {name=l70 lab=FA}
 C {lab_pin.sym} 20 810 2 0 {name=l71 lab=TAIL}
 C {lab_pin.sym} 20 780 2 0 {name=l72 lab=AVSS}
 T {same as M16} -60 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 320 780 0 0 {name=R1 w=1u l=345u model=rppd body=AVSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 320 780 0 0 {name=R1 w=1u l=20.375u model=rppd body=AVSS spiceprefix=X b=15 m=1}
 C {lab_pin.sym} 320 750 0 0 {name=l73 lab=AVDD}
 C {lab_pin.sym} 320 810 0 0 {name=l74 lab=PAN}
-T {90 kOhm, gain 16 to 19 over the corners} 260 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 640 780 0 0 {name=R2 w=1u l=345u model=rppd body=AVSS spiceprefix=X b=0 m=1}
+T {90 kOhm in 16 bent segments, gain 16 to 19 over the corners} 260 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 640 780 0 0 {name=R2 w=1u l=20.375u model=rppd body=AVSS spiceprefix=X b=15 m=1}
 C {lab_pin.sym} 640 750 0 0 {name=l75 lab=AVDD}
 C {lab_pin.sym} 640 810 0 0 {name=l76 lab=PAP}
 T {same as R1} 580 830 0 0 0.2 0.2 {}
@@ -316,31 +316,3 @@ C {lab_pin.sym} 940 2080 0 0 {name=l190 lab=PB}
 C {lab_pin.sym} 980 2050 2 0 {name=l191 lab=AVDD}
 C {lab_pin.sym} 980 2080 2 0 {name=l192 lab=AVDD}
 T {same as MS1} 900 2130 0 0 0.2 0.2 {}
-T {estimated wire loads} 1880 -80 0 0 0.2 0.2 {}
-C {capa.sym} 1920 0 0 0 {name=Cw_AZ_TOP m=1 value=10f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 1920 -30 0 0 {name=lw0a lab=AZ_TOP}
-C {lab_pin.sym} 1920 30 0 0 {name=lw0b lab=AVSS}
-C {capa.sym} 2040 0 0 0 {name=Cw_HOLD_PK m=1 value=10f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 2040 -30 0 0 {name=lw1a lab=HOLD_PK}
-C {lab_pin.sym} 2040 30 0 0 {name=lw1b lab=AVSS}
-C {capa.sym} 2160 0 0 0 {name=Cw_SH m=1 value=30f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 2160 -30 0 0 {name=lw2a lab=SH}
-C {lab_pin.sym} 2160 30 0 0 {name=lw2b lab=AVSS}
-C {capa.sym} 2280 0 0 0 {name=Cw_TAIL m=1 value=10f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 2280 -30 0 0 {name=lw3a lab=TAIL}
-C {lab_pin.sym} 2280 30 0 0 {name=lw3b lab=AVSS}
-C {capa.sym} 2400 0 0 0 {name=Cw_PAN m=1 value=5f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 2400 -30 0 0 {name=lw4a lab=PAN}
-C {lab_pin.sym} 2400 30 0 0 {name=lw4b lab=AVSS}
-C {capa.sym} 2520 0 0 0 {name=Cw_PAP m=1 value=5f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 2520 -30 0 0 {name=lw5a lab=PAP}
-C {lab_pin.sym} 2520 30 0 0 {name=lw5b lab=AVSS}
-C {capa.sym} 2640 0 0 0 {name=Cw_AZ_BOT m=1 value=10f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 2640 -30 0 0 {name=lw6a lab=AZ_BOT}
-C {lab_pin.sym} 2640 30 0 0 {name=lw6b lab=AVSS}
-C {capa.sym} 2760 0 0 0 {name=Cw_FA m=1 value=5f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 2760 -30 0 0 {name=lw7a lab=FA}
-C {lab_pin.sym} 2760 30 0 0 {name=lw7b lab=AVSS}
-C {capa.sym} 2880 0 0 0 {name=Cw_FP m=1 value=5f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 2880 -30 0 0 {name=lw8a lab=FP}
-C {lab_pin.sym} 2880 30 0 0 {name=lw8b lab=AVSS}
