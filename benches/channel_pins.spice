@@ -9,8 +9,7 @@ rdvdd dvdd_source DVDD 0.5
 cdvdd DVDD 0 1n
 
 * threshold DAC, bias reference and anode capacitance
-* The VTH scale is k_th = 200 mV / alpha, with alpha fixed at its typical value.
-.param alpha_typical=0.958 k_th={0.2 / alpha_typical}
+.include benches/vth_scale.spice
 vvth vth_source 0 dc {vth}
 rvth vth_source VTH 200
 cvth VTH 0 10p
