@@ -389,5 +389,53 @@ set loop = one
         self.assertAlmostEqual(gain, expected_gain, delta=0.5)
 
 
+class CoreTrip(unittest.TestCase):
+    """Trip step at SH by bisection against its ideal 60 mV, in pe at 200 mV/pe, and alpha at th_sel"""
+
+    def trip(self, trip_level, alpha, decision="dec"):
+        deck = f"""core trip on a known comparator
+.param dvdd=1.2 threshold_pe=0.3 gain_at_hold=0.2 sh_baseline=0.97 step_cycle=4
+.param peak_cycle=36 phase_first=1u frame_period=1.5u search_low=0.02 search_high=0.1 bisection_steps=8
+.csparam threshold_pe={{threshold_pe}} gain_at_hold={{gain_at_hold}} logic_supply={{dvdd}}
+.csparam sh_baseline={{sh_baseline}} step_cycle={{step_cycle}} peak_cycle={{peak_cycle}}
+.csparam phase_first={{phase_first}} frame_period={{frame_period}}
+.csparam search_low={{search_low}} search_high={{search_high}} bisection_steps={{bisection_steps}}
+vsh SH 0 pulse(0.97 0.97 1 20n 20n 1n 2)
+vvth VTH 0 dc 0.0626
+bdec {decision} 0 v = 1.2 * (v(SH) - 0.97 > {trip_level} ? 1 : 0)
+rdec {decision} 0 1meg
+.subckt core VTH
+vselect select 0 pulse(0 1 {{phase_first + 68.5n + 27n}} 2n 2n 1 2)
+btop az_top 0 v = 0.967 + {alpha} * v(VTH) * v(select)
+.ends
+xcore VTH core
+.control
+let run_end = phase_first + frame_period * bisection_steps
+stop when time > 0.1u
+tran 10n $&run_end
+{snippet("core_trip")}
+.endc
+.end
+"""
+        return run(deck)
+
+    def test_high_trip(self):
+        print("core trip: 70 mV trip, alpha 0.95", flush=True)
+        values, output = self.trip(0.070, 0.95)
+        self.assertAlmostEqual(values.get("threshold_error_pe", math.nan), 0.05, delta=0.002, msg=output)
+        self.assertAlmostEqual(values["alpha"], 0.95, delta=0.001)
+
+    def test_low_trip(self):
+        print("core trip: 45 mV trip, alpha 0.90", flush=True)
+        values, output = self.trip(0.045, 0.90)
+        self.assertAlmostEqual(values.get("threshold_error_pe", math.nan), -0.075, delta=0.002, msg=output)
+        self.assertAlmostEqual(values["alpha"], 0.90, delta=0.001)
+
+    def test_missing_decision_fails(self):
+        print("core trip: no decision node", flush=True)
+        values, output = self.trip(0.070, 0.95, decision="other")
+        self.assertRegex(output, ERROR)
+
+
 if __name__ == "__main__":
     unittest.main()
