@@ -22,7 +22,7 @@ LANE = 2.5
 SHIELD = 3.1
 PITCH = 0.5
 HOLDS = ("AZ_TOP", "HOLD_PK")
-TRACK_ORDER = ["AZ_TOP", "HOLD_PK", "AVSS", "AVDD", "SH", "AZ_BOT", "VTH"]
+TRACK_ORDER = ["AZ_TOP", "AVSS", "HOLD_PK", "AVDD", "SH", "AZ_BOT", "VTH"]
 WIDE = {"AVSS": 1.0, "AVDD": 1.0}
 
 layout = pya.Layout()
