@@ -17,7 +17,7 @@ PORTS = ["SH", "VTH", "HOLD_PK", "AZ_TRK", "AZ_TRKB", "PK_TRK", "PK_TRKB", "TH_S
          "STB", "STBB", "DEC_H", "IBIAS", "AVDD", "AVSS"]
 PROBED = ["AZ_TOP", "AZ_BOT", "FA", "FP", "TAIL", "PAP", "PAN"]
 
-# Hold lanes, spine and channel pitch
+# hold lanes and channel tracks
 LANE = 2.5
 SHIELD = 3.1
 PITCH = 0.5
@@ -55,11 +55,10 @@ def boxes(cell, name):
 
 
 class Row:
-    """Devices placed against a common line, with the terminals that the channels reach."""
+    """Devices whose actives end on one line, and the terminals that the channels reach."""
 
-    def __init__(self, name, mirror=False):
+    def __init__(self, name):
         self.cell = layout.create_cell(name)
-        self.mirror = mirror
         self.pins = []
         self.y = 0.0
 
@@ -85,22 +84,18 @@ class Row:
         rect(self.cell, "ThickGateOx", box.left - 0.9, box.bottom - 0.9, box.right + 0.9, box.top + 0.9)
 
     def bbox(self):
-        box = self.cell.dbbox()
-        if self.mirror:
-            box = pya.DBox(box.left, -box.top, box.right, -box.bottom)
-        return box.moved(pya.DVector(0, self.y))
+        return self.cell.dbbox().moved(pya.DVector(0, self.y))
 
     def terminals(self):
-        sign = -1 if self.mirror else 1
         for net, x, y, up in self.pins:
-            yield net, x, self.y + sign * y, up != self.mirror
+            yield net, x, self.y + y, up
 
 
 def um(value):
     return f"{value:.3f}u"
 
 
-def mos(row, kind, x, w, l, ng, d, g, s, down=()):
+def mos(row, kind, x, w, l, ng, d, g, s):
     """One hv MOS with its active top on the row line and its gate strapped above."""
     h = w / ng
     device = row.place("nmosHV" if kind == "n" else "pmosHV", x, -h, w=um(w), l=um(l), ng=ng)
@@ -116,19 +111,15 @@ def mos(row, kind, x, w, l, ng, d, g, s, down=()):
     rect(row.cell, "Metal1", left, 0.24, right, 0.50)
     row.pin(g, gates[0].center().x, 0.37)
 
-    # take every source and drain strip to its channel
+    # take every source and drain strip up to the channel
     for index, strip in enumerate(strips):
-        net = s if index % 2 == 0 else d
-        if net in down:
-            row.pin(net, strip.center().x, -h + 0.2, up=False)
-        else:
-            row.pin(net, strip.center().x, -0.2)
+        row.pin(s if index % 2 == 0 else d, strip.center().x, -0.2)
     return pya.DBox(strips[0].left - 0.07, -h, strips[-1].right + 0.07, 0)
 
 
-def tap(row, kind, x, net, up=True):
+def tap(row, kind, x, net):
     row.place(kind, x, -1.0, w="1u", l="1u")
-    row.pin(net, x + 0.5, -0.5, up)
+    row.pin(net, x + 0.5, -0.5)
     return pya.DBox(x, -1.0, x + 1.0, 0)
 
 
@@ -143,7 +134,7 @@ def width(l, ng):
 
 rows = []
 
-# Hold capacitors side by side, top plates strapped to the centre lanes
+# place the holds side by side and strap their top plates to the centre lanes
 caps = Row("holds")
 GAP = 4.0
 for sign, bottom in ((-1, "AZ_BOT"), (1, "AVSS")):
@@ -157,10 +148,9 @@ for sign, bottom in ((-1, "AZ_BOT"), (1, "AVSS")):
     caps.pin(bottom, tab, -1.9, up=False, level=5)
 rows.append(caps)
 
-# Switches with their dummies, threshold switches on the AZ side
+# place each switch beside its dummy, and the threshold switches with their mirror image
 switches = Row("switches")
-for sign, (hold, track, trackb, nswitch) in ((-1, ("AZ_TOP", "AZ_TRK", "AZ_TRKB", True)),
-                                              (1, ("HOLD_PK", "PK_TRK", "PK_TRKB", True))):
+for sign, hold, track, trackb in ((-1, "AZ_TOP", "AZ_TRK", "AZ_TRKB"), (1, "HOLD_PK", "PK_TRK", "PK_TRKB")):
     well_tap = tap(switches, "ntap1", across(sign, 3.6, 1.0), "AVDD")
     main = mos(switches, "p", across(sign, 5.2, 1.13), 4, 0.45, 1, "SH", trackb, hold)
     dummy = mos(switches, "p", across(sign, 7.33, 1.13), 2, 0.45, 1, hold, track, hold)
@@ -189,7 +179,7 @@ def followers(row, sign, gate, source):
     row.well(first, half, last, well_tap)
 
 
-# Follower quad, first row, with the AZ gate dummy and the follower sources
+# place the first follower row with the AZ gate dummy and the follower sources
 upper = Row("followers_a")
 followers(upper, -1, "AZ_TOP", "FA")
 followers(upper, 1, "HOLD_PK", "FP")
@@ -203,7 +193,7 @@ upper.well(well_tap, diode, source_a, source_p)
 upper.oxide()
 rows.append(upper)
 
-# Follower quad, second row, crossed, with the bias mirror and the tail
+# cross the followers in the second row, beside the bias mirror and the tail
 lower = Row("followers_b")
 followers(lower, -1, "HOLD_PK", "FP")
 followers(lower, 1, "AZ_TOP", "FA")
@@ -224,7 +214,7 @@ def preamplifier(row, left, right):
         tap(row, "ptap1", across(sign, 1.5 + half + width(1, 1), 1.0), "AVSS")
 
 
-# Preamplifier quad: M16 (FP, PAN) and M17 (FA, PAP) crossed over two rows
+# cross M16 (FP, PAN) and M17 (FA, PAP) over two rows
 quad_a = Row("pair_a")
 preamplifier(quad_a, ("FP", "PAN"), ("FA", "PAP"))
 quad_a.oxide()
@@ -235,7 +225,7 @@ preamplifier(quad_b, ("FA", "PAP"), ("FP", "PAN"))
 quad_b.oxide()
 rows.append(quad_b)
 
-# Load resistors, bent, with both heads at the bottom
+# bend the loads so that both heads face the latch
 loads = Row("loads")
 BENDS = 15
 SEGMENT = 20.375
@@ -248,7 +238,7 @@ for sign, net in ((-1, "PAN"), (1, "PAP")):
     loads.pin("AVDD", outer, -SEGMENT - 1.28, up=False)
 rows.append(loads)
 
-# Regenerative latch and NOR latch, NMOS beside PMOS so that one channel takes every terminal
+# place the latches, NMOS beside PMOS so that one channel takes every terminal
 latch = Row("latch")
 x = -27.0
 tap(latch, "ptap1", x, "AVSS")
@@ -277,9 +267,8 @@ latch.well(*actives)
 latch.oxide()
 rows.append(latch)
 
-# Stack the rows with a routing channel between each pair
+# stack the rows with a routing channel between each pair
 channels = []
-y = 0.0
 previous = None
 for row in rows:
     if previous is None:
@@ -287,19 +276,16 @@ for row in rows:
     else:
         nets = {net for net, _, _, up in previous.terminals() if not up}
         nets |= {net for net, _, _, up in row.terminals() if up}
-        box = row.cell.dbbox()
-        extent = -box.bottom if row.mirror else box.top
         height = 0.6 + len(nets) * PITCH + 0.6
         channel_top = previous.bbox().bottom - 0.3
-        row.y = channel_top - height - 0.3 - extent
+        row.y = channel_top - height - 0.3 - row.cell.dbbox().top
         channels.append((previous, row, channel_top, channel_top - height))
     previous = row
 
 for row in rows:
-    transform = pya.DTrans(pya.DTrans.M0 if row.mirror else pya.DTrans.R0, pya.DVector(0, row.y))
-    top.insert(pya.DCellInstArray(row.cell.cell_index(), transform))
+    top.insert(pya.DCellInstArray(row.cell.cell_index(), pya.DTrans(pya.DVector(0, row.y))))
 
-# Give every net in a channel a track, ordered so that stubs from above and below never meet
+# order the tracks of each channel so that stubs from above and below never meet
 extent = pya.DBox()
 for row in rows[1:]:
     extent += row.bbox()
@@ -327,7 +313,7 @@ for upper_row, lower_row, channel_top, channel_bottom in channels:
         trunk_nets.setdefault(net, 0)
         trunk_nets[net] += 1
 
-# Hold nets drop from their lanes; the rest that span channels drop from the spine
+# drop the hold nets from their lanes and the other nets that span channels from the spine
 trunks = {"AZ_TOP": -LANE, "HOLD_PK": LANE}
 for net in ("AVSS", "AVDD", "FA", "FP", "PB", "IBIAS", "TAIL", "PAN", "PAP"):
     if trunk_nets.get(net, 0) > 1:
@@ -345,7 +331,7 @@ hold_bottom = 0.0
 for channel_top, channel_bottom, order, stubs in spans:
     track_y = {}
     shared = set(HOLDS) <= set(order)
-    tracks = []
+    spans_of = {}
     for net in order:
         xs = [x for stub_net, x, _, _ in stubs if stub_net == net]
         if net in trunks:
@@ -355,9 +341,9 @@ for channel_top, channel_bottom, order, stubs in spans:
         low, high = min(xs), max(xs)
         if high - low < 0.6:
             low, high = low - 0.3, high + 0.3
-        tracks.append((net, low, high))
-    # mirror the two hold tracks, and let them share one where they do not overlap
-    spans_of = {net: (a, b) for net, a, b in tracks}
+        spans_of[net] = (low, high)
+
+    # mirror the two hold tracks and let them share one where they do not overlap
     if shared:
         (a1, b1), (a2, b2) = spans_of["AZ_TOP"], spans_of["HOLD_PK"]
         spans_of["AZ_TOP"] = (min(a1, -b2), max(b1, -a2))
@@ -380,7 +366,7 @@ for channel_top, channel_bottom, order, stubs in spans:
             top.shapes(layer("Metal2.text")).insert(pya.DText(net, pya.DTrans(pya.DVector((a + b) / 2, y))))
             labelled.add(net)
 
-    # stubs on Metal3 from each terminal to its track
+    # run Metal3 stubs from the terminals to their tracks
     for net, x, y, _ in stubs:
         rect(top, "Metal3", x - 0.1, y, x + 0.1, track_y[net])
         stack(top, x, track_y[net], 2, 3)
@@ -401,23 +387,24 @@ for channel_top, channel_bottom, order, stubs in spans:
         for x in (-1.2, 0.0, 1.2):
             stack(top, x, track_y["AVSS"], 2, 4 if x == 0.0 else 3)
 
-# Trunks on Metal4, the hold lanes from the top plates down
+# run the trunks on Metal4, the hold lanes from the top plates down
 for net, x in trunks.items():
     half = WIDE.get(net, 0.2) / 2
     high = 2.0 if net in HOLDS else max(drops[net])
     rect(top, "Metal4", x - half, min(drops[net]) - 0.145, x + half, high + 0.145)
 
-# Shield the hold lanes from below, and run a grounded line between them
+# shield the hold lanes from below and run a grounded line between them
 shield = pya.Region(pya.DBox(-SHIELD, hold_bottom - 0.6, SHIELD, 3.0).to_itype(layout.dbu))
 for hole in shield_holes:
     shield -= pya.Region(hole.to_itype(layout.dbu))
 top.shapes(layer("Metal3")).insert(shield)
 rect(top, "Metal4", -0.1, hold_bottom - 0.6, 0.1, 3.0)
 
-# Leave the unused strobe phase as a labelled stub
-rect(top, "Metal2", spine - 2.0, rows[-1].bbox().bottom - 1.0, spine, rows[-1].bbox().bottom - 0.8)
-rect(top, "Metal2.pin", spine - 2.0, rows[-1].bbox().bottom - 1.0, spine, rows[-1].bbox().bottom - 0.8)
-top.shapes(layer("Metal2.pin")).insert(pya.DText("STBB", pya.DTrans(pya.DVector(spine - 1.0, rows[-1].bbox().bottom - 0.9))))
+# leave the unused strobe phase as a labelled stub
+bottom = rows[-1].bbox().bottom
+rect(top, "Metal2", spine - 2.0, bottom - 1.0, spine, bottom - 0.8)
+rect(top, "Metal2.pin", spine - 2.0, bottom - 1.0, spine, bottom - 0.8)
+top.shapes(layer("Metal2.pin")).insert(pya.DText("STBB", pya.DTrans(pya.DVector(spine - 1.0, bottom - 0.9))))
 
 layout.write(OUTPUT)
 print(f"wrote {OUTPUT}: {top.dbbox().width():.1f} um by {top.dbbox().height():.1f} um")
