@@ -131,3 +131,73 @@ against 95 s, and the trip charge moved by one bisection step (0.0016 pe).
 at ss_cold. The probe buffer is off until reset ends and the sequencer takes TEST, so PROBE started from 0 V and
 was still slewing at the first SYNC edge. The probe testbench now puts its test frame 2 us later. The frames and
 power testbenches keep their test frame at 0.5 us, because the tester procedure takes only the peak time there.
+
+Drawn core
+----------
+
+``layout/tag_core.py`` draws ``tag_core`` with the kit's PCells, and ``make layout`` writes
+``build/gds/tag_core.gds``. The two hold capacitors sit side by side at the top, mirrored about the centre line,
+and their top plates are strapped on TopMetal1 to two Metal4 lanes in the gap between them. The lanes run down the
+centre over a grounded Metal3 plate with a grounded Metal4 line between them, and every channel that carries a
+hold net has a grounded Metal1 floor. No routing runs over or under the capacitors. Below them come the switches
+(each beside its half-size dummy, with the threshold switches on the AZ side and a shorted copy on the peak side),
+the two rows of the crossed follower quad, the two rows of the crossed preamplifier quad with dummy ends on AVSS,
+the bent loads and one row of latches. The follower dummies sit in their half's own well, so every terminal of a
+follower dummy is on that half's source net. LVS drops the shorted dummies. ``make layout-png`` redraws
+``doc/tag_core_layout.png``.
+
+The figures below come from ``signoff extract``, ``signoff run signoff/tag_core.toml --only drc,lvs`` and
+``signoff sim ... --corner tt --samples 0`` on the extracted core unless another run is named.
+
+**Loads too long to draw straight.** R1 and R2 were 1 um by 345 um, which would have made the core about 350 um
+tall. Each is now an rppd PCell with 15 bends and 20.375 um segments. The kit's model takes
+leff = (b + 1) l + b (2 weff / kappa + ps), which gives 345.0 um again, so the schematic now reads l = 20.375u and
+b = 15 and the load resistance is unchanged. LVS reports the PCell's segment length and bends.
+
+**PCells stacked at the origin.** In the first trial layout every instance sat at the origin and LVS reported
+drain and source shorted to the substrate. ``pya.DTrans(x, y)`` with two numbers is a rotation code and a mirror
+flag, not a displacement. The script places instances with ``pya.DTrans(pya.DVector(x, y))``.
+
+**A failed script passed.** ``klayout -zz`` exits 0 when a script raises ``SystemExit`` with a message, so a
+routing failure left no GDS and no error. The script raises ``RuntimeError``, which exits 1, and the make target
+checks that the GDS exists.
+
+**Stubs crossing in the latch channel.** The NMOS latch row was first turned over so that it met the PMOS row in
+one channel. Stubs coming down from one row and up from the other then sat within 0.45 um of each other in both
+orders, and no track order could keep them apart. The latch is now one row, NMOS beside PMOS, with every terminal
+in the channel above it.
+
+**First DRC run.** The kit's deck found 244 Metal2, 34 Metal3 and 2 Metal4 pads under the 0.144 um2 minimum area,
+and pSD closer than 0.31 um between the follower halves and their dummies at 0.6 um active spacing. The pads
+between the two ends of a via stack are now 0.73 um tall and the PMOS actives 0.8 um apart. Tall pads at the ends
+then broke the Metal2 spacing on the 0.5 um track pitch, so only the inner pads grow, and three single-terminal
+tracks then missed the Metal2 area, so every track is at least 0.6 um long. DRC then found no violation.
+
+**Alpha on the extracted core.** The core testbench reads alpha = 0.945 at tt on the extracted core, against 0.962
+on the schematic without estimated wire loads (the same testbench with ``--schematic``) and the 0.958 quoted with
+the estimated 10 fF. The extraction puts 60 fF of wiring on AZ_TOP: 32 fF to AVSS, most of it the floor and lane
+shield under the top-plate wiring, 10 fF to FA, which the follower bootstraps, 7 fF to the two AZ phases and 3 fF
+to AZ_BOT. ``alpha_typical`` in ``benches/vth_scale.spice`` is now 0.945, so k_th = 211.6 mV/pe and a 0.3 pe
+threshold is VTH = 63.5 mV.
+
+**Held baseline pulled by the peak hold wiring.** The droop testbench (channel, extracted core, tt, 85 C) read
+1.34 mV at 5 pe against 0.023 mV on the schematic. The extraction showed 1.70 fF from HOLD_PK and 0.99 fF from SH
+to AZ_TOP, and both swing by about 1 V at 5 pe. The crossed follower quad ran the two hold tracks side by side
+through its second channel. An AVSS track now runs between them, the coupling fell to 0.84 fF and the droop to
+0.94 mV at 5 pe (0.021 mV at 0 pe). The SH part is the wiring of the switches themselves.
+
+**Source impedance at SH.** The core testbench drives SH through the last stage's output impedance. An AC run of
+the gain stage with its opamp and the bias at tt, with both holds as 2 kOhm and 2.1 pF as its load, gave
+|Zout| = 200 Ohm at 100 kHz, 2.85 kOhm near 3 MHz and 2.36 kOhm at 10 MHz. That run was a hand run outside the
+project. The testbench uses 2.4 kOhm, the value at 10 MHz.
+
+**Core testbench tolerance.** In a first version that bisected in nine steps over 0 to 120 mV, reltol=1e-3 with
+a 10 ns step took 5.6 s a sample at tt, but at ff_hot the trip step moved by 3.75 mV (0.019 pe) against
+reltol=1e-4. With reltol=1e-4 the trip step at tt was the same for 20, 10 and 5 ns steps, and at ff_hot for 20 and
+10 ns. The testbench keeps reltol=1e-4 and a 20 ns step and now bisects in eight steps over 20 to 100 mV (0.31 mV,
+0.0016 pe). Model evaluation took 24 of the 28 s of the nine-step run, and a mismatch sample now takes about 26 s
+at tt, against the 10 s planned.
+
+**First stop reported as non-convergence.** ngspice prints "Too many iterations without convergence" when the first
+transient of the core testbench reaches its first ``stop``. A run of the first frame without any stop gave the
+same held baseline, held peak and decision to all printed digits, so the message does not mark a failed point.
