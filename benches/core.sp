@@ -5,6 +5,10 @@ Knitag core: trip step of the drawn tag_core at a programmed 0.3 pe
 .include build/cells/level_down.spice
 .include build/cells/probe_buffer.spice
 
+* Give every node 1 TOhm to ground. Without it two of 32 mismatch samples stopped with
+* "timestep too small" at a strobe edge; it leaks 1 pA and left the trip step at tt unchanged.
+.options rshunt=1e12
+
 * supplies through their package resistance
 vavdd avdd_source 0 {vdd}
 ravdd avdd_source AVDD 0.5

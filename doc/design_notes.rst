@@ -201,3 +201,9 @@ at tt, against the 10 s planned.
 **First stop reported as non-convergence.** ngspice prints "Too many iterations without convergence" when the first
 transient of the core testbench reaches its first ``stop``. A run of the first frame without any stop gave the
 same held baseline, held peak and decision to all printed digits, so the message does not mark a failed point.
+
+**Timestep too small at a strobe edge.** Two of the 32 mismatch samples of the core testbench at ss_cold and
+ff_hot (samples 10 and 5) stopped with "timestep too small" at the rising strobe edge of a frame whose step lay
+20 mV from the trip, so the latch was not metastable. With ``rshunt=1e12`` both samples ran through (+0.0008 pe and
++0.0055 pe), and the nominal sample at tt gave the same trip step as without it. The core testbench keeps that
+option. A 1 TOhm shunt leaks about 1 pA, which moves a 2 pF hold by 0.5 uV over the 1 us of a hold.
