@@ -5,9 +5,9 @@ Knitag core: trip step of the drawn tag_core at a programmed 0.3 pe
 .include build/cells/level_down.spice
 .include build/cells/probe_buffer.spice
 
-* Give every node 1 TOhm to ground. Without it two of 32 mismatch samples stopped with
-* "timestep too small" at a strobe edge; it leaks 1 pA and left the trip step at tt unchanged.
-.options rshunt=1e12
+* Integrate with the trapezoidal rule. With gear three of 48 mismatch samples stopped with
+* "timestep too small" at a 100 ps phase edge; the samples that ran gave the same trip either way.
+.options method=trap
 
 * supplies through their package resistance
 vavdd avdd_source 0 {vdd}

@@ -202,8 +202,10 @@ at tt, against the 10 s planned.
 transient of the core testbench reaches its first ``stop``. A run of the first frame without any stop gave the
 same held baseline, held peak and decision to all printed digits, so the message does not mark a failed point.
 
-**Timestep too small at a strobe edge.** Two of the 32 mismatch samples of the core testbench at ss_cold and
-ff_hot (samples 10 and 5) stopped with "timestep too small" at the rising strobe edge of a frame whose step lay
-20 mV from the trip, so the latch was not metastable. With ``rshunt=1e12`` both samples ran through (+0.0008 pe and
-+0.0055 pe), and the nominal sample at tt gave the same trip step as without it. The core testbench keeps that
-option. A 1 TOhm shunt leaks about 1 pA, which moves a 2 pF hold by 0.5 uV over the 1 us of a hold.
+**Timestep too small at a phase edge.** Three of the 48 mismatch samples of the core testbench (ss_cold samples 3
+and 10, ff_hot sample 5) stopped with "timestep too small" at the 100 ps edge of a strobe or peak-hold phase, in
+frames whose step lay 20 mV or more from the trip, so the latch was not metastable. A shunt of 1 TOhm on every node
+(``rshunt=1e12``) let two of them through but not the third, and a higher iteration limit (``itl4=100``) or looser
+absolute tolerances helped none. With ``method=trap`` all three ran through (+0.0008, +0.0023 and +0.0055 pe), and
+three samples that had run with gear (tt 7, ss_cold 1, ff_hot 2) gave the same trip step to the last bisection
+step. The core testbench integrates with the trapezoidal rule.
