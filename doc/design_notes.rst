@@ -205,7 +205,7 @@ same held baseline, held peak and decision to all printed digits, so the message
 **Timestep too small at a phase edge.** Three of the 48 mismatch samples of the core testbench (ss_cold samples 3
 and 10, ff_hot sample 5) stopped with "timestep too small" at the 100 ps edge of a strobe or peak-hold phase, in
 frames whose step lay 20 mV or more from the trip, so the latch was not metastable. A shunt of 1 TOhm on every node
-(``rshunt=1e12``) let two of them through but not the third, and a higher iteration limit (``itl4=100``) or looser
-absolute tolerances helped none. With ``method=trap`` all three ran through (+0.0008, +0.0023 and +0.0055 pe), and
+(``rshunt=1e12``) let samples 10 and 5 through, but then sample 3, which had run without it, stopped at a
+peak-hold edge. A higher iteration limit (``itl4=100``) or looser absolute tolerances did not help there. With ``method=trap`` all three ran through (+0.0008, +0.0023 and +0.0055 pe), and
 three samples that had run with gear (tt 7, ss_cold 1, ff_hot 2) gave the same trip step to the last bisection
 step. The core testbench integrates with the trapezoidal rule.
