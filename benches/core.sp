@@ -5,10 +5,6 @@ Knitag core: trip step of the drawn tag_core at a programmed 0.3 pe
 .include build/cells/level_down.spice
 .include build/cells/probe_buffer.spice
 
-* Integrate with the trapezoidal rule. With gear three of 48 mismatch samples stopped with
-* "timestep too small" at a 100 ps phase edge; the samples that ran gave the same trip either way.
-.options method=trap
-
 * supplies through their package resistance
 vavdd avdd_source 0 {vdd}
 ravdd avdd_source AVDD 0.5
@@ -34,25 +30,23 @@ riref IREF 0 100meg
 vsh sh_source 0 pulse({sh_baseline} {sh_baseline} 1 20n 20n 1n 2)
 rsh sh_source SH {sh_source_resistance}
 
-* frame-table phases through the kit buffers, one frame for each bisection step
-.param test_mode=0 peak_cycle=36 phase_first=1u frame_period=1.5u
+* Frame-table phases of benches/sequencer_phases.spice through the same kit buffers, one frame
+* for each bisection step. The sources have 1 ns edges, because with 100 ps edges four of 48
+* mismatch samples stopped with "timestep too small" at an edge.
+.param peak_cycle=36 phase_first=1u frame_period=1.5u cycle=25n frame_zero={phase_first + 68.5n}
 .param search_low=0.02 search_high=0.1 bisection_steps=8
 .csparam peak_cycle={peak_cycle} phase_first={phase_first} frame_period={frame_period}
 .csparam search_low={search_low} search_high={search_high} bisection_steps={bisection_steps}
-.include benches/sequencer_phases.spice
-xseq CLK RST_N SYNC TEST DELAY0 DELAY1 DELAY2 DELAY3 DELAY4 DELAY5 dec
-+ az_track pk_track th_sel cmp_strobe probe_en HIT DVDD 0 sequencer
-rclk CLK 0 1meg
-rrst RST_N 0 1meg
-rsync SYNC 0 1meg
-rtest TEST 0 1meg
-rdelay0 DELAY0 0 1meg
-rdelay1 DELAY1 0 1meg
-rdelay2 DELAY2 0 1meg
-rdelay3 DELAY3 0 1meg
-rdelay4 DELAY4 0 1meg
-rdelay5 DELAY5 0 1meg
-chit HIT 0 5p
+vaz az_a 0 pulse({dvdd} 0 {frame_zero} 1n 1n {(peak_cycle + 6) * cycle - 1n} {frame_period})
+vpk pk_a 0 pulse({dvdd} 0 {frame_zero + peak_cycle * cycle} 1n 1n {6 * cycle - 1n} {frame_period})
+vth th_a 0 pulse(0 {dvdd} {frame_zero + cycle} 1n 1n {(peak_cycle + 4) * cycle - 1n} {frame_period})
+vstb stb_a 0 pulse(0 {dvdd} {frame_zero + (peak_cycle + 2) * cycle} 1n 1n {3 * cycle - 1n} {frame_period})
+xbuf_az az_track az_a DVDD 0 sg13g2_buf_1
+xbuf_pk pk_track pk_a DVDD 0 sg13g2_buf_1
+xbuf_th th_sel th_a DVDD 0 sg13g2_buf_1
+xbuf_stb cmp_strobe stb_a DVDD 0 sg13g2_buf_1
+xbuf_probe probe_en 0 DVDD 0 sg13g2_buf_1
+cdec dec 0 5f
 
 * the core between its bias, level shifters, the off probe buffer and the tester on PROBE
 xbias IREF VCM VBLREF ib_csa ib_sk1 ib_sk2 ib_last ib_vbl ib_core ib_probe AVDD 0 bias

@@ -202,10 +202,12 @@ at tt, against the 10 s planned.
 transient of the core testbench reaches its first ``stop``. A run of the first frame without any stop gave the
 same held baseline, held peak and decision to all printed digits, so the message does not mark a failed point.
 
-**Timestep too small at a phase edge.** Three of the 48 mismatch samples of the core testbench (ss_cold samples 3
-and 10, ff_hot sample 5) stopped with "timestep too small" at the 100 ps edge of a strobe or peak-hold phase, in
-frames whose step lay 20 mV or more from the trip, so the latch was not metastable. A shunt of 1 TOhm on every node
-(``rshunt=1e12``) let samples 10 and 5 through, but then sample 3, which had run without it, stopped at a
-peak-hold edge. A higher iteration limit (``itl4=100``) or looser absolute tolerances did not help there. With ``method=trap`` all three ran through (+0.0008, +0.0023 and +0.0055 pe), and
-three samples that had run with gear (tt 7, ss_cold 1, ff_hot 2) gave the same trip step to the last bisection
-step. The core testbench integrates with the trapezoidal rule.
+**Timestep too small at a phase edge.** Four of the 48 mismatch samples of the core testbench (ss_cold samples 3
+and 10, ff_hot sample 5, tt sample 7) stopped with "timestep too small" exactly where a 100 ps edge of a strobe or
+peak-hold source began, in frames whose step lay 20 mV or more from the trip, so the latch was not metastable.
+Each remedy on the solver moved the failure to another sample: a shunt of 1 TOhm on every node (``rshunt=1e12``)
+let samples 10 and 5 through but stopped sample 3, and the trapezoidal rule let those three through but stopped
+sample 7. A higher iteration limit (``itl4=100``) and looser absolute tolerances did not help. With 1 ns edges on
+the frame-table sources, ahead of the same kit buffers, all four samples ran with the default solver settings and
+gave +0.0008, +0.0023, +0.0039 and +0.0148 pe, the same trip as the runs that had passed to one bisection step.
+The core testbench therefore has its own frame-table sources with 1 ns edges.
