@@ -11,7 +11,7 @@ CROSSING_BENCHES := droop probe stability noise inl threshold frames
 BENCHES := frames threshold inl droop probe power noise stability overload power_up vcm_filter
 BENCH ?= frames
 CORNER ?= tt
-VIEWS ?= schematic
+VIEWS ?= schematic with the extracted tag_core
 
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 COSIM := build/rtl/sequencer_cosim.vvp
@@ -89,7 +89,7 @@ demo: all
 	python3 doc/plot_frames.py build/signoff build/demo/frames_tt.png "$(VIEWS)"
 
 # Regenerate the committed plots
-plots: demo
+plots: demo layout-png
 	cp build/demo/frames_tt.png doc/frames_tt.png
 
 signoff: all

@@ -148,13 +148,13 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1280 780 0 0 {name=M19 l=0.5u w=32u ng=4 m=1 mode
 C {lab_pin.sym} 1300 810 2 0 {name=l81 lab=X1}
 C {lab_pin.sym} 1260 780 0 0 {name=l82 lab=PAP}
 C {lab_pin.sym} 1300 750 2 0 {name=l83 lab=TS}
-C {lab_pin.sym} 1300 780 2 0 {name=l84 lab=TS}
+C {lab_pin.sym} 1300 780 2 0 {name=l84 lab=AVDD}
 T {strong enough to outrun the strobe kickback} 1220 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 780 0 0 {name=M20 l=0.5u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 810 2 0 {name=l85 lab=X2}
 C {lab_pin.sym} 1580 780 0 0 {name=l86 lab=PAN}
 C {lab_pin.sym} 1620 750 2 0 {name=l87 lab=TS}
-C {lab_pin.sym} 1620 780 2 0 {name=l88 lab=TS}
+C {lab_pin.sym} 1620 780 2 0 {name=l88 lab=AVDD}
 T {same as M19} 1540 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1040 0 0 {name=M21 l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1070 2 0 {name=l89 lab=LN}

@@ -228,7 +228,7 @@ rows.append(quad_b)
 # bend the loads so that both heads face the latch
 loads = Row("loads")
 BENDS = 15
-SEGMENT = 20.375
+SEGMENT = 25.19
 span = (BENDS + 1) * 1.0 + BENDS * 0.18
 for sign, net in ((-1, "PAN"), (1, "PAP")):
     x = across(sign, 0.5, span)
@@ -243,25 +243,25 @@ latch = Row("latch")
 x = -27.0
 tap(latch, "ptap1", x, "AVSS")
 x += 1.6
-for w, l, ng, d, g, s in ((1, 0.45, 1, "DEC_H", "QB", "AVSS"), (1, 0.45, 1, "QB", "Q", "AVSS"),
-                          (1, 0.45, 1, "QB", "SET", "AVSS"), (1, 0.45, 1, "Q", "QB", "AVSS"),
-                          (1, 0.45, 1, "Q", "RST", "AVSS"), (1, 0.45, 1, "RST", "LP", "AVSS"),
-                          (1, 0.45, 1, "SET", "LN", "AVSS"), (4, 0.45, 1, "LP", "LN", "X2"),
-                          (4, 0.45, 1, "LN", "LP", "X1"), (8, 0.5, 2, "X2", "PAN", "TS"),
-                          (8, 0.5, 2, "X1", "PAP", "TS"), (8, 0.45, 1, "TS", "STB", "AVSS")):
-    mos(latch, "n", x, w, l, ng, d, g, s)
-    x += width(l, ng) + 0.8
+for w, ng, d, g, s in ((1, 1, "DEC_H", "QB", "AVSS"), (2, 1, "NQB", "Q", "AVSS"), (2, 1, "QB", "RSTB", "NQB"),
+                       (2, 1, "NQ", "QB", "AVSS"), (2, 1, "Q", "SETB", "NQ"), (1, 1, "RSTB", "LN", "AVSS"),
+                       (1, 1, "SETB", "LP", "AVSS"), (1, 1, "X2", "STBB", "AVSS"), (1, 1, "LP", "STBB", "AVSS"),
+                       (2, 1, "LP", "LN", "AVSS"), (2, 1, "LN", "LP", "AVSS"), (1, 1, "LN", "STBB", "AVSS"),
+                       (1, 1, "X1", "STBB", "AVSS")):
+    mos(latch, "n", x, w, 0.45, ng, d, g, s)
+    x += width(0.45, ng) + 0.8
 tap(latch, "ptap1", x - 0.2, "AVSS")
 x += 2.4
 actives = [tap(latch, "ntap1", x, "AVDD")]
 x += 1.6
-for w, d, g, s in ((2, "X1", "STB", "AVDD"), (2, "LN", "STB", "AVDD"), (4, "LN", "LP", "AVDD"),
-                   (4, "LP", "LN", "AVDD"), (2, "LP", "STB", "AVDD"), (2, "X2", "STB", "AVDD"),
-                   (2, "SET", "LN", "AVDD"), (2, "RST", "LP", "AVDD"), (4, "PQ", "RST", "AVDD"),
-                   (4, "Q", "QB", "PQ"), (4, "PQB", "SET", "AVDD"), (4, "QB", "Q", "PQB"),
-                   (2, "DEC_H", "QB", "AVDD")):
-    actives.append(mos(latch, "p", x, w, 0.45, 1, d, g, s))
-    x += width(0.45, 1) + 0.8
+for w, l, ng, d, g, s in ((8, 0.45, 1, "LN", "LP", "X1"), (32, 0.5, 4, "X1", "PAP", "TS"),
+                          (32, 0.45, 4, "TS", "STBB", "AVDD"), (32, 0.5, 4, "X2", "PAN", "TS"),
+                          (8, 0.45, 1, "LP", "LN", "X2"), (2, 0.45, 1, "SETB", "LP", "AVDD"),
+                          (2, 0.45, 1, "RSTB", "LN", "AVDD"), (2, 0.45, 1, "Q", "SETB", "AVDD"),
+                          (2, 0.45, 1, "Q", "QB", "AVDD"), (2, 0.45, 1, "QB", "RSTB", "AVDD"),
+                          (2, 0.45, 1, "QB", "Q", "AVDD"), (2, 0.45, 1, "DEC_H", "QB", "AVDD")):
+    actives.append(mos(latch, "p", x, w, l, ng, d, g, s))
+    x += width(l, ng) + 0.8
 actives.append(tap(latch, "ntap1", x - 0.2, "AVDD"))
 latch.well(*actives)
 latch.oxide()
@@ -404,7 +404,7 @@ rect(top, "Metal4", -0.1, hold_bottom - 0.6, 0.1, 3.0)
 bottom = rows[-1].bbox().bottom
 rect(top, "Metal2", spine - 2.0, bottom - 1.0, spine, bottom - 0.8)
 rect(top, "Metal2.pin", spine - 2.0, bottom - 1.0, spine, bottom - 0.8)
-top.shapes(layer("Metal2.pin")).insert(pya.DText("STBB", pya.DTrans(pya.DVector(spine - 1.0, bottom - 0.9))))
+top.shapes(layer("Metal2.pin")).insert(pya.DText("STB", pya.DTrans(pya.DVector(spine - 1.0, bottom - 0.9))))
 
 layout.write(OUTPUT)
 print(f"wrote {OUTPUT}: {top.dbbox().width():.1f} um by {top.dbbox().height():.1f} um")
