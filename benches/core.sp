@@ -66,7 +66,10 @@ xdown dec_h dec DVDD 0 level_down
 save v(SH) v(VTH) v(HOLD_PK) v(dec) v(xcore.az_top) v(az_track) v(cmp_strobe)
 let run_end = phase_first + frame_period * bisection_steps
 stop when time > 0.1u
-tran 20n $&run_end
+
+* Hold the step to 5 ns, so that no strobe edge is reached from a long step; one mismatch sample
+* stopped there with "timestep too small" at 20 ns.
+tran 20n $&run_end 0 5n
 .include benches/measure/core_trip.control
 .endc
 .end

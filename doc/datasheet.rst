@@ -7,9 +7,10 @@ and tells you whether the held peak exceeds the held baseline plus the threshold
 baseline is sampled on every frame at the SYNC edge, before the pulse rises, so the offsets of the
 preamplifier and shaper cancel without per-chip tuning.
 
-Every figure in this datasheet comes from the schematic, simulated in ngspice with the kit's device models,
-estimated wire loads and no extracted layout. The run that made each figure is named beside it. No figure
-comes from the real-number model yet, because the model is not built.
+Every figure in this datasheet comes from ngspice with the kit's device models. The auto-zero core
+(``tag_core``) is drawn, and its figures come from its extracted layout (capacitance only). The other blocks are
+simulated from their schematics with estimated wire loads. The run that made each figure is named beside it. No
+figure comes from the real-number model yet, because the model is not built.
 
 Pins
 ----
@@ -72,9 +73,11 @@ D = max(DELAY, 4).
    * - 120
      - SYNC is armed again, so a SYNC edge earlier than 3 us after the last one is ignored.
 
-The threshold scale is k_th = 200 mV / alpha, with alpha = 0.952 fixed at the typical corner, so
-k_th = 210 mV/pe and a 0.3 pe threshold is VTH = 63.0 mV. Keep VTH on a low-impedance source (the testbenches
-use 200 Ohm and 10 pF at the pin), because the AZ capacitor's 2 pF is switched onto it at cycle 1.
+The threshold scale is k_th = 200 mV / alpha, with alpha = 0.945 fixed at the typical corner, so
+k_th = 211.6 mV/pe and a 0.3 pe threshold is VTH = 63.5 mV. Alpha on the extracted core reads 0.944 at tt and
+0.938 to 0.949 over the corners and mismatch samples (``core`` testbench in ``signoff run signoff/tag_core.toml``).
+Keep VTH on a low-impedance source (the testbenches use 200 Ohm and 10 pF at the pin), because the AZ capacitor's
+2 pF is switched onto it at cycle 1.
 
 Overload
 --------
@@ -136,12 +139,24 @@ The DELAY code places the peak hold on the peak of the shaped pulse at your part
    hold node.
 2. Inject a pulse of about 2 pe 20 ns after a SYNC edge and measure the peak time t_peak of PROBE after that
    SYNC edge.
-3. Set DELAY = round((t_peak - t_probe) / 25 ns) - L, with t_probe = 10 ns (the probe buffer's delay, 8.7 ns
+3. Set DELAY = round((t_peak - t_probe) / 25 ns) - L, with t_probe = 10 ns (the probe buffer's delay, 9.3 ns
    measured at typical by the probe testbench) and L = 3 cycles of SYNC latency.
 4. Release TEST. It takes effect when the sequencer is idle.
 
 Every testbench that needs a DELAY code runs this procedure first at its own corner. At typical it gives
-DELAY = 35.
+DELAY = 32.
+
+Auto-zero core
+--------------
+
+The AZ hold, threshold summing, peak hold and comparator are drawn by ``layout/tag_core.py`` with the kit's
+PCells. The core is 85.5 um by 172.4 um (14,743 um2 from the layout check of ``signoff run
+signoff/tag_core.toml``). Both holds are 2 pF cap_cmim, side by side with equal surroundings, and each feeds a
+constant-current PMOS follower, so the comparator's NMOS preamplifier pair, a common-centroid quad with dummy
+ends, never loads a floating plate. A PMOS-input regenerative latch and a NAND latch follow.
+
+.. image:: tag_core_layout.png
+   :alt: Layout of tag_core
 
 Results
 -------

@@ -178,7 +178,8 @@ Rp at full open-loop gain. The stability testbench gives those copies a VBL buff
 then reads 96 degrees at tt, as the stage's own testbench had found.
 
 **Comparator latch hysteresis.** A NAND latch driven straight from the regenerative latch loaded its two sides
-differently after each decision and moved the trip point by about 1 mV. Equal inverters now drive a NOR latch.
+differently after each decision and moved the trip point by about 1 mV. Equal inverters now drive the SR latch
+(a NOR latch then, a NAND latch since the latch was mirrored).
 
 **Comparator offset.** A 60 um2 input pair gave 1.1 mV of offset sigma. The pair is now 120 um2 a device
 (0.8 mV sigma), at the cost of alpha falling from 0.960 to 0.953.
@@ -197,7 +198,8 @@ in triode) and AZ_TOP rose 168 mV. A load that keeps the pair saturated would st
 moving by the change of its gate-source voltage from half to full tail current, tens of mV, which is too much.
 
 The fix places a constant-current PMOS follower (40 um by 2 um, 5 uA, bulk on its own source) on each hold and
-drives an NMOS pair (80 um by 1 um, 20 uA tail, 90 kOhm rppd loads to AVDD) from the follower outputs. The
+drives an NMOS pair (80 um by 1 um, 20 uA tail, rppd loads to AVDD, 90 kOhm at first and 110 kOhm since the
+latch was mirrored) from the follower outputs. The
 follower's source moves only with its own gate, so the floating plate sees no node that depends on the
 comparison. The droop testbench now reads 0.005 to 0.023 mV at tt for 0, 0.35 and 5 pe (schematic,
 ``signoff sim ... droop --corner tt``), the preamplifier gain is 16 to 19 over the corners, alpha rose from
@@ -212,15 +214,6 @@ the mismatch of the cross-coupled pair (LN and LP hung near 1.4 V for 1 ns befor
 mirrored: PMOS inputs from a PMOS strobe switch, NMOS cross-coupled pair and resets, and a NAND latch behind
 the two inverters. Its inputs see AVDD less the load drop, 1.1 V with 110 kOhm loads, whatever the supply, so
 they stay saturated at every corner. The same sample then read -0.009 pe.
-
-**Threshold runs stopped at the strobe edge.** With the mirrored latch, 8 of 48 threshold samples ended with
-"timestep too small, trouble with node avdd" at or just after the rising edge of the strobe phase source,
-while every node was quiet and the steps had grown to 15 ns. Slower phase-source edges (500 ps) and a 1 TOhm
-shunt on every node each moved the failures to other samples, method=trap stalled, and reltol=1e-4 finished
-them at several times the run time. The step was the cause: with reltol=1e-3 the solver reached the strobe edge
-with 15 ns steps and could cross it in one. The threshold testbench now sets trtol=1 (the default is 7), and
-the seven samples that had failed finish with trip charges in line with the rest, at about 50 s a sample at tt
-against 30 s.
 
 **Probe buffer margin.** The first compensation (4 pF, 1.5 kOhm) gave 49 degrees at ff_hot and 16.5 ns of delay.
 3 pF with 4.5 kOhm gives 69 to 78 degrees and 12.3 ns.
@@ -298,8 +291,16 @@ sample 5 the run stopped with "timestep too small" at the same strobe edge. Run 
 decks decide right (+0.041 pe and +0.010 pe), and all 48 samples lie within -0.041 to +0.043 pe, except tt
 sample 13, which then stops with "timestep too small" at that edge. The channel as it was before the shaper
 changes shows the same failures at reltol=1e-3 (three tt samples at -0.101 pe, a crash at tt sample 4 and at
-ss_cold sample 2), so they belong to the testbench's time step at the strobe and not to the shaper. The
-threshold testbench is not changed here.
+ss_cold sample 2), so they belong to the testbench's time step at the strobe and not to the shaper.
+
+**Threshold runs stopped at the strobe edge.** With the mirrored latch, 8 of 48 threshold samples ended with
+"timestep too small, trouble with node avdd" at or just after the rising edge of the strobe phase source,
+while every node was quiet and the steps had grown to 15 ns. Slower phase-source edges (500 ps) and a 1 TOhm
+shunt on every node each moved the failures to other samples, method=trap stalled, and reltol=1e-4 finished
+them at several times the run time. The step was the cause: with reltol=1e-3 the solver reached the strobe edge
+with 15 ns steps and could cross it in one. The threshold testbench now sets trtol=1 (the default is 7), and
+the seven samples that had failed finish with trip charges in line with the rest, at about 50 s a sample at tt
+against 30 s.
 
 **Probe baseline not settled.** Once PROBE had its 1 MOhm tester input, the probe testbench read an 84% peak error
 at ss_cold. The probe buffer is off until reset ends and the sequencer takes TEST, so PROBE started from 0 V and
@@ -324,9 +325,10 @@ The figures below come from ``signoff extract``, ``signoff run signoff/tag_core.
 ``signoff sim ... --corner tt --samples 0`` on the extracted core unless another run is named.
 
 **Loads too long to draw straight.** R1 and R2 were 1 um by 345 um, which would have made the core about 350 um
-tall. Each is now an rppd PCell with 15 bends and 20.375 um segments. The kit's model takes
-leff = (b + 1) l + b (2 weff / kappa + ps), which gives 345.0 um again, so the schematic now reads l = 20.375u and
-b = 15 and the load resistance is unchanged. LVS reports the PCell's segment length and bends.
+tall. Each is now an rppd PCell with 15 bends. The kit's model takes leff = (b + 1) l + b (2 weff / kappa + ps),
+so 20.375 um segments gave 345.0 um again, and the schematic read l = 20.375u and b = 15. When the latch was
+mirrored the loads went to 422 um (110 kOhm), which is 25.19 um segments with the same 15 bends. LVS reports the
+PCell's segment length and bends.
 
 **PCells stacked at the origin.** In the first trial layout every instance sat at the origin and LVS reported
 drain and source shorted to the substrate. ``pya.DTrans(x, y)`` with two numbers is a rotation code and a mirror
@@ -385,3 +387,133 @@ sample 7. A higher iteration limit (``itl4=100``) and looser absolute tolerances
 the frame-table sources, ahead of the same kit buffers, all four samples ran with the default solver settings and
 gave +0.0008, +0.0023, +0.0039 and +0.0148 pe, the same trip as the runs that had passed to one bisection step.
 The core testbench therefore has its own frame-table sources with 1 ns edges.
+
+With the mirrored latch, tt sample 6 of the core testbench stopped with "timestep too small" again, exactly at the
+start of the second frame's strobe edge, after a step of several ns, and trtol=1 did not help. A 10 ns output
+step, 2 ns source edges and a 5 ns largest step each let it through with the same trip (-0.0055 pe). The
+testbench now holds the largest step to 5 ns, which costs about 10% of its run time, and all 48 samples finish
+(``signoff run signoff/tag_core.toml --only spec``, 239 s on 8 cores).
+
+**Junction areas in the extraction.** The extracted netlist gives each net's whole diffusion area and perimeter
+to one of its devices and leaves as = ps = 0 on some others, which the kit's MOS wrapper then recomputes from the
+width. On the hold nets this adds one recomputed drain of the 2 um PMOS dummy on HOLD_PK (about 0.7 um2, under
+1 fF against 2 pF), and the rest falls on AVDD and AVSS. It was read from the extracted netlist of the droop run
+and left as it is.
+
+Corner crossings
+----------------
+
+The short testbenches of every block were run once at the crossings that the specification's ranges allow, with
+``make crossings`` (configuration ``benches/crossings.toml``, outside CI) on 2026-12-23, on the schematic with the
+extracted tag_core and the nominal sample. The crossing corners are ss at -20 C and 3.6 V (ss_cold_3v6), ff at
+85 C and 3.0 V (ff_hot_3v0), and the transistors against the passives: ss with bcs passives at -20 C and 3.0 V
+(ss_cold_bcs), ff with wcs passives at 85 C and 3.6 V (ff_hot_wcs), and tt at 27 C and 3.3 V with wcs and with
+bcs passives (tt_wcs, tt_bcs). The droop row runs at 85 C at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (testbench)
+     - ss_cold_3v6
+     - ff_hot_3v0
+     - ss_cold_bcs
+     - ff_hot_wcs
+     - tt_wcs
+     - tt_bcs
+   * - wrong decisions (frames)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - threshold error, pe (threshold)
+     - +0.021
+     - -0.038
+     - -0.038
+     - +0.021
+     - +0.021
+     - -0.040
+   * - shaper baseline, V (frames)
+     - 1.073
+     - 0.931
+     - 1.073
+     - 0.930
+     - 1.005
+     - 1.005
+   * - VBL movement at SH, mV (frames)
+     - 0.48
+     - 0.71
+     - 0.71
+     - 1.00 (0.997)
+     - 0.65
+     - 0.71
+   * - droop at 5 pe and 85 C, mV (droop)
+     - 0.76
+     - 1.11
+     - 1.11
+     - 0.76
+     - 0.76
+     - 1.11
+   * - INL, % (inl)
+     - 0.055
+     - 0.044
+     - 0.044
+     - 0.040
+     - 0.031
+     - 0.046
+   * - tail, % (inl)
+     - 0.004
+     - 0.002
+     - 0.002
+     - 0.022
+     - 0.013
+     - 0.002
+   * - noise, pe (noise)
+     - 0.0069
+     - 0.0073
+     - 0.0061
+     - 0.0081
+     - 0.0074
+     - 0.0067
+   * - lowest phase margin, degrees (stability)
+     - 71.6
+     - 69.7
+     - 69.2
+     - 71.9
+     - 71.8
+     - 69.4
+   * - lowest gain margin, dB (stability)
+     - 13.6
+     - 17.5
+     - 15.3
+     - 16.4
+     - 15.0
+     - 16.3
+   * - probe peak error, % (probe)
+     - 0.023
+     - 0.007
+     - 0.006
+     - 0.023
+     - 0.023
+     - 0.0004
+   * - probe time error, ns (probe)
+     - 9.9
+     - 9.9
+     - 9.0
+     - 12.5
+     - 7.4
+     - 7.4
+
+Every row is within its limit at every crossing. The VBL image at SH at ff_hot_wcs (0.997 mV against 1 mV) has
+almost no margin, and the threshold error with bcs passives (-0.038 to -0.040 pe before mismatch) is the largest
+of any corner, because cap_cmim at its low end raises the charge gain of Cf. The level shifters switched from
+DVDD = 1.08 V against AVDD = 3.6 V at ss_cold_3v6 in every testbench.
+
+**Operating point lost at ss, -20 C, 3.6 V.** The first crossing run read 469 pe of noise and no unity-gain
+crossing in the stability testbench at ss_cold_3v6, while every transient testbench at that corner was right.
+Gmin and source stepping had failed in both, and the transient operating point left the shaper output at
+0.025 V. The noise testbench and the last-stage copy of the stability testbench loaded PROBE with 10 pF and no
+DC path, and the six IREF nodes of the stability testbench had only their current sources, which the channel
+fixture had been given long before (1 MOhm on PROBE, 100 MOhm on IREF). With the same DC paths both testbenches
+find the operating point at every corner, and the figures above come from that run.

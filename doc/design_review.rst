@@ -22,8 +22,8 @@ Serious findings
      - With the gain of about 10 placed right after the CR high-pass, that node rose 1.6 to 2.1 V at 5 pe and
        clipped at ss, -20 C, 3.0 V, so the held 5 pe peak was 3% to 11% low.
      - The real pole with the gain is the last stage, after the two unity-gain biquads.
-     - ``inl`` at every corner (row ``inl``). The crossing run at ss, -20 C, 3.0 V with bcs passives has not
-       been run yet.
+     - ``inl`` at every corner (row ``inl``), and ``make crossings`` at ss, -20 C, 3.0 V with bcs passives and at
+       ss, -20 C, 3.6 V (INL 0.044% and 0.055%).
    * - S2
      - VCM at 1.2 V against VBL at 1.0 V drove DC through the pole-zero network and lifted the baseline to
        1.36 V at ss_cold, putting the 5 pe peak outside the hold switches' range.
@@ -46,14 +46,14 @@ Serious findings
        low at typical and the error reached -0.081 pe at ff_hot.
      - The VTH scale k_th = 200 mV / alpha is fixed at typical and printed in the datasheet, with equal
        parasitics on both top plates.
-     - ``threshold`` at every corner with 16 mismatch samples. Alpha was measured by the core's unit testbench
-       (0.953 at tt) outside CI.
+     - ``threshold`` at every corner with 16 mismatch samples. ``core`` prints alpha on the extracted core at
+       every corner (0.944 at tt, 0.938 to 0.948 over the corners), and the VTH scale uses 0.945.
    * - S6
      - A pulse above about 14 pe saturated the CSA for up to 10 us, so the next one or two frames held their
        baseline and peak on a railed output and read no hit.
      - A pulse of up to 100 pe must leave the next frame deciding correctly, with a clamp across Cf if needed.
-     - Not covered yet. The overload testbench (20, 50 and 100 pe each followed by 0.45 pe and 0.15 pe) is on
-       the pending list.
+     - ``overload`` at every corner (project row ``overload``): 20, 50 and 100 pe, each followed by 0.45 pe and
+       0.15 pe, and a 0.15 pe frame right after 100 pe, with the sequencer in the loop.
    * - S7
      - SYNC sampled as a level lost short pulses between clock edges, and a SYNC held high past the sequence
        started a second frame on the previous tail.
@@ -63,7 +63,7 @@ Serious findings
      - Five real 240 ns poles left 0.32% of a 5 pe pulse at the next baseline hold at ss_cold, raising the
        threshold by 0.016 pe.
      - Near-Gaussian complex poles, with the tail under 0.05% of the peak 4 us later.
-     - The tail figure of ``inl`` at every corner (project row ``tail``), still unmet and pending.
+     - The tail figure of ``inl`` at every corner (project row ``tail``), and the crossing runs.
 
 Minor findings
 --------------
@@ -96,7 +96,8 @@ Minor findings
    * - M5
      - An rhigh resistor in the high-pass time constant moved it 3% to 5% against the rppd low-pass poles.
      - Every ratio-setting resistor is rppd.
-     - ``inl`` and ``threshold`` at every corner. The passives-against-transistors crossing has not been run.
+     - ``inl`` and ``threshold`` at every corner, and ``make crossings`` with ss, ff and tt transistors against
+       wcs and bcs passives.
    * - M6
      - The CSA loaded by the pole-zero network has 46 to 52 dB of gain, so its decay is about 3% longer than
        Rpz Cpz and the next baseline drifts about 1 mV after 5 pe.
@@ -117,7 +118,7 @@ Minor findings
    * - M10
      - The CSA input charges to VCM through Rf for about 15 us after power-up.
      - The datasheet asks for RST_N to be held after AVDD rises.
-     - Not covered yet. The power-up testbench with both supply orders is on the pending list.
+     - ``power_up`` at every corner with DVDD first and DVDD last (project row ``power_up``).
 
 Second review
 -------------
@@ -135,21 +136,52 @@ Second review
        plate (0.08 pe) would pass on the schematic.
      - tag_core gets a configuration of kind analog whose testbench runs the whole-channel threshold
        measurement on the extracted netlist at the same corners, samples and limit.
-     - Not built yet. The drawn core and its configuration are on the pending list.
+     - ``threshold`` runs on the extracted core in the channel at 16 samples a corner (row ``threshold_error``),
+       and the configuration ``tag_core`` (kind analog) runs ``core`` on the extracted core alone at the same
+       corners and samples (row ``core_threshold_error``), with its strobe and phase wiring extracted.
    * - R2
      - The last stage gains a VBL movement by about 8, so 1 mV at VBL between the two holds is 6 mV at SH
        (0.03 pe), and single frames from the operating point never show it.
      - The 1 mV limit applies to the movement at SH, so VBL must stay within about 0.12 mV, and every measured
        frame of the threshold testbench follows a 5 pe frame.
      - ``threshold`` (5 pe frame ahead of each measured frame). ``frames`` prints the VBL movement and its image
-       at SH (project rows ``vbl_movement`` and ``vbl_at_sh``), both still unmet and pending.
+       at SH (project rows ``vbl_movement`` and ``vbl_at_sh``), both met at every corner and crossing.
    * - R3
      - The VCM low-pass has a time constant of 32 us or more, so a 20 us reset leaves VCM and the CSA output
        drifting by about 0.06 pe between the holds of the first frames.
      - The reset time is derived from the VCM filter at its slowest corner (about ten time constants) and
        stated in the datasheet. The power-up testbench starts its first judged frame there.
-     - Not built yet. The power-up testbench is on the pending list.
+     - ``vcm_filter`` measures the filter time constant at every corner (project row ``reset_time``), and
+       ``power_up`` starts its first judged frame after the reset time that the datasheet gives.
    * - R4
      - Probe and model errors had only an upper limit, so a probe 5% low printed -5 and passed.
      - The probe figures are magnitudes, each peak taken from its own baseline.
      - ``probe`` prints magnitudes. The model figure is not built yet.
+
+Design findings
+---------------
+
+Found while the channel was designed, after the reviews of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 26 38
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - The comparator's PMOS pair sat on the floating AZ top plate. While the peak hold tracked a 5 pe pulse,
+       the fully steered 20 uA tail asked its 120 kOhm loads for 2.4 V, the AZ-side device left saturation, the
+       common source rose from 1.57 V to 2.42 V and the held baseline moved 168 mV between its sample and the
+       decision at 85 C (10 mV at 0.35 pe). Severity: serious, because the droop limit is 2 mV.
+     - Constant-current PMOS followers buffer both holds, and an NMOS pair behind them does the steering, so
+       no node coupled to a top plate depends on the comparison.
+     - ``droop`` at every corner with frames at 0, 0.35 and 5 pe at VTH = 0 (row ``droop``).
+   * - D2
+     - With the preamplifier outputs 1.1 V below AVDD, the NMOS latch inputs ran in triode during regeneration,
+       and 3 of 16 threshold samples at tt decided against a 0.3 V preamplifier difference (-0.10 pe).
+     - The latch is mirrored to PMOS inputs, whose gate drive is the load drop whatever the supply.
+     - ``threshold`` at 16 samples a corner (row ``threshold_error``) and ``core`` (row
+       ``core_threshold_error``).

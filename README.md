@@ -29,42 +29,65 @@ the pulse rises, and the threshold is added to it by switching the hold capacito
 ```
 
 The analog chain runs from AVDD = 3.3 V on sg13_hv devices. A folded-cascode charge-sensitive amplifier
-(Cf = 1.5 pF, Rf = 1 MOhm) feeds a pole-zero-cancelled CR high-pass, two unity-gain Sallen-Key biquads and a
-last stage with the real pole and a gain of about 9.6, for 200 mV/pe at the hold. `tag_core` holds the baseline
-and the peak on 2 pF each and compares them with a PMOS preamplifier and a regenerative latch. The sequencer
-runs from DVDD = 1.2 V.
+(Cf = 1.51 pF, Rf = 1 MOhm) feeds a pole-zero-cancelled CR high-pass, two unity-gain Sallen-Key biquads and a
+last stage with the real pole and a gain of about 9.7, for 200 mV/pe at the hold. VCM and VBL come from one
+reference node, an NMOS diode at its zero-temperature-coefficient current, through rhigh and cap_cmim
+low-passes, and VBL is driven by an opamp of its own. `tag_core` holds the baseline and the peak on 2 pF each.
+Each hold feeds a constant-current PMOS follower, so the NMOS preamplifier pair behind them never loads a
+floating plate, and a PMOS-input regenerative latch and a NAND latch make the decision. The sequencer runs from
+DVDD = 1.2 V.
+
+`tag_core` is drawn by `layout/tag_core.py` with the kit's PCells: the two holds side by side, each switch
+beside its dummies, the follower pair and the preamplifier pair as common-centroid quads with dummy ends, then
+the latches. It is 85.5 um by 172.4 um (14,743 um2), clean in the kit's DRC deck and matched by LVS, and every
+channel testbench simulates its capacitance-only extraction.
+
+![Layout of tag_core](doc/tag_core_layout.png)
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), simulated in ngspice by
-`signoff sim signoff/knitag.toml BENCH --corner tt,ss_cold,ff_hot --samples 0` on 2026-12-23, so each is
-the nominal sample, except the two threshold rows with mismatch, which come from the whole sign-off run of
-`.ci/run` on a clean clone the same day (16 samples at each corner, 15 minutes on 8 cores). A figure in
-**bold** misses its limit and stands in `signoff/pending`.
+The figures come from two runs on 2026-12-23. The extracted-core columns are from `signoff run
+signoff/knitag.toml` and `signoff run signoff/tag_core.toml`, the whole sign-off of both configurations, in which
+`tag_core` is its extracted layout and every other block is its schematic with estimated wire loads. The
+schematic columns are from `signoff sim signoff/knitag.toml BENCH --schematic --corner tt,ss_cold,ff_hot
+--samples 0`, where `tag_core` is its schematic as well, now without wire loads. Rows with mismatch give the
+range over 16 samples a corner, and every other figure is the nominal sample. The worst case of several values
+is given where a testbench prints more than one. Each row is met at every corner.
 
-| row | limit | tt | ss_cold | ff_hot | testbench |
-|---|---|---|---|---|---|
-| wrong decisions in 8 frames at 0.3 pe (`function_typical`, `function`) | 0 | 0 | 0 | 0 | `frames`, sequencer in d_cosim |
-| threshold error at 0.3 pe, nominal sample (`threshold_error`) | within ±0.08 pe | -0.0023 pe | +0.029 pe | -0.030 pe | `threshold` |
-| threshold error at 0.3 pe, 16 mismatch samples a corner (`threshold_error`) | within ±0.08 pe | -0.0086 to +0.0070 pe | +0.020 to +0.037 pe | -0.037 to -0.021 pe | `threshold`, in the sign-off run of `.ci/run` |
-| error before auto-zero, 16 mismatch samples a corner (reported) | none | -0.021 to +0.299 pe | -0.003 to +0.334 pe | -0.027 to +0.277 pe | `threshold`, in the sign-off run of `.ci/run` |
-| error before auto-zero, nominal sample (reported) | none | 0.115 pe | 0.140 pe | 0.104 pe | `threshold` |
-| input-referred noise with the auto-zero estimate (`noise`) | at most 0.01 pe | 0.0065 pe | 0.0063 pe | 0.0069 pe | `noise` |
-| INL of the held peak, 0 to 5 pe (`inl`) | within 1% | 0.029% | 0.022% | 0.082% | `inl` |
-| gain at the hold (least-squares slope) | 200 mV/pe at tt | 198.4 mV/pe | 181.1 mV/pe | 218.8 mV/pe | `inl` |
-| droop of the held baseline at 85 C, 0 pe (`droop`) | at most 2 mV | 0.022 mV | 0.028 mV | 0.005 mV | `droop` |
-| droop of the held baseline at 85 C, 5 pe (`droop`) | at most 2 mV | **168 mV** | **141 mV** | **192 mV** | `droop` |
-| probe peak against the shaper (`probe_peak`) | within 1% | 0.012% | 0.025% | 0.012% | `probe` |
-| probe peak time against the shaper (`probe_time`) | within 25 ns | 8.7 ns | 7.4 ns | 12.5 ns | `probe` |
-| supply power in normal mode (`power`) | at most 2 mW at tt | 1.73 mW | 1.56 mW | 1.90 mW | `power` |
-| lowest phase margin of six loops (`phase_margin`) | at least 60° | 76.4° | 76.7° | 69.6° | `stability` |
-| lowest gain margin of six loops (`gain_margin`) | at least 10 dB | 20.9 dB | 19.2 dB | 16.3 dB | `stability` |
-| shaper baseline (project row) | 0.9 to 1.1 V | 0.972 V | 1.067 V | **0.877 V** | `frames` |
-| VBL movement during a 5 pe frame (project row) | at most 1 mV | **1.11 mV** | **1.24 mV** | **1.22 mV** | `frames` |
-| the same at SH (project row) | at most 1 mV | **8.9 mV** | **9.9 mV** | **9.8 mV** | `frames` |
-| tail 4 us after 5 pe (project row) | at most 0.05% | **0.075%** | **0.121%** | 0.020% | `inl` |
-| peak hold against the shaper peak after the tester procedure (project row) | within ±25 ns | -0.45 ns | -0.80 ns | -0.34 ns | `probe` |
-| model agreement, logic bench, flow | see limits | not built | not built | not built | |
+| row | limit | schematic tt | schematic ss_cold | schematic ff_hot | extracted core tt | extracted core ss_cold | extracted core ff_hot | testbench |
+|---|---|---|---|---|---|---|---|---|
+| wrong decisions in 8 frames at 0.3 pe (`function_typical`, `function`) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | `frames`, sequencer in d_cosim |
+| threshold error at 0.3 pe (`threshold_error`) | within ±0.08 pe | +0.002 pe | +0.034 pe | -0.027 pe | -0.018 to +0.004 pe | +0.012 to +0.037 pe | -0.048 to -0.029 pe | `threshold` |
+| the same against the stretch goal (`threshold_error_stretch`) | within ±0.05 pe | met | met | met | met | met | met | `threshold` |
+| error before auto-zero (`threshold_error_before_az`, reported) | none | 0.115 pe | 0.138 pe | 0.102 pe | -0.143 to +0.265 pe | -0.135 to +0.302 pe | -0.143 to +0.234 pe | `threshold` |
+| trip of the core alone against 60 mV (`core_threshold_error`) | within ±0.08 pe | | | | -0.018 to +0.001 pe | -0.015 to +0.004 pe | -0.021 to -0.002 pe | `core`, configuration `tag_core` |
+| input-referred noise with the auto-zero estimate (`noise`) | at most 0.01 pe | 0.0070 pe | 0.0069 pe | 0.0073 pe | 0.0070 pe | 0.0069 pe | 0.0073 pe | `noise` |
+| INL of the held peak, 0 to 5 pe (`inl`) | within 1% | 0.056% | 0.023% | 0.072% | 0.055% | 0.020% | 0.071% | `inl` |
+| droop of the held baseline at 85 C, 0 to 5 pe (`droop`) | at most 2 mV | 0.025 mV | 0.013 mV | 0.027 mV | 0.91 mV | 0.76 mV | 1.11 mV | `droop` |
+| probe peak against the shaper (`probe_peak`) | within 1% | 0.015% | 0.026% | 0.009% | 0.015% | 0.026% | 0.009% | `probe` |
+| probe peak time against the shaper (`probe_time`) | within 25 ns | 9.3 ns | 7.4 ns | 9.1 ns | 9.3 ns | 7.4 ns | 9.1 ns | `probe` |
+| supply power in normal mode (`power`) | at most 2 mW at tt | 1.92 mW | 1.73 mW | 2.11 mW (not bound) | 1.92 mW | | | `power` |
+| lowest phase margin of six loops (`phase_margin`) | at least 60° | 70.7° | 71.8° | 69.8° | 70.6° | 71.7° | 69.6° | `stability` |
+| lowest gain margin of six loops (`gain_margin`) | at least 10 dB | 15.7 dB | 13.8 dB | 17.4 dB | 15.7 dB | 13.8 dB | 17.4 dB | `stability` |
+| shaper baseline (project row) | 0.9 to 1.1 V | 1.005 V | 1.073 V | 0.931 V | 1.005 V | 1.073 V | 0.931 V | `frames` |
+| VBL movement during a 5 pe frame (project row) | at most 1 mV | 0.070 mV | 0.055 mV | 0.081 mV | 0.070 mV | 0.056 mV | 0.081 mV | `frames` |
+| the same at SH (project row) | at most 1 mV | 0.60 mV | 0.47 mV | 0.70 mV | 0.60 mV | 0.48 mV | 0.70 mV | `frames` |
+| tail 4 us after 5 pe (project row) | at most 0.05% | 0.0055% | 0.0060% | 0.0018% | 0.0054% | 0.0060% | 0.0018% | `inl` |
+| peak hold against the shaper peak after the tester procedure (project row) | within ±25 ns | -0.45 ns | -0.80 ns | -0.34 ns | -0.48 ns | -0.84 ns | -0.36 ns | `probe` |
+| wrong decisions after 20, 50 and 100 pe (project row) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | `overload`, sequencer in d_cosim |
+| wrong decisions after power-up, both supply orders (project row) | 0 | 0 | not measured | 0 | 0 | 0 | 0 | `power_up`, sequencer in d_cosim |
+| ten VCM filter time constants (project row) | at most 1.1 ms | 0.67 ms | 1.02 ms | 0.40 ms | 0.67 ms | 1.02 ms | 0.40 ms | `vcm_filter` |
+| model agreement, logic bench, flow | see limits | not built | not built | not built | not built | not built | not built | |
+
+The schematic run of `power_up` at ss_cold with DVDD last stopped with "timestep too small" during the supply
+ramps, so that case has no schematic figure. The same case runs through on the extracted core. The rows of the
+specification that are not built yet (the model, the logic bench and the flow) stand in `signoff/pending`, so
+the verdict of `signoff run signoff/knitag.toml` is `SIGNOFF OPEN`. The whole sign-off of both configurations
+took 21.5 minutes on 8 cores.
+
+The same short testbenches were run at the corner crossings (slow and cold at 3.6 V, fast and hot at 3.0 V,
+and ss, ff and tt transistors against the other passive corner) with `make crossings`. Their figures, all met,
+are in the design notes.
 
 The datasheet is [doc/datasheet.rst](doc/datasheet.rst), the review of the plan with the test that covers each
 finding is [doc/design_review.rst](doc/design_review.rst), and the failures met while designing are in
@@ -75,19 +98,24 @@ finding is [doc/design_review.rst](doc/design_review.rst), and the failures met 
 ## Set-up
 
 The project needs the tools of this machine's `chip` image: xschem, ngspice 45 with d_cosim and Icarus
-Verilog, the IHP SG13G2 kit under `PDK_ROOT`, and the sign-off command `signoff`. `signoff` judges every figure
-against the locked limits in `signoff/knitag.limits.toml`. Its last line is the verdict, and only
+Verilog, KLayout, the IHP SG13G2 kit under `PDK_ROOT`, and the sign-off command `signoff`. `signoff` judges every
+figure against the locked limits in `signoff/knitag.limits.toml` and `signoff/tag_core.limits.toml`, and for the
+drawn core it also runs DRC, LVS and the extraction. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending`, the verdict is `SIGNOFF OPEN`.
 
 Two commands do all the set-up on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make demo` | the main job: builds the cells and the sequencer, runs the channel through nine frames at typical with the sequencer in the loop, and plots them into `doc/frames_tt.png` (installs matplotlib from PyPI) |
-| `make check` | the tests: builds everything, runs the sequencer test in Icarus and the tests of the testbench measurements; `.ci/run` calls it, then runs `signoff run signoff/knitag.toml` whole and prints `signoff/pending` |
+| `make demo` | the main job: builds the cells, the layout and the sequencer, runs the channel through nine frames at typical with the sequencer in the loop, and plots them into `build/demo/frames_tt.png` (installs matplotlib from PyPI) |
+| `make check` | the tests: builds everything, runs the sequencer test in Icarus and the tests of the testbench measurements; `.ci/run` calls it, then runs `signoff run` whole on every configuration in `signoff/`, prints the run time and `signoff/pending` |
 
 While you design, run one testbench at one corner with `make BENCH CORNER=tt` (for example `make threshold
-CORNER=ss_cold`), or all three corners with `make corners BENCH=inl`.
+CORNER=ss_cold`), or all three corners with `make corners BENCH=inl`. `make layout` writes
+`build/gds/tag_core.gds`, and `signoff extract signoff/tag_core.toml tag_core` checks it against the schematic
+and extracts it in seconds. `make crossings` runs the short testbenches at the corner crossings of
+`benches/crossings.toml`, which CI does not run. `make plots` regenerates the committed plots
+`doc/frames_tt.png` and `doc/tag_core_layout.png`.
 
 ## Layout of the repository
 
@@ -95,7 +123,8 @@ CORNER=ss_cold`), or all three corners with `make corners BENCH=inl`.
 |---|---|
 | `cells/` | leaf schematics and symbols (xschem), and the SPICE levels `shaper.spice` and `knitag.spice` |
 | `rtl/` | the sequencer |
+| `layout/` | the script that draws `tag_core` |
 | `benches/` | one ngspice testbench for each figure of the limits, the fixtures and the measurement snippets |
-| `signoff/` | the sign-off configuration, the copy of the locked limits and `pending` |
+| `signoff/` | the sign-off configurations of the channel and of the drawn core, the copies of the locked limits and `pending` |
 | `tests/` | the project's own tests, with `faults/` for the planted faults |
 | `doc/` | datasheet, review table, design notes and plots |
