@@ -82,8 +82,9 @@ is given where a testbench prints more than one. Each row is met at every corner
 The schematic run of `power_up` at ss_cold with DVDD last stopped with "timestep too small" during the supply
 ramps, so that case has no schematic figure. The same case runs through on the extracted core. The rows of the
 specification that are not built yet (the model, the logic bench and the flow) stand in `signoff/pending`, so
-the verdict of `signoff run signoff/knitag.toml` is `SIGNOFF OPEN`. The whole sign-off of both configurations
-took 21.5 minutes on 8 cores.
+the verdict of `signoff run signoff/knitag.toml` is `SIGNOFF OPEN`. In `.ci/run` on a clean clone of commit
+6c2c72b with an empty HOME, the whole sign-off of both configurations took 1096 s (18.3 minutes) on 8 cores;
+`.ci/run` prints this time on every run.
 
 The same short testbenches were run at the corner crossings (slow and cold at 3.6 V, fast and hot at 3.0 V,
 and ss, ff and tt transistors against the other passive corner) with `make crossings`. Their figures, all met,
