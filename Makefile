@@ -1,6 +1,7 @@
 # Knitag build and benches
 
 PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout PDK_ROOT=$(PDK_ROOT) klayout -zz
 CELLS := bias csa opamp vbl_opamp tag_core level_up level_down probe_buffer
@@ -17,7 +18,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 COSIM := build/rtl/sequencer_cosim.vvp
 GDS := build/gds/tag_core.gds
 
-.PHONY: all netlists rtl layout layout-png check test-rtl test-benches demo plots sim corners crossings signoff $(BENCHES) clean
+.PHONY: all netlists rtl layout layout-png check test-rtl test-benches demo plots sim corners crossings flow signoff $(BENCHES) clean
 
 all: netlists rtl layout
 
@@ -80,6 +81,10 @@ crossings: all
 	  cat build/crossings/$$bench.log; \
 	done; \
 	test -z "$$failed" || { echo "crossing runs that failed:$$failed"; exit 1; }
+
+# Run the sequencer through the stock OpenROAD flow, outside sign-off
+flow:
+	FLOW_HOME=$(FLOW_HOME) python3 flow/run_flow.py build/flow
 
 # Decide a few frames at typical and plot them
 demo: all

@@ -517,3 +517,18 @@ Gmin and source stepping had failed in both, and the transient operating point l
 DC path, and the six IREF nodes of the stability testbench had only their current sources, which the channel
 fixture had been given long before (1 MOhm on PROBE, 100 MOhm on IREF). With the same DC paths both testbenches
 find the operating point at every corner, and the figures above come from that run.
+
+Sequencer layout
+----------------
+
+**Density rules in the block's DRC.** The first run of the flow's KLayout target (``make drc``) reported 15
+errors on a routed sequencer that the router and the antenna check had left clean. Every one was a global
+density or 800 um window rule (AFil, GFil, M1 to M5 ``j/k``, M1Fil to M5Fil, TM1 and TM2 ``c/d``). A run with the
+flow's metal fill (``USE_FILL = 1``) still left 13 of them, because a 138 um die holds too little of each layer
+whatever is filled. These rules are judged on the chip after its fill, so ``flow/run_flow.py`` lists them and
+counts every other rule of the deck.
+
+**Decap fill after routing.** The platform's fill list holds ``sg13g2_decap_4`` and ``sg13g2_decap_8``, whose
+supply Metal1 reaches into the row. The flow places fill after detailed routing, where the router has not seen
+those shapes. A trial run with them was clean in the router and in the minimal KLayout deck, which has no check
+for a short, so they are left out of ``FILL_CELLS`` rather than trusted.

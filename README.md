@@ -77,11 +77,11 @@ is given where a testbench prints more than one. Each row is met at every corner
 | wrong decisions after 20, 50 and 100 pe (project row) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | `overload`, sequencer in d_cosim |
 | wrong decisions after power-up, both supply orders (project row) | 0 | 0 | not measured | 0 | 0 | 0 | 0 | `power_up`, sequencer in d_cosim |
 | ten VCM filter time constants (project row) | at most 1.1 ms | 0.67 ms | 1.02 ms | 0.40 ms | 0.67 ms | 1.02 ms | 0.40 ms | `vcm_filter` |
-| model agreement, logic bench, flow | see limits | not built | not built | not built | not built | not built | not built | |
+| model agreement, logic bench | see limits | not built | not built | not built | not built | not built | not built | |
 
 The schematic run of `power_up` at ss_cold with DVDD last stopped with "timestep too small" during the supply
 ramps, so that case has no schematic figure. The same case runs through on the extracted core. The rows of the
-specification that are not built yet (the model, the logic bench and the flow) stand in `signoff/pending`, so
+specification that are not built yet (the model and the logic bench) stand in `signoff/pending`, so
 the verdict of `signoff run signoff/knitag.toml` is `SIGNOFF OPEN`. In `.ci/run` on a clean clone of commit
 6c2c72b with an empty HOME, the whole sign-off of both configurations took 1096 s (18.3 minutes) on 8 cores;
 `.ci/run` prints this time on every run.
@@ -89,6 +89,55 @@ the verdict of `signoff run signoff/knitag.toml` is `SIGNOFF OPEN`. In `.ci/run`
 The same short testbenches were run at the corner crossings (slow and cold at 3.6 V, fast and hot at 3.0 V,
 and ss, ff and tt transistors against the other passive corner) with `make crossings`. Their figures, all met,
 are in the design notes.
+
+## Sequencer layout
+
+The sequencer is placed and routed by the stock OpenROAD flow (ORFS) for ihp-sg13g2. `flow/run_flow.py` runs the
+flow and its KLayout DRC target, then times the routed design in OpenROAD at the slow and at the fast Liberty,
+one corner at a time, with the parasitics that the flow extracted and the SDC `flow/sequencer.sdc`, 5% derate
+included. It prints the figures of the rows `flow_setup_slack`, `flow_hold_slack` and `flow_violations`, and
+stops with an error when a report or a line it reads is missing or can't be parsed. You run it with `make flow`
+(run folder `build/flow`) or with `signoff sim signoff/knitag.toml flow --corner tt`, where it is the bench
+`flow`. It takes about 100 s on 2 cores, and four runs gave the same figures.
+
+| figure | slow (1.08 V, 125 C) | fast (1.32 V, -40 C) |
+|---|---|---|
+| worst setup or recovery slack | 8.510 ns | 9.231 ns |
+| worst hold or removal slack | 0.366 ns | 0.125 ns |
+
+| figure | value |
+|---|---|
+| violations: detailed routing, antenna nets, KLayout DRC, final slew, capacitance and fanout | 0 |
+| standard-cell area, fill left out | 4088 um2 on a 138 um by 138 um die |
+| total power at typical with OpenSTA's default activity (0.1 transitions a clock period on each input) | 206 uW |
+
+The clock is CLK at 25 ns. Port delays count from the mean clock arrival at the registers (`at_mean_arrival` of
+the sign-off tool), so they follow the built tree.
+
+| port | constraint |
+|---|---|
+| `delay[5:0]` | input delay 0 to 10 ns; the tester holds it static while a frame runs |
+| `dec` | input delay 0 to 40 ns with a two-cycle setup, because `hit` samples it two cycles after `cmp_strobe` rises |
+| `rst_n` | false path; reset is released through `reset_meta` and `reset_n`, and the internal `reset_n` is timed |
+| `sync`, `test` | false path; each enters a two-register synchroniser |
+| every output | output delay 0 to 10 ns into 30 fF, one level shifter input and its wire |
+| every input | driven by `sg13g2_buf_4` |
+
+Clock uncertainty is 0.25 ns for setup and 0.05 ns for hold. The first stages of the two synchronisers are the
+only unconstrained endpoints. The 40 ns for DEC and the 10 ns at the outputs are budgets for the level shifters
+and the comparator latch, not simulated delays. Hold repair adds 11 delay cells: on `dec` and `delay`, and between
+the stages of the reset, SYNC and TEST synchronisers, where each takes about 0.6 ns of the 25 ns that a stage has
+to resolve.
+
+The flow settings follow the notes of the sign-off tool for this kit. The flow repairs at the slow, typical and
+fast corners (typical for the power report) with margins of 0.2 ns for setup and 0.1 ns for hold. The repair after
+the clock tree runs in `flow/post_cts.tcl` once the SDC is read again. Tree leaves take at most 8 registers,
+routing tracks lie on the cells' grid (`flow/make_tracks.tcl`), the global router's layer adjustment is 0.3, and
+fill holds no decap cells. The flow's `make lvs` is not run.
+
+The KLayout deck of the flow also reports its global density rules (Activ, GatPoly, Metal1 to Metal5, TopMetal1
+and 2), which a 138 um block can't meet on its own. They are judged on the chip after its fill, so the script
+lists them but does not count them.
 
 The datasheet is [doc/datasheet.rst](doc/datasheet.rst), the review of the plan with the test that covers each
 finding is [doc/design_review.rst](doc/design_review.rst), and the failures met while designing are in
@@ -115,7 +164,7 @@ While you design, run one testbench at one corner with `make BENCH CORNER=tt` (f
 CORNER=ss_cold`), or all three corners with `make corners BENCH=inl`. `make layout` writes
 `build/gds/tag_core.gds`, and `signoff extract signoff/tag_core.toml tag_core` checks it against the schematic
 and extracts it in seconds. `make crossings` runs the short testbenches at the corner crossings of
-`benches/crossings.toml`, which CI does not run. `make plots` regenerates the committed plots
+`benches/crossings.toml`, which CI does not run. `make flow` places and routes the sequencer (see Sequencer layout). `make plots` regenerates the committed plots
 `doc/frames_tt.png` and `doc/tag_core_layout.png`.
 
 ## Layout of the repository
@@ -124,6 +173,7 @@ and extracts it in seconds. `make crossings` runs the short testbenches at the c
 |---|---|
 | `cells/` | leaf schematics and symbols (xschem), and the SPICE levels `shaper.spice` and `knitag.spice` |
 | `rtl/` | the sequencer |
+| `flow/` | the ORFS configuration, SDC and run script of the sequencer layout |
 | `layout/` | the script that draws `tag_core` |
 | `benches/` | one ngspice testbench for each figure of the limits, the fixtures and the measurement snippets |
 | `signoff/` | the sign-off configurations of the channel and of the drawn core, the copies of the locked limits and `pending` |
