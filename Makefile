@@ -9,7 +9,7 @@ CONFIG := signoff/knitag.toml
 CORNERS := tt ss_cold ff_hot
 CROSSINGS := ss_cold_3v6,ff_hot_3v0,ss_cold_bcs,ff_hot_wcs,tt_wcs,tt_bcs
 CROSSING_BENCHES := droop probe stability noise inl threshold frames
-BENCHES := frames threshold inl droop probe power noise stability overload power_up vcm_filter
+BENCHES := frames threshold inl droop probe power noise stability overload power_up vcm_filter model
 BENCH ?= frames
 CORNER ?= tt
 VIEWS ?= schematic with the extracted tag_core
@@ -17,8 +17,9 @@ VIEWS ?= schematic with the extracted tag_core
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 COSIM := build/rtl/sequencer_cosim.vvp
 GDS := build/gds/tag_core.gds
+MODEL_RUNS := build/signoff/knitag.sim.model/spec/model
 
-.PHONY: all netlists rtl layout layout-png check test-rtl test-benches demo plots sim corners crossings flow signoff $(BENCHES) clean
+.PHONY: all netlists rtl layout layout-png check test-rtl test-benches demo plots sim corners crossings flow model-params records signoff $(BENCHES) clean
 
 all: netlists rtl layout
 
@@ -93,9 +94,19 @@ demo: all
 	@mkdir -p build/demo
 	python3 doc/plot_frames.py build/signoff build/demo/frames_tt.png "$(VIEWS)"
 
+# Extract the model's parameters at every corner and keep them for the records
+model-params: all
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j 3
+	for corner in $(CORNERS); do cp $(MODEL_RUNS)/$$corner/knitag.params model/params/$$corner.params || exit 1; done
+
+# Run the records that use the model, outside CI
+records: all
+	python3 model/records.py build/records
+
 # Regenerate the committed plots
-plots: demo layout-png
+plots: demo layout-png model-params records
 	cp build/demo/frames_tt.png doc/frames_tt.png
+	python3 doc/plot_model.py $(MODEL_RUNS) build/records doc
 
 signoff: all
 	signoff run $(CONFIG)

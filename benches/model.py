@@ -54,7 +54,7 @@ def parse_model_frames(text, charges):
 
 
 def build_model(folder):
-    image = folder / "frames.vvp"
+    image = Path(folder).resolve() / "frames.vvp"
     sources = [str(ROOT / source) for source in MODEL_SOURCES]
     done = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image)] + sources,
                           capture_output=True, text=True, timeout=300)
@@ -65,6 +65,7 @@ def build_model(folder):
 
 def run_model(folder, parameters, charges, delay_code=None, extra=()):
     """Run the model's frames in Icarus; return the frames and the output."""
+    folder = Path(folder).resolve()
     image = build_model(folder)
     charge_file = folder / "model_charges.txt"
     charge_file.write_text("".join(f"{charge}\n" for charge in charges))

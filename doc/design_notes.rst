@@ -532,3 +532,40 @@ counts every other rule of the deck.
 supply Metal1 reaches into the row. The flow places fill after detailed routing, where the router has not seen
 those shapes. A trial run with them was clean in the router and in the minimal KLayout deck, which has no check
 for a short, so they are left out of ``FILL_CELLS`` rather than trusted.
+
+Real-number model
+-----------------
+
+**String cases in Icarus.** The first parameter reader used ``case (name)`` on a string. Icarus compiled it and
+then stopped at run time with "%cmp/u operand width mismatch", and ``line.getc(0)`` is not a string method in
+Icarus. The reader in ``model/knitag_channel.sv`` compares names with an ``if`` chain and indexes the line.
+
+**Comparator offset of 141 mV.** The first extraction at typical gave a comparator offset of 0.141 V against
+the 0.02 pe spread of the core testbench. The log of ``model/core.sp`` showed "Syntax error parsing breakpoint
+specification" for ``stop when time > $&first + 2 * $&frame - 200n``: the stop was dropped, the transient ran to
+its end before the search began, every ``alter`` of the step came too late, and the bisection walked to the top
+of its window (199.9 mV) with ``dec_h`` low in every frame. The stop time is now computed into a vector first.
+The offset then reads -0.35 mV at typical.
+
+**Run folder given as a relative path.** ``vvp`` runs in the record's folder, so a relative image path that the
+record script passed could not be opened. The model testbench runner resolves its folder first.
+
+**Equivalent poles.** The pole-zero network drives the first Sallen-Key stage through its own 97 kOhm, so
+Cpz, C1 and C2 of that stage form one network with three poles and one zero. The model's pole-zero section and
+first biquad represent it together, and the fit places the poles where the pulse is best matched rather than at
+the component values. At typical the pole-zero pole and the last stage's pole both land at 226 ns, and at
+ss_cold the first biquad's Q comes out at 0.36 with its frequency at 9.7 Mrad/s. The fitted shaper pulse stays
+within 0.16% to 0.24% RMS of the transistor pulse at every corner, and that residual is the figure to watch:
+the extraction stops above 1%.
+
+**Threshold error over the programmed range.** The model's threshold record shows the error growing with the
+programmed value, from -0.010 to -0.012 pe at typical, from +0.004 to +0.090 pe at ss_cold and from -0.020 to
+-0.116 pe at ff_hot between 0.1 and 1.0 pe. The cause is the gain spread of about 10% over the corners
+(181.9, 200.1 and 221.4 mV/pe at the hold, held peak record), which the fixed VTH scale does not follow. At the
+0.3 pe that the specification binds, the model gives -0.010, +0.023 and -0.041 pe. Above 0.65 pe at ff_hot and at
+1.0 pe at ss_cold the error passes 0.08 pe; the datasheet says so.
+
+**Planted gain fault.** The fault ``narrow_gain_resistor`` draws the last stage's feedback resistor 2 um wide.
+Run on a copy at typical, the model testbench extracted a last_gain of 4.62 instead of 8.35 and still agreed
+with the transistors within 0.45%, because the model follows the circuit. The frames testbench on the same copy
+missed the 0.45 pe frame (``wrong_decisions = 1``), so the fault is aimed at ``function_typical``.

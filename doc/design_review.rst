@@ -156,7 +156,8 @@ Second review
    * - R4
      - Probe and model errors had only an upper limit, so a probe 5% low printed -5 and passed.
      - The probe figures are magnitudes, each peak taken from its own baseline.
-     - ``probe`` prints magnitudes. The model figure is not built yet.
+     - ``probe`` prints magnitudes. ``model`` prints the magnitude of the held amplitude's error at 1 pe and at
+       5 pe, each amplitude from its own frame's held baseline (row ``model_agreement`` at every corner).
 
 Design findings
 ---------------

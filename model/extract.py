@@ -169,10 +169,16 @@ def simulate(folder, deck, header, netlist, params=None):
 
 def printed(log, name):
     """The last value ngspice printed under a name."""
-    values = re.findall(rf"(?m)^\s*{name}\s*=\s*([-+0-9.eE]+)", log)
+    values = re.findall(rf"(?m)^\s*{name}\s*=\s*(\S+)\s*$", log)
     if not values:
         raise ExtractionError(f"no {name} in the log")
-    return float(values[-1])
+    try:
+        value = float(values[-1])
+    except ValueError as error:
+        raise ExtractionError(f"unreadable {name} = {values[-1]}") from error
+    if not math.isfinite(value):
+        raise ExtractionError(f"{name} = {values[-1]} is not a number")
+    return value
 
 
 def read_table(path, columns):
@@ -235,10 +241,15 @@ def core_parameters(folder, header, netlist, baseline):
     """Holds, threshold summing and comparator offset of tag_core."""
     log = simulate(folder, "core.sp", header, netlist,
                    {"baseline": baseline, "vth_pe1": K_TH, "vth_trip": K_TH * 0.3, "peak_cycle": PEAK_CYCLE})
+    return core_values(log)
+
+
+def core_values(log):
+    """Core parameters from the core run's log, with the comparator offset that is left over."""
     names = ["az_pedestal_v", "threshold_pedestal_v", "alpha", "az_drift_v_s", "pk_pedestal_v", "pk_drift_v_s"]
     parameters = {name: printed(log, name) for name in names}
 
-    # Offset left once holds, pedestals, drift and alpha are counted
+    # Count holds, pedestals, drift and alpha at the trip, and call the rest offset
     trip = printed(log, "trip_step_v")
     vth_trip = printed(log, "vth_trip_level")
     az_hold = printed(log, "az_hold_to_strobe_s")
