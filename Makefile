@@ -17,7 +17,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 COSIM := build/rtl/sequencer_cosim.vvp
 GDS := build/gds/tag_core.gds
 
-.PHONY: all netlists rtl layout layout-png check test-rtl test-benches demo plots sim corners crossings signoff $(BENCHES) clean
+.PHONY: all netlists rtl layout layout-png check test-rtl test-benches logic demo plots sim corners crossings signoff $(BENCHES) clean
 
 all: netlists rtl layout
 
@@ -60,6 +60,10 @@ test-rtl: build/rtl/sequencer_tb.vvp
 
 test-benches:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
+
+# Run the logic testbench around the model into build/logic
+logic:
+	python3 benches/logic.py
 
 # Run one bench at one corner while designing
 sim: all
