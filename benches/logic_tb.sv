@@ -410,13 +410,19 @@ module logic_tb;
       fire(phases[3 * index + 1], 50.0, 1'b0, 0.0);
       wait_cycles(5);
       check("SYNC after cycle 110 starts no frame", frames_started == count);
-      wait_for_time(first_sync + 2990.0);
-      sync_time = $realtime;
-      sync_width = 50.0;
-      ->sync_go;
+      at_cycle(115);
+      fire(phases[3 * index + 2], 50.0, 1'b0, 0.0);
       wait_cycles(5);
-      check("SYNC 2.99 us after the last starts no frame", frames_started == count);
+      check("SYNC seen at cycle 119 starts no frame", frames_started == count);
       check("HIT kept through the ignored SYNC edges", hit === 1'b1);
+    end
+
+    // SYNC seen at cycle 120, exactly 3 us after the last
+    for (int index = 0; index < 3; index++) begin
+      spaced_frame("frame before the 3 us SYNC", 0.5, tester_code, phases[3 * index + 1], 100.0);
+      at_cycle(116);
+      run_frame("SYNC 3 us after the last", 0.1, tester_code, phases[3 * index + 1], 50.0);
+      next_sync = sync_time + 3100.0;
     end
     for (int index = 0; index < 3; index++) begin
       spaced_frame("frame before the re-arm", 0.5, tester_code, phases[(3 * index + 2) % 8], 100.0);

@@ -21,6 +21,8 @@ LIBERTY = {
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
 }
 POWER_CORNER = "typ"
+TYPICAL_LIBERTY = "sg13g2_stdcell_typ_1p20V_25C.lib"
+WORKLOAD = "ten 4 us frames at DELAY 32 from a gate-level run of the routed netlist, HIT in every other frame"
 ACTIVITY = "OpenSTA's default activity (every input 0.1 transitions a clock period at a duty of 0.5, propagated)"
 FLOW_MINUTES = 12
 DRC_MINUTES = 3
@@ -197,6 +199,17 @@ def total_power(finish_report, corner, where):
     return number(rows[0][4], where)
 
 
+def workload_power(report, log, where):
+    """Total power in W of a report_power on an annotated workload."""
+    annotated = re.findall(r"(?m)^Annotated (\d+) pin activities", log)
+    if len(annotated) != 1 or int(annotated[0]) == 0:
+        raise ReportError(f"{where}: the workload annotated no pin activity")
+    rows = [line.split() for line in report.splitlines() if line.startswith("Total")]
+    if len(rows) != 1 or len(rows[0]) < 5:
+        raise ReportError(f"{where}: can't read the Total row")
+    return number(rows[0][4], where)
+
+
 def cell_area(report_log, where):
     """Standard-cell area in um2 from the flow's cell type report, fill cells left out."""
     parts = report_log.split("Cell type report:", 1)
@@ -215,12 +228,12 @@ def cell_area(report_log, where):
 
 # Running the tools
 
-def run(command, log, minutes, environment=None, progress=None):
+def run(command, log, minutes, environment=None, progress=None, cwd=None):
     """Run a command of our own into a log, in its own process group, and end that group on a time-out."""
     deadline = time.monotonic() + 60 * minutes
     with open(log, "w") as output:
         process = subprocess.Popen(command, stdout=output, stderr=subprocess.STDOUT, env=environment,
-                                   start_new_session=True)
+                                   start_new_session=True, cwd=cwd)
     with open(log, errors="replace") as written:
         pending = ""
         while True:
@@ -305,6 +318,34 @@ def main(work):
         print(f"timing {corner}: setup {slack[corner]['setup']:.4f} ns, hold {slack[corner]['hold']:.4f} ns, "
               f"unconstrained endpoints: {' '.join(loose) or 'none'}", flush=True)
 
+    # Estimate power on a frame workload from a gate-level run of the routed netlist
+    cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / PLATFORM / "libs.ref" / "sg13g2_stdcell" / "verilog"
+    sources = [FLOW / "workload_tb.v", results / "6_final.v", cells / "sg13g2_stdcell.v", cells / "sg13g2_udp.v"]
+    for source in sources:
+        if not source.is_file():
+            raise ReportError(f"missing {source}")
+    run(["iverilog", "-g2012", "-DFUNCTIONAL", "-gno-specify", "-o", str(work / "workload.vvp")]
+        + [str(source) for source in sources], work / "workload_build.log", STA_MINUTES)
+    (work / "workload.vcd").unlink(missing_ok=True)
+    run(["vvp", "-n", str(work / "workload.vvp")], work / "workload_run.log", STA_MINUTES, cwd=work)
+    if "workload done" not in read(work / "workload_run.log"):
+        raise ReportError("the gate-level workload run did not finish")
+    power_report = work / "power_workload.rpt"
+    power_report.unlink(missing_ok=True)
+    environment = os.environ | {
+        "CORNER_NAME": POWER_CORNER,
+        "CORNER_LIBERTY": f"{flow_home}/platforms/{PLATFORM}/lib/{TYPICAL_LIBERTY}",
+        "FINAL_ODB": str(results / "6_final.odb"),
+        "FINAL_SPEF": str(results / "6_final.spef"),
+        "SEQUENCER_SDC": str(FLOW / "sequencer.sdc"),
+        "WORKLOAD_VCD": str(work / "workload.vcd"),
+        "POWER_REPORT": str(power_report),
+    }
+    run(["openroad", "-exit", "-no_init", "-threads", "2", str(FLOW / "power_workload.tcl")],
+        work / "power_workload.log", STA_MINUTES, environment)
+    power_frames = workload_power(read(power_report), read(work / "power_workload.log"), power_report.name)
+    print(f"power: {power_frames * 1e6:.1f} uW at {POWER_CORNER} on {WORKLOAD}", flush=True)
+
     # Read the flow's own checks
     route_log = read(logs / "5_2_route.log")
     routing = routing_violations(read(reports / "5_route_drc.rpt"), route_log, "5_2_route.log")
@@ -335,6 +376,7 @@ def main(work):
     print(f"violations = {violations}")
     print(f"area_um2 = {area:.2f}")
     print(f"power_uw = {power * 1e6:.1f}")
+    print(f"power_frames_uw = {power_frames * 1e6:.1f}")
     return 0
 
 

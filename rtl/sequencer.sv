@@ -26,7 +26,7 @@ module sequencer (
   logic       running, test_mode;
   logic [6:0] cycle, next_cycle;
   logic [5:0] peak_cycle;
-  logic       sync_rise, frame_start;
+  logic       sync_rise, armed, frame_start;
 
   // Release reset synchronously
   always_ff @(posedge clk or negedge rst_n) begin
@@ -56,8 +56,10 @@ module sequencer (
     end
   end
 
+  // Take a SYNC seen at cycle 120, so that SYNC edges 3 us apart are all taken
   assign sync_rise   = sync_stage2 & ~sync_stage3;
-  assign frame_start = sync_rise & ~running & ~test_mode;
+  assign armed       = ~running | (next_cycle == REARM_CYCLE);
+  assign frame_start = sync_rise & armed & ~test_mode;
   assign next_cycle  = cycle + 7'd1;
 
   // Count the frame and re-arm at cycle 120

@@ -190,5 +190,31 @@ class AreaAndPower(unittest.TestCase):
             run_flow.cell_area("Design area 4088 um^2\n", "test")
 
 
+class WorkloadPower(unittest.TestCase):
+    """Power of the routed netlist on the frame workload"""
+
+    REPORT = """power typ workload.vcd
+Group                  Internal  Switching    Leakage      Total
+                          Power      Power      Power      Power (Watts)
+----------------------------------------------------------------
+Sequential             6.34e-05   1.42e-06   1.39e-08   6.48e-05  71.3%
+----------------------------------------------------------------
+Total                  7.48e-05   1.60e-05   5.08e-08   9.09e-05 100.0%
+"""
+
+    def test_total_read(self):
+        self.assertAlmostEqual(run_flow.workload_power(self.REPORT, "Annotated 1063 pin activities.\n", "r"), 9.09e-05)
+
+    def test_no_annotation_fails(self):
+        for log in ("", "Annotated 0 pin activities.\n"):
+            with self.subTest(log=log), self.assertRaises(ReportError):
+                run_flow.workload_power(self.REPORT, log, "r")
+
+    def test_missing_or_garbled_total_fails(self):
+        for report in (self.REPORT.replace("Total ", "Sum "), self.REPORT.replace("9.09e-05", "n/a")):
+            with self.subTest(report=report), self.assertRaises(ReportError):
+                run_flow.workload_power(report, "Annotated 10 pin activities.\n", "r")
+
+
 if __name__ == "__main__":
     unittest.main()
