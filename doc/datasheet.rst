@@ -7,10 +7,15 @@ and tells you whether the held peak exceeds the held baseline plus the threshold
 baseline is sampled on every frame at the SYNC edge, before the pulse rises, so the offsets of the
 preamplifier and shaper cancel without per-chip tuning.
 
-Every figure in this datasheet comes from ngspice with the kit's device models. The auto-zero core
-(``tag_core``) is drawn, and its figures come from its extracted layout (capacitance only). The other blocks are
-simulated from their schematics with estimated wire loads. The run that made each figure is named beside it. No
-figure comes from the real-number model yet, because the model is not built.
+The analog chain runs from AVDD = 3.3 V (3.0 to 3.6 V) and the sequencer from DVDD = 1.2 V (1.08 to 1.32 V),
+from -20 C to 85 C. The corners are tt (3.3 V, 27 C), ss_cold (ss devices, wcs passives, 3.0 V, -20 C) and
+ff_hot (ff devices, bcs passives, 3.6 V, 85 C).
+
+Every figure names the run that made it and what was simulated: the extracted layout of the auto-zero core
+(``tag_core``, capacitance only) with every other block as its schematic, the schematics alone, or the
+real-number model. "Sign-off run" means ``signoff run signoff/knitag.toml`` or ``signoff run
+signoff/tag_core.toml`` on 2026-12-23, which simulate the extracted core. Rows with mismatch give the range over
+16 samples a corner.
 
 Pins
 ----
@@ -44,7 +49,7 @@ Pins
      - Decision of the last frame, registered, valid until the next decision.
    * - AVDD, AVSS, DVDD, DVSS
      - supply
-     - 3.3 V (3.0 to 3.6 V) analog, 1.2 V (1.08 to 1.32 V) logic.
+     - 3.3 V analog, 1.2 V logic.
 
 Operation
 ---------
@@ -71,13 +76,235 @@ D = max(DELAY, 4).
    * - D + 5, D + 6
      - The strobe and threshold are released, then both holds track again.
    * - 120
-     - SYNC is armed again, so a SYNC edge earlier than 3 us after the last one is ignored.
+     - SYNC is armed again.
+
+::
+
+   cycle        0   1              D     D+2   D+4 D+5 D+6             120
+   SYNC     _|^^|_______________________________________________________|^^|___
+   az_track ^^^^|_________________________________________|^^^^^^^^^^^^^^^^^^^^^
+   th_sel   ________|^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^|________________________
+   pk_track ^^^^^^^^^^^^^^^^^^^^^^^|__________________________|^^^^^^^^^^^^^^^^^
+   strobe   _____________________________|^^^^^^^^^^^^|__________________________
+   HIT      ==== last decision ==================X==== this frame's decision ====
+
+SYNC edges 3 us or more apart are all taken, so the laser may run at up to 333 kHz. A SYNC edge whose
+synchronised rise comes before cycle 120 of the running frame is ignored, and HIT keeps its value. With the
+two to three cycles of synchronisation, that means every SYNC less than 2.975 us after the last one is
+ignored, and one between 2.975 us and 3 us may or may not be taken, depending on its phase against CLK. In the
+frame the anode pulse must arrive 20 ns after the SYNC edge, as in every testbench.
+
+Setting DELAY
+-------------
+
+The DELAY code places the peak hold on the peak of the shaped pulse at your part's own speed:
+
+1. Hold TEST high while the sequencer is idle. Both holds then track, HIT is low and PROBE copies the peak
+   hold node.
+2. Inject a pulse of about 2 pe 20 ns after a SYNC edge and measure the peak time t_peak of PROBE after that
+   SYNC edge.
+3. Set DELAY = round((t_peak - t_probe) / 25 ns) - L, with t_probe = 10 ns (the probe buffer's delay, 9.3 ns
+   at typical in the ``probe`` testbench) and L = 3 cycles of SYNC latency.
+4. Release TEST. It takes effect when the sequencer is idle.
+
+Every testbench that needs a DELAY code runs this procedure first at its own corner. It gives DELAY = 32 at tt,
+38 at ss_cold and 28 at ff_hot (``model`` testbench in the sign-off run, extracted core). The peak hold then
+lands -0.48 ns, -0.84 ns and -0.36 ns from the shaper's peak (``probe`` testbench, sign-off run).
+
+Programming the threshold
+-------------------------
 
 The threshold scale is k_th = 200 mV / alpha, with alpha = 0.945 fixed at the typical corner, so
 k_th = 211.6 mV/pe and a 0.3 pe threshold is VTH = 63.5 mV. Alpha on the extracted core reads 0.944 at tt and
-0.938 to 0.949 over the corners and mismatch samples (``core`` testbench in ``signoff run signoff/tag_core.toml``).
-Keep VTH on a low-impedance source (the testbenches use 200 Ohm and 10 pF at the pin), because the AZ capacitor's
+0.938 to 0.949 over the corners and mismatch samples (``core`` testbench, sign-off run of ``tag_core``). Keep
+VTH on a low-impedance source (the testbenches use 200 Ohm and 10 pF at the pin), because the AZ capacitor's
 2 pF is switched onto it at cycle 1.
+
+The specification holds the threshold within 0.08 pe at a programmed 0.3 pe. The ``threshold`` testbench
+bisects the injected charge at which HIT turns on, after a 5 pe frame, at 16 mismatch samples a corner
+(sign-off run, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Threshold error after auto-zero
+     - Before auto-zero
+   * - tt
+     - -0.018 to +0.004 pe
+     - -0.143 to +0.265 pe
+   * - ss_cold
+     - +0.012 to +0.037 pe
+     - -0.135 to +0.302 pe
+   * - ff_hot
+     - -0.048 to -0.029 pe
+     - -0.143 to +0.234 pe
+
+The error before auto-zero is what the channel would show with the held baseline replaced by its nominal
+level, from the held baseline's departure from VBL divided by the gain. Auto-zero removes it to within the
+spread of the comparator offset and the holds' pedestals.
+
+Away from 0.3 pe the error grows with the programmed value, because the gain at the hold follows the
+cap_cmim spread (181.9, 200.1 and 221.4 mV/pe at ss_cold, tt and ff_hot in the model's held-peak record) while
+k_th is fixed. The model's threshold record (``make records``, model with the parameters of ``make
+model-params``, no mismatch) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Programmed
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 0.1 pe
+     - -0.009 pe
+     - +0.004 pe
+     - -0.020 pe
+   * - 0.3 pe
+     - -0.010 pe
+     - +0.023 pe
+     - -0.041 pe
+   * - 0.5 pe
+     - -0.010 pe
+     - +0.042 pe
+     - -0.062 pe
+   * - 0.7 pe
+     - -0.011 pe
+     - +0.061 pe
+     - -0.083 pe
+   * - 1.0 pe
+     - -0.012 pe
+     - +0.090 pe
+     - -0.116 pe
+
+Above about 0.65 pe at ff_hot and near 1.0 pe at ss_cold the error passes 0.08 pe. If you need a tighter
+threshold there, scale VTH with the gain that you measure on the probe pin in test mode.
+
+Noise and hit probability
+-------------------------
+
+The input-referred noise is 0.0070 pe at tt, 0.0069 pe at ss_cold and 0.0073 pe at ff_hot (``noise``
+testbench, sign-off run). ngspice has no periodic noise analysis and its devices are silent in a transient, so
+the figure is an estimate from ``.noise`` at the shaper output: two samples of the output noise, for the
+baseline and the peak, plus kT/C of both 2 pF holds, referred to the input by the 1 pe pulse height.
+
+With that noise on each held sample, the model's hit probability against charge around a programmed 0.3 pe
+(``make records``, 100 frames a point, seed 1) is:
+
+.. image:: hit_probability.png
+   :alt: Hit probability against charge at the three corners
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Noise from the testbench
+     - Noiseless trip (model)
+     - 50% point (fit)
+     - Sigma (fit)
+   * - tt
+     - 0.0070 pe
+     - 0.2903 pe
+     - 0.2903 pe
+     - 0.0063 pe
+   * - ss_cold
+     - 0.0069 pe
+     - 0.3227 pe
+     - 0.3226 pe
+     - 0.0062 pe
+   * - ff_hot
+     - 0.0073 pe
+     - 0.2589 pe
+     - 0.2588 pe
+     - 0.0067 pe
+
+The fitted sigma is 0.0062 pe to 0.0067 pe, close to the noise put in, as expected with 100 frames a point.
+The 50% point is the model's noiseless trip, so noise moves the threshold by no more than 0.0001 pe.
+
+Linearity and the held peak
+---------------------------
+
+The held peak above the held baseline is linear within 0.055% at tt, 0.020% at ss_cold and 0.071% at ff_hot
+of the 5 pe span, from a least-squares line through frames at 0 to 5 pe in 1 pe steps (``inl`` testbench,
+sign-off run). The next baseline, 4 us after a 5 pe frame, sits 0.0054%, 0.0060% and 0.0018% of the 5 pe
+amplitude from the settled baseline.
+
+The model's held-peak record over 0 to 5 pe in 0.05 pe steps (``make records``) gives 200.06, 181.85 and
+221.40 mV/pe at tt, ss_cold and ff_hot, with an intercept of 1.0 mV to 1.5 mV from the difference of the two
+holds' pedestals. The model is linear by construction, so its deviation from the line (0.0013% to 0.017%)
+comes only from the tail of the previous frame.
+
+.. image:: held_peak.png
+   :alt: Held peak against charge at the three corners
+
+Hold droop
+----------
+
+The held baseline moves by at most 0.91 mV at tt, 0.76 mV at ss_cold and 1.11 mV at ff_hot from its sample to
+the decision, at 85 C and VTH = 0, over frames at 0 pe, just above the threshold and 5 pe (``droop`` testbench,
+sign-off run). The limit is 2 mV.
+
+Test mode
+---------
+
+With TEST high and the sequencer idle, both holds track and the probe buffer drives PROBE from the peak-hold
+node. Into a 10 pF tester input the probe peak is within 0.015%, 0.026% and 0.009% of the shaper's peak at tt,
+ss_cold and ff_hot, and comes 9.3 ns, 7.4 ns and 9.1 ns after it (``probe`` testbench, sign-off run). HIT stays
+low in test mode. The probe buffer draws no current when TEST is low.
+
+Power
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply
+     - Current at tt
+     - Power at tt
+     - Source
+   * - AVDD, 3.3 V
+     - 581.3 uA
+     - 1.918 mW
+     - ``power`` testbench, two normal frames, sign-off run
+   * - DVDD, 1.2 V, level shifter inputs and drivers
+     - 0.85 uA
+     - 0.001 mW
+     - the same run
+   * - DVDD, 1.2 V, sequencer
+     - 75 uA
+     - 0.091 mW (estimate)
+     - flow testbench: the routed sequencer in Icarus for ten 4 us frames, activity read into OpenROAD at the
+       typical Liberty corner
+   * - all
+     -
+     - 2.010 mW (estimate)
+     -
+
+The transistors of the channel draw 1.919 mW at typical, under the 2 mW of the specification. The sequencer
+runs in d_cosim in every channel testbench and draws nothing there, so its share is an estimate from the
+flow, and with it the channel comes to about 2.010 mW, 10 uW over 2 mW. This stands open in
+``signoff/pending``. At ss_cold and ff_hot the transistors draw 1.73 mW and 2.11 mW (schematic run of
+``power``); the specification bounds typical only. Of the analog current at typical, the bias cell takes
+90 uA, the CSA 138 uA, the shaper with the VBL buffer 311 uA and the core 41 uA (operating point of the model's
+chain run, schematic with the extracted core).
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area
+     - Source
+   * - ``tag_core``
+     - 14,743 um2 (85.5 um by 172.4 um)
+     - layout check of the sign-off run of ``tag_core``
+   * - sequencer
+     - 3,901 um2 of standard cells, fill left out
+     - flow testbench (``make flow``)
+
+The other analog blocks are not drawn, and their area is not given.
 
 Overload
 --------
@@ -85,8 +312,7 @@ Overload
 A pulse of up to 100 pe is decided as a hit and leaves the next frame deciding correctly.
 A PMOS clamp across the CSA feedback capacitor opens beyond about 11 pe and returns the CSA input to VCM within
 1 us of a 100 pe pulse. The ``overload`` testbench checks 20, 50 and 100 pe frames, each followed by 0.45 pe
-and 0.15 pe, and a 0.15 pe frame right after 100 pe, at tt, ss_cold and ff_hot (schematic,
-``signoff sim signoff/knitag.toml overload --corner tt``, and the same at ss_cold and ff_hot).
+and 0.15 pe, and a 0.15 pe frame right after 100 pe, at tt, ss_cold and ff_hot (sign-off run).
 
 Power-up and reset
 ------------------
@@ -94,16 +320,16 @@ Power-up and reset
 You must hold RST_N low until 1.1 ms after AVDD reaches 3.0 V. Ten time constants of the VCM and VBLREF
 low-passes at the slow corner come to 1.02 ms, and 1.1 ms rounds that up, so that the baseline no longer
 drifts between the two holds of a frame. DVDD must be inside its range before RST_N rises, and either supply
-can come up first. CLK need not run while RST_N is low, because the sequencer is held in asynchronous reset.
-The first SYNC edge can come 300 ns after RST_N rises, and that first frame is the one in which you run the
-tester procedure below.
+can come up first. CLK need not run while RST_N is low, because the sequencer is held in asynchronous reset,
+and every sequencer output is known from the moment RST_N is low (reset test of the ``logic`` testbench). The
+first SYNC edge can come 300 ns after RST_N rises, and that first frame is the one in which you run the tester
+procedure.
 
 Both low-passes are an rhigh resistor (0.5 um wide, 2028.5 um long with its 14 bends) into 6,667 um2 of
-cap_cmim. At the slow corner (ss, 3.0 V, -20 C, rhigh and cap_cmim wcs) the resistor is 1700 ohm/sq times
-2028.5 um / 0.42 um of effective width, raised by 11.3% at -20 C through its -2300 ppm/K coefficient, which
-gives 9.14 MOhm, and the capacitor is 11.0 pF, so the schematic values give 100.6 us. With the gates of the
-CSA and the VBL buffer on them, the two sections read as follows (schematic, ``signoff sim signoff/knitag.toml
-vcm_filter --corner ss_cold,tt,ff_hot``).
+cap_cmim. At the slow corner the resistor is 1700 ohm/sq times 2028.5 um / 0.42 um of effective width, raised
+by 11.3% at -20 C through its -2300 ppm/K coefficient, which gives 9.14 MOhm, and the capacitor is 11.0 pF, so
+the schematic values give 100.6 us. With the gates of the CSA and the VBL buffer on them, the two sections read
+as follows (``vcm_filter`` testbench, sign-off run).
 
 .. list-table::
    :header-rows: 1
@@ -127,39 +353,93 @@ vcm_filter --corner ss_cold,tt,ff_hot``).
 
 The ``power_up`` testbench ramps each supply from 0 V over 10 us, DVDD first and DVDD last, holds RST_N for
 1.1 ms, sends the first SYNC 307 ns after RST_N rises and decides frames of 0.45 and 0.15 pe correctly from
-the next frame on at tt, ss_cold and ff_hot (schematic,
-``signoff sim signoff/knitag.toml power_up --corner tt``, and the same at ss_cold and ff_hot).
+the next frame on at tt, ss_cold and ff_hot (sign-off run).
 
-Tester procedure
-----------------
+Shaper pulse
+------------
 
-The DELAY code places the peak hold on the peak of the shaped pulse at your part's own speed:
+The shaper's 1 pe pulse peaks 864 ns after the anode pulse at tt, and its height follows the gain spread of the
+corners. The plot shows the transistor pulse at the shaper output (solid, the model testbench's chain run,
+schematic with the extracted core as its load) and the model's fitted sections on the same anode pulse (dashed).
 
-1. Hold TEST high while the sequencer is idle. Both holds then track, HIT is low and PROBE copies the peak
-   hold node.
-2. Inject a pulse of about 2 pe 20 ns after a SYNC edge and measure the peak time t_peak of PROBE after that
-   SYNC edge.
-3. Set DELAY = round((t_peak - t_probe) / 25 ns) - L, with t_probe = 10 ns (the probe buffer's delay, 9.3 ns
-   measured at typical by the probe testbench) and L = 3 cycles of SYNC latency.
-4. Release TEST. It takes effect when the sequencer is idle.
+.. image:: shaper_pulse.png
+   :alt: Shaper pulse at 1 pe at the three corners, transistors and model
 
-Every testbench that needs a DELAY code runs this procedure first at its own corner. At typical it gives
-DELAY = 32.
+Real-number model
+-----------------
+
+``model/knitag_channel.sv`` models the channel for long records in Icarus. It steps on a 1 ns grid, by the
+trapezoidal rule: the CSA's charge gain with its decay and rise, the pole-zero network's zero and pole, two
+unity-gain biquads, the last stage's real pole and gain, the baseline as VBL plus its offset, the AZ and
+peak holds with their pedestals and drift, the threshold summed with alpha, and the comparator's offset. It
+takes the sequencer's phases and gives DEC, and it shows the held baseline, the held peak and PROBE as reals.
+
+The ``model`` testbench makes its parameters at each corner from block simulations of the same run. The CSA and
+shaper come from a 1 pe transient of the chain with the core tracking: the CSA's gain, decay and rise are fitted
+to its own output, and the shaper's poles and gain to its response to that output. The holds, alpha and the
+comparator offset come from the core alone, and the probe lag from the probe buffer into 10 pF. The
+testbench writes them to ``knitag.params`` in its run folder (``make model-params`` keeps a copy in
+``model/params``), then runs the transistor channel and the model on the same frames at 1 and 5 pe at the
+transistors' DELAY code. The held amplitude, each peak from its own frame's baseline, agrees within:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 1 pe
+     - 5 pe
+     - Shaper fit residual
+   * - tt
+     - 0.47%
+     - 0.53%
+     - 0.20% of the peak
+   * - ss_cold
+     - 0.10%
+     - 0.18%
+     - 0.16% of the peak
+   * - ff_hot
+     - 0.41%
+     - 0.18%
+     - 0.24% of the peak
+
+The limit is 2%. The fitted poles are an equivalent set for the pulse and not the component values, because
+the pole-zero network loads the first biquad. ``make records`` runs the threshold, hit-probability and
+held-peak records above on the kept parameters.
+
+Sequencer
+---------
+
+The sequencer is checked by a self-checking testbench around itself and the model at typical (``logic``,
+sign-off run): 295 frames and 3,128 checks with 0 failures, covering random charges with seed 1, SYNC at eight
+phases and 50 ns to 1.5 us wide, SYNC around the re-arm, TEST asserted and released mid-frame, DELAY at 0, 3,
+4, 32 and 63, and reset mid-frame. Its reset test finds no unknown output. The routed sequencer, from the stock
+OpenROAD flow for ihp-sg13g2, meets timing with a 5% derate:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow corner (1.08 V, 125 C)
+     - Fast corner (1.32 V, -40 C)
+   * - worst setup or recovery slack
+     - 8.518 ns
+     - 9.234 ns
+   * - worst hold or removal slack
+     - 0.390 ns
+     - 0.135 ns
+
+Detailed routing, the antenna check, the flow's KLayout DRC and the slew, capacitance and fanout checks leave
+no violation (flow testbench, ``make flow``). The KLayout deck's global density rules are left to the chip's
+fill and are not counted.
 
 Auto-zero core
 --------------
 
 The AZ hold, threshold summing, peak hold and comparator are drawn by ``layout/tag_core.py`` with the kit's
-PCells. The core is 85.5 um by 172.4 um (14,743 um2 from the layout check of ``signoff run
-signoff/tag_core.toml``). Both holds are 2 pF cap_cmim, side by side with equal surroundings, and each feeds a
-constant-current PMOS follower, so the comparator's NMOS preamplifier pair, a common-centroid quad with dummy
-ends, never loads a floating plate. A PMOS-input regenerative latch and a NAND latch follow.
+PCells. Both holds are 2 pF cap_cmim, side by side with equal surroundings, and each feeds a constant-current
+PMOS follower, so the comparator's NMOS preamplifier pair, a common-centroid quad with dummy ends, never loads a
+floating plate. A PMOS-input regenerative latch and a NAND latch follow. The core is clean in the kit's DRC
+deck and matches its schematic in LVS (sign-off run of ``tag_core``).
 
 .. image:: tag_core_layout.png
    :alt: Layout of tag_core
-
-Results
--------
-
-See the results table in the README, which names the run behind each figure. The figures that miss a limit,
-and the parts not built yet, are listed in ``signoff/pending``.

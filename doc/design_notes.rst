@@ -569,3 +569,28 @@ programmed value, from -0.010 to -0.012 pe at typical, from +0.004 to +0.090 pe 
 Run on a copy at typical, the model testbench extracted a last_gain of 4.62 instead of 8.35 and still agreed
 with the transistors within 0.45%, because the model follows the circuit. The frames testbench on the same copy
 missed the 0.45 pe frame (``wrong_decisions = 1``), so the fault is aimed at ``function_typical``.
+
+Sequencer around the model
+--------------------------
+
+**SYNC exactly 3 us after the last one.** The logic testbench found that a SYNC 3.000 us after the previous
+one started no frame at any phase, and that the first one taken came 3.010 us to 3.025 us after it. Cycle 0 of
+the next frame falls on the edge that also ends the re-arm count, and ``frame_start`` still saw ``running``
+high there, so the synchronised rise, one cycle long, was lost. The frame table re-arms at cycle 120, so a SYNC
+seen at cycle 120 must be taken. ``armed`` now includes the edge at which the count reaches 120. The testbench's
+first check of the re-arm held a SYNC 2.99 us after the last one to be ignored, which depends on its phase
+against CLK once cycle 120 is taken. It was replaced by the two sides of the frame table's boundary: a SYNC seen
+at cycle 119 is ignored and a SYNC 3 us after the last one is taken, each at three phases. Run against the old
+sequencer, the new cases give 6 failures.
+
+**Sequencer power.** The flow's own power report uses OpenSTA's default activity, 0.1 transitions a clock
+period on every input, and gave 166 uW at typical. Most inputs are static, and SYNC moves once in 160 cycles. The
+flow testbench now also runs the routed netlist in Icarus for ten 4 us frames at DELAY 32 and reads that
+activity into OpenROAD: 90.5 uW at typical, 70% of it in the registers' clock pins. With the 1.919 mW that the
+transistors draw at typical in the ``power`` testbench, the channel comes to an estimated 2.010 mW, 10 uW over
+the 2 mW of the specification. The row ``power`` is judged on the transistors, as the specification states, and is
+met. The total with the sequencer stands in ``signoff/pending`` under ``power_with_sequencer``. A split of the
+analog supply current at typical (operating point of the model's chain run) gives the bias cell 90 uA, the CSA
+138 uA, the shaper with its three opamps and the VBL buffer 311 uA and the core 41 uA; the probe buffer and the
+level shifters draw no static current. The shaper is 81 uA above the 230 uA of the first budget, which is where
+the 10 uW would come from. No reduction was tried in this round, because every row would have to be run again.

@@ -58,7 +58,9 @@ Serious findings
      - SYNC sampled as a level lost short pulses between clock edges, and a SYNC held high past the sequence
        started a second frame on the previous tail.
      - Cycle 0 is the synchronised rising edge, SYNC is at least 50 ns, and SYNC is re-armed at cycle 120.
-     - The sequencer test (50 ns SYNC at two phases, 50% and 90% duty, spurious SYNC 1.5 us after a hit).
+     - The sequencer test (50 ns SYNC at two phases, 50% and 90% duty, spurious SYNC 1.5 us after a hit), and
+       ``logic`` around the model (SYNC at eight phases, 50 ns to 1.5 us wide, SYNC seen at cycle 119 ignored and
+       SYNC 3 us after the last taken; row ``logic_bench``).
    * - S8
      - Five real 240 ns poles left 0.32% of a 5 pe pulse at the next baseline hold at ss_cold, raising the
        threshold by 0.016 pe.
@@ -84,11 +86,12 @@ Minor findings
    * - M2
      - Releasing TEST at cycle 30 of a 1 pe frame held the baseline on the pulse.
      - TEST takes effect only while the sequencer is idle and armed.
-     - The sequencer test (TEST released mid-frame, TEST asserted during a frame).
+     - The sequencer test (TEST released mid-frame, TEST asserted during a frame), and ``logic`` (TEST pulse
+       inside a frame, TEST raised at cycle 10, TEST released during a pulse; row ``logic_bench``).
    * - M3
      - A spurious SYNC 1.5 us after a hit was accepted at cycle D + 6 and overwrote the hit.
      - SYNC is re-armed at cycle 120.
-     - The sequencer test (spurious SYNC).
+     - The sequencer test (spurious SYNC), and ``logic`` (SYNC at cycle 109 and at cycle D; row ``logic_bench``).
    * - M4
      - An error before auto-zero of about 0.3 pe could not be shown by a bisection over 0.1 to 0.5 pe.
      - The error before auto-zero is computed from the held baseline's departure from VBL, divided by the gain.
@@ -186,3 +189,10 @@ Found while the channel was designed, after the reviews of the plan.
      - The latch is mirrored to PMOS inputs, whose gate drive is the load drop whatever the supply.
      - ``threshold`` at 16 samples a corner (row ``threshold_error``) and ``core`` (row
        ``core_threshold_error``).
+   * - D3
+     - A SYNC exactly 3.000 us after the last one was ignored at every phase, because the edge that sees it at
+       cycle 120 still found the frame running. A laser at 333 kHz would have lost every other frame. Found by
+       the logic testbench around the model.
+     - A SYNC seen at cycle 120 is taken, so SYNC edges 3 us apart are all taken.
+     - ``logic`` (SYNC 3 us after the last at three phases, SYNC seen at cycle 119 ignored at three phases; row
+       ``logic_bench``).

@@ -17,7 +17,7 @@ import model  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 THRESHOLDS = [round(0.1 * step, 1) for step in range(1, 11)]
-PROBABILITY_CHARGES = [round(0.27 + 0.003 * step, 3) for step in range(21)]
+PROBABILITY_STEPS = [round(-0.03 + 0.003 * step, 3) for step in range(21)]
 PROBABILITY_FRAMES = 100
 HELD_CHARGES = [round(0.05 * step, 2) for step in range(101)]
 THRESHOLD_LIMIT = 0.08
@@ -85,9 +85,13 @@ def probability_record(folder):
         noise_pe = noise_of_bench(corner)
         gain = gain_of_model(folder, corner)
 
+        # Centre the charges on the noiseless trip of this corner
+        trip = trip_charge(folder, corner, 0.3)
+        centred = [round(trip + step, 4) for step in PROBABILITY_STEPS]
+
         # Split the amplitude noise between the two independent held samples
         sample_rms = noise_pe * gain / math.sqrt(2.0)
-        charges = [charge for charge in PROBABILITY_CHARGES for _ in range(PROBABILITY_FRAMES)]
+        charges = [charge for charge in centred for _ in range(PROBABILITY_FRAMES)]
         frames, _ = model.run_model(folder, parameters(corner), charges, None,
                                     [f"+noise_v={sample_rms:.6e}", f"+seed={SEED}"])
         hits = {}
@@ -95,12 +99,13 @@ def probability_record(folder):
             if frame["hit"] not in "01":
                 raise RecordError(f"frame {frame['frame']} at {corner} has no decision")
             hits.setdefault(frame["charge_pe"], []).append(int(frame["hit"]))
-        for charge in PROBABILITY_CHARGES:
+        for charge in centred:
             probability = sum(hits[charge]) / len(hits[charge])
             rows.append({"corner": corner, "charge_pe": charge, "frames": len(hits[charge]),
                          "hit_probability": probability})
         middle, spread = fit_probability([row for row in rows if row["corner"] == corner])
-        summary.append({"corner": corner, "noise_pe": noise_pe, "fitted_threshold_pe": round(middle, 4),
+        summary.append({"corner": corner, "noise_pe": noise_pe, "noiseless_trip_pe": round(trip, 4),
+                        "fitted_threshold_pe": round(middle, 4),
                         "fitted_sigma_pe": round(spread, 4)})
         print(f"hit probability {corner}: noise {noise_pe:.4f} pe, 50% at {middle:.4f} pe, "
               f"fitted sigma {spread:.4f} pe", flush=True)

@@ -77,14 +77,31 @@ is given where a testbench prints more than one. Each row is met at every corner
 | wrong decisions after 20, 50 and 100 pe (project row) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | `overload`, sequencer in d_cosim |
 | wrong decisions after power-up, both supply orders (project row) | 0 | 0 | not measured | 0 | 0 | 0 | 0 | `power_up`, sequencer in d_cosim |
 | ten VCM filter time constants (project row) | at most 1.1 ms | 0.67 ms | 1.02 ms | 0.40 ms | 0.67 ms | 1.02 ms | 0.40 ms | `vcm_filter` |
-| model agreement, logic bench | see limits | not built | not built | not built | not built | not built | not built | |
+| model against transistors, held amplitude at 1 pe and 5 pe (`model_agreement`) | within 2% | | | | 0.47%, 0.53% | 0.10%, 0.18% | 0.41%, 0.18% | `model` |
 
 The schematic run of `power_up` at ss_cold with DVDD last stopped with "timestep too small" during the supply
-ramps, so that case has no schematic figure. The same case runs through on the extracted core. The rows of the
-specification that are not built yet (the model and the logic bench) stand in `signoff/pending`, so
-the verdict of `signoff run signoff/knitag.toml` is `SIGNOFF OPEN`. In `.ci/run` on a clean clone of commit
-6c2c72b with an empty HOME, the whole sign-off of both configurations took 1096 s (18.3 minutes) on 8 cores;
-`.ci/run` prints this time on every run.
+ramps, so that case has no schematic figure. The same case runs through on the extracted core. The model
+testbench runs only on the extracted core, and its figures are the magnitudes of the model's error against the
+transistors, each amplitude from its own frame's held baseline.
+
+The rows of the logic run once, in Icarus and OpenROAD, with no analog corner:
+
+| row | limit | figure | testbench |
+|---|---|---|---|
+| failed checks of the self-checking testbench around the sequencer and the model (`logic_bench`) | 0 | 0 of 3,128 checks, 295 frames | `logic` |
+| sequencer outputs unknown after reset (`logic_reset`) | 0 | 0 | `logic` |
+| worst setup slack, slow and fast corner, 5% derate (`flow_setup_slack`) | at least 0 ns | 8.518 ns, 9.234 ns | `flow` |
+| worst hold slack, slow and fast corner, 5% derate (`flow_hold_slack`) | at least 0 ns | 0.390 ns, 0.135 ns | `flow` |
+| routing, antenna, DRC and electrical violations of the routed sequencer (`flow_violations`) | 0 | 0 | `flow` |
+
+The four planted faults are caught: a swapped threshold phase and a last-stage gain resistor drawn at twice its
+width, each by `function_typical`, a swapped pair of gates in the drawn core by LVS, and HIT registered at the
+strobe edge by `logic_bench`.
+
+The transistors draw 1.919 mW at typical, under the 2 mW limit of the row `power`. The sequencer runs in d_cosim
+and draws nothing there, and its share, estimated by the flow testbench from the routed netlist on ten 4 us
+frames, is 0.091 mW. With it the channel comes to about 2.010 mW, 10 uW over 2 mW, which stands in
+`signoff/pending` with the share of each noise source, which is not printed. `.ci/run` prints the whole sign-off time on every run.
 
 The same short testbenches were run at the corner crossings (slow and cold at 3.6 V, fast and hot at 3.0 V,
 and ss, ff and tt transistors against the other passive corner) with `make crossings`. Their figures, all met,
@@ -98,18 +115,19 @@ one corner at a time, with the parasitics that the flow extracted and the SDC `f
 included. It prints the figures of the rows `flow_setup_slack`, `flow_hold_slack` and `flow_violations`, and
 stops with an error when a report or a line it reads is missing or can't be parsed. You run it with `make flow`
 (run folder `build/flow`) or with `signoff sim signoff/knitag.toml flow --corner tt`, where it is the bench
-`flow`. It takes about 100 s on 2 cores, and four runs gave the same figures.
+`flow`. It takes about 95 s on 2 cores, and repeated runs gave the same figures.
 
 | figure | slow (1.08 V, 125 C) | fast (1.32 V, -40 C) |
 |---|---|---|
-| worst setup or recovery slack | 8.510 ns | 9.231 ns |
-| worst hold or removal slack | 0.366 ns | 0.125 ns |
+| worst setup or recovery slack | 8.518 ns | 9.234 ns |
+| worst hold or removal slack | 0.390 ns | 0.135 ns |
 
 | figure | value |
 |---|---|
 | violations: detailed routing, antenna nets, KLayout DRC, final slew, capacitance and fanout | 0 |
-| standard-cell area, fill left out | 4088 um2 on a 138 um by 138 um die |
-| total power at typical with OpenSTA's default activity (0.1 transitions a clock period on each input) | 206 uW |
+| standard-cell area, fill left out | 3901 um2 |
+| total power at typical with OpenSTA's default activity (0.1 transitions a clock period on each input) | 166 uW |
+| total power at typical on ten 4 us frames at DELAY 32, from a gate-level run of the routed netlist in Icarus | 90.5 uW |
 
 The clock is CLK at 25 ns. Port delays count from the mean clock arrival at the registers (`at_mean_arrival` of
 the sign-off tool), so they follow the built tree.
@@ -164,8 +182,11 @@ While you design, run one testbench at one corner with `make BENCH CORNER=tt` (f
 CORNER=ss_cold`), or all three corners with `make corners BENCH=inl`. `make layout` writes
 `build/gds/tag_core.gds`, and `signoff extract signoff/tag_core.toml tag_core` checks it against the schematic
 and extracts it in seconds. `make crossings` runs the short testbenches at the corner crossings of
-`benches/crossings.toml`, which CI does not run. `make flow` places and routes the sequencer (see Sequencer layout). `make plots` regenerates the committed plots
-`doc/frames_tt.png` and `doc/tag_core_layout.png`.
+`benches/crossings.toml`, which CI does not run. `make flow` places and routes the sequencer (see Sequencer
+layout), and `make logic` runs the logic testbench. `make model-params` runs the model testbench at the three
+corners and keeps its parameters in `model/params`, and `make records` runs the long records on the model
+(threshold from 0.1 to 1.0 pe, hit probability around 0.3 pe, held peak from 0 to 5 pe) into `build/records`.
+`make plots` regenerates every committed plot in `doc/`.
 
 ## Layout of the repository
 
@@ -173,9 +194,10 @@ and extracts it in seconds. `make crossings` runs the short testbenches at the c
 |---|---|
 | `cells/` | leaf schematics and symbols (xschem), and the SPICE levels `shaper.spice` and `knitag.spice` |
 | `rtl/` | the sequencer |
+| `model/` | the real-number model of the channel, its parameter extraction and block decks, the kept parameters and the records |
 | `flow/` | the ORFS configuration, SDC and run script of the sequencer layout |
 | `layout/` | the script that draws `tag_core` |
-| `benches/` | one ngspice testbench for each figure of the limits, the fixtures and the measurement snippets |
+| `benches/` | one testbench for each figure of the limits (ngspice decks, and the `model` and `logic` command testbenches), the fixtures and the measurement snippets |
 | `signoff/` | the sign-off configurations of the channel and of the drawn core, the copies of the locked limits and `pending` |
 | `tests/` | the project's own tests, with `faults/` for the planted faults |
 | `doc/` | datasheet, review table, design notes and plots |
