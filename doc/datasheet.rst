@@ -284,9 +284,7 @@ The transistors of the channel draw 1.919 mW at typical, under the 2 mW of the s
 runs in d_cosim in every channel testbench and draws nothing there, so its share is an estimate from the
 flow, and with it the channel comes to about 2.010 mW, 10 uW over 2 mW. This stands open in
 ``signoff/pending``. At ss_cold and ff_hot the transistors draw 1.73 mW and 2.11 mW (schematic run of
-``power``); the specification bounds typical only. Of the analog current at typical, the bias cell takes
-90 uA, the CSA 138 uA, the shaper with the VBL buffer 311 uA and the core 41 uA (operating point of the model's
-chain run, schematic with the extracted core).
+``power``); the specification bounds typical only.
 
 Area
 ----

@@ -589,8 +589,8 @@ flow testbench now also runs the routed netlist in Icarus for ten 4 us frames at
 activity into OpenROAD: 90.5 uW at typical, 70% of it in the registers' clock pins. With the 1.919 mW that the
 transistors draw at typical in the ``power`` testbench, the channel comes to an estimated 2.010 mW, 10 uW over
 the 2 mW of the specification. The row ``power`` is judged on the transistors, as the specification states, and is
-met. The total with the sequencer stands in ``signoff/pending`` under ``power_with_sequencer``. A split of the
-analog supply current at typical (operating point of the model's chain run) gives the bias cell 90 uA, the CSA
-138 uA, the shaper with its three opamps and the VBL buffer 311 uA and the core 41 uA; the probe buffer and the
-level shifters draw no static current. The shaper is 81 uA above the 230 uA of the first budget, which is where
+met. The total with the sequencer stands in ``signoff/pending`` under ``power_with_sequencer``. An operating
+point at typical of the model's chain deck, run by hand with a supply source of its own for each block (a copy
+that is not kept), gives the bias cell 90 uA, the CSA 138 uA, the shaper with its three opamps and the VBL buffer
+311 uA and the core 41 uA; the probe buffer and the level shifters draw no static current. The shaper is 81 uA above the 230 uA of the first budget, which is where
 the 10 uW would come from. No reduction was tried in this round, because every row would have to be run again.
