@@ -102,9 +102,10 @@ The transistors draw 1.919 mW at typical, under the 2 mW limit of the row `power
 and draws nothing there, and its share, estimated by the flow testbench from the routed netlist on ten 4 us
 frames, is 0.091 mW. With it the channel comes to about 2.010 mW, 10 uW over 2 mW, which stands in
 `signoff/pending` with the share of each noise source, which is not printed. Neither item is a row of the
-limits, so `signoff` does not judge them, and both configurations end `SIGNOFF PASS`. In `.ci/run` on a clean
-clone of commit e224a3c with an empty HOME, the whole sign-off of both configurations took 1212 s (20.2
-minutes) on 8 cores, with the four planted faults caught; `.ci/run` prints this time on every run.
+limits, so `signoff` does not judge them, and both configurations end `SIGNOFF PASS`. In `.ci/run` on clean
+clones with an empty HOME, the whole sign-off of both configurations took 1212 s (20.2 minutes) for commit
+e224a3c and 1463 s (24.4 minutes) for commit 74c0afd on 8 cores, with the four planted faults caught in
+both; `.ci/run` prints this time on every run.
 
 The same short testbenches were run at the corner crossings (slow and cold at 3.6 V, fast and hot at 3.0 V,
 and ss, ff and tt transistors against the other passive corner) with `make crossings`. Their figures, all met,
