@@ -52,8 +52,7 @@ module knitag_channel (
   real biquad1_out = 0.0, biquad1_slope = 0.0;
   real biquad2_out = 0.0, biquad2_slope = 0.0;
   real last_out = 0.0;
-  real az_top;
-  logic th_applied = 1'b0;
+  real threshold_step = 0.0;
 
   // Load the parameter file named by +params=
   task automatic read_parameters;
@@ -130,7 +129,6 @@ module knitag_channel (
     if ($value$plusargs("noise_v=%f", noise_rms)) $display("model: %g V RMS on each held sample", noise_rms);
     void'($value$plusargs("seed=%d", noise_seed));
     shaper_out = vbl + baseline_offset;
-    az_top = shaper_out;
     held_baseline = shaper_out;
     held_peak = shaper_out;
     probe = 0.0;
@@ -173,13 +171,8 @@ module knitag_channel (
       shaper_out = vbl + baseline_offset + last_out;
 
       // Holds track, or droop while held
-      if (az_track) begin
-        held_baseline = shaper_out;
-        az_top = shaper_out;
-      end else begin
-        held_baseline = held_baseline + az_drift * STEP;
-        az_top = az_top + az_drift * STEP;
-      end
+      if (az_track) held_baseline = shaper_out;
+      else held_baseline = held_baseline + az_drift * STEP;
       if (pk_track) held_peak = shaper_out;
       else held_peak = held_peak + pk_drift * STEP;
 
@@ -193,23 +186,14 @@ module knitag_channel (
   end
 
   // Sample the baseline and the peak
-  always @(negedge az_track) begin
-    held_baseline = shaper_out + az_pedestal + noise_sample();
-    az_top = held_baseline;
-  end
+  always @(negedge az_track) held_baseline = shaper_out + az_pedestal + noise_sample();
   always @(negedge pk_track) held_peak = shaper_out + pk_pedestal + noise_sample();
 
   // Add the threshold to the held baseline, and take it off again
-  always @(posedge th_sel) if (!az_track) begin
-    az_top = az_top + threshold_pedestal + alpha * vth;
-    th_applied = 1'b1;
-  end
-  always @(negedge th_sel) if (th_applied) begin
-    az_top = az_top - threshold_pedestal - alpha * vth;
-    th_applied = 1'b0;
-  end
+  always @(posedge th_sel) if (!az_track) threshold_step = threshold_pedestal + alpha * vth;
+  always @(negedge th_sel) threshold_step = 0.0;
 
-  // Decide on the strobe
-  always @(posedge cmp_strobe) dec <= (held_peak - az_top) > comparator_offset;
+  // Decide on the strobe, against the AZ top plate
+  always @(posedge cmp_strobe) dec <= (held_peak - held_baseline - threshold_step) > comparator_offset;
 
 endmodule
