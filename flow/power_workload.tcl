@@ -1,10 +1,5 @@
 # Routed sequencer power on the frame workload
-read_liberty $::env(CORNER_LIBERTY)
-read_db $::env(FINAL_ODB)
-read_spef $::env(FINAL_SPEF)
-set ::clock_tree_built 1
-source $::env(SEQUENCER_SDC)
-read_spef $::env(FINAL_SPEF)
+source [file join [file dirname [info script]] read_routed.tcl]
 
 # Annotate the activity of the gate-level run
 read_vcd -scope workload_tb/dut $::env(WORKLOAD_VCD)
