@@ -550,6 +550,14 @@ The offset then reads -0.35 mV at typical.
 **Run folder given as a relative path.** ``vvp`` runs in the record's folder, so a relative image path that the
 record script passed could not be opened. The model testbench runner resolves its folder first.
 
+**Noise figure read from the wrong name.** The first hit-probability record stopped at tt with "no single
+noise_pe", because the pattern ``noise_pe=`` also matched ``shaper_noise_pe=`` in the noise testbench's line.
+The record script now takes the name only after a space, comma or colon.
+
+**Hit probability window off the threshold.** The first record swept 0.27 to 0.33 pe at every corner and stopped
+at ff_hot, where the model trips at 0.259 pe, with "the hit probability does not span the threshold". The
+window is now centred on each corner's noiseless trip, found by bisection first.
+
 **Equivalent poles.** The pole-zero network drives the first Sallen-Key stage through its own 97 kOhm, so
 Cpz, C1 and C2 of that stage form one network with three poles and one zero. The model's pole-zero section and
 first biquad represent it together, and the fit places the poles where the pulse is best matched rather than at
