@@ -104,8 +104,8 @@ frames, is 0.091 mW. With it the channel comes to about 2.010 mW, 10 uW over 2 m
 `signoff/pending` with the share of each noise source, which is not printed. Neither item is a row of the
 limits, so `signoff` does not judge them, and both configurations end `SIGNOFF PASS`. In `.ci/run` on clean
 clones with an empty HOME, the whole sign-off of both configurations took 1212 s (20.2 minutes) for commit
-e224a3c and 1463 s (24.4 minutes) for commit 74c0afd on 8 cores, with the four planted faults caught in
-both; `.ci/run` prints this time on every run.
+e224a3c, 1463 s (24.4 minutes) for commit 74c0afd and 1541 s (25.7 minutes) for commit abf5ee8 on 8 cores,
+with the four planted faults caught in each; `.ci/run` prints this time on every run.
 
 The same short testbenches were run at the corner crossings (slow and cold at 3.6 V, fast and hot at 3.0 V,
 and ss, ff and tt transistors against the other passive corner) with `make crossings`. Their figures, all met,
