@@ -84,12 +84,13 @@ module logic_tb;
   localparam real PROBE_DELAY = 10.0;
   localparam integer SYNC_LATENCY = 3;
   localparam integer MIN_DELAY = 4;
-  localparam integer REARM_CYCLE = 120;
+  localparam integer REARM_CYCLE = 150;
+  localparam real SPACING = REARM_CYCLE * PERIOD + 100.0;
   localparam integer RANDOM_FRAMES = 240;
   localparam real TIME_LIMIT = 5.0e6;
 
   // Guard bands around each DELAY's trip charge.
-  // At the tester's DELAY the model trips at 0.29 pe, and SYNC phase and a 5 pe frame 3 us earlier move that
+  // At the tester's DELAY the model trips at 0.29 pe, and SYNC phase and a 5 pe frame one re-arm earlier move that
   // by under 0.01 pe. The 0.1 pe band also covers the 0.08 pe threshold error that the limits allow.
   localparam real GUARD_PE = 0.1;
   // At DELAY 63 the peak is held at about a fifth of its top, so the model trips at 1.32 to 1.44 pe over the
@@ -372,19 +373,19 @@ module logic_tb;
   real phases[8] = '{0.1, 3.0, 7.0, 11.0, 12.5, 18.0, 22.0, 24.9};
   real widths[4] = '{50.0, 100.0, 400.0, 1500.0};
 
-  // Keep SYNC edges at least 3.1 us apart, clear of the re-arm
+  // Keep SYNC edges 100 ns clear of the re-arm
   task automatic spaced_frame(input string label, input real charge, input integer code, input real phase,
                               input real width);
     wait_for_time(next_sync);
     run_frame(label, charge, code, phase, width);
-    next_sync = sync_time + 3100.0;
+    next_sync = sync_time + SPACING;
   endtask
 
   task automatic spaced_begin(input string label, input real charge, input integer code, input real phase,
                               input real width);
     wait_for_time(next_sync);
     frame_begin(label, charge, code, phase, width);
-    next_sync = sync_time + 3100.0;
+    next_sync = sync_time + SPACING;
   endtask
 
   // Groups of frames
@@ -406,29 +407,29 @@ module logic_tb;
       count = frames_started;
 
       // Spurious SYNC edges carry no laser pulse
-      at_cycle(109);
+      at_cycle(REARM_CYCLE - 11);
       fire(phases[3 * index + 1], 50.0, 1'b0, 0.0);
       wait_cycles(5);
-      check("SYNC after cycle 110 starts no frame", frames_started == count);
-      at_cycle(115);
+      check($sformatf("SYNC after cycle %0d starts no frame", REARM_CYCLE - 10), frames_started == count);
+      at_cycle(REARM_CYCLE - 5);
       fire(phases[3 * index + 2], 50.0, 1'b0, 0.0);
       wait_cycles(5);
-      check("SYNC seen at cycle 119 starts no frame", frames_started == count);
+      check($sformatf("SYNC seen at cycle %0d starts no frame", REARM_CYCLE - 1), frames_started == count);
       check("HIT kept through the ignored SYNC edges", hit === 1'b1);
     end
 
-    // SYNC seen at cycle 120, exactly 3 us after the last
+    // SYNC seen at the re-arm cycle, exactly REARM_CYCLE cycles after the last
     for (int index = 0; index < 3; index++) begin
-      spaced_frame("frame before the 3 us SYNC", 0.5, tester_code, phases[3 * index + 1], 100.0);
-      at_cycle(116);
-      run_frame("SYNC 3 us after the last", 0.1, tester_code, phases[3 * index + 1], 50.0);
-      next_sync = sync_time + 3100.0;
+      spaced_frame("frame before the shortest period", 0.5, tester_code, phases[3 * index + 1], 100.0);
+      at_cycle(REARM_CYCLE - 4);
+      run_frame("SYNC one shortest period after the last", 0.1, tester_code, phases[3 * index + 1], 50.0);
+      next_sync = sync_time + SPACING;
     end
     for (int index = 0; index < 3; index++) begin
       spaced_frame("frame before the re-arm", 0.5, tester_code, phases[(3 * index + 2) % 8], 100.0);
       at_cycle(REARM_CYCLE - 1);
-      run_frame("SYNC just after cycle 120", 0.1, tester_code, phases[3 * index + 1], 50.0);
-      next_sync = sync_time + 3100.0;
+      run_frame("SYNC just after the re-arm", 0.1, tester_code, phases[3 * index + 1], 50.0);
+      next_sync = sync_time + SPACING;
     end
 
     // Spurious SYNC while the peak is held
@@ -496,7 +497,7 @@ module logic_tb;
     wait_for_time(next_sync);
     count = frames_started;
     fire(12.5, 100.0, 1'b1, 1.0);
-    next_sync = sync_time + 3100.0;
+    next_sync = sync_time + SPACING;
     probe_start = probe;
     probe_peak = probe;
     repeat (500) begin
@@ -544,7 +545,7 @@ module logic_tb;
       wait_for_time(next_sync + uniform(0.0, 900.0));
       run_frame($sformatf("random frame %0d", index), charge, code, uniform(0.05, 24.95),
                 widths[$unsigned($random(seed)) % 4]);
-      next_sync = sync_time + 3100.0;
+      next_sync = sync_time + SPACING;
       if (index % 40 == 0) $display("random frames: %0d of %0d, %0d failures so far", index, RANDOM_FRAMES, failures);
     end
   endtask
@@ -574,7 +575,7 @@ module logic_tb;
 
     $display("tester procedure in TEST");
     tester_procedure();
-    next_sync = $realtime + 3100.0;
+    next_sync = $realtime + SPACING;
 
     sync_phases();
     rearm();

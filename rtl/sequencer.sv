@@ -17,14 +17,14 @@ module sequencer (
     output logic       hit
 );
 
-  localparam logic [6:0] REARM_CYCLE = 7'd120;
+  localparam logic [7:0] REARM_CYCLE = 8'd150;
   localparam logic [5:0] MIN_DELAY = 6'd4;
 
   logic       reset_meta, reset_n;
   logic       sync_meta, sync_stage2, sync_stage3;
   logic       test_meta, test_sync;
   logic       running, test_mode;
-  logic [6:0] cycle, next_cycle;
+  logic [7:0] cycle, next_cycle;
   logic [5:0] peak_cycle;
   logic       sync_rise, armed, frame_start;
 
@@ -56,21 +56,21 @@ module sequencer (
     end
   end
 
-  // Take a SYNC seen at cycle 120, so that SYNC edges 3 us apart are all taken
+  // Take a SYNC seen at the re-arm cycle, so that SYNC edges exactly that many cycles apart are all taken
   assign sync_rise   = sync_stage2 & ~sync_stage3;
   assign armed       = ~running | (next_cycle == REARM_CYCLE);
   assign frame_start = sync_rise & armed & ~test_mode;
-  assign next_cycle  = cycle + 7'd1;
+  assign next_cycle  = cycle + 8'd1;
 
-  // Count the frame and re-arm at cycle 120
+  // Count the frame and re-arm
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
       running    <= 1'b0;
-      cycle      <= 7'd0;
+      cycle      <= 8'd0;
       peak_cycle <= MIN_DELAY;
     end else if (frame_start) begin
       running    <= 1'b1;
-      cycle      <= 7'd0;
+      cycle      <= 8'd0;
       peak_cycle <= (delay < MIN_DELAY) ? MIN_DELAY : delay;
     end else if (running) begin
       cycle <= next_cycle;
@@ -101,15 +101,15 @@ module sequencer (
     end else if (frame_start) begin
       az_track <= 1'b0;
     end else if (running) begin
-      if (next_cycle == 7'd1) th_sel <= 1'b1;
-      if (next_cycle == {1'b0, peak_cycle}) pk_track <= 1'b0;
-      if (next_cycle == peak_cycle + 7'd2) cmp_strobe <= 1'b1;
-      if (next_cycle == peak_cycle + 7'd4) hit <= dec;
-      if (next_cycle == peak_cycle + 7'd5) begin
+      if (next_cycle == 8'd1) th_sel <= 1'b1;
+      if (next_cycle == {2'b0, peak_cycle}) pk_track <= 1'b0;
+      if (next_cycle == peak_cycle + 8'd2) cmp_strobe <= 1'b1;
+      if (next_cycle == peak_cycle + 8'd4) hit <= dec;
+      if (next_cycle == peak_cycle + 8'd5) begin
         cmp_strobe <= 1'b0;
         th_sel     <= 1'b0;
       end
-      if (next_cycle == peak_cycle + 7'd6) begin
+      if (next_cycle == peak_cycle + 8'd6) begin
         az_track <= 1'b1;
         pk_track <= 1'b1;
       end

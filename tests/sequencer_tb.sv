@@ -5,6 +5,7 @@
 module sequencer_tb;
 
   localparam real PERIOD = 25.0;
+  localparam integer REARM_CYCLE = 150;
 
   logic clk = 1'b0, rst_n = 1'b1, sync = 1'b0, test = 1'b0, dec = 1'b0;
   logic [5:0] delay = 6'd36;
@@ -142,9 +143,35 @@ module sequencer_tb;
 
     // Run two frames with SYNC high past the re-arm cycle
     falls_before = az_falls;
-    run_frame("90% duty SYNC", 6'd36, 36, 1'b1, 3600.0);
-    run_frame("90% duty SYNC", 6'd36, 36, 1'b0, 3600.0);
-    check("90% duty SYNC gives one frame each", az_falls == falls_before + 2);
+    run_frame("SYNC high past the re-arm", 6'd36, 36, 1'b1, (REARM_CYCLE + 4) * PERIOD);
+    run_frame("SYNC high past the re-arm", 6'd36, 36, 1'b0, (REARM_CYCLE + 4) * PERIOD);
+    check("SYNC high past the re-arm gives one frame each", az_falls == falls_before + 2);
+
+    // Ignore a SYNC one cycle short of the re-arm, take one exactly at it
+    // pulse_sync returns 4.3 cycles after its edge, so REARM_CYCLE - 5 cycles of waiting place the next SYNC
+    // exactly REARM_CYCLE cycles after the last.
+    $display("re-arm at cycle %0d", REARM_CYCLE);
+    clear_marks();
+    falls_before = az_falls;
+    dec = 1'b1;
+    pulse_sync(100.0);
+    wait_cycles(REARM_CYCLE - 6);
+    pulse_sync(100.0);
+    wait_cycles(20);
+    check("SYNC one cycle short of the re-arm starts no frame", az_falls == falls_before + 1);
+    check("HIT kept through the early SYNC", hit === 1'b1);
+    wait_cycles(160 - REARM_CYCLE);
+    clear_marks();
+    falls_before = az_falls;
+    dec = 1'b0;
+    pulse_sync(100.0);
+    wait_cycles(REARM_CYCLE - 5);
+    clear_marks();
+    pulse_sync(100.0);
+    wait_cycles(80);
+    check("SYNC exactly at the re-arm starts a frame", az_falls == falls_before + 2);
+    check_frame("frame at the re-arm", 36, 1'b0);
+    wait_cycles(80);
 
     // Ignore a spurious SYNC 1.5 us after a hit
     $display("spurious SYNC");
@@ -193,7 +220,9 @@ module sequencer_tb;
     wait_cycles(60);
     check("TEST during a frame waits for its end", probe_en === 1'b0);
     check_frame("frame with TEST asserted", 36, 1'b0);
-    wait_cycles(60);
+    wait_cycles(REARM_CYCLE - 76);
+    check("TEST still waits two cycles before the re-arm", probe_en === 1'b0);
+    wait_cycles(10);
     check("TEST taken after re-arm", probe_en === 1'b1);
     test = 1'b0;
     wait_cycles(10);
