@@ -30,7 +30,7 @@ iin8 IN 0 pulse(0 {q8 * amp} {t8} 1n 1n 4n 1)
 .param last_stage_gain=9.6
 .csparam last_stage_gain={last_stage_gain}
 .csparam q1={q1} q2={q2} q3={q3} q4={q4} q5={q5} q6={q6} q7={q7} q8={q8}
-.csparam threshold_pe={threshold_pe} pulse_lead={lead}
+.csparam threshold_pe={threshold_pe} pulse_lead={lead} sync_period=4u
 
 .control
 save v(HIT) v(PROBE) v(xdut.sh) v(xdut.vbl) v(xdut.hold_pk) v(xdut.xcore.az_top) v(xdut.az_track)

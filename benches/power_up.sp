@@ -66,7 +66,7 @@ iin1 IN 0 pulse(0 {q1 * amp} {t1} 1n 1n 4n 1)
 iin2 IN 0 pulse(0 {q2 * amp} {t2} 1n 1n 4n 1)
 iin3 IN 0 pulse(0 {q3 * amp} {t3} 1n 1n 4n 1)
 iin4 IN 0 pulse(0 {q4 * amp} {t4} 1n 1n 4n 1)
-.csparam q1={q1} q2={q2} q3={q3} q4={q4} threshold_pe={threshold_pe} pulse_lead={lead}
+.csparam q1={q1} q2={q2} q3={q3} q4={q4} threshold_pe={threshold_pe} pulse_lead={lead} sync_period=4u
 
 .control
 save v(HIT) v(PROBE) v(xdut.cmp_strobe) v(AVDD) v(DVDD) v(RST_N) v(xdut.vcm) v(xdut.vblref) v(xdut.vbl)

@@ -50,11 +50,11 @@ def gaussian(name, node, center, base, height, width=200e-9):
     return f"b{name} {node} 0 v = {base} + {height} * exp(-((time - {center}) / {width}) ^ 2)\nr{name} {node} 0 1meg\n"
 
 
-def frame_phases(sync_first, frames, peak_cycle=36, latency=2.7, period=25e-9):
-    """PWL levels of az_track, pk_track and cmp_strobe for frames SYNC at sync_first + 4 us k."""
+def frame_phases(sync_first, frames, peak_cycle=36, latency=2.7, period=25e-9, spacing=4e-6):
+    """PWL levels of az_track, pk_track and cmp_strobe for frames SYNC at sync_first + spacing k."""
     az, pk, strobe = [], [], []
     for frame in frames:
-        start = sync_first + 4e-6 * frame + latency * period
+        start = sync_first + spacing * frame + latency * period
         az += pulse(start, start + (peak_cycle + 6) * period, 1.2, 0.0)
         pk += pulse(start + peak_cycle * period, start + (peak_cycle + 6) * period, 1.2, 0.0)
         strobe += pulse(start + (peak_cycle + 2) * period, start + (peak_cycle + 5) * period, 0.0, 1.2)
@@ -248,23 +248,25 @@ class FrameJudgement(unittest.TestCase):
 
     frames_charges = [0, 0.15, 0.45, 1, 5, 0, 0.2, 0.6]
     overload_charges = [20, 0.45, 0.15, 50, 0.45, 0.15, 100, 0.45, 0.15]
+    pileup_charges = [0, 0.33, 5, 0.33, 5, 0.25, 20, 0.33, 20, 0.25, 100, 0.33]
 
-    def deck(self, charges, hits, strobed, hit_node="HIT", compose=True, pulsed=None):
+    def deck(self, charges, hits, strobed, hit_node="HIT", compose=True, pulsed=None, period=4e-6):
         sync_first = 0.507e-6
         pulsed = [True] * len(charges) if pulsed is None else pulsed
         anode = "".join(
-            f"iin{frame} anode 0 pulse(0 1u {sync_first + 4e-6 * (frame + 1) + 20e-9:.6e} 1n 1n 4n 1)\n"
+            f"iin{frame} anode 0 pulse(0 1u {sync_first + period * (frame + 1) + 20e-9:.6e} 1n 1n 4n 1)\n"
             for frame, on in enumerate(pulsed) if on)
-        az, pk, strobe = frame_phases(sync_first, [frame + 1 for frame, on in enumerate(strobed) if on])
+        az, pk, strobe = frame_phases(sync_first, [frame + 1 for frame, on in enumerate(strobed) if on], spacing=period)
         hit = [(0, 0.0)]
         for frame, level in enumerate(hits):
-            change = sync_first + 4e-6 * (frame + 1) + 1.1e-6
+            change = sync_first + period * (frame + 1) + 1.1e-6
             hit += [(change, hit[-1][1]), (change + 1e-9, 1.2 * level)]
-        stop = sync_first + 4e-6 * (len(charges) + 1)
+        stop = sync_first + period * (len(charges) + 1)
         listed = f"compose charges values {' '.join(str(charge) for charge in charges)}\n" if compose else ""
         return f"""frame judgement
 .param sync_first=507n dvdd=1.2 threshold_pe=0.3 lead=20n
 .csparam sync_first={{sync_first}} logic_supply={{dvdd}} threshold_pe={{threshold_pe}} pulse_lead={{lead}}
+.csparam sync_period={period:.6e}
 .subckt fake
 vstb cmp_strobe 0 {pwl(strobe + [(0, 0.0)], stop + 1e-6)}
 .ends
@@ -278,8 +280,8 @@ tran 2n {stop:.6e}
 .end
 """
 
-    def judge(self, hits, strobed, charges=None):
-        values, output = run(self.deck(charges or self.frames_charges, hits, strobed))
+    def judge(self, hits, strobed, charges=None, period=4e-6):
+        values, output = run(self.deck(charges or self.frames_charges, hits, strobed, period=period))
         self.assertIn("wrong_decisions", values, output)
         return values["wrong_decisions"]
 
@@ -311,6 +313,13 @@ tran 2n {stop:.6e}
         print("frame judgement: overload frame missed, last frame undecided", flush=True)
         hits = [0, 1, 0, 1, 1, 0, 1, 1, 0]
         self.assertEqual(self.judge(hits, [True] * 8 + [False], self.overload_charges), 2)
+
+    def test_pileup_frames_at_the_shortest_period(self):
+        print("frame judgement: pile-up frames 3.75 us apart, right and with one miss", flush=True)
+        right = [0, 1, 1, 1, 1, 0, 1, 1, 1, 0, 1, 1]
+        missed = right[:7] + [0] + right[8:]
+        self.assertEqual(self.judge(right, [True] * 12, self.pileup_charges, period=3.75e-6), 0)
+        self.assertEqual(self.judge(missed, [True] * 12, self.pileup_charges, period=3.75e-6), 1)
 
     def test_missing_hit_node_fails(self):
         print("frame judgement: missing HIT node", flush=True)
@@ -370,6 +379,71 @@ let big_start = sync_first + 20u
         self.assertAlmostEqual(rise, 0.5, delta=0.01)
         self.assertAlmostEqual(rise_at_sh, 4.0, delta=0.08)
         self.assertAlmostEqual(dip, 0.7, delta=0.01)
+
+
+class ThresholdShift(unittest.TestCase):
+    """Margin over the held baseline plus threshold of one frame against a settled frame, in pe of the held gain"""
+
+    spacing = 3.75e-6
+
+    def deck(self, settled, shifted, gain_amplitude=1.0, strobed=(1, 2, 3)):
+        sync_first = 0.507e-6
+        az, pk, strobe = frame_phases(sync_first, list(strobed), spacing=self.spacing)
+        levels = {1: settled, 2: (1.0, 1.0 + gain_amplitude), 3: shifted}
+        plate, peak = [(0, 1.0)], [(0, 1.0)]
+        for frame, (plate_level, peak_level) in levels.items():
+            start = sync_first + self.spacing * frame
+            plate += [(start, plate[-1][1]), (start + 1e-9, plate_level)]
+            peak += [(start, peak[-1][1]), (start + 1e-9, peak_level)]
+        stop = sync_first + self.spacing * 4.5
+        return f"""threshold shift on known holds
+.param dvdd=1.2 sync_first=507n spacing={self.spacing}
+.csparam logic_supply={{dvdd}} gain_charge=5
+.csparam settled_start={{sync_first + spacing}} gain_start={{sync_first + 2 * spacing}}
+.csparam shifted_start={{sync_first + 3 * spacing}}
+.subckt fake
+vaz az_track 0 {pwl(az, stop)}
+vstb cmp_strobe 0 {pwl(strobe + [(0, 0.0)], stop)}
+vpk hold_pk 0 {pwl(peak, stop)}
+xcore core
+.ends
+.subckt core
+vplate az_top 0 {pwl(plate, stop)}
+.ends
+xdut fake
+.control
+tran 2n {stop:.6e}
+set shift_name = shift_after_test_pe
+{snippet("threshold_shift")}
+.endc
+.end
+"""
+
+    def shift(self, settled, shifted, gain_amplitude=1.0):
+        values, output = run(self.deck(settled, shifted, gain_amplitude))
+        self.assertIn("shift_after_test_pe", values, output)
+        return values["shift_after_test_pe"]
+
+    def test_frame_read_low_and_high(self):
+        print("threshold shift: 0.02 pe low, then 0.05 pe high", flush=True)
+        self.assertAlmostEqual(self.shift((1.06, 1.07), (1.064, 1.070)), -0.02, delta=1e-4)
+        self.assertAlmostEqual(self.shift((1.064, 1.070), (1.06, 1.076)), 0.05, delta=1e-4)
+
+    def test_gain_from_the_large_frame(self):
+        print("threshold shift: gain halved doubles the shift", flush=True)
+        self.assertAlmostEqual(self.shift((1.06, 1.07), (1.064, 1.070), gain_amplitude=0.5), -0.04, delta=2e-4)
+
+    def test_shifted_frame_without_strobe_fails(self):
+        print("threshold shift: no strobe in the shifted frame", flush=True)
+        values, output = run(self.deck((1.06, 1.07), (1.064, 1.070), strobed=(1, 2)))
+        self.assertNotIn("shift_after_test_pe", values, output)
+        self.assertTrue(ERROR.search(output), "a frame without a strobe gave no error")
+
+    def test_missing_gain_frame_fails(self):
+        print("threshold shift: no gain frame", flush=True)
+        values, output = run(self.deck((1.06, 1.07), (1.064, 1.070), strobed=(1, 3)))
+        self.assertNotIn("shift_after_test_pe", values, output)
+        self.assertTrue(ERROR.search(output), "a missing gain frame gave no error")
 
 
 class LowPass(unittest.TestCase):
