@@ -9,6 +9,9 @@ FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(DESIGN_CONFIG))))
 export VERILOG_FILES = $(abspath $(FLOW_DIR)/../rtl/sequencer.sv)
 export SDC_FILE = $(FLOW_DIR)/sequencer.sdc
 export SYNTH_HDL_FRONTEND = slang
+# Map the sequencer's two OPENROAD_CLKGATE instances onto the kit's sg13g2_lgcp_1. The platform keeps that
+# cell out of its own mapping, so only these instances use it.
+export VERILOG_DEFINES = -D OPENROAD_CLKGATE
 
 # Corners
 # Repair runs at every corner listed. Typical is listed too, so that the final report gives power at typical.

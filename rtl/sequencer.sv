@@ -27,6 +27,7 @@ module sequencer (
   logic [7:0] cycle, next_cycle;
   logic [5:0] peak_cycle;
   logic       sync_rise, armed, frame_start;
+  logic       phase_edge, phase_clock_on, phase_clk, delay_clk;
 
   // Release reset synchronously
   always_ff @(posedge clk or negedge rst_n) begin
@@ -65,17 +66,21 @@ module sequencer (
   // Count the frame and re-arm
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
-      running    <= 1'b0;
-      cycle      <= 8'd0;
-      peak_cycle <= MIN_DELAY;
+      running <= 1'b0;
+      cycle   <= 8'd0;
     end else if (frame_start) begin
-      running    <= 1'b1;
-      cycle      <= 8'd0;
-      peak_cycle <= (delay < MIN_DELAY) ? MIN_DELAY : delay;
+      running <= 1'b1;
+      cycle   <= 8'd0;
     end else if (running) begin
       cycle <= next_cycle;
       if (next_cycle == REARM_CYCLE) running <= 1'b0;
     end
+  end
+
+  // Register DELAY at cycle 0
+  always_ff @(posedge delay_clk or negedge reset_n) begin
+    if (!reset_n) peak_cycle <= MIN_DELAY;
+    else if (frame_start) peak_cycle <= (delay < MIN_DELAY) ? MIN_DELAY : delay;
   end
 
   // Take TEST only while idle and armed
@@ -84,8 +89,31 @@ module sequencer (
     else if (!running && !frame_start) test_mode <= test_sync;
   end
 
+  // Mark the cycles at which a phase may move
+  assign phase_edge = (next_cycle == 8'd1) | (next_cycle == {2'b0, peak_cycle}) | (next_cycle == peak_cycle + 8'd2)
+                    | (next_cycle == peak_cycle + 8'd4) | (next_cycle == peak_cycle + 8'd5)
+                    | (next_cycle == peak_cycle + 8'd6);
+  assign phase_clock_on = test_mode | frame_start | (running & phase_edge);
+
+  // Gate the clock of the DELAY and phase registers, which move on a few cycles of a frame.
+  // The flow maps OPENROAD_CLKGATE onto the kit's latch clock gate; simulation uses the same latch and AND.
+`ifdef SYNTHESIS
+  OPENROAD_CLKGATE delay_gate (.CK(clk), .E(frame_start), .GCK(delay_clk));
+  OPENROAD_CLKGATE phase_gate (.CK(clk), .E(phase_clock_on), .GCK(phase_clk));
+`else
+  logic delay_enable, phase_enable;
+  always_latch begin
+    if (!clk) begin
+      delay_enable <= frame_start;
+      phase_enable <= phase_clock_on;
+    end
+  end
+  assign delay_clk = clk & delay_enable;
+  assign phase_clk = clk & phase_enable;
+`endif
+
   // Drive the phases of the frame
-  always_ff @(posedge clk or negedge reset_n) begin
+  always_ff @(posedge phase_clk or negedge reset_n) begin
     if (!reset_n) begin
       az_track   <= 1'b1;
       pk_track   <= 1'b1;
