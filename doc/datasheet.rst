@@ -75,12 +75,12 @@ D = max(DELAY, 4).
      - The decision is registered into HIT.
    * - D + 5, D + 6
      - The strobe and threshold are released, then both holds track again.
-   * - 120
+   * - 150
      - SYNC is armed again.
 
 ::
 
-   cycle        0   1              D     D+2   D+4 D+5 D+6             120
+   cycle        0   1              D     D+2   D+4 D+5 D+6             150
    SYNC     _|^^|_______________________________________________________|^^|___
    az_track ^^^^|_________________________________________|^^^^^^^^^^^^^^^^^^^^^
    th_sel   ________|^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^|________________________
@@ -88,11 +88,50 @@ D = max(DELAY, 4).
    strobe   _____________________________|^^^^^^^^^^^^|__________________________
    HIT      ==== last decision ==================X==== this frame's decision ====
 
-SYNC edges 3 us or more apart are all taken, so the laser may run at up to 333 kHz. A SYNC edge whose
-synchronised rise comes before cycle 120 of the running frame is ignored, and HIT keeps its value. With the
-two to three cycles of synchronisation, that means every SYNC less than 2.975 us after the last one is
-ignored, and one between 2.975 us and 3 us may or may not be taken, depending on its phase against CLK. In the
-frame the anode pulse must arrive 20 ns after the SYNC edge, as in every testbench.
+SYNC edges 3.75 us or more apart are all taken, so the laser may run at up to 266.7 kHz. A SYNC edge whose
+synchronised rise comes before cycle 150 of the running frame is ignored, and HIT keeps its value. With the
+two to three cycles of synchronisation, that means every SYNC less than 3.725 us after the last one is
+ignored, and one between 3.725 us and 3.75 us may or may not be taken, depending on its phase against CLK. In
+the frame the anode pulse must arrive 20 ns after the SYNC edge, as in every testbench.
+
+The re-arm at cycle 150 gives the tail of the shaped pulse time to decay before the next baseline is held.
+At a 3.75 us period a frame just above or just below the threshold decides right after 5 pe and 20 pe frames
+at every corner, and the next frame reads as follows (``pileup`` testbench, ``signoff sim
+signoff/knitag.toml pileup --corner tt``, and the same at ss_cold and ff_hot, nominal sample, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - wrong decisions in 13 frames (0.36 and 0.25 pe after 5 and 20 pe, 0.45 pe after 100 pe)
+     - 0
+     - 0
+     - 0
+   * - shift of the next frame after 5 pe
+     - +0.001 pe
+     - -0.002 pe
+     - +0.000 pe
+   * - shift of the next frame after 20 pe
+     - +0.003 pe
+     - -0.010 pe
+     - +0.000 pe
+   * - shift of the next frame after 100 pe
+     - +0.005 pe
+     - -0.037 pe
+     - +0.002 pe
+
+Each shift is the next frame's held peak less its held baseline plus threshold, against the same for a settled
+frame of the same charge, divided by the gain of a 5 pe frame. A negative shift means the frame reads low, as if
+the threshold had risen by that much. After a 100 pe frame the next frame's threshold rises by up to 0.037 pe
+(ss_cold), so a frame less than that above the threshold may read no hit there. At ss_cold the shaper's pulse
+still sits 0.35 mV above its baseline 3.8 us after 5 pe and 1.65 mV after 20 pe, when the next baseline is held.
+At a 3 us period it would be 7.95 mV and 30.3 mV, and the threshold would rise by 0.044 pe and 0.166 pe (scratch
+runs at ss_cold on the extracted core, in the design notes under "Pile-up at the shortest SYNC period"), so the
+re-arm was moved from cycle 120 to 150. Cycle 150 also lies below 157, 160 cycles less the three of
+synchronisation, so SYNC at 4 us is taken at any phase against CLK.
 
 Setting DELAY
 -------------
@@ -271,18 +310,18 @@ Power
      - 0.001 mW
      - the same run
    * - DVDD, 1.2 V, sequencer
-     - 75 uA
-     - 0.091 mW (estimate)
+     - 68 uA
+     - 0.082 mW (estimate)
      - flow testbench: the routed sequencer in Icarus for ten 4 us frames, activity read into OpenROAD at the
        typical Liberty corner
    * - all
      -
-     - 2.010 mW (estimate)
+     - 2.001 mW (estimate)
      -
 
 The transistors of the channel draw 1.919 mW at typical, under the 2 mW of the specification. The sequencer
 runs in d_cosim in every channel testbench and draws nothing there, so its share is an estimate from the
-flow, and with it the channel comes to about 2.010 mW, 10 uW over 2 mW. This stands open in
+flow, and with it the channel comes to about 2.001 mW, 1 uW over 2 mW. This stands open in
 ``signoff/pending``. At ss_cold and ff_hot the transistors draw 1.73 mW and 2.11 mW (schematic run of
 ``power``); the specification bounds typical only.
 
@@ -299,7 +338,7 @@ Area
      - 14,743 um2 (85.5 um by 172.4 um)
      - layout check of the sign-off run of ``tag_core``
    * - sequencer
-     - 3,901 um2 of standard cells, fill left out
+     - 4,487 um2 of standard cells, fill left out
      - flow testbench (``make flow``)
 
 The other analog blocks are not drawn, and their area is not given.
@@ -410,8 +449,10 @@ Sequencer
 The sequencer is checked by a self-checking testbench around itself and the model at typical (``logic``,
 sign-off run): 295 frames and 3,128 checks with 0 failures, covering random charges with seed 1, SYNC at eight
 phases and 50 ns to 1.5 us wide, SYNC around the re-arm, TEST asserted and released mid-frame, DELAY at 0, 3,
-4, 32 and 63, and reset mid-frame. Its reset test finds no unknown output. The routed sequencer, from the stock
-OpenROAD flow for ihp-sg13g2, meets timing with a 5% derate:
+4, 32 and 63, and reset mid-frame. Its reset test finds no unknown output. The DELAY register and the five
+phase registers take their clock through two of the kit's latch clock gates (sg13g2_lgcp_1), which pass an
+edge only at cycle 0, on the few cycles at which a phase moves and in test mode. The routed sequencer, from the
+stock OpenROAD flow for ihp-sg13g2, meets timing with a 5% derate:
 
 .. list-table::
    :header-rows: 1
@@ -420,11 +461,11 @@ OpenROAD flow for ihp-sg13g2, meets timing with a 5% derate:
      - Slow corner (1.08 V, 125 C)
      - Fast corner (1.32 V, -40 C)
    * - worst setup or recovery slack
-     - 8.518 ns
-     - 9.234 ns
+     - 8.468 ns
+     - 9.224 ns
    * - worst hold or removal slack
-     - 0.390 ns
-     - 0.135 ns
+     - 0.345 ns
+     - 0.117 ns
 
 Detailed routing, the antenna check, the flow's KLayout DRC and the slew, capacitance and fanout checks leave
 no violation (flow testbench, ``make flow``). The KLayout deck's global density rules are left to the chip's

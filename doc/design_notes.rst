@@ -602,3 +602,211 @@ point at typical of the model's chain deck, run by hand with a supply source of 
 that is not kept), gives the bias cell 90 uA, the CSA 138 uA, the shaper with its three opamps and the VBL buffer
 311 uA and the core 41 uA; the probe buffer and the level shifters draw no static current. The shaper is 81 uA above the 230 uA of the first budget, which is where
 the 10 uW would come from. No reduction was tried in this round, because every row would have to be run again.
+
+Pile-up at the shortest SYNC period
+-----------------------------------
+
+**Frames 3 us apart.** A scratch copy of the frames testbench with SYNC every 3 us and the frames 5, 0.36, 5,
+0.25, 20, 0.36, 5 and 0.33 pe read 3 wrong decisions at ss_cold (extracted core, nominal sample): the 0.36 pe
+frame after 5 pe, the 0.36 pe frame after 20 pe and the 0.33 pe frame after 5 pe read no hit. The run was
+``signoff sim`` at ss_cold with ``--samples 0`` on a scratch configuration that lists the same cells and the
+extracted core as ``signoff/knitag.toml``, and the deck is not kept. Its held values:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frame
+     - Held baseline
+     - Held amplitude
+     - Peak less baseline plus threshold
+   * - 0.36 pe after 5 pe
+     - 1.0796 V
+     - 58.8 mV
+     - -1.6 mV
+   * - 0.25 pe after 5 pe
+     - 1.0796 V
+     - 38.9 mV
+     - -21.5 mV
+   * - 0.36 pe after 20 pe
+     - 1.1015 V
+     - 37.1 mV
+     - -23.3 mV
+   * - 0.33 pe after 5 pe
+     - 1.0796 V
+     - 53.3 mV
+     - -7.0 mV
+
+A 5 pe frame held 1.0735 V as its baseline and 908.3 mV of amplitude, so the gain was 181.7 mV/pe and the
+threshold step on the AZ plate, 60.5 mV, was 0.333 pe. A 0.36 pe frame should read 65.4 mV, so it read 0.036 pe
+low after 5 pe and 0.156 pe low after 20 pe. Note that a 0.33 pe frame sits at the threshold itself at ss_cold
+even when settled, because the threshold is 0.03 pe high there before mismatch, so it cannot show a pile-up.
+
+**Where the tail is.** A second scratch run at ss_cold (same set-up) injected single 5, 20 and 100 pe pulses
+8 us apart and saved the CSA input and clamp node (IN), the CSA output, the pole-zero node, SK1, SK2, SH and
+VBL. Each value below is the node's departure from its level 30 ns before the pulse, at the next frame's
+baseline hold (cycle 0, 48 ns after the next SYNC edge) for a 3 us and a 3.75 us period.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - 5 pe, 3.05 us
+     - 20 pe, 3.05 us
+     - 5 pe, 3.80 us
+     - 20 pe, 3.80 us
+   * - IN
+     - 0.004 mV
+     - 0.015 mV
+     - 0.003 mV
+     - 0.014 mV
+   * - CSA output
+     - 65 mV
+     - 251 mV
+     - 36 mV
+     - 164 mV
+   * - pole-zero node
+     - 0.20 mV
+     - 0.80 mV
+     - 0.004 mV
+     - 0.009 mV
+   * - SK1
+     - 0.31 mV
+     - 1.25 mV
+     - 0.008 mV
+     - 0.029 mV
+   * - SK2
+     - 0.67 mV
+     - 2.60 mV
+     - 0.022 mV
+     - 0.097 mV
+   * - SH
+     - 7.95 mV
+     - 30.3 mV
+     - 0.35 mV
+     - 1.65 mV
+   * - VBL
+     - under 0.001 mV
+     - 0.001 mV
+     - under 0.001 mV
+     - under 0.001 mV
+
+The tail that moves the threshold is the shaper's own pulse response. It grows along the chain from the
+pole-zero node to SH, and at SH it falls by a factor of 2 to 3.5 every 0.25 us between 3 us and 3.75 us, which is
+the filter's response at ss_cold, where the wcs rppd and cap_cmim make every pole 21% slower. The other causes
+were ruled out as follows:
+
+- Pole-zero mismatch of the loaded CSA. The CSA output still carries its 1.8 us decay (65 mV at 3.05 us after
+  5 pe), but the pole-zero node falls 50-fold between 3.05 us and 3.80 us, far faster than that decay. The slow
+  residual that a mismatch leaves stays under 0.005 mV at the pole-zero node from 5 us to 8 us after the
+  pulse, and under 0.07 mV at SH.
+- Clamp recovery. IN is back within 1 mV of its level 0.15 us after 5 pe, 0.52 us after 20 pe and 1.08 us after
+  100 pe, and the pole-zero node carries the same tail per pe after 5 and 20 pe at 3.05 us (0.040 mV/pe).
+- Undershoot of the complex poles. SH crosses its baseline about 4.0 us after the pulse and dips by 0.06 mV
+  after 5 pe and 0.42 mV after 20 pe (4.25 us). At the next peak hold of a 3.75 us period it is 0.002 mV after
+  5 pe and -0.22 mV after 20 pe, which adds 0.001 pe.
+- VBL. It moves under 0.001 mV at both holds.
+
+At SH the tail per pe after 20 pe equals that after 5 pe within 5% at 3.05 us (1.52 against 1.59 mV/pe), and
+is 17% larger at 3.80 us (0.083 against 0.071 mV/pe). The extra part appears between SK2 and SH, because the
+last stage saturates at 3.04 V from 1.0 us to 1.6 us after a 20 pe pulse and its pulse ends later. In this run
+the clamp does not carry the tail, so the larger tail per pe after 20 pe that the review's finding Q3 reported
+is not reproduced here. Mending the tail in the shaper would mean faster poles and a new fit of the whole
+filter at every corner, so the sequencer re-arms later instead.
+
+**Threshold shift against the SYNC period.** The threshold shift of a small frame is the tail at its baseline
+hold less the tail at its peak hold, 0.95 us later, over the gain. From the single pulses above, by
+superposition (ss_cold, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - SYNC period
+     - After 5 pe
+     - After 20 pe
+     - After 100 pe
+   * - 3.00 us (cycle 120)
+     - 0.044 pe
+     - 0.166 pe
+     - 0.328 pe
+   * - 3.25 us (cycle 130)
+     - 0.021 pe
+     - 0.084 pe
+     - 0.174 pe
+   * - 3.50 us (cycle 140)
+     - 0.008 pe
+     - 0.036 pe
+     - 0.088 pe
+   * - 3.75 us (cycle 150)
+     - 0.002 pe
+     - 0.010 pe
+     - 0.037 pe
+   * - 3.90 us (cycle 156)
+     - 0.000 pe
+     - 0.003 pe
+     - 0.019 pe
+
+The sequencer now re-arms at cycle 150, for a shortest period of 3.75 us. It is the shortest cycle in steps of 10
+at which the shift after 5 pe stays inside the 0.003 pe line of the threshold budget, and the shift after 20 pe
+(0.010 pe) keeps the worst threshold error at ss_cold (+0.037 pe over 16 samples in the ``threshold`` testbench of
+the sign-off run) inside 0.08 pe. Cycle 140 would leave 0.036 pe after 20 pe, more than the 0.035 pe by which a
+settled 0.36 pe frame clears the threshold at ss_cold (``pileup`` testbench below). Cycle 150 also stays below
+157, 160 cycles less the three of synchronisation, so SYNC at the specification's 4 us period is taken at any
+phase against CLK.
+
+**Pile-up testbench.** The ``pileup`` testbench runs the channel with the sequencer in d_cosim and SYNC exactly
+3.75 us apart: the 2 pe tester frame, an empty frame, settled frames of 0.36 and 0.45 pe, then 5 pe, 0.36 pe,
+5 pe, 0.25 pe, 20 pe, 0.36 pe, 20 pe, 0.25 pe, 100 pe and 0.45 pe. The frame just above the threshold is
+0.36 pe and not 0.33 pe, because at ss_cold the settled threshold is itself 0.333 pe. The frame after 100 pe is
+0.45 pe, because at ss_cold the shift after 100 pe (0.037 pe) is larger than the 0.035 pe by which a settled
+0.36 pe frame clears the threshold there, so a 0.36 pe frame right after 100 pe would read no hit. The
+specification asks for the threshold to hold after 5 and 20 pe only, and the shift after 100 pe is stated in
+the datasheet. The testbench judges all 13 frames and measures each shift with
+``benches/measure/threshold_shift.control`` against the settled frame of the same charge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Wrong decisions
+     - Shift after 5 pe
+     - Shift after 20 pe
+     - Shift after 100 pe
+     - Run time
+   * - tt
+     - 0
+     - +0.0008 pe
+     - +0.0032 pe
+     - +0.0053 pe
+     - 290 s
+   * - ss_cold
+     - 0
+     - -0.0019 pe
+     - -0.0101 pe
+     - -0.0370 pe
+     - 451 s
+   * - ff_hot
+     - 0
+     - +0.0001 pe
+     - +0.0004 pe
+     - +0.0016 pe
+     - 305 s
+
+The runs were ``signoff sim signoff/knitag.toml pileup --corner tt --samples 0`` and the same at ss_cold and
+ff_hot, on the extracted core, with the sequencer's clock gates below. The same runs before the clock gates gave
+the same figures to all printed digits in 301 s, 433 s and 313 s. The ss_cold figures agree with the superposition of the single pulses above to
+0.0003 pe. At ss_cold the settled 0.36 pe frame cleared the threshold by 6.3 mV and the one after 20 pe by
+4.5 mV, and the 0.25 pe frames stayed 14.0 mV and 15.4 mV below it.
+
+**Sequencer power with the longer count.** With the re-arm at cycle 150 the counter runs 150 of the 160 cycles
+of a 4 us frame, and the flow testbench read 95.9 uW at typical on its frame workload, against 90.5 uW with the
+re-arm at cycle 120 (``make flow``). 70% of it was in the registers, most of it at their clock pins. The DELAY
+register (six flip-flops) moves only at cycle 0, and the five phase registers only at cycles 1, D, D + 2,
+D + 4, D + 5 and D + 6 and in test mode, so each group now takes its clock through the kit's latch clock gate,
+sg13g2_lgcp_1. The platform lists that cell among its DONT_USE_CELLS, so the flow never maps to it on its own,
+but the platform's clock-gate map turns an OPENROAD_CLKGATE instance into it when OPENROAD_CLKGATE is defined,
+and ``flow/config.mk`` now defines it. The routed netlist keeps both gates. The power on the same workload is
+81.9 uW, 14.0 uW less, the cell area 4487 um2 against 4347 um2, and the worst slacks 8.468 ns (setup) and
+0.345 ns (hold) at the slow corner and 9.224 ns and 0.117 ns at the fast corner, with no violation. The
+counter and the re-arm flag keep the free clock, because a gate would save only their 10 idle cycles a frame and
+cost a latch of its own. The gate-level run of the routed netlist shows every phase edge at its frame-table
+cycle (DELAY 32) and HIT changing at cycle D + 4.
