@@ -17,16 +17,17 @@ module sequencer (
     output logic       hit
 );
 
-  localparam logic [6:0] REARM_CYCLE = 7'd120;
+  localparam logic [7:0] REARM_CYCLE = 8'd150;
   localparam logic [5:0] MIN_DELAY = 6'd4;
 
   logic       reset_meta, reset_n;
   logic       sync_meta, sync_stage2, sync_stage3;
   logic       test_meta, test_sync;
   logic       running, test_mode;
-  logic [6:0] cycle, next_cycle;
+  logic [7:0] cycle, next_cycle;
   logic [5:0] peak_cycle;
   logic       sync_rise, armed, frame_start;
+  logic       phase_edge, phase_clock_on, phase_clk, delay_clk;
 
   // Release reset synchronously
   always_ff @(posedge clk or negedge rst_n) begin
@@ -56,26 +57,30 @@ module sequencer (
     end
   end
 
-  // Take a SYNC seen at cycle 120, so that SYNC edges 3 us apart are all taken
+  // Take a SYNC seen at the re-arm cycle, so that SYNC edges exactly that many cycles apart are all taken
   assign sync_rise   = sync_stage2 & ~sync_stage3;
   assign armed       = ~running | (next_cycle == REARM_CYCLE);
   assign frame_start = sync_rise & armed & ~test_mode;
-  assign next_cycle  = cycle + 7'd1;
+  assign next_cycle  = cycle + 8'd1;
 
-  // Count the frame and re-arm at cycle 120
+  // Count the frame and re-arm
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
-      running    <= 1'b0;
-      cycle      <= 7'd0;
-      peak_cycle <= MIN_DELAY;
+      running <= 1'b0;
+      cycle   <= 8'd0;
     end else if (frame_start) begin
-      running    <= 1'b1;
-      cycle      <= 7'd0;
-      peak_cycle <= (delay < MIN_DELAY) ? MIN_DELAY : delay;
+      running <= 1'b1;
+      cycle   <= 8'd0;
     end else if (running) begin
       cycle <= next_cycle;
       if (next_cycle == REARM_CYCLE) running <= 1'b0;
     end
+  end
+
+  // Register DELAY at cycle 0
+  always_ff @(posedge delay_clk or negedge reset_n) begin
+    if (!reset_n) peak_cycle <= MIN_DELAY;
+    else if (frame_start) peak_cycle <= (delay < MIN_DELAY) ? MIN_DELAY : delay;
   end
 
   // Take TEST only while idle and armed
@@ -84,8 +89,31 @@ module sequencer (
     else if (!running && !frame_start) test_mode <= test_sync;
   end
 
+  // Mark the cycles at which a phase may move
+  assign phase_edge = (next_cycle == 8'd1) | (next_cycle == {2'b0, peak_cycle}) | (next_cycle == peak_cycle + 8'd2)
+                    | (next_cycle == peak_cycle + 8'd4) | (next_cycle == peak_cycle + 8'd5)
+                    | (next_cycle == peak_cycle + 8'd6);
+  assign phase_clock_on = test_mode | frame_start | (running & phase_edge);
+
+  // Gate the clock of the DELAY and phase registers, which move on a few cycles of a frame.
+  // The flow maps OPENROAD_CLKGATE onto the kit's latch clock gate; simulation uses the same latch and AND.
+`ifdef SYNTHESIS
+  OPENROAD_CLKGATE delay_gate (.CK(clk), .E(frame_start), .GCK(delay_clk));
+  OPENROAD_CLKGATE phase_gate (.CK(clk), .E(phase_clock_on), .GCK(phase_clk));
+`else
+  logic delay_enable, phase_enable;
+  always_latch begin
+    if (!clk) begin
+      delay_enable <= frame_start;
+      phase_enable <= phase_clock_on;
+    end
+  end
+  assign delay_clk = clk & delay_enable;
+  assign phase_clk = clk & phase_enable;
+`endif
+
   // Drive the phases of the frame
-  always_ff @(posedge clk or negedge reset_n) begin
+  always_ff @(posedge phase_clk or negedge reset_n) begin
     if (!reset_n) begin
       az_track   <= 1'b1;
       pk_track   <= 1'b1;
@@ -101,15 +129,15 @@ module sequencer (
     end else if (frame_start) begin
       az_track <= 1'b0;
     end else if (running) begin
-      if (next_cycle == 7'd1) th_sel <= 1'b1;
-      if (next_cycle == {1'b0, peak_cycle}) pk_track <= 1'b0;
-      if (next_cycle == peak_cycle + 7'd2) cmp_strobe <= 1'b1;
-      if (next_cycle == peak_cycle + 7'd4) hit <= dec;
-      if (next_cycle == peak_cycle + 7'd5) begin
+      if (next_cycle == 8'd1) th_sel <= 1'b1;
+      if (next_cycle == {2'b0, peak_cycle}) pk_track <= 1'b0;
+      if (next_cycle == peak_cycle + 8'd2) cmp_strobe <= 1'b1;
+      if (next_cycle == peak_cycle + 8'd4) hit <= dec;
+      if (next_cycle == peak_cycle + 8'd5) begin
         cmp_strobe <= 1'b0;
         th_sel     <= 1'b0;
       end
-      if (next_cycle == peak_cycle + 7'd6) begin
+      if (next_cycle == peak_cycle + 8'd6) begin
         az_track <= 1'b1;
         pk_track <= 1'b1;
       end
