@@ -72,37 +72,37 @@ C {lab_pin.sym} 760 220 0 0 {name=l34 lab=PG}
 C {lab_pin.sym} 800 250 0 0 {name=l35 lab=IB_CSA}
 C {lab_pin.sym} 800 220 0 0 {name=l36 lab=AVDD}
 T {cascode, flat from 0.6 to 1.5 V} 740 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 220 0 0 {name=MP_SK1 l=4u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 220 0 0 {name=MP_SK1 l=4u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 190 0 0 {name=l37 lab=AVDD}
 C {lab_pin.sym} 1020 220 0 0 {name=l38 lab=PA}
 C {lab_pin.sym} 1060 250 0 0 {name=l39 lab=D_SK1}
 C {lab_pin.sym} 1060 220 0 0 {name=l40 lab=AVDD}
-T {PMOS unit, 10 uA} 1000 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 220 0 0 {name=MPC_SK1 l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {quarter unit, 2.5 uA, only sets the mirror gate of the opamp} 1000 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 220 0 0 {name=MPC_SK1 l=1u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 190 0 0 {name=l41 lab=D_SK1}
 C {lab_pin.sym} 1280 220 0 0 {name=l42 lab=PG}
 C {lab_pin.sym} 1320 250 0 0 {name=l43 lab=IB_SK1}
 C {lab_pin.sym} 1320 220 0 0 {name=l44 lab=AVDD}
 T {cascode, flat from 0.6 to 1.5 V} 1260 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 440 0 0 {name=MP_SK2 l=4u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 440 0 0 {name=MP_SK2 l=4u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 410 0 0 {name=l45 lab=AVDD}
 C {lab_pin.sym} -20 440 0 0 {name=l46 lab=PA}
 C {lab_pin.sym} 20 470 0 0 {name=l47 lab=D_SK2}
 C {lab_pin.sym} 20 440 0 0 {name=l48 lab=AVDD}
-T {PMOS unit, 10 uA} -40 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 440 0 0 {name=MPC_SK2 l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {quarter unit, 2.5 uA, only sets the mirror gate of the opamp} -40 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 440 0 0 {name=MPC_SK2 l=1u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 410 0 0 {name=l49 lab=D_SK2}
 C {lab_pin.sym} 240 440 0 0 {name=l50 lab=PG}
 C {lab_pin.sym} 280 470 0 0 {name=l51 lab=IB_SK2}
 C {lab_pin.sym} 280 440 0 0 {name=l52 lab=AVDD}
 T {cascode, flat from 0.6 to 1.5 V} 220 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 440 0 0 {name=MP_LAST l=4u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 440 0 0 {name=MP_LAST l=4u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 410 0 0 {name=l53 lab=AVDD}
 C {lab_pin.sym} 500 440 0 0 {name=l54 lab=PA}
 C {lab_pin.sym} 540 470 0 0 {name=l55 lab=D_LAST}
 C {lab_pin.sym} 540 440 0 0 {name=l56 lab=AVDD}
-T {two units, 20 uA} 480 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 440 0 0 {name=MPC_LAST l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {half a unit, 5 uA} 480 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 440 0 0 {name=MPC_LAST l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 410 0 0 {name=l57 lab=D_LAST}
 C {lab_pin.sym} 760 440 0 0 {name=l58 lab=PG}
 C {lab_pin.sym} 800 470 0 0 {name=l59 lab=IB_LAST}

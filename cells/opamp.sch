@@ -15,25 +15,25 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=IBIAS}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IBIAS}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=AVSS}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=AVSS}
-T {IBIAS diode, long L for mirror accuracy, about 0.9 V at 10 uA} -40 60 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=MNM w=5u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {IBIAS diode, long L for mirror accuracy, about 0.67 V at 2.5 uA} -40 60 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=MNM w=9.5u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=PB}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=IBIAS}
 C {lab_pin.sym} 220 30 0 0 {name=l7 lab=AVSS}
 C {lab_pin.sym} 220 0 0 0 {name=l8 lab=AVSS}
-T {half of MNB, sets the PMOS reference at IBIAS/2} 160 60 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=MPB w=10u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {PMOS reference at 1.04 x IBIAS, 5% under MNB because its drain sits 1.7 V higher} 160 60 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=MPB w=5u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l9 lab=AVDD}
 C {lab_pin.sym} 380 0 0 0 {name=l10 lab=PB}
 C {lab_pin.sym} 420 30 0 0 {name=l11 lab=PB}
 C {lab_pin.sym} 420 0 0 0 {name=l12 lab=AVDD}
-T {PMOS reference diode, unit finger of the PMOS sources} 360 60 0 0 0.12 0.12 {}
+T {PMOS reference diode, half a finger of the PMOS sources} 360 60 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=MPT w=60u l=2u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l13 lab=AVDD}
 C {lab_pin.sym} 580 0 0 0 {name=l14 lab=PB}
 C {lab_pin.sym} 620 30 0 0 {name=l15 lab=TAIL}
 C {lab_pin.sym} 620 0 0 0 {name=l16 lab=AVDD}
-T {tail, 6 unit fingers = 3 x IBIAS} 560 60 0 0 0.12 0.12 {}
+T {tail, 12 x MPB, 32 uA from 2.5 uA} 560 60 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MP1 w=120u l=1u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l17 lab=TAIL}
 C {lab_pin.sym} -20 300 0 0 {name=l18 lab=INN}
@@ -69,7 +69,7 @@ C {lab_pin.sym} 220 570 0 0 {name=l37 lab=AVDD}
 C {lab_pin.sym} 180 600 0 0 {name=l38 lab=PB}
 C {lab_pin.sym} 220 630 0 0 {name=l39 lab=OUT}
 C {lab_pin.sym} 220 600 0 0 {name=l40 lab=AVDD}
-T {output source, 3 unit fingers = 1.5 x IBIAS} 160 660 0 0 0.12 0.12 {}
+T {output source, 6 x MPB, 16 uA from 2.5 uA} 160 660 0 0 0.12 0.12 {}
 C {sg13g2_pr/rppd.sym} 400 600 0 0 {name=RZ w=1e-6 l=20e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 570 0 0 {name=l41 lab=N2}
 C {lab_pin.sym} 400 630 0 0 {name=l42 lab=NZ}

@@ -30,7 +30,7 @@ XOP B FB OUT IB AVDD AVSS opamp
 * the Miller capacitor of the opamp is part of the pole placement.
 .subckt gain_stage IN OUT FB VBL IB AVDD AVSS
 XOP IN M OUT IB AVDD AVSS opamp
-XRF FB M AVSS rppd w=1.0u l=2019.92u m=1 b=0 $ 520.3 k, gain 1 + RF/RG, trimmed for 200 mV/pe at tt
+XRF FB M AVSS rppd w=1.0u l=2075.80u m=1 b=0 $ 534.7 k, gain 1 + RF/RG, trimmed for 200 mV/pe at tt with the 30 uA CSA tail
 XRG M VBL AVSS rppd w=1.0u l=232.92u m=1 b=0 $ 60.0 k, keeps the signal current into VBL under 1.7 uA
 .ends gain_stage
 
