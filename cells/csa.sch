@@ -81,18 +81,18 @@ C {sg13g2_pr/rppd.sym} 0 440 0 0 {name=R6 w=0.5u l=55u model=rppd body=AVSS spic
 C {lab_pin.sym} 0 410 0 0 {name=l43 lab=S6}
 C {lab_pin.sym} 0 470 0 0 {name=l44 lab=AVSS}
 T {0.58 V, degeneration plus sink saturation} -40 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 440 0 0 {name=MP0 l=2u w=30u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 440 0 0 {name=MP0 l=2u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 410 0 0 {name=l45 lab=AVDD}
 C {lab_pin.sym} 240 440 0 0 {name=l46 lab=PB}
 C {lab_pin.sym} 280 470 0 0 {name=l47 lab=T1}
 C {lab_pin.sym} 280 440 0 0 {name=l48 lab=AVDD}
-T {three units, 30 uA tail, the pair is a small share of the channel noise} 220 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 440 0 0 {name=MP3 l=1u w=30u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {four units, 40 uA tail: the pair is a small share of the noise, but less current slows the rise and lengthens the tail} 220 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 440 0 0 {name=MP3 l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 410 0 0 {name=l49 lab=T1}
 C {lab_pin.sym} 500 440 0 0 {name=l50 lab=PBC}
 C {lab_pin.sym} 540 470 0 0 {name=l51 lab=TAIL}
 C {lab_pin.sym} 540 440 0 0 {name=l52 lab=AVDD}
-T {three cascode units} 480 490 0 0 0.2 0.2 {}
+T {four cascode units} 480 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 780 440 0 0 {name=MP1 l=0.5u w=400u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 410 0 0 {name=l53 lab=TAIL}
 C {lab_pin.sym} 760 440 0 0 {name=l54 lab=IN}
@@ -105,23 +105,23 @@ C {lab_pin.sym} 1020 440 0 0 {name=l58 lab=VCM}
 C {lab_pin.sym} 1060 470 0 0 {name=l59 lab=X2}
 C {lab_pin.sym} 1060 440 0 0 {name=l60 lab=TAIL}
 T {matches MP1} 1000 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 440 0 0 {name=MN3 l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 440 0 0 {name=MN3 l=2u w=24u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 410 0 0 {name=l61 lab=X1}
 C {lab_pin.sym} 1280 440 0 0 {name=l62 lab=IBIAS}
 C {lab_pin.sym} 1320 470 0 0 {name=l63 lab=S3}
 C {lab_pin.sym} 1320 440 0 0 {name=l64 lab=AVSS}
-T {2.5 units, 25 uA: half the tail plus the 10 uA load} 1260 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 660 0 0 {name=MN4 l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {three units, 30 uA: half the tail plus the 10 uA load} 1260 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 660 0 0 {name=MN4 l=2u w=24u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 630 0 0 {name=l65 lab=X2}
 C {lab_pin.sym} -20 660 0 0 {name=l66 lab=IBIAS}
 C {lab_pin.sym} 20 690 0 0 {name=l67 lab=S4}
 C {lab_pin.sym} 20 660 0 0 {name=l68 lab=AVSS}
 T {matches MN3} -40 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 260 660 0 0 {name=RS3 w=1.25u l=46u model=rppd body=AVSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 260 660 0 0 {name=RS3 w=1.5u l=46u model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 630 0 0 {name=l69 lab=S3}
 C {lab_pin.sym} 260 690 0 0 {name=l70 lab=AVSS}
-T {2.5 units, 0.24 V of degeneration halves the sink noise} 220 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 660 0 0 {name=RS4 w=1.25u l=46u model=rppd body=AVSS spiceprefix=X b=0 m=1}
+T {three units, 0.24 V of degeneration halves the sink noise} 220 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 660 0 0 {name=RS4 w=1.5u l=46u model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 630 0 0 {name=l71 lab=S4}
 C {lab_pin.sym} 520 690 0 0 {name=l72 lab=AVSS}
 T {matches RS3} 480 710 0 0 0.2 0.2 {}
