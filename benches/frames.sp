@@ -27,7 +27,7 @@ iin5 IN 0 pulse(0 {q5 * amp} {t5} 1n 1n 4n 1)
 iin6 IN 0 pulse(0 {q6 * amp} {t6} 1n 1n 4n 1)
 iin7 IN 0 pulse(0 {q7 * amp} {t7} 1n 1n 4n 1)
 iin8 IN 0 pulse(0 {q8 * amp} {t8} 1n 1n 4n 1)
-.param last_stage_gain=9.8
+.param last_stage_gain=9.9
 .csparam last_stage_gain={last_stage_gain}
 .csparam q1={q1} q2={q2} q3={q3} q4={q4} q5={q5} q6={q6} q7={q7} q8={q8}
 .csparam threshold_pe={threshold_pe} pulse_lead={lead}

@@ -3,8 +3,8 @@
 * pole-zero CR high-pass
 .subckt pole_zero IN PZ VBL AVSS
 XCPZ IN PZ cap_cmim w=36.51u l=36.51u m=1 $ 2.00 p, Rpz Cpz = 1.49 us matches the CSA decay with its real load
-XRPZ IN PZ AVSS rppd w=0.5u l=1473.20u m=1 b=0 $ 747.9 k, cancels the CSA pole with Cpz, 0.3% up for the slower 40 uA CSA
-XRP PZ VBL AVSS rppd w=1.0u l=433.70u m=1 b=0 $ 111.7 k, (Rp || Rpz) Cpz = 194 ns
+XRPZ IN PZ AVSS rppd w=0.5u l=1468.79u m=1 b=0 $ 745.7 k, cancels the CSA pole with Cpz
+XRP PZ VBL AVSS rppd w=1.0u l=425.03u m=1 b=0 $ 109.5 k, (Rp || Rpz) Cpz = 191 ns, 2% under the fit to offset the slower rise of the 40 uA CSA
 .ends pole_zero
 
 * first Sallen-Key biquad, low Q pair
@@ -30,7 +30,7 @@ XOP B FB OUT IB AVDD AVSS opamp
 * the Miller capacitor of the opamp is part of the pole placement.
 .subckt gain_stage IN OUT FB VBL IB AVDD AVSS
 XOP IN M OUT IB AVDD AVSS opamp
-XRF FB M AVSS rppd w=1.0u l=2055.44u m=1 b=0 $ 529.5 k, gain 1 + RF/RG, trimmed for 200 mV/pe at tt with the 40 uA CSA tail
+XRF FB M AVSS rppd w=1.0u l=2071.50u m=1 b=0 $ 533.6 k, gain 1 + RF/RG, trimmed for 200 mV/pe at tt with the 40 uA CSA tail
 XRG M VBL AVSS rppd w=1.0u l=232.92u m=1 b=0 $ 60.0 k, keeps the signal current into VBL under 1.7 uA
 .ends gain_stage
 
