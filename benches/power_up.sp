@@ -72,10 +72,11 @@ iin4 IN 0 pulse(0 {q4 * amp} {t4} 1n 1n 4n 1)
 save v(HIT) v(PROBE) v(xdut.cmp_strobe) v(AVDD) v(DVDD) v(RST_N) v(xdut.vcm) v(xdut.vblref) v(xdut.vbl)
 + v(xdut.sh) v(xdut.csa_out) v(IN) v(xdut.xcore.az_top) v(xdut.hold_pk) v(xdut.az_track)
 
-* Steps of up to 100 ns carry the quiet reset. With 1 us steps the run lost the later corners of every
-* anode pulse after the tester frame, which the frame judgement reports.
+* Steps of up to 50 ns carry the quiet reset. With 1 us steps the run lost the later corners of every
+* anode pulse after the tester frame, which the frame judgement reports, and with 100 ns steps the
+* Sallen-Key opamps waking as VBL passes 0.24 V (31 us at tt) stopped it with "timestep too small".
 stop when time > $&tester_to
-tran 20n $&run_end 0 100n
+tran 20n $&run_end 0 50n
 .include benches/measure/tester.control
 delete all
 resume

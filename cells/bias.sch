@@ -101,7 +101,7 @@ C {lab_pin.sym} 540 410 0 0 {name=l53 lab=AVDD}
 C {lab_pin.sym} 500 440 0 0 {name=l54 lab=PA}
 C {lab_pin.sym} 540 470 0 0 {name=l55 lab=D_LAST}
 C {lab_pin.sym} 540 440 0 0 {name=l56 lab=AVDD}
-T {half a unit, 5 uA} 480 490 0 0 0.2 0.2 {}
+T {half a unit, 5 uA, only sets the mirror gate of the opamp} 480 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 780 440 0 0 {name=MPC_LAST l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 410 0 0 {name=l57 lab=D_LAST}
 C {lab_pin.sym} 760 440 0 0 {name=l58 lab=PG}

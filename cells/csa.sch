@@ -86,7 +86,7 @@ C {lab_pin.sym} 280 410 0 0 {name=l45 lab=AVDD}
 C {lab_pin.sym} 240 440 0 0 {name=l46 lab=PB}
 C {lab_pin.sym} 280 470 0 0 {name=l47 lab=T1}
 C {lab_pin.sym} 280 440 0 0 {name=l48 lab=AVDD}
-T {four units, 40 uA tail: the pair is a small share of the noise, but less current slows the rise and lengthens the tail} 220 490 0 0 0.2 0.2 {}
+T {four units, 40 uA tail, set by the shaper tail 3.75 us after a pulse, not by noise} 220 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 440 0 0 {name=MP3 l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 410 0 0 {name=l49 lab=T1}
 C {lab_pin.sym} 500 440 0 0 {name=l50 lab=PBC}
@@ -110,7 +110,7 @@ C {lab_pin.sym} 1320 410 0 0 {name=l61 lab=X1}
 C {lab_pin.sym} 1280 440 0 0 {name=l62 lab=IBIAS}
 C {lab_pin.sym} 1320 470 0 0 {name=l63 lab=S3}
 C {lab_pin.sym} 1320 440 0 0 {name=l64 lab=AVSS}
-T {three units, 30 uA: half the tail plus the 10 uA load} 1260 490 0 0 0.2 0.2 {}
+T {three units, 30 uA, half the tail plus the 10 uA load} 1260 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 660 0 0 {name=MN4 l=2u w=24u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 630 0 0 {name=l65 lab=X2}
 C {lab_pin.sym} -20 660 0 0 {name=l66 lab=IBIAS}

@@ -602,3 +602,231 @@ point at typical of the model's chain deck, run by hand with a supply source of 
 that is not kept), gives the bias cell 90 uA, the CSA 138 uA, the shaper with its three opamps and the VBL buffer
 311 uA and the core 41 uA; the probe buffer and the level shifters draw no static current. The shaper is 81 uA above the 230 uA of the first budget, which is where
 the 10 uW would come from. No reduction was tried in this round, because every row would have to be run again.
+
+Static power
+------------
+
+The transistors drew 1.919 mW at tt in the ``power`` testbench, and with the sequencer the channel came to an
+estimated 2.010 mW. The static current is now cut in three places, and the ``power`` testbench reads 1.585 mW
+at tt (AVDD 480.1 uA, schematic with the extracted core):
+
+- The CSA tail is 40 uA instead of 100 uA, and the folding sinks carry 30 uA instead of 60 uA, so the PMOS loads
+  keep their 10 uA. The sinks keep 0.24 V of degeneration.
+- The bias lines of the three shaper opamps only set a mirror gate, so they now carry 2.5 uA (Sallen-Key stages)
+  and 5 uA (last stage) instead of 10 and 20 uA. The opamp's own PMOS reference runs at 1.04 times that line
+  instead of half of it, from a reference diode half as wide, so the tail and output stage of every opamp draw
+  what they drew before (31.8 and 15.9 uA in a Sallen-Key opamp).
+- Rp is 2% lower and RF is retrimmed (see below). The opamp tails, the Miller capacitors, the VBL buffer and the
+  core are unchanged.
+
+The block currents come from an operating point at tt of the channel with a supply source of its own for each
+block, a scratch deck that is not kept, on the schematic netlists with the extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Before (uA)
+     - After (uA)
+   * - bias cell
+     - 89.9
+     - 60.1
+   * - csa
+     - 138.2
+     - 79.3
+   * - first Sallen-Key opamp
+     - 53.0
+     - 50.4
+   * - second Sallen-Key opamp
+     - 53.0
+     - 50.4
+   * - last stage opamp
+     - 104.0
+     - 96.9
+   * - VBL buffer
+     - 100.9
+     - 100.9
+   * - tag_core
+     - 40.6
+     - 40.6
+   * - probe buffer
+     - 0.0
+     - 0.0
+   * - sum
+     - 579.6
+     - 478.6
+
+The ``power`` testbench, which averages two normal frames, reads 581 uA before and 480.1 uA after. The probe
+buffer draws nothing in normal mode: its bias input sits at AVDD with the enable device off, and the
+bias cell's probe line passes under 1 pA.
+
+**Where the current buys noise.** The noise testbench was run at tt with one block changed at a time, because
+the kit's devices give per-device noise terms that do not add up. The opamps of the Sallen-Key stages and of the
+last stage reach the output through the last stage's gain of 9.9, so their input pairs matter, while the CSA's
+input pair is a small share next to the VCM reference and the resistors:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change (noise testbench, tt)
+     - Noise (pe)
+   * - none (first cut)
+     - 0.00704
+   * - CSA tail 50 uA
+     - 0.00716
+   * - CSA tail 20 uA
+     - 0.00757
+   * - Sallen-Key opamp bias lines halved (all currents of both opamps halved)
+     - 0.00748
+   * - CSA tail 40 uA
+     - 0.00720
+   * - CSA tail 40 uA, Sallen-Key opamp tails and Miller capacitors halved
+     - 0.00772
+   * - CSA tail 40 uA, last stage opamp tail and Miller capacitor halved
+     - 0.00782
+   * - CSA tail 40 uA, all three opamp tails and Miller capacitors halved
+     - 0.00835
+
+The current was therefore taken from the CSA tail and from the bias lines, which carry no signal, and the opamp
+tails were left alone.
+
+**Sallen-Key opamps on half their bias line.** With IB_SK1 and IB_SK2 at 5 uA and the opamp unchanged, every
+current of both opamps halved. The linearity testbench read an INL of 0.30% at tt against 0.02% before, and the
+gain rose by 2% (``signoff sim signoff/knitag.toml inl --corner tt --samples 0``, schematic). The noise rose to
+0.00748 pe at the same time, so this step was dropped on noise and its inner nodes were not examined.
+
+**Opamp reference set equal to the bias line.** With the reference NMOS as wide as the IBIAS diode, the operating
+point gave 2.80 uA in the reference at 2.56 uA of bias line, and so 33.5 uA in the tail instead of 31.8 uA. The
+reference's drain sits at 2.38 V and the diode's at 0.67 V, and the 2 um devices show that difference. The
+reference is now 9.5 um wide, which gives 2.66 uA and the tail's former 31.8 uA.
+
+**CSA tail at 30 uA.** The first cut put the CSA tail at 30 uA. Every row of the testbenches that were run met its
+limit, but the shaper's tail at ss_cold grew. In a scratch copy of the linearity deck with single 5 pe and 20 pe
+pulses, SH sat 1.02 mV above its baseline 3.75 us after 5 pe against 0.43 mV before, and 3.41 mV after 20 pe
+against 2.21 mV. The inner nodes showed the cause: the CSA output reached 211 mV 50 ns after a 5 pe pulse
+against 318 mV, its peak was 378 mV against 399 mV, and its loaded decay was 1.822 us against 1.808 us. The
+pole-zero node carried 0.33 mV at 3 us against 0.23 mV. The weaker input pair slows the CSA's rise, which acts as
+one more real pole ahead of the shaper and lengthens every tail. At 3.75 us and ss_cold the tail follows the
+CSA current:
+
+.. list-table::
+   :header-rows: 1
+
+   * - CSA (ss_cold, Rpz and Rp as fitted)
+     - SH after 5 pe (mV)
+     - SH after 20 pe (mV)
+   * - 100 uA tail (first fit)
+     - 0.43
+     - 2.21
+   * - 30 uA tail
+     - 1.02
+     - 3.41
+   * - 40 uA tail
+     - 0.77
+     - 2.88
+   * - 40 uA tail, 15 uA in the output branch
+     - 0.79
+     - 2.50
+   * - 50 uA tail
+     - 0.66
+     - 2.71
+   * - 60 uA tail
+     - 0.58
+     - 2.55
+   * - 100 uA tail, opamp tails and Miller capacitors halved
+     - 0.74
+     - 2.76
+
+The 5 pe tail follows the pair's transconductance, and the 20 pe tail also the current of the output branch. The
+last row shows that halving the opamp currents moves the pole placement as much, although the Miller capacitors
+were scaled with them.
+
+**Pole-zero moved for the slower CSA.** Raising Rpz by 0.8% to the new loaded decay brought SH at 3.75 us down to
+-0.08 and 0.13 mV at ss_cold, but left a slow undershoot with the CSA's decay, -0.71 mV at 4 us. Rpz raised by
+0.3% with the 40 uA tail gave 0.37 and 1.72 mV at 3.75 us at ss_cold, but the linearity testbench then read a
+tail of 0.038% at tt and 0.033% at ss_cold (limit 0.05%), and SH at 3.75 us at tt went to -0.47 mV against -0.17
+mV. Rpz is back at its fitted value. The added real pole is offset instead by a 2% shorter pole-zero pole (Rp
+from 111.7 to 109.5 kOhm), with RF retrimmed for the gain. A 5% step in Rp overshot to -0.12 and -0.18 mV at
+3.75 us at ss_cold and -0.29 and -1.03 mV at tt, and 1.5% left 0.47 mV after 5 pe at ss_cold.
+
+**Pile-up at 3.75 us.** The tail was compared before and after the change in scratch copies of the linearity
+deck at ss_cold and tt (schematic with the extracted core, first fit against the committed design). The figure is
+SH above its baseline after a single 5 pe or 20 pe pulse, and the last column is the difference between the next
+frame's baseline sample (3.73 us) and its peak hold (4.75 us), which is what moves the next threshold:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, pulse, version
+     - 3.0 us (mV)
+     - 3.5 us (mV)
+     - 3.75 us (mV)
+     - 4.0 us (mV)
+     - 3.73 us less 4.75 us (mV)
+   * - ss_cold, 5 pe, before
+     - 9.00
+     - 1.68
+     - 0.43
+     - -0.03
+     - 0.53
+   * - ss_cold, 5 pe, after
+     - 8.70
+     - 1.64
+     - 0.39
+     - -0.08
+     - 0.54
+   * - ss_cold, 20 pe, before
+     - 34.13
+     - 7.35
+     - 2.21
+     - 0.09
+     - 2.71
+   * - ss_cold, 20 pe, after
+     - 29.49
+     - 6.20
+     - 1.58
+     - -0.26
+     - 2.16
+   * - tt, 5 pe, before
+     - 1.08
+     - -0.26
+     - -0.17
+     - -0.07
+     - -0.20
+   * - tt, 5 pe, after
+     - 1.33
+     - -0.29
+     - -0.23
+     - -0.14
+     - -0.20
+   * - tt, 20 pe, before
+     - 5.04
+     - -0.92
+     - -0.72
+     - -0.34
+     - -0.78
+   * - tt, 20 pe, after
+     - 4.70
+     - -1.05
+     - -0.84
+     - -0.49
+     - -0.74
+
+At ss_cold the tail at 3.75 us is lower than before after both pulses. At tt the undershoot at 3.75 us is 0.06 mV
+and 0.12 mV deeper (0.0003 and 0.0006 pe), while the difference that reaches the next threshold is unchanged.
+
+**VBL movement below the unit check.** With the 30 uA CSA tail, the frames testbench read a VBL movement of
+0.027 mV at tt and ss_cold, and signoff took a figure under one thirtieth of its 1 mV limit for a misprinted unit
+and left the row unjudged. The slower CSA output moves VBL less. The figure is in mV, so the frames testbench now
+lists ``vbl_move_mv`` under ``as_printed``, and its last stage gain is 9.9, the real 1 + RF/RG after the retrim.
+
+**Power-up stopped at the opamps' wake-up.** The ``power_up`` testbench at tt with DVDD first stopped with
+"timestep too small" at 31.2 us, after the supplies were up, while the first cut ran through. A copy of that run
+with the shaper's inner nodes saved showed the Sallen-Key opamps leaving their dead state one after the other as
+VBL rose through 0.24 V: the first opamp's second-stage gate fell from 0.88 to 0.13 V and its output slewed from
+0.02 to 0.54 V between 30.8 and 31.3 us, the second followed at 31.7 us, and SH swung to 1.9 V and back by 32.7
+us. Nothing oscillated, and the same copy ran through with a largest step of 20, 50 or 70 ns. The first cut
+goes through the same wake-up at the same time (SH at 2.03 V at 32.3 us) and came through it by chance with
+steps down to 1.1 ns. Running the pacing source to 60 us did not help, because the saved time points show 100 ns
+steps in the first 30 us too, so its breakpoints do not hold the step down as its comment says. The testbench
+now takes a largest step of 50 ns.
