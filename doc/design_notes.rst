@@ -700,11 +700,11 @@ point gave 2.80 uA in the reference at 2.56 uA of bias line, and so 33.5 uA in t
 reference's drain sits at 2.38 V and the diode's at 0.67 V, and the 2 um devices show that difference. The
 reference is now 9.5 um wide, which gives 2.66 uA and the tail's former 31.8 uA.
 
-**CSA tail at 30 uA.** The first cut put the CSA tail at 30 uA. Every row of the testbenches that were run met its
-limit, but the shaper's tail at ss_cold grew. In a scratch copy of the linearity deck with single 5 pe and 20 pe
+**CSA tail at 30 uA.** The first cut put the CSA tail at 30 uA. The rows that were run met their limits, except the
+VBL movement, which signoff left unjudged (see below), but the shaper's tail at ss_cold grew. In a scratch copy of the linearity deck with single 5 pe and 20 pe
 pulses, SH sat 1.02 mV above its baseline 3.75 us after 5 pe against 0.43 mV before, and 3.41 mV after 20 pe
-against 2.21 mV. The inner nodes showed the cause: the CSA output reached 211 mV 50 ns after a 5 pe pulse
-against 318 mV, its peak was 378 mV against 399 mV, and its loaded decay was 1.822 us against 1.808 us. The
+against 2.21 mV. The inner nodes at ss_cold showed the cause. The CSA output reached 211 mV 50 ns after a 5 pe
+pulse against 318 mV, its peak was 378 mV against 399 mV, and its loaded decay was 1.822 us against 1.808 us. The
 pole-zero node carried 0.33 mV at 3 us against 0.23 mV. The weaker input pair slows the CSA's rise, which acts as
 one more real pole ahead of the shaper and lengthens every tail. At 3.75 us and ss_cold the tail follows the
 CSA current:
@@ -737,9 +737,10 @@ CSA current:
      - 0.74
      - 2.76
 
-The 5 pe tail follows the pair's transconductance, and the 20 pe tail also the current of the output branch. The
-last row shows that halving the opamp currents moves the pole placement as much, although the Miller capacitors
-were scaled with them.
+RF lay between 520 and 535 kOhm in these runs, which moves the figures by up to 3%. The 5 pe tail follows the
+pair's transconductance, and the 20 pe tail also the current of the output branch. The last row shows that
+halving the opamp currents moves the pole placement as much, although the Miller capacitors were scaled with
+them.
 
 **Pole-zero moved for the slower CSA.** Raising Rpz by 0.8% to the new loaded decay brought SH at 3.75 us down to
 -0.08 and 0.13 mV at ss_cold, but left a slow undershoot with the CSA's decay, -0.71 mV at 4 us. Rpz raised by
@@ -823,10 +824,152 @@ lists ``vbl_move_mv`` under ``as_printed``, and its last stage gain is 9.9, the 
 **Power-up stopped at the opamps' wake-up.** The ``power_up`` testbench at tt with DVDD first stopped with
 "timestep too small" at 31.2 us, after the supplies were up, while the first cut ran through. A copy of that run
 with the shaper's inner nodes saved showed the Sallen-Key opamps leaving their dead state one after the other as
-VBL rose through 0.24 V: the first opamp's second-stage gate fell from 0.88 to 0.13 V and its output slewed from
+VBL rose through 0.24 V. The first opamp's second-stage gate fell from 0.88 to 0.13 V and its output slewed from
 0.02 to 0.54 V between 30.8 and 31.3 us, the second followed at 31.7 us, and SH swung to 1.9 V and back by 32.7
 us. Nothing oscillated, and the same copy ran through with a largest step of 20, 50 or 70 ns. The first cut
-goes through the same wake-up at the same time (SH at 2.03 V at 32.3 us) and came through it by chance with
-steps down to 1.1 ns. Running the pacing source to 60 us did not help, because the saved time points show 100 ns
-steps in the first 30 us too, so its breakpoints do not hold the step down as its comment says. The testbench
-now takes a largest step of 50 ns.
+goes through the same wake-up at the same time (SH at 2.03 V at 32.3 us) and came through it with steps down to
+1.1 ns. Running the pacing source to 60 us did not help. The saved time points of both versions show 100 ns steps
+within the first 30 us as well, so the pacing breakpoints do not hold the step down as the testbench's comment
+says. The testbench now takes a largest step of 50 ns, and both supply orders at tt then take 153 s against 143 s
+for the first cut with 100 ns.
+
+**Rows after the cut.** Every row below was run with ``signoff sim signoff/knitag.toml BENCH --corner CORNER
+--samples 0`` (the crossings with ``benches/crossings.toml``), on the schematic with the extracted core and the
+nominal sample, except the threshold samples, which used ``--samples 3``. Every row is met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (testbench)
+     - tt
+     - ss_cold
+     - ff_hot
+     - ff_hot_wcs
+     - ss_cold_3v6
+   * - wrong decisions (frames)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - shaper baseline, V (frames)
+     - 1.004
+     - 1.073
+     - 0.930
+     - 0.930
+     - 1.073
+   * - VBL movement, mV (frames)
+     - 0.051
+     - 0.045
+     - 0.063
+     - 0.042
+     - 0.043
+   * - the same at SH, mV (frames)
+     - 0.45
+     - 0.40
+     - 0.56
+     - 0.38
+     - 0.38
+   * - threshold error, nominal sample, pe (threshold)
+     - -0.010
+     - +0.021
+     - -0.037
+     -
+     -
+   * - threshold error, samples 1 to 3, pe (threshold)
+     -
+     - +0.018 to +0.032
+     - -0.038 to -0.029
+     -
+     -
+   * - INL, % (inl)
+     - 0.023
+     - 0.018
+     - 0.057
+     - 0.038
+     - 0.028
+   * - tail 4 us after 5 pe, % (inl)
+     - 0.013
+     - 0.013
+     - 0.008
+     - 0.018
+     - 0.010
+   * - gain at the hold, mV/pe (inl)
+     - 199.6
+     - 183.2
+     - 219.1
+     - 182.1
+     - 183.4
+   * - droop at 5 pe and 85 C, mV (droop)
+     - 0.90
+     - 0.76
+     - 1.10
+     -
+     -
+   * - probe peak error, % (probe)
+     - 0.017
+     - 0.026
+     - 0.010
+     -
+     -
+   * - probe time error, ns (probe)
+     - 12.5
+     - 10.5
+     - 8.7
+     -
+     -
+   * - peak hold against the shaper peak, ns (probe)
+     - -0.48
+     - -0.84
+     - -0.36
+     -
+     -
+   * - power, mW (power)
+     - 1.585
+     -
+     -
+     -
+     -
+   * - noise, pe (noise)
+     - 0.0073
+     - 0.0070
+     - 0.0077
+     - 0.0083
+     - 0.0070
+   * - lowest phase margin, degrees (stability)
+     - 70.9
+     - 71.9
+     - 69.9
+     - 72.2
+     - 71.9
+   * - lowest gain margin, dB (stability)
+     - 15.7
+     - 13.8
+     - 17.4
+     - 16.4
+     - 13.6
+   * - wrong decisions after 20, 50 and 100 pe (overload)
+     - 0
+     - 0
+     - 0
+     -
+     -
+   * - wrong decisions after power-up, both supply orders (power_up)
+     - 0
+     -
+     -
+     -
+     -
+   * - model against transistors at 1 and 5 pe, % (model)
+     - 0.09, 0.07
+     - 0.08, 0.21
+     - 0.06, 0.17
+     -
+     -
+
+The nominal threshold error of the first cut, run the same way from a copy of the repository before the change,
+was -0.009, +0.023 and -0.040 pe at tt, ss_cold and ff_hot. The planted fault ``narrow_gain_resistor``, whose
+patch now carries the new RF line, still makes the frames testbench miss one frame at tt (a patched copy of the
+repository). The model extraction now gives a CSA rise time of
+62 ns at tt and 54 ns at ss_cold, against 30 and 26 ns before, and the parameter files under ``model/params`` are
+those of these runs.
