@@ -21,7 +21,7 @@ C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=PB}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=IBIAS}
 C {lab_pin.sym} 220 30 0 0 {name=l7 lab=AVSS}
 C {lab_pin.sym} 220 0 0 0 {name=l8 lab=AVSS}
-T {PMOS reference at 1.04 x IBIAS, 5% under MNB because its drain sits 1.7 V higher} 160 60 0 0 0.12 0.12 {}
+T {PMOS reference at 1.04 x IBIAS, 5% narrower than MNB because its drain sits 1.7 V higher} 160 60 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=MPB w=5u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l9 lab=AVDD}
 C {lab_pin.sym} 380 0 0 0 {name=l10 lab=PB}
