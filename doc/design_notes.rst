@@ -831,7 +831,9 @@ goes through the same wake-up at the same time (SH at 2.03 V at 32.3 us) and cam
 1.1 ns. Running the pacing source to 60 us did not help. The saved time points of both versions show 100 ns steps
 within the first 30 us as well, so the pacing breakpoints do not hold the step down as the testbench's comment
 says. The testbench now takes a largest step of 50 ns, and both supply orders at tt then take 153 s against 143 s
-for the first cut with 100 ns.
+for the first cut with 100 ns. Both orders also run through at ss_cold and ff_hot with 0 wrong decisions
+(``signoff sim signoff/knitag.toml power_up --corner ss_cold --samples 0`` and the same at ff_hot, schematic with
+the extracted core), including the ss_cold run with DVDD last that had stopped in the first cut.
 
 **Rows after the cut.** Every row below was run with ``signoff sim signoff/knitag.toml BENCH --corner CORNER
 --samples 0`` (the crossings with ``benches/crossings.toml``), on the schematic with the extracted core and the
@@ -956,8 +958,8 @@ nominal sample, except the threshold samples, which used ``--samples 3``. Every 
      -
    * - wrong decisions after power-up, both supply orders (power_up)
      - 0
-     -
-     -
+     - 0
+     - 0
      -
      -
    * - model against transistors at 1 and 5 pe, % (model)
