@@ -833,7 +833,7 @@ within the first 30 us as well, so the pacing breakpoints do not hold the step d
 says. The testbench now takes a largest step of 50 ns, and both supply orders at tt then take 153 s against 143 s
 for the first cut with 100 ns. Both orders also run through at ss_cold and ff_hot with 0 wrong decisions
 (``signoff sim signoff/knitag.toml power_up --corner ss_cold --samples 0`` and the same at ff_hot, schematic with
-the extracted core), including the ss_cold run with DVDD last that had stopped in the first cut.
+the extracted core).
 
 **Rows after the cut.** Every row below was run with ``signoff sim signoff/knitag.toml BENCH --corner CORNER
 --samples 0`` (the crossings with ``benches/crossings.toml``), on the schematic with the extracted core and the
