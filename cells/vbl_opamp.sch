@@ -29,12 +29,12 @@ C {lab_pin.sym} 380 0 0 0 {name=l10 lab=PB}
 C {lab_pin.sym} 420 30 0 0 {name=l11 lab=PB}
 C {lab_pin.sym} 420 0 0 0 {name=l12 lab=AVDD}
 T {PMOS reference diode, unit finger of the PMOS sources} 360 60 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=MPT w=40u l=2u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=MPT w=60u l=2u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l13 lab=AVDD}
 C {lab_pin.sym} 580 0 0 0 {name=l14 lab=PB}
 C {lab_pin.sym} 620 30 0 0 {name=l15 lab=TAIL}
 C {lab_pin.sym} 620 0 0 0 {name=l16 lab=AVDD}
-T {tail, 4 unit fingers = 2 x IBIAS} 560 60 0 0 0.12 0.12 {}
+T {tail, 6 unit fingers = 3 x IBIAS, as in the old buffer for the same noise} 560 60 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MP1 w=120u l=1u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l17 lab=TAIL}
 C {lab_pin.sym} -20 300 0 0 {name=l18 lab=INP}
@@ -47,13 +47,13 @@ C {lab_pin.sym} 180 300 0 0 {name=l22 lab=INN}
 C {lab_pin.sym} 220 330 0 0 {name=l23 lab=G}
 C {lab_pin.sym} 220 300 0 0 {name=l24 lab=TAIL}
 T {matched to MP1} 160 360 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 300 0 0 {name=MN3 w=24u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 300 0 0 {name=MN3 w=12u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 270 0 0 {name=l25 lab=N1}
 C {lab_pin.sym} 380 300 0 0 {name=l26 lab=N1}
 C {lab_pin.sym} 420 330 0 0 {name=l27 lab=AVSS}
 C {lab_pin.sym} 420 300 0 0 {name=l28 lab=AVSS}
-T {mirror load, W/L 12 keeps MN4 saturated with G near 0.33 V at ss_cold} 360 360 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 300 0 0 {name=MN4 w=24u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {mirror load, W/L 6 keeps MN4 saturated with G at 0.33 V at ss_cold} 360 360 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 300 0 0 {name=MN4 w=12u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 270 0 0 {name=l29 lab=G}
 C {lab_pin.sym} 580 300 0 0 {name=l30 lab=N1}
 C {lab_pin.sym} 620 330 0 0 {name=l31 lab=AVSS}
@@ -76,21 +76,21 @@ C {lab_pin.sym} 420 570 0 0 {name=l41 lab=OUT}
 C {lab_pin.sym} 380 600 0 0 {name=l42 lab=D}
 C {lab_pin.sym} 420 630 0 0 {name=l43 lab=AVSS}
 C {lab_pin.sym} 420 600 0 0 {name=l44 lab=AVSS}
-T {shunt device at 45 uA, short L for a small gate load on D} 360 660 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 600 0 0 {name=MPS w=130u l=2u ng=13 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {shunt device at 30 uA, short L for a small gate load on D} 360 660 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 600 0 0 {name=MPS w=100u l=2u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 570 0 0 {name=l45 lab=AVDD}
 C {lab_pin.sym} 580 600 0 0 {name=l46 lab=PB}
 C {lab_pin.sym} 620 630 0 0 {name=l47 lab=OUT}
 C {lab_pin.sym} 620 600 0 0 {name=l48 lab=AVDD}
-T {output source, 13 unit fingers = MCG plus MN5 current} 560 660 0 0 0.12 0.12 {}
-C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=CM model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
+T {output source, 10 unit fingers carry the MCG and MN5 currents} 560 660 0 0 0.12 0.12 {}
+C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=CM model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 870 0 0 {name=l49 lab=D}
 C {lab_pin.sym} 0 930 0 0 {name=l50 lab=OUT}
-T {Miller capacitor across MN5, 0.29 pF for 66 degrees in the inner loop} -40 960 0 0 0.12 0.12 {}
-C {sg13g2_pr/cap_cmim.sym} 200 900 0 0 {name=CG model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+T {Miller capacitor across MN5, 0.38 pF for 67 degrees in the inner loop} -40 960 0 0 0.12 0.12 {}
+C {sg13g2_pr/cap_cmim.sym} 200 900 0 0 {name=CG model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 870 0 0 {name=l51 lab=G}
 C {lab_pin.sym} 200 930 0 0 {name=l52 lab=AVSS}
-T {outer loop pole, 1.35 pF for 15 to 22 MHz} 160 960 0 0 0.12 0.12 {}
+T {outer loop pole, 1.94 pF for 15 to 18 MHz} 160 960 0 0 0.12 0.12 {}
 T {estimated wire loads} 880 -80 0 0 0.2 0.2 {}
 C {capa.sym} 920 0 0 0 {name=Cw_OUT m=1 value=20f footprint=1206 device="estimated wire load"}
 C {lab_pin.sym} 920 -30 0 0 {name=lw0a lab=OUT}
