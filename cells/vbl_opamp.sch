@@ -76,13 +76,13 @@ C {lab_pin.sym} 420 570 0 0 {name=l41 lab=OUT}
 C {lab_pin.sym} 380 600 0 0 {name=l42 lab=D}
 C {lab_pin.sym} 420 630 0 0 {name=l43 lab=AVSS}
 C {lab_pin.sym} 420 600 0 0 {name=l44 lab=AVSS}
-T {shunt device at 30 uA, short L for a small gate load on D} 360 660 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 600 0 0 {name=MPS w=100u l=2u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {shunt device at 35 uA, short L for a small gate load on D} 360 660 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 600 0 0 {name=MPS w=110u l=2u ng=11 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 570 0 0 {name=l45 lab=AVDD}
 C {lab_pin.sym} 580 600 0 0 {name=l46 lab=PB}
 C {lab_pin.sym} 620 630 0 0 {name=l47 lab=OUT}
 C {lab_pin.sym} 620 600 0 0 {name=l48 lab=AVDD}
-T {output source, 10 unit fingers carry the MCG and MN5 currents} 560 660 0 0 0.12 0.12 {}
+T {output source, 11 unit fingers carry the MCG and MN5 currents} 560 660 0 0 0.12 0.12 {}
 C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=CM model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 870 0 0 {name=l49 lab=D}
 C {lab_pin.sym} 0 930 0 0 {name=l50 lab=OUT}
