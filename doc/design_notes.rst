@@ -245,12 +245,119 @@ the PMOS gm is small at 40 uA. A 4 pF capacitor to AVSS at the middle of Rp smoo
 high-pass and the tail. A separate buffer for RG was not built, because the random offset between two buffers
 moves the baseline by 8.6 times their difference and because it needs a second strong buffer.
 
-VBL now moves 0.070, 0.055 and 0.081 mV at tt, ss_cold and ff_hot, which is 0.60, 0.47 and 0.70 mV at SH
-(frames, schematic). The frames testbench had taken the last stage's gain as 9 and now takes 9.6, its real 1 +
+With that buffer VBL moved 0.070, 0.055 and 0.081 mV at tt, ss_cold and ff_hot, which is 0.60, 0.47 and 0.70 mV
+at SH (frames, schematic). The frames testbench had taken the last stage's gain as 9 and now takes 9.6, its real 1 +
 RF/RG, so that the image at SH is not understated. The buffer's loop crosses unity at 34 to 40 MHz with 74 to
 87 degrees of phase margin and 13.8 to 17.4 dB of gain margin (stability, schematic). The cost is 0.16 mW of
 power (1.76 mW to 1.92 mW at tt), 0.0005 pe of noise from the doubled RF and RG (0.0065 pe to 0.0070 pe at tt)
 and 10 degrees of the last stage's phase margin (80 to 70 degrees at tt).
+
+**VBL movement at the crossings.** The crossing run then read 0.997 mV of VBL image at SH at ff_hot_wcs, against
+the 1 mV of the row ``vbl_at_sh``. A scratch copy of the model's chain deck (bias, CSA, shaper, extracted
+tag_core and probe buffer with both holds tracking) with a 5 pe pulse and VBL, PZ, the gain node and the CSA
+output saved showed where that figure comes from (schematic). VBL rose 0.59 mV 15 ns after the pulse, while the
+CSA edge passed through Cpz and the current in Rp rose by 1.44 uA in 30 ns, and it was back near its level 45 ns
+after the pulse. The frames testbench holds the baseline 51 ns after the pulse. From 50 to 90 ns PZ fell from
+161 mV to 104 mV while the first Sallen-Key stage drew its charge through R1, the current in Rp fell by 0.5 uA,
+and VBL dipped by 0.09 mV at tt and 0.105 mV at ff_hot_wcs. The slow part was small: VBL rose 0.03 mV by 0.6 us
+while the current in RG climbed to 1.7 uA. So the figure is the dip at ff_hot_wcs and the slow rise at tt, and
+both are the buffer's inductive output impedance times di/dt. The dip comes from Rp (RG carried 0.003 uA at
+70 ns), so larger RF and RG would not have removed it.
+
+The same scratch folder holds a testbench of the buffer alone, with Rp and RG returned to VBLREF, an AC current
+into VBL and Tian's probe on a second copy. The old buffer's impedance was 40, 192 and 376 Ohm at 1, 5 and 10 MHz
+at tt, and 52, 253 and 487 Ohm at ff_hot_wcs. It follows s (Cc + C_N2) / (gm1 gm2) rather than s Cc / (gm1 gm2),
+because the gate of the 200 um output device (0.42 pF) adds to the 0.94 pF Miller capacitor, with gm1 = 0.24 mS
+and gm2 = 1.09 mS at tt. At a fixed current the sizes of a Miller follower can move that by a few tens of
+percent at most.
+
+Attempt 4 coupled the gate of the output source MP5 to N2 through 2.4 pF, biased from PB through rhigh, for a
+class-AB output. It gave 42.7 Ohm against 39.5 Ohm at 1 MHz at tt, worse than before, because MP5 (120 um by
+2 um, gm 0.43 mS) puts 0.74 pF of gate on N2.
+
+Attempt 5 is the present buffer. ``vbl_opamp`` keeps its name and pins, and VBL is now held by a flipped
+voltage follower inside the loop of the old input stage. The PMOS pair (120 um by 1 um, 30 uA tail) drives node G,
+which has 1.94 pF to AVSS and is the gate of MCG, a PMOS common-gate device with its source and n-well on VBL.
+MCG's drain D carries a 20 uA sink and drives the NMOS shunt MN5 (60 um by 0.5 um, 35 uA), and MPS brings 55 uA
+into VBL. Any current into VBL is answered by the local loop through MCG and MN5, and the outer loop sets the DC
+level. G sits at 0.33 V at ss_cold and 0.43 V at ff_hot, so the mirror load is 12 um by 2 um to keep MN4
+saturated. VBL sits 2.5 mV above VBLREF at tt, which moves the baseline by about -0.7 mV.
+
+The first cut had no compensation in the local loop. Its impedance was 12 Ohm at 5 MHz at ff_hot_wcs, but the
+local loop, probed at the gate of MN5, had 13 degrees of phase margin and the impedance peaked at 7.2 kOhm at
+193 MHz. A capacitor from D to AVSS raised that margin only to 37 degrees at 0.94 pF, where the image at SH
+(estimated from the impedance and the saved currents) was back at 0.72 mV. A Miller capacitor from D to VBL turns
+MN5 into a diode at high frequency, which damps the output node: 0.38 pF gives 68 to 72 degrees in the local loop
+at tt, ss_cold, ff_hot and ff_hot_wcs, and 64 degrees at ff_hot with 100 fF more on VBL. The tail was first cut
+to 20 uA with a 24 um mirror, which raised the noise by 1.3% at tt and ff_hot_wcs, so the tail is back at 30 uA.
+An output source of 50 uA (90 uA in the buffer) then left the operating point of the frames testbench unsolved
+at ff_hot_wcs (gmin stepping, source stepping and the transient operating point all failed), while 55 uA solves
+at every corner and crossing in the same deck, so 55 uA was kept.
+
+The figures below are from the schematic with the extracted tag_core. The output impedance, the local loop and
+the buffer's current come from the scratch testbench, and the rest from the named testbenches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - old buffer
+     - present buffer
+   * - output impedance at 1, 5 and 10 MHz, tt, Ohm
+     - 40, 192, 376
+     - 2, 22, 83
+   * - output impedance at 1, 5 and 10 MHz, ff_hot_wcs, Ohm
+     - 52, 253, 487
+     - 2, 37, 134
+   * - highest output impedance, tt, kOhm
+     - 2.0 at 150 MHz
+     - 1.6 at 125 MHz
+   * - buffer current at tt, uA
+     - 100.9
+     - 95.5
+   * - VBL image at SH at tt, ss_cold and ff_hot, mV (frames)
+     - 0.60, 0.47, 0.70
+     - 0.19, 0.25, 0.19
+   * - the same at ss_cold_3v6, ff_hot_3v0, ss_cold_bcs, ff_hot_wcs, tt_wcs and tt_bcs, mV (frames)
+     - 0.48, 0.71, 0.71, 0.997, 0.65, 0.71
+     - 0.17, 0.20, 0.23, 0.34, 0.22, 0.28
+   * - shaper baseline at tt, ss_cold and ff_hot, V (frames)
+     - 1.005, 1.073, 0.931
+     - 1.004, 1.072, 0.930
+   * - VBL loop at tt, ss_cold, ff_hot and ff_hot_wcs, degrees and dB (stability)
+     - 80.0/15.6, 86.5/13.7, 73.2/17.1, 83.0/16.3 (scratch)
+     - 73.0/17.9, 73.6/18.5, 72.2/17.3, 73.8/18.6
+   * - local loop at the nine corners and crossings, degrees (scratch)
+     -
+     - 68.1 to 71.9, gain margin above 29 dB
+   * - noise at tt, ss_cold, ff_hot and ff_hot_wcs, pe (noise)
+     - 0.00704, 0.0069, 0.0073, 0.00809
+     - 0.00705, 0.00686, 0.00733, 0.00810
+   * - INL at tt, ss_cold and ff_hot, % (inl)
+     - 0.0549, 0.0196, 0.0709
+     - 0.0576, 0.0219, 0.0739
+   * - tail at tt, ss_cold and ff_hot, % (inl)
+     - 0.00539, 0.00604, 0.00176
+     - 0.00529, 0.00560, 0.00176
+   * - power at tt, mW (power)
+     - 1.919
+     - 1.902
+
+The old buffer's figures at ss_cold and ff_hot for noise are those of the last sign-off, and the others were run
+again with its netlist put back in place of the new one. Every frames run converged without gmin or source
+stepping trouble at the nine corners and crossings. The stability testbench breaks the VBL buffer's loop between
+VBL and the inverting input, so it reads the outer loop. The local loop lies inside the cell and no testbench
+breaks it. Its figures come from the scratch testbench, with the probe at the gate of MN5.
+
+INL is 5%, 12% and 4% higher at tt, ss_cold and ff_hot, and the tail 2%, 7% and 0% lower. Both figures sit far
+below their limits (1% and 0.05%), and at this size they carry the scatter of the held values. The residuals of
+the six held amplitudes at ss_cold are -21, +157, -178, +9, -7 and +40 uV with the old buffer and +5, +161, -199,
+-27, -20 and +79 uV with the new one, so the largest term is the 2 pe frame in both. With the old buffer, a 0.5 mV
+source in series with its input left INL unchanged but moved the tail by 1.8%, and a 3.84 mV source (the new
+buffer's offset against the old one) dropped the 3 pe amplitude alone by 1.1 mV and gave 0.100% of INL. Removing
+the new buffer's 3 mV offset the same way left its INL at 0.0218%. The change is therefore not the DC level of
+VBL. Part of it may be the old buffer's own VBL error at the peak hold (5, 3, 5, 7 and 9 uV for 1 to 5 pe at tt,
+about 8.6 times that at SH), which the new buffer no longer makes, but this was not tested.
 
 **Tail after 5 pe.** The linearity testbench read a tail of 0.075%, 0.121% and 0.020% at tt, ss_cold and
 ff_hot. At tt the 5 pe response crossed zero at 3.1 us and undershot to -1.4 mV (-0.14%) at 3.5 us, and a slower
