@@ -283,16 +283,16 @@ into VBL. Any current into VBL is answered by the local loop through MCG and MN5
 level. G sits at 0.33 V at ss_cold and 0.43 V at ff_hot, so the mirror load is 12 um by 2 um to keep MN4
 saturated. VBL sits 2.5 mV above VBLREF at tt, which moves the baseline by about -0.7 mV.
 
-The first cut had only 37 fF on D. Its impedance was 12 Ohm at 5 MHz at ff_hot_wcs, but the
-local loop, probed at the gate of MN5, had 13 degrees of phase margin and the impedance peaked at 7.2 kOhm at
-193 MHz. A capacitor from D to AVSS raised that margin only to 37 degrees at 0.94 pF, where the image at SH
-(estimated from the impedance and the saved currents) was back at 0.72 mV. A Miller capacitor from D to VBL turns
-MN5 into a diode at high frequency, which damps the output node: 0.38 pF gives 68 to 72 degrees in the local loop
-at tt, ss_cold, ff_hot and ff_hot_wcs, and 64 degrees at ff_hot with 100 fF more on VBL. The input pair's tail current was
-first cut to 20 uA with a 24 um mirror, which raised the noise by 1.3% at tt and ff_hot_wcs, so it is back at 30 uA.
-An output source of 50 uA (90 uA in the buffer) then left the operating point of the frames testbench unsolved
-at ff_hot_wcs (gmin stepping, source stepping and the transient operating point all failed), while 55 uA solves
-at every corner and crossing in the same deck, so 55 uA was kept.
+The first cut had only 37 fF on D. Its impedance was 12 Ohm at 5 MHz at ff_hot_wcs, but the local loop, probed at
+the gate of MN5, had 13 degrees of phase margin and the impedance peaked at 7.2 kOhm at 193 MHz. A capacitor from D
+to AVSS raised that margin only to 37 degrees at 0.94 pF, where the image at SH (estimated from the impedance and
+the saved currents) was back at 0.72 mV. A Miller capacitor from D to VBL turns MN5 into a diode at high frequency,
+which damps the output node: 0.38 pF gives 68 to 72 degrees in the local loop at tt, ss_cold, ff_hot and
+ff_hot_wcs, and 64 degrees at ff_hot with 100 fF more on VBL. The input pair's tail current was first cut to 20 uA
+with a 24 um mirror, which raised the noise by 1.3% at tt and ff_hot_wcs, so it is back at 30 uA. An output source
+of 50 uA (90 uA in the buffer) then left the operating point of the frames testbench unsolved at ff_hot_wcs (gmin
+stepping, source stepping and the transient operating point all failed), while 55 uA solves at every corner and
+crossing in the same deck, so 55 uA was kept.
 
 The figures below are from the schematic with the extracted tag_core. The output impedance, the local loop and
 the buffer's current come from the scratch testbench, and the rest from the named testbenches.
@@ -351,13 +351,14 @@ breaks it. Its figures come from the scratch testbench, with the probe at the ga
 
 INL is 5%, 12% and 4% higher at tt, ss_cold and ff_hot, and the tail 2%, 7% and 0% lower. Both figures sit far
 below their limits (1% and 0.05%), and at this size they carry the scatter of the held values. The residuals of
-the six held amplitudes at ss_cold are -21, +157, -178, +9, -7 and +40 uV with the old buffer and +5, +161, -199,
--27, -20 and +79 uV with the new one, so the largest term is the 2 pe frame in both. At ss_cold with the old buffer, a 0.5 mV
-source in series with its input left INL unchanged but moved the tail by 1.8%, and a 3.84 mV source (the new
-buffer's offset against the old one) dropped the 3 pe amplitude alone by 1.1 mV and gave 0.100% of INL. Removing
-the new buffer's 3 mV offset the same way left its INL at 0.0218%. The change is therefore not the DC level of
-VBL. Part of it may be the old buffer's own VBL error at the peak hold (5, 3, 5, 7 and 9 uV for 1 to 5 pe at tt,
-about 8.6 times that at SH), which the new buffer no longer makes, but this was not tested.
+the six held amplitudes at ss_cold, from 0 to 5 pe, are -21, +157, -178, +9, -7 and +40 uV with the old buffer
+and +5, +161, -199, -27, -20 and +79 uV with the new one, so the largest term is the 2 pe frame in both. At
+ss_cold with the old buffer, a 0.5 mV source in series with its input left INL unchanged but moved the tail by
+1.8%, and a 3.84 mV source (the new buffer's offset against the old one) dropped the 3 pe amplitude alone by 1.1
+mV and gave 0.100% of INL. Removing the new buffer's 3 mV offset the same way left its INL at 0.0218%. The change
+is therefore not the DC level of VBL. Part of it may be the old buffer's own VBL error at the peak hold (5, 3, 5,
+7 and 9 uV for 1 to 5 pe at tt, about 8.6 times that at SH), which the new buffer no longer makes, but this was
+not tested.
 
 VBL now moves 20 to 40 uV, more than 30 times under the 1 mV of the row ``vbl_movement``, and signoff took
 such a figure for a misprinted unit and left the row unmeasured. The frames testbench therefore lists
