@@ -356,9 +356,12 @@ and +5, +161, -199, -27, -20 and +79 uV with the new one, so the largest term is
 ss_cold with the old buffer, a 0.5 mV source in series with its input left INL unchanged but moved the tail by
 1.8%, and a 3.84 mV source (the new buffer's offset against the old one) dropped the 3 pe amplitude alone by 1.1
 mV and gave 0.100% of INL. Removing the new buffer's 3 mV offset the same way left its INL at 0.0218%. The change
-is therefore not the DC level of VBL. Part of it may be the old buffer's own VBL error at the peak hold (5, 3, 5,
-7 and 9 uV for 1 to 5 pe at tt, about 8.6 times that at SH), which the new buffer no longer makes, but this was
-not tested.
+is therefore not the DC level of VBL. In scratch copies of the linearity testbench with VBL driven by an ideal
+follower of VBLREF in place of the buffer, INL reads 0.0577%, 0.0217% and 0.0739% and the tail 0.00529%, 0.00571%
+and 0.00177% at tt, ss_cold and ff_hot, within 1% of the new buffer's INL. The old buffer's lower INL therefore
+came from its departure from an ideal VBL, most likely its VBL error at the peak hold (5, 3, 5, 7 and 9 uV for 1
+to 5 pe at tt, about 8.6 times that at SH), which happened to offset part of the shaper's bow. The overload and
+power-up testbenches at tt read 0 wrong decisions with the new buffer.
 
 VBL now moves 20 to 40 uV, more than 30 times under the 1 mV of the row ``vbl_movement``, and signoff took
 such a figure for a misprinted unit and left the row unmeasured. The frames testbench therefore lists
