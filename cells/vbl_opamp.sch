@@ -34,7 +34,7 @@ C {lab_pin.sym} 620 -30 0 0 {name=l13 lab=AVDD}
 C {lab_pin.sym} 580 0 0 0 {name=l14 lab=PB}
 C {lab_pin.sym} 620 30 0 0 {name=l15 lab=TAIL}
 C {lab_pin.sym} 620 0 0 0 {name=l16 lab=AVDD}
-T {tail, 6 unit fingers = 3 x IBIAS, as in the old buffer for the same noise} 560 60 0 0 0.12 0.12 {}
+T {tail, 6 unit fingers = 3 x IBIAS, sets the input noise} 560 60 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MP1 w=120u l=1u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l17 lab=TAIL}
 C {lab_pin.sym} -20 300 0 0 {name=l18 lab=INP}
@@ -86,11 +86,11 @@ T {output source, 11 unit fingers carry the MCG and MN5 currents} 560 660 0 0 0.
 C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=CM model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 870 0 0 {name=l49 lab=D}
 C {lab_pin.sym} 0 930 0 0 {name=l50 lab=OUT}
-T {Miller capacitor across MN5, 0.38 pF for 67 degrees in the inner loop} -40 960 0 0 0.12 0.12 {}
+T {Miller capacitor across MN5, 0.38 pF for 68 to 72 degrees in the local loop} -40 960 0 0 0.12 0.12 {}
 C {sg13g2_pr/cap_cmim.sym} 200 900 0 0 {name=CG model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 870 0 0 {name=l51 lab=G}
 C {lab_pin.sym} 200 930 0 0 {name=l52 lab=AVSS}
-T {outer loop pole, 1.94 pF for 15 to 18 MHz} 160 960 0 0 0.12 0.12 {}
+T {outer loop pole, 1.94 pF for 15 to 22 MHz} 160 960 0 0 0.12 0.12 {}
 T {estimated wire loads} 880 -80 0 0 0.2 0.2 {}
 C {capa.sym} 920 0 0 0 {name=Cw_OUT m=1 value=20f footprint=1206 device="estimated wire load"}
 C {lab_pin.sym} 920 -30 0 0 {name=lw0a lab=OUT}
