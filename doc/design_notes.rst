@@ -363,6 +363,16 @@ came from its departure from an ideal VBL, most likely its VBL error at the peak
 to 5 pe at tt, about 8.6 times that at SH), which happened to offset part of the shaper's bow. The overload and
 power-up testbenches at tt read 0 wrong decisions with the new buffer.
 
+The threshold testbench with 16 mismatch samples gave -0.023 to +0.005 pe at tt, +0.009 to +0.040 pe at ss_cold
+and -0.052 to -0.027 pe at ff_hot, against -0.018 to +0.004, +0.012 to +0.037 and -0.048 to -0.029 pe at
+the last sign-off.
+Three ff_hot samples (-0.052, -0.052 and -0.051 pe) fall outside the stretch goal of 0.05 pe. Without mismatch,
+both buffers give -0.0398 pe at ff_hot, so the buffer does not move the threshold, and the wider spread most
+likely comes from the mismatch draws, which are taken in netlist order and shift when the buffer's device count
+changes (not verified). Sample 7 at tt stopped with "timestep too small, trouble with node avdd" at the strobe
+edge at 13.45 us, the failure of the entry on threshold runs at the strobe edge below. Run by hand at reltol=1e-4
+it decides at -0.0070 pe.
+
 VBL now moves 20 to 40 uV, more than 30 times under the 1 mV of the row ``vbl_movement``, and signoff took
 such a figure for a misprinted unit and left the row unmeasured. The frames testbench therefore lists
 ``vbl_move_mv`` under ``as_printed``.
