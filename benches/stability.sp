@@ -112,6 +112,25 @@ csh_vbl sh_vbl 0 4.3p
 rcore_vbl ib6_vbl 0 100k
 rprobe_vbl ib7_vbl 0 100k
 
+* local loop of the VBL buffer's flipped follower, outer loop closed
+* The copy places vbl_opamp itself, because vbl_buffer only ties D to DG, and the probe opens
+* that tie at the gate of MN5 so that CM stays on the driving side.
+iref_vbl_local 0 iref_vbl_local 10u
+riref_vbl_local iref_vbl_local 0 100meg
+xbias_vbl_local iref_vbl_local vcm_vbl_local vblref_vbl_local ib1_vbl_local ib2_vbl_local ib3_vbl_local ib4_vbl_local ib5_vbl_local ib6_vbl_local ib7_vbl_local AVDD 0 bias
+xcsa_vbl_local in_vbl_local csa_vbl_local csa_vbl_local vcm_vbl_local ib1_vbl_local AVDD 0 csa
+cin_vbl_local in_vbl_local 0 10p
+xpz_vbl_local csa_vbl_local pz_vbl_local vbl_vbl_local 0 pole_zero
+xfirst_vbl_local pz_vbl_local sk1_vbl_local sk1_vbl_local ib2_vbl_local AVDD 0 sk_stage1
+xsecond_vbl_local sk1_vbl_local sk2_vbl_local sk2_vbl_local ib3_vbl_local AVDD 0 sk_stage2
+xlast_vbl_local sk2_vbl_local sh_vbl_local sh_vbl_local vbl_vbl_local ib4_vbl_local AVDD 0 gain_stage
+xstage_vbl_local vblref_vbl_local vbl_vbl_local vbl_vbl_local out_vbl_local fb_vbl_local ib5_vbl_local AVDD 0 vbl_opamp
+vprobe_vbl_local fb_vbl_local out_vbl_local dc 0 ac 1
+iprobe_vbl_local 0 out_vbl_local dc 0 ac 0
+csh_vbl_local sh_vbl_local 0 4.3p
+rcore_vbl_local ib6_vbl_local 0 100k
+rprobe_vbl_local ib7_vbl_local 0 100k
+
 * probe buffer loop into the tester load
 iref_probe 0 iref_probe 10u
 riref_probe iref_probe 0 100meg
@@ -137,16 +156,18 @@ alter vprobe_sk1 acmag=0
 alter vprobe_sk2 acmag=0
 alter vprobe_last acmag=0
 alter vprobe_vbl acmag=0
+alter vprobe_vbl_local acmag=0
 alter vprobe_probe acmag=0
 alter iprobe_csa acmag=1
 alter iprobe_sk1 acmag=1
 alter iprobe_sk2 acmag=1
 alter iprobe_last acmag=1
 alter iprobe_vbl acmag=1
+alter iprobe_vbl_local acmag=1
 alter iprobe_probe acmag=1
 ac dec 40 1k 10g
 
-foreach loop csa sk1 sk2 last vbl probe
+foreach loop csa sk1 sk2 last vbl vbl_local probe
 .include benches/measure/loop_gain.control
 end
 .endc

@@ -36,7 +36,7 @@ XRG M VBL AVSS rppd w=1.0u l=232.92u m=1 b=0 $ 60.0 k, keeps the signal current 
 
 * VBL buffer
 .subckt vbl_buffer IN OUT FB IB AVDD AVSS
-XOP IN FB OUT IB AVDD AVSS vbl_opamp
+XOP IN FB OUT D D IB AVDD AVSS vbl_opamp
 .ends vbl_buffer
 
 .subckt shaper IN OUT VBL VBLREF IB_SK1 IB_SK2 IB_LAST IB_VBL AVDD AVSS

@@ -7,9 +7,12 @@ E {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=INP}
 C {ipin.sym} -400 40 0 0 {name=p2 lab=INN}
 C {opin.sym} -400 80 0 0 {name=p3 lab=OUT}
-C {iopin.sym} -400 120 0 0 {name=p4 lab=IBIAS}
-C {iopin.sym} -400 160 0 0 {name=p5 lab=AVDD}
-C {iopin.sym} -400 200 0 0 {name=p6 lab=AVSS}
+C {opin.sym} -400 120 0 0 {name=p7 lab=D}
+C {ipin.sym} -400 160 0 0 {name=p8 lab=DG}
+C {iopin.sym} -400 200 0 0 {name=p4 lab=IBIAS}
+C {iopin.sym} -400 240 0 0 {name=p5 lab=AVDD}
+C {iopin.sym} -400 280 0 0 {name=p6 lab=AVSS}
+T {DG is tied to D in vbl_buffer, and the stability testbench opens it} -440 320 0 0 0.12 0.12 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MNB w=10u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=IBIAS}
@@ -73,7 +76,7 @@ C {lab_pin.sym} 220 600 0 0 {name=l40 lab=AVSS}
 T {MCG current, 2 x IBIAS} 160 660 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 600 0 0 {name=MN5 w=60u l=0.5u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 570 0 0 {name=l41 lab=OUT}
-C {lab_pin.sym} 380 600 0 0 {name=l42 lab=D}
+C {lab_pin.sym} 380 600 0 0 {name=l42 lab=DG}
 C {lab_pin.sym} 420 630 0 0 {name=l43 lab=AVSS}
 C {lab_pin.sym} 420 600 0 0 {name=l44 lab=AVSS}
 T {shunt device at 35 uA, short L for a small gate load on D} 360 660 0 0 0.12 0.12 {}
@@ -86,7 +89,7 @@ T {output source, 11 unit fingers carry the MCG and MN5 currents} 560 660 0 0 0.
 C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=CM model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 870 0 0 {name=l49 lab=D}
 C {lab_pin.sym} 0 930 0 0 {name=l50 lab=OUT}
-T {Miller capacitor across MN5, 0.38 pF for 68 to 72 degrees in the local loop} -40 960 0 0 0.12 0.12 {}
+T {Miller capacitor across MN5, 0.38 pF for 71 to 75 degrees in the local loop} -40 960 0 0 0.12 0.12 {}
 C {sg13g2_pr/cap_cmim.sym} 200 900 0 0 {name=CG model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 870 0 0 {name=l51 lab=G}
 C {lab_pin.sym} 200 930 0 0 {name=l52 lab=AVSS}

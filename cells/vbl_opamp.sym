@@ -19,6 +19,12 @@ T {INN} -75 6 0 0 0.15 0.15 {}
 B 5 77.5 -2.5 82.5 2.5 {name=OUT dir=out}
 L 4 60 0 80 0 {}
 T {OUT} 85 -14 0 0 0.15 0.15 {}
+B 5 -42.5 -82.5 -37.5 -77.5 {name=D dir=out}
+L 4 -40 -80 -40 -50 {}
+T {D} -55 -94 0 0 0.15 0.15 {}
+B 5 37.5 -82.5 42.5 -77.5 {name=DG dir=in}
+L 4 40 -80 40 -10 {}
+T {DG} 45 -94 0 0 0.15 0.15 {}
 B 5 -22.5 77.5 -17.5 82.5 {name=IBIAS dir=inout}
 L 4 -20 80 -20 50 {}
 T {IBIAS} -15 66 0 0 0.15 0.15 {}
