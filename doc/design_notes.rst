@@ -377,6 +377,75 @@ VBL now moves 20 to 40 uV, more than 30 times under the 1 mV of the row ``vbl_mo
 such a figure for a misprinted unit and left the row unmeasured. The frames testbench therefore lists
 ``vbl_move_mv`` under ``as_printed``.
 
+**Local loop of the VBL buffer without a testbench.** The stability testbench broke the VBL buffer only between
+VBL and the inverting input, so the local loop of the flipped follower (VBL through MCG to D, and through MN5
+back to VBL) had been shown only in the scratch testbench. The gate of MN5 is now a pin of its own, DG, beside D
+(the drains of MCG and MSK and the bottom plate of CM), and ``vbl_buffer`` ties the two. Every testbench and
+the channel therefore see the same circuit as before. A scratch operating point of the shaper at tt gave the
+same ten digits for VBL, G, D, N1, TAIL, PB and the AVDD current before and after the change (schematic).
+
+The stability testbench now has a seventh copy, ``vbl_local``, built like the ``vbl`` copy with the outer loop
+closed. It places ``vbl_opamp`` itself and puts Tian's probe between D (driver) and DG. The break is at a gate, and
+CM stays on the driving side, so the probe reads the loop that the tie closes. A scratch copy of the testbench with
+this copy alone read 56 dB of loop gain at 1 kHz and a lowest phase of -128 degrees at tt. The phase never falls
+below -180 degrees up to the 10 GHz end of the sweep at any corner or crossing, so the printed gain margin is the
+bound at 10 GHz. The rows ``phase_margin`` and ``gain_margin`` judge the new copy along with the others. The six
+other loops print the same figures as before the change, to the last digit, at tt, ss_cold and ff_hot (the same
+bench run on a copy of the parent commit).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - unity gain, MHz
+     - phase margin, degrees
+     - gain margin, dB
+   * - tt
+     - 202
+     - 72.9
+     - 29.1
+   * - ss_cold
+     - 225
+     - 74.1
+     - 28.5
+   * - ff_hot
+     - 175
+     - 71.4
+     - 29.8
+   * - ss_cold_3v6
+     - 230
+     - 74.5
+     - 28.4
+   * - ff_hot_3v0
+     - 172
+     - 71.0
+     - 30.0
+   * - ss_cold_bcs
+     - 224
+     - 71.2
+     - 28.9
+   * - ff_hot_wcs
+     - 176
+     - 74.3
+     - 29.4
+   * - tt_wcs
+     - 202
+     - 74.2
+     - 29.0
+   * - tt_bcs
+     - 201
+     - 71.3
+     - 29.4
+
+The first three rows come from ``signoff sim signoff/knitag.toml stability --corner tt`` and the same with
+``--corner ss_cold,ff_hot -j 2``, and the crossings from ``signoff sim benches/crossings.toml stability --corner
+ss_cold_3v6,ff_hot_3v0,ss_cold_bcs,ff_hot_wcs,tt_wcs,tt_bcs --samples 0 -j 2``. The runs use the schematic with
+the extracted tag_core, which the ``vbl_local`` copy does not contain. The margins are 1 to 3 degrees above the
+scratch testbench's 68.1 to 71.9 degrees, most likely because that testbench returned Rp and RG to VBLREF in
+place of the shaper (not verified). Noise and power at tt are unchanged at 0.00727 pe and 1.568 mW
+(``signoff sim signoff/knitag.toml noise --corner tt`` and the same for power, schematic with the extracted
+tag_core).
+
 **Tail after 5 pe.** The linearity testbench read a tail of 0.075%, 0.121% and 0.020% at tt, ss_cold and
 ff_hot. At tt the 5 pe response crossed zero at 3.1 us and undershot to -1.4 mV (-0.14%) at 3.5 us, and a slower
 part of -0.1 to -0.3 mV followed with the CSA's 1.5 us decay. At ss_cold every RC product is 21% longer and the
