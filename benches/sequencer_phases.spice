@@ -4,11 +4,13 @@
 + AZ_TRACK PK_TRACK TH_SEL CMP_STROBE PROBE_EN HIT DVDD DVSS
 
 * cycle 0 falls 68.5 ns after a SYNC edge, as the sequencer's three stages put it
+* The sources take 1 ns edges ahead of the kit buffers. With 100 ps edges, two threshold samples stopped with
+* "timestep too small" at the peak-hold edge.
 .param cycle=25n frame_zero={phase_first + 68.5n} swing={dvdd * (1 - test_mode)}
-vaz az_a DVSS pulse({dvdd} {dvdd - swing} {frame_zero} 100p 100p {(peak_cycle + 6) * cycle - 100p} {frame_period})
-vpk pk_a DVSS pulse({dvdd} {dvdd - swing} {frame_zero + peak_cycle * cycle} 100p 100p {6 * cycle - 100p} {frame_period})
-vth th_a DVSS pulse(0 {swing} {frame_zero + cycle} 100p 100p {(peak_cycle + 4) * cycle - 100p} {frame_period})
-vstb stb_a DVSS pulse(0 {swing} {frame_zero + (peak_cycle + 2) * cycle} 100p 100p {3 * cycle - 100p} {frame_period})
+vaz az_a DVSS pulse({dvdd} {dvdd - swing} {frame_zero} 1n 1n {(peak_cycle + 6) * cycle - 1n} {frame_period})
+vpk pk_a DVSS pulse({dvdd} {dvdd - swing} {frame_zero + peak_cycle * cycle} 1n 1n {6 * cycle - 1n} {frame_period})
+vth th_a DVSS pulse(0 {swing} {frame_zero + cycle} 1n 1n {(peak_cycle + 4) * cycle - 1n} {frame_period})
+vstb stb_a DVSS pulse(0 {swing} {frame_zero + (peak_cycle + 2) * cycle} 1n 1n {3 * cycle - 1n} {frame_period})
 vprobe probe_a DVSS dc {dvdd * test_mode}
 
 * drive the level shifters through kit buffers, as the logic does
