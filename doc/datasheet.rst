@@ -14,7 +14,7 @@ ff_hot (ff devices, bcs passives, 3.6 V, 85 C).
 Every figure names the run that made it and what was simulated: the extracted layout of the auto-zero core
 (``tag_core``, capacitance only) with every other block as its schematic, the schematics alone, or the
 real-number model. "Sign-off run" means ``signoff run signoff/knitag.toml`` or ``signoff run
-signoff/tag_core.toml`` on 2026-12-23, which simulate the extracted core. Rows with mismatch give the range over
+signoff/tag_core.toml`` on 2026-12-24, which simulate the extracted core. Rows with mismatch give the range over
 16 samples a corner.
 
 Pins
@@ -96,8 +96,8 @@ the frame the anode pulse must arrive 20 ns after the SYNC edge, as in every tes
 
 The re-arm at cycle 150 gives the tail of the shaped pulse time to decay before the next baseline is held.
 At a 3.75 us period a frame just above or just below the threshold decides right after 5 pe and 20 pe frames
-at every corner, and the next frame reads as follows (``pileup`` testbench, ``signoff sim
-signoff/knitag.toml pileup --corner tt``, and the same at ss_cold and ff_hot, nominal sample, extracted core):
+at every corner, and the next frame reads as follows (``pileup`` testbench, sign-off run, nominal sample,
+extracted core):
 
 .. list-table::
    :header-rows: 1
@@ -116,19 +116,20 @@ signoff/knitag.toml pileup --corner tt``, and the same at ss_cold and ff_hot, no
      - +0.000 pe
    * - shift of the next frame after 20 pe
      - +0.003 pe
-     - -0.010 pe
-     - +0.000 pe
+     - -0.008 pe
+     - +0.001 pe
    * - shift of the next frame after 100 pe
-     - +0.005 pe
-     - -0.037 pe
+     - +0.006 pe
+     - -0.025 pe
      - +0.002 pe
 
 Each shift is the next frame's held peak less its held baseline plus threshold, against the same for a settled
 frame of the same charge, divided by the gain of a 5 pe frame. A negative shift means the frame reads low, as if
-the threshold had risen by that much. After a 100 pe frame the next frame's threshold rises by up to 0.037 pe
+the threshold had risen by that much. After a 100 pe frame the next frame's threshold rises by up to 0.025 pe
 (ss_cold), so a frame less than that above the threshold may read no hit there. At ss_cold the shaper's pulse
-still sits 0.35 mV above its baseline 3.8 us after 5 pe and 1.65 mV after 20 pe, when the next baseline is held.
-At a 3 us period it would be 7.95 mV and 30.3 mV, and the threshold would rise by 0.044 pe and 0.166 pe (scratch
+still sits 0.39 mV above its baseline 3.75 us after 5 pe and 1.58 mV after 20 pe (scratch copies of the
+linearity testbench, schematic with the extracted core), which is close to the next baseline hold. Before the
+power cut, at a 3 us period it would be 7.95 mV and 30.3 mV, and the threshold would rise by 0.044 pe and 0.166 pe (scratch
 runs at ss_cold on the extracted core, in the design notes under "Pile-up at the shortest SYNC period"), so the
 re-arm was moved from cycle 120 to 150. Cycle 150 also lies below 157, 160 cycles less the three of
 synchronisation, so SYNC at 4 us is taken at any phase against CLK.
@@ -143,11 +144,11 @@ The DELAY code places the peak hold on the peak of the shaped pulse at your part
 2. Inject a pulse of about 2 pe 20 ns after a SYNC edge and measure the peak time t_peak of PROBE after that
    SYNC edge.
 3. Set DELAY = round((t_peak - t_probe) / 25 ns) - L, with t_probe = 10 ns (the probe buffer's delay, 9.3 ns
-   at typical in the ``probe`` testbench) and L = 3 cycles of SYNC latency.
+   at typical in the ``probe`` testbench, 12.5 ns since the power cut) and L = 3 cycles of SYNC latency.
 4. Release TEST. It takes effect when the sequencer is idle.
 
-Every testbench that needs a DELAY code runs this procedure first at its own corner. It gives DELAY = 32 at tt,
-38 at ss_cold and 28 at ff_hot (``model`` testbench in the sign-off run, extracted core). The peak hold then
+Every testbench that needs a DELAY code runs this procedure first at its own corner. It gives DELAY = 34 at tt,
+39 at ss_cold and 29 at ff_hot (``model`` testbench in the sign-off run, extracted core). The peak hold then
 lands -0.48 ns, -0.84 ns and -0.36 ns from the shaper's peak (``probe`` testbench, sign-off run).
 
 Programming the threshold
@@ -170,21 +171,21 @@ bisects the injected charge at which HIT turns on, after a 5 pe frame, at 16 mis
      - Threshold error after auto-zero
      - Before auto-zero
    * - tt
-     - -0.018 to +0.004 pe
-     - -0.143 to +0.265 pe
+     - -0.024 to +0.005 pe
+     - -0.095 to +0.286 pe
    * - ss_cold
-     - +0.012 to +0.037 pe
-     - -0.135 to +0.302 pe
+     - +0.005 to +0.037 pe
+     - -0.079 to +0.324 pe
    * - ff_hot
-     - -0.048 to -0.029 pe
-     - -0.143 to +0.234 pe
+     - -0.051 to -0.026 pe
+     - -0.098 to +0.260 pe
 
 The error before auto-zero is what the channel would show with the held baseline replaced by its nominal
 level, from the held baseline's departure from VBL divided by the gain. Auto-zero removes it to within the
 spread of the comparator offset and the holds' pedestals.
 
 Away from 0.3 pe the error grows with the programmed value, because the gain at the hold follows the
-cap_cmim spread (181.9, 200.1 and 221.4 mV/pe at ss_cold, tt and ff_hot in the model's held-peak record) while
+cap_cmim spread (183.2, 200.0 and 218.9 mV/pe at ss_cold, tt and ff_hot in the model's held-peak record) while
 k_th is fixed. The model's threshold record (``make records``, model with the parameters of ``make
 model-params``, no mismatch) gives:
 
@@ -197,32 +198,32 @@ model-params``, no mismatch) gives:
      - ff_hot
    * - 0.1 pe
      - -0.009 pe
-     - +0.004 pe
-     - -0.020 pe
+     - +0.003 pe
+     - -0.019 pe
    * - 0.3 pe
-     - -0.010 pe
-     - +0.023 pe
-     - -0.041 pe
+     - -0.009 pe
+     - +0.020 pe
+     - -0.038 pe
    * - 0.5 pe
      - -0.010 pe
-     - +0.042 pe
-     - -0.062 pe
+     - +0.038 pe
+     - -0.057 pe
    * - 0.7 pe
      - -0.011 pe
-     - +0.061 pe
-     - -0.083 pe
+     - +0.055 pe
+     - -0.076 pe
    * - 1.0 pe
      - -0.012 pe
-     - +0.090 pe
-     - -0.116 pe
+     - +0.081 pe
+     - -0.105 pe
 
-Above about 0.65 pe at ff_hot and near 1.0 pe at ss_cold the error passes 0.08 pe. If you need a tighter
+Above about 0.75 pe at ff_hot and at 1.0 pe at ss_cold the error passes 0.08 pe. If you need a tighter
 threshold there, scale VTH with the gain that you measure on the probe pin in test mode.
 
 Noise and hit probability
 -------------------------
 
-The input-referred noise is 0.0070 pe at tt, 0.0069 pe at ss_cold and 0.0073 pe at ff_hot (``noise``
+The input-referred noise is 0.0073 pe at tt, 0.0070 pe at ss_cold and 0.0077 pe at ff_hot (``noise``
 testbench, sign-off run). ngspice has no periodic noise analysis and its devices are silent in a transient, so
 the figure is an estimate from ``.noise`` at the shaper output: two samples of the output noise, for the
 baseline and the peak, plus kT/C of both 2 pF holds, referred to the input by the 1 pe pulse height.
@@ -242,35 +243,35 @@ With that noise on each held sample, the model's hit probability against charge 
      - 50% point (fit)
      - Sigma (fit)
    * - tt
-     - 0.0070 pe
-     - 0.2903 pe
-     - 0.2903 pe
-     - 0.0063 pe
-   * - ss_cold
-     - 0.0069 pe
-     - 0.3227 pe
-     - 0.3226 pe
-     - 0.0062 pe
-   * - ff_hot
      - 0.0073 pe
-     - 0.2589 pe
-     - 0.2588 pe
-     - 0.0067 pe
+     - 0.2905 pe
+     - 0.2905 pe
+     - 0.0066 pe
+   * - ss_cold
+     - 0.0070 pe
+     - 0.3202 pe
+     - 0.3203 pe
+     - 0.0063 pe
+   * - ff_hot
+     - 0.0077 pe
+     - 0.2618 pe
+     - 0.2619 pe
+     - 0.0070 pe
 
-The fitted sigma is 0.0062 pe to 0.0067 pe, close to the noise put in, as expected with 100 frames a point.
+The fitted sigma is 0.0063 pe to 0.0070 pe, close to the noise put in, as expected with 100 frames a point.
 The 50% point is the model's noiseless trip, so noise moves the threshold by no more than 0.0001 pe.
 
 Linearity and the held peak
 ---------------------------
 
-The held peak above the held baseline is linear within 0.055% at tt, 0.020% at ss_cold and 0.071% at ff_hot
+The held peak above the held baseline is linear within 0.036% at tt, 0.016% at ss_cold and 0.067% at ff_hot
 of the 5 pe span, from a least-squares line through frames at 0 to 5 pe in 1 pe steps (``inl`` testbench,
-sign-off run). The next baseline, 4 us after a 5 pe frame, sits 0.0054%, 0.0060% and 0.0018% of the 5 pe
+sign-off run). The next baseline, 4 us after a 5 pe frame, sits 0.0128%, 0.0125% and 0.0079% of the 5 pe
 amplitude from the settled baseline.
 
-The model's held-peak record over 0 to 5 pe in 0.05 pe steps (``make records``) gives 200.06, 181.85 and
-221.40 mV/pe at tt, ss_cold and ff_hot, with an intercept of 1.0 mV to 1.5 mV from the difference of the two
-holds' pedestals. The model is linear by construction, so its deviation from the line (0.0013% to 0.017%)
+The model's held-peak record over 0 to 5 pe in 0.05 pe steps (``make records``) gives 200.00, 183.20 and
+218.86 mV/pe at tt, ss_cold and ff_hot, with an intercept of 1.0 mV to 1.5 mV from the difference of the two
+holds' pedestals. The model is linear by construction, so its deviation from the line (0.0055% to 0.0089%)
 comes only from the tail of the previous frame.
 
 .. image:: held_peak.png
@@ -279,7 +280,7 @@ comes only from the tail of the previous frame.
 Hold droop
 ----------
 
-The held baseline moves by at most 0.91 mV at tt, 0.76 mV at ss_cold and 1.11 mV at ff_hot from its sample to
+The held baseline moves by at most 0.90 mV at tt, 0.76 mV at ss_cold and 1.10 mV at ff_hot from its sample to
 the decision, at 85 C and VTH = 0, over frames at 0 pe, just above the threshold and 5 pe (``droop`` testbench,
 sign-off run). The limit is 2 mV.
 
@@ -287,8 +288,8 @@ Test mode
 ---------
 
 With TEST high and the sequencer idle, both holds track and the probe buffer drives PROBE from the peak-hold
-node. Into a 10 pF tester input the probe peak is within 0.015%, 0.026% and 0.009% of the shaper's peak at tt,
-ss_cold and ff_hot, and comes 9.3 ns, 7.4 ns and 9.1 ns after it (``probe`` testbench, sign-off run). HIT stays
+node. Into a 10 pF tester input the probe peak is within 0.017%, 0.026% and 0.010% of the shaper's peak at tt,
+ss_cold and ff_hot, and comes 12.5 ns, 10.5 ns and 8.0 ns after it (``probe`` testbench, sign-off run). HIT stays
 low in test mode. The probe buffer draws no current when TEST is low.
 
 Power
@@ -302,8 +303,8 @@ Power
      - Power at tt
      - Source
    * - AVDD, 3.3 V
-     - 581.3 uA
-     - 1.918 mW
+     - 474.8 uA
+     - 1.567 mW
      - ``power`` testbench, two normal frames, sign-off run
    * - DVDD, 1.2 V, level shifter inputs and drivers
      - 0.85 uA
@@ -313,17 +314,38 @@ Power
      - 68 uA
      - 0.082 mW (estimate)
      - flow testbench: the routed sequencer in Icarus for ten 4 us frames, activity read into OpenROAD at the
-       typical Liberty corner
+       typical Liberty corner, sign-off run
    * - all
      -
-     - 2.001 mW (estimate)
+     - 1.650 mW (estimate)
      -
 
-The transistors of the channel draw 1.919 mW at typical, under the 2 mW of the specification. The sequencer
-runs in d_cosim in every channel testbench and draws nothing there, so its share is an estimate from the
-flow, and with it the channel comes to about 2.001 mW, 1 uW over 2 mW. This stands open in
-``signoff/pending``. At ss_cold and ff_hot the transistors draw 1.73 mW and 2.11 mW (schematic run of
-``power``); the specification bounds typical only.
+The transistors of the channel draw 1.568 mW at typical, and the sequencer adds an estimated 0.082 mW, so the
+channel comes to about 1.650 mW, under the 2 mW of the specification. The sequencer runs in d_cosim in every
+channel testbench and draws nothing there, so its share is an estimate from the flow. The analog blocks draw
+the following at tt, from an operating point of the analog chain with a supply source for each block (scratch
+runs on the schematic, not part of the testbenches):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Current at tt
+   * - bias, VCM and VBLREF references
+     - 60 uA
+   * - CSA
+     - 79 uA
+   * - each Sallen-Key opamp
+     - 50 uA
+   * - last-stage opamp
+     - 97 uA
+   * - VBL buffer
+     - 96 uA
+   * - ``tag_core``
+     - 41 uA
+
+The probe buffer and the level shifters draw no static current in normal mode. The specification bounds power
+at typical only.
 
 Area
 ----
@@ -395,7 +417,7 @@ the next frame on at tt, ss_cold and ff_hot (sign-off run).
 Shaper pulse
 ------------
 
-The shaper's 1 pe pulse peaks 864 ns after the anode pulse at tt, and its height follows the gain spread of the
+The shaper's 1 pe pulse peaks 897 ns after the anode pulse at tt, and its height follows the gain spread of the
 corners. The plot shows the transistor pulse at the shaper output (solid, the model testbench's chain run,
 schematic with the extracted core as its load) and the model's fitted sections on the same anode pulse (dashed).
 
@@ -427,17 +449,17 @@ transistors' DELAY code. The held amplitude, each peak from its own frame's base
      - 5 pe
      - Shaper fit residual
    * - tt
-     - 0.47%
-     - 0.53%
-     - 0.20% of the peak
-   * - ss_cold
+     - 0.12%
      - 0.10%
-     - 0.18%
-     - 0.16% of the peak
+     - 0.18% of the peak
+   * - ss_cold
+     - 0.12%
+     - 0.24%
+     - 0.15% of the peak
    * - ff_hot
-     - 0.41%
-     - 0.18%
-     - 0.24% of the peak
+     - 0.03%
+     - 0.14%
+     - 0.21% of the peak
 
 The limit is 2%. The fitted poles are an equivalent set for the pulse and not the component values, because
 the pole-zero network loads the first biquad. ``make records`` runs the threshold, hit-probability and

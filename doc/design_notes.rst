@@ -372,6 +372,10 @@ likely comes from the mismatch draws, which are taken in netlist order and shift
 changes (not verified). Sample 7 at tt stopped with "timestep too small, trouble with node avdd" at the strobe
 edge at 13.45 us, the failure of the entry on threshold runs at the strobe edge below. Run by hand at reltol=1e-4
 it decides at -0.0070 pe.
+The sign-off run with the power cut and the new buffer together, after the frame-table sources got 1 ns edges,
+gave -0.024 to +0.005 pe at tt, +0.005 to +0.037 pe at ss_cold and -0.051 to -0.026 pe at ff_hot, so the
+stretch goal is still missed at ff_hot by 0.001 pe and stands in ``signoff/pending``. The row
+``threshold_error`` is met at every sample.
 
 VBL now moves 20 to 40 uV, more than 30 times under the 1 mV of the row ``vbl_movement``, and signoff took
 such a figure for a misprinted unit and left the row unmeasured. The frames testbench therefore lists
@@ -495,6 +499,17 @@ them at several times the run time. The step was the cause: with reltol=1e-3 the
 with 15 ns steps and could cross it in one. The threshold testbench now sets trtol=1 (the default is 7), and
 the seven samples that had failed finish with trip charges in line with the rest, at about 50 s a sample at tt
 against 30 s.
+
+**Threshold runs stopped at the peak-hold edge.** The first sign-off run after the power cut and the new VBL
+buffer (``signoff run signoff/knitag.toml``, extracted core) lost tt samples 6 and 7 of the threshold testbench to
+"timestep too small, trouble with node avdd" at 13.4755 us, the falling edge of the peak-hold phase in the second
+bisection frame. Every other sample finished. The frame-table sources had 100 ps edges ahead of the kit
+buffers, which the core testbench had already given up for the same failure. With 1 ns source edges, copies of
+both runs finished with -0.0148 and -0.0086 pe, in line with the other 14 samples at tt. The frame-table
+sources of the threshold, linearity and droop testbenches now have 1 ns edges. The linearity testbench, which shares
+these sources, read an INL of 0.144% at ff_hot in the first sign-off run and 0.067% in the second, with 1 ns
+edges, and 0.036% and 0.016% at tt and ss_cold in the second. Both are far inside the 1% limit, and the cause of
+the difference was not looked into.
 
 **Probe baseline not settled.** Once PROBE had its 1 MOhm tester input, the probe testbench read an 84% peak error
 at ss_cold. The probe buffer is off until reset ends and the sequencer takes TEST, so PROBE started from 0 V and
@@ -703,6 +718,112 @@ Every row is within its limit at every crossing. The VBL image at SH at ff_hot_w
 almost no margin, and the threshold error with bcs passives (-0.038 to -0.040 pe before mismatch) is the largest
 of any corner, because cap_cmim at its low end raises the charge gain of Cf. The level shifters switched from
 DVDD = 1.08 V against AVDD = 3.6 V at ss_cold_3v6 in every testbench.
+
+
+**Crossings after the power cut and the new VBL buffer.** Once the CSA, the opamp bias lines and the VBL buffer
+had changed, ``make crossings`` was run again on 2026-12-24 (schematic with the extracted tag_core, nominal
+sample). The stability figures come from a run of the same seven-loop testbench at the six crossings
+(``signoff sim benches/crossings.toml stability --corner ss_cold_3v6,ff_hot_3v0,ss_cold_bcs,ff_hot_wcs,tt_wcs,tt_bcs
+--samples 0``) after the buffer's local loop was added, which gave the same lowest margins as the six-loop run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (testbench)
+     - ss_cold_3v6
+     - ff_hot_3v0
+     - ss_cold_bcs
+     - ff_hot_wcs
+     - tt_wcs
+     - tt_bcs
+   * - wrong decisions (frames)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - threshold error, pe (threshold)
+     - +0.018
+     - -0.037
+     - -0.038
+     - +0.020
+     - +0.020
+     - -0.038
+   * - shaper baseline, V (frames)
+     - 1.072
+     - 0.929
+     - 1.072
+     - 0.929
+     - 1.004
+     - 1.004
+   * - VBL movement at SH, mV (frames)
+     - 0.20
+     - 0.15
+     - 0.12
+     - 0.28
+     - 0.20
+     - 0.10
+   * - droop at 5 pe and 85 C, mV (droop)
+     - 0.75
+     - 1.09
+     - 1.09
+     - 0.75
+     - 0.76
+     - 1.09
+   * - INL, % (inl)
+     - 0.029
+     - 0.030
+     - 0.041
+     - 0.038
+     - 0.026
+     - 0.042
+   * - tail, % (inl)
+     - 0.010
+     - 0.008
+     - 0.005
+     - 0.017
+     - 0.016
+     - 0.006
+   * - noise, pe (noise)
+     - 0.0070
+     - 0.0077
+     - 0.0063
+     - 0.0083
+     - 0.0076
+     - 0.0069
+   * - lowest phase margin of seven loops, degrees (stability)
+     - 71.8
+     - 70.0
+     - 69.5
+     - 72.1
+     - 72.0
+     - 69.6
+   * - lowest gain margin of seven loops, dB (stability)
+     - 18.4
+     - 17.3
+     - 17.2
+     - 18.6
+     - 18.6
+     - 17.2
+   * - probe peak error, % (probe)
+     - 0.023
+     - 0.010
+     - 0.005
+     - 0.023
+     - 0.024
+     - 0.002
+   * - probe time error, ns (probe)
+     - 7.4
+     - 12.5
+     - 9.9
+     - 7.4
+     - 11.2
+     - 9.9
+
+Every row is within its limit at every crossing. The VBL image at SH is now 0.28 mV at ff_hot_wcs, against
+0.997 mV before, and the noise there is 0.0083 pe. The threshold error before mismatch is still largest with bcs
+passives, for the reason given above.
 
 **Operating point lost at ss, -20 C, 3.6 V.** The first crossing run read 469 pe of noise and no unity-gain
 crossing in the stability testbench at ss_cold_3v6, while every transient testbench at that corner was right.

@@ -57,10 +57,11 @@ Serious findings
    * - S7
      - SYNC sampled as a level lost short pulses between clock edges, and a SYNC held high past the sequence
        started a second frame on the previous tail.
-     - Cycle 0 is the synchronised rising edge, SYNC is at least 50 ns, and SYNC is re-armed at cycle 120.
+     - Cycle 0 is the synchronised rising edge, SYNC is at least 50 ns, and SYNC is re-armed at cycle 120
+       (cycle 150 since finding Q3).
      - The sequencer test (50 ns SYNC at two phases, 50% and 90% duty, spurious SYNC 1.5 us after a hit), and
-       ``logic`` around the model (SYNC at eight phases, 50 ns to 1.5 us wide, SYNC seen at cycle 119 ignored and
-       SYNC 3 us after the last taken; row ``logic_bench``).
+       ``logic`` around the model (SYNC at eight phases, 50 ns to 1.5 us wide, SYNC seen at cycle 149 ignored and
+       SYNC 3.75 us after the last taken; row ``logic_bench``).
    * - S8
      - Five real 240 ns poles left 0.32% of a 5 pe pulse at the next baseline hold at ss_cold, raising the
        threshold by 0.016 pe.
@@ -90,8 +91,8 @@ Minor findings
        inside a frame, TEST raised at cycle 10, TEST released during a pulse; row ``logic_bench``).
    * - M3
      - A spurious SYNC 1.5 us after a hit was accepted at cycle D + 6 and overwrote the hit.
-     - SYNC is re-armed at cycle 120.
-     - The sequencer test (spurious SYNC), and ``logic`` (SYNC at cycle 109 and at cycle D; row ``logic_bench``).
+     - SYNC is re-armed at cycle 120 (cycle 150 since finding Q3).
+     - The sequencer test (spurious SYNC), and ``logic`` (SYNC at cycle 139 and at cycle D; row ``logic_bench``).
    * - M4
      - An error before auto-zero of about 0.3 pe could not be shown by a bisection over 0.1 to 0.5 pe.
      - The error before auto-zero is computed from the held baseline's departure from VBL, divided by the gain.
@@ -196,3 +197,57 @@ Found while the channel was designed, after the reviews of the plan.
      - A SYNC seen at cycle 120 is taken, so SYNC edges 3 us apart are all taken.
      - ``logic`` (SYNC 3 us after the last at three phases, SYNC seen at cycle 119 ignored at three phases; row
        ``logic_bench``).
+
+Review of the pile-up, power and charge threshold sections
+-----------------------------------------------------------
+
+The plan's sections on the charge threshold mode, on pile-up at the shortest SYNC period and on power with the
+sequencer were read against the specification and the rest of the plan by one reviewer with no part in them, by
+hand calculation. The charge threshold mode is not built yet, so its three findings have no test yet and the
+mode stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 26 38
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - Q1
+     - A comparator preamplifier gated by th_sel would be off in the charge threshold mode, where th_sel stays
+       low, so HIT would follow the latch's own offset in every frame.
+     - The preamplifier, if gated, gets a phase of its own from the re-arm to after the strobe, in both modes,
+       and the followers stay on.
+     - Not built. The preamplifier is not gated in this design, so it is on at every strobe. The frames
+       testbench in the charge threshold mode and the logic testbench's check of the enable wait for that mode.
+   * - Q2
+     - With C_q from AZ_BOT to AVSS, about 15% of the step-setting capacitance was not cap_cmim, so the charge
+       threshold moved +4.2% and -4.7% over the corners against 1.5% in its budget.
+     - An integrator with C_q in its feedback drives the bottom plate, and the reference chain is sized for 1%
+       at 3 sigma.
+     - Not built. The charge threshold testbench at codes 5, 15 and 50 at every corner, with mismatch samples
+       and at the crossings, waits for the mode.
+   * - Q3
+     - At a 3 us SYNC period the shaper output at ss_cold still sat 7.95 mV above its baseline after 5 pe and
+       30.3 mV after 20 pe when the next baseline was held, so frames at 0.33 to 0.36 pe read no hit (3 wrong
+       decisions). The tail is the shaper's own pulse response, 21% slower at ss_cold, and not the CSA's clamp.
+     - SYNC is re-armed at cycle 150, so the shortest period is 3.75 us, and a 4 us SYNC is still taken at any
+       phase.
+     - ``pileup`` at every corner (project row ``pileup``): 0.36 and 0.25 pe after 5 pe and 20 pe frames and
+       0.45 pe after 100 pe, SYNC every 3.75 us, with the sequencer in the loop. It prints the shift of the
+       next frame after 5, 20 and 100 pe. The sequencer test and ``logic`` check both sides of the re-arm.
+   * - Q4
+     - Gating tag_core and the idle counter could save at most about 0.1 mW, while the channel with its
+       sequencer drew an estimated 2.010 mW at typical.
+     - Static cuts: the CSA's input pair from 100 to 40 uA, its folding sinks from 60 to 30 uA, the opamps'
+       bias lines from 10 and 20 uA to 2.5 and 5 uA, and a VBL buffer of 95 uA. The sequencer's DELAY and
+       phase registers take a gated clock.
+     - ``power`` at typical (project row ``power_analog``, at most 1.70 mW) and the flow testbench's power of
+       the routed sequencer on a frame workload (project row ``sequencer_power``, at most 0.10 mW), with
+       ``noise`` and ``stability`` at every corner and the crossings rerun.
+   * - Q5
+     - A step that added AZ_BOT as a port of tag_core without redrawing it would break LVS of the
+       configuration ``tag_core`` and every channel testbench on the extracted core.
+     - The step that changes tag_core's schematic updates ``layout/tag_core.py`` too.
+     - Not built. The sign-off run of ``tag_core`` will cover it once the port is added.

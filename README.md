@@ -30,9 +30,10 @@ the pulse rises, and the threshold is added to it by switching the hold capacito
 
 The analog chain runs from AVDD = 3.3 V on sg13_hv devices. A folded-cascode charge-sensitive amplifier
 (Cf = 1.51 pF, Rf = 1 MOhm) feeds a pole-zero-cancelled CR high-pass, two unity-gain Sallen-Key biquads and a
-last stage with the real pole and a gain of about 9.7, for 200 mV/pe at the hold. VCM and VBL come from one
+last stage with the real pole and a gain of about 9.9, for 200 mV/pe at the hold. VCM and VBL come from one
 reference node, an NMOS diode at its zero-temperature-coefficient current, through rhigh and cap_cmim
-low-passes, and VBL is driven by an opamp of its own. `tag_core` holds the baseline and the peak on 2 pF each.
+low-passes, and VBL is driven by a buffer of its own whose flipped-follower output holds it within 0.03 mV
+during a pulse. `tag_core` holds the baseline and the peak on 2 pF each.
 Each hold feeds a constant-current PMOS follower, so the NMOS preamplifier pair behind them never loads a
 floating plate, and a PMOS-input regenerative latch and a NAND latch make the decision. The sequencer runs from
 DVDD = 1.2 V.
@@ -46,43 +47,48 @@ channel testbench simulates its capacitance-only extraction.
 
 ## Results
 
-The figures come from two runs on 2026-12-23. The extracted-core columns are from `signoff run
+The figures come from runs on 2026-12-24. The extracted-core columns are from `signoff run
 signoff/knitag.toml` and `signoff run signoff/tag_core.toml`, the whole sign-off of both configurations, in which
 `tag_core` is its extracted layout and every other block is its schematic with estimated wire loads. The
 schematic columns are from `signoff sim signoff/knitag.toml BENCH --schematic --corner tt,ss_cold,ff_hot
---samples 0`, where `tag_core` is its schematic as well, now without wire loads. Rows with mismatch give the
-range over 16 samples a corner, and every other figure is the nominal sample. The worst case of several values
-is given where a testbench prints more than one. Each row is met at every corner.
+--samples 0`, where `tag_core` is its schematic as well, without wire loads. Rows with mismatch give the range
+over 16 samples a corner, and every other figure is the nominal sample. The worst case of several values is
+given where a testbench prints more than one. Each row is met at every corner, except the stretch goal of the
+threshold at ff_hot.
 
 | row | limit | schematic tt | schematic ss_cold | schematic ff_hot | extracted core tt | extracted core ss_cold | extracted core ff_hot | testbench |
 |---|---|---|---|---|---|---|---|---|
 | wrong decisions in 8 frames at 0.3 pe (`function_typical`, `function`) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | `frames`, sequencer in d_cosim |
-| threshold error at 0.3 pe (`threshold_error`) | within ±0.08 pe | +0.002 pe | +0.034 pe | -0.027 pe | -0.018 to +0.004 pe | +0.012 to +0.037 pe | -0.048 to -0.029 pe | `threshold` |
-| the same against the stretch goal (`threshold_error_stretch`) | within ±0.05 pe | met | met | met | met | met | met | `threshold` |
-| error before auto-zero (`threshold_error_before_az`, reported) | none | 0.115 pe | 0.138 pe | 0.102 pe | -0.143 to +0.265 pe | -0.135 to +0.302 pe | -0.143 to +0.234 pe | `threshold` |
+| threshold error at 0.3 pe (`threshold_error`) | within ±0.08 pe | +0.002 pe | +0.032 pe | -0.026 pe | -0.024 to +0.005 pe | +0.005 to +0.037 pe | -0.051 to -0.026 pe | `threshold` |
+| the same against the stretch goal (`threshold_error_stretch`) | within ±0.05 pe | met | met | met | met | met | missed by 0.001 pe | `threshold` |
+| error before auto-zero (`threshold_error_before_az`, reported) | none | 0.138 pe | 0.163 pe | 0.125 pe | -0.095 to +0.286 pe | -0.079 to +0.324 pe | -0.098 to +0.260 pe | `threshold` |
 | trip of the core alone against 60 mV (`core_threshold_error`) | within ±0.08 pe | | | | -0.018 to +0.001 pe | -0.015 to +0.004 pe | -0.021 to -0.002 pe | `core`, configuration `tag_core` |
-| input-referred noise with the auto-zero estimate (`noise`) | at most 0.01 pe | 0.0070 pe | 0.0069 pe | 0.0073 pe | 0.0070 pe | 0.0069 pe | 0.0073 pe | `noise` |
-| INL of the held peak, 0 to 5 pe (`inl`) | within 1% | 0.056% | 0.023% | 0.072% | 0.055% | 0.020% | 0.071% | `inl` |
-| droop of the held baseline at 85 C, 0 to 5 pe (`droop`) | at most 2 mV | 0.025 mV | 0.013 mV | 0.027 mV | 0.91 mV | 0.76 mV | 1.11 mV | `droop` |
-| probe peak against the shaper (`probe_peak`) | within 1% | 0.015% | 0.026% | 0.009% | 0.015% | 0.026% | 0.009% | `probe` |
-| probe peak time against the shaper (`probe_time`) | within 25 ns | 9.3 ns | 7.4 ns | 9.1 ns | 9.3 ns | 7.4 ns | 9.1 ns | `probe` |
-| supply power in normal mode (`power`) | at most 2 mW at tt | 1.92 mW | 1.73 mW | 2.11 mW (not bound) | 1.92 mW | | | `power` |
-| lowest phase margin of six loops (`phase_margin`) | at least 60° | 70.7° | 71.8° | 69.8° | 70.6° | 71.7° | 69.6° | `stability` |
-| lowest gain margin of six loops (`gain_margin`) | at least 10 dB | 15.7 dB | 13.8 dB | 17.4 dB | 15.7 dB | 13.8 dB | 17.4 dB | `stability` |
-| shaper baseline (project row) | 0.9 to 1.1 V | 1.005 V | 1.073 V | 0.931 V | 1.005 V | 1.073 V | 0.931 V | `frames` |
-| VBL movement during a 5 pe frame (project row) | at most 1 mV | 0.070 mV | 0.055 mV | 0.081 mV | 0.070 mV | 0.056 mV | 0.081 mV | `frames` |
-| the same at SH (project row) | at most 1 mV | 0.60 mV | 0.47 mV | 0.70 mV | 0.60 mV | 0.48 mV | 0.70 mV | `frames` |
-| tail 4 us after 5 pe (project row) | at most 0.05% | 0.0055% | 0.0060% | 0.0018% | 0.0054% | 0.0060% | 0.0018% | `inl` |
+| input-referred noise with the auto-zero estimate (`noise`) | at most 0.01 pe | 0.0073 pe | 0.0070 pe | 0.0077 pe | 0.0073 pe | 0.0070 pe | 0.0077 pe | `noise` |
+| INL of the held peak, 0 to 5 pe (`inl`) | within 1% | 0.037% | 0.016% | 0.068% | 0.036% | 0.016% | 0.067% | `inl` |
+| droop of the held baseline at 85 C, 0 to 5 pe (`droop`) | at most 2 mV | 0.025 mV | 0.015 mV | not measured | 0.90 mV | 0.76 mV | 1.10 mV | `droop` |
+| probe peak against the shaper (`probe_peak`) | within 1% | 0.017% | 0.026% | 0.009% | 0.017% | 0.026% | 0.010% | `probe` |
+| probe peak time against the shaper (`probe_time`) | within 25 ns | 12.5 ns | 10.5 ns | 8.0 ns | 12.5 ns | 10.5 ns | 8.0 ns | `probe` |
+| supply power in normal mode (`power`) | at most 2 mW at tt | 1.57 mW | 1.41 mW | 1.73 mW (not bound) | 1.57 mW | | | `power` |
+| the same, with room for the sequencer (project row `power_analog`) | at most 1.70 mW at tt | 1.568 mW | | | 1.568 mW | | | `power` |
+| lowest phase margin of seven loops (`phase_margin`) | at least 60° | 71.0° | 72.0° | 70.0° | 70.8° | 71.9° | 69.9° | `stability` |
+| lowest gain margin of seven loops (`gain_margin`) | at least 10 dB | 17.9 dB | 18.5 dB | 17.3 dB | 17.9 dB | 18.5 dB | 17.3 dB | `stability` |
+| shaper baseline (project row) | 0.9 to 1.1 V | 1.004 V | 1.072 V | 0.929 V | 1.004 V | 1.072 V | 0.929 V | `frames` |
+| VBL movement during a 5 pe frame (project row) | at most 1 mV | 0.017 mV | 0.021 mV | 0.018 mV | 0.017 mV | 0.021 mV | 0.018 mV | `frames` |
+| the same at SH (project row) | at most 1 mV | 0.15 mV | 0.19 mV | 0.16 mV | 0.15 mV | 0.19 mV | 0.16 mV | `frames` |
+| tail 4 us after 5 pe (project row) | at most 0.05% | 0.0128% | 0.0124% | 0.0079% | 0.0128% | 0.0125% | 0.0079% | `inl` |
 | peak hold against the shaper peak after the tester procedure (project row) | within ±25 ns | -0.45 ns | -0.80 ns | -0.34 ns | -0.48 ns | -0.84 ns | -0.36 ns | `probe` |
 | wrong decisions after 20, 50 and 100 pe (project row) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | `overload`, sequencer in d_cosim |
-| wrong decisions after power-up, both supply orders (project row) | 0 | 0 | not measured | 0 | 0 | 0 | 0 | `power_up`, sequencer in d_cosim |
+| wrong decisions at the shortest SYNC period of 3.75 us after 5, 20 and 100 pe (project row `pileup`) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | `pileup`, sequencer in d_cosim |
+| shift of the frame after 100 pe at 3.75 us (reported) | none | +0.006 pe | -0.025 pe | +0.002 pe | +0.006 pe | -0.025 pe | +0.002 pe | `pileup` |
+| wrong decisions after power-up, both supply orders (project row) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | `power_up`, sequencer in d_cosim |
 | ten VCM filter time constants (project row) | at most 1.1 ms | 0.67 ms | 1.02 ms | 0.40 ms | 0.67 ms | 1.02 ms | 0.40 ms | `vcm_filter` |
-| model against transistors, held amplitude at 1 pe and 5 pe (`model_agreement`) | within 2% | | | | 0.47%, 0.53% | 0.10%, 0.18% | 0.41%, 0.18% | `model` |
+| model against transistors, held amplitude at 1 pe and 5 pe (`model_agreement`) | within 2% | | | | 0.12%, 0.10% | 0.12%, 0.24% | 0.03%, 0.14% | `model` |
 
-The schematic run of `power_up` at ss_cold with DVDD last stopped with "timestep too small" during the supply
-ramps, so that case has no schematic figure. The same case runs through on the extracted core. The model
-testbench runs only on the extracted core, and its figures are the magnitudes of the model's error against the
-transistors, each amplitude from its own frame's held baseline.
+The schematic run of `droop` at ff_hot stopped with "timestep too small" at 9.38 us, so that case has no
+schematic figure. The same case runs through on the extracted core. The model testbench runs only on the
+extracted core, and its figures are the magnitudes of the model's error against the transistors, each amplitude
+from its own frame's held baseline. A negative shift after 100 pe means that the next frame reads low, as if its
+threshold had risen.
 
 The rows of the logic run once, in Icarus and OpenROAD, with no analog corner:
 
@@ -90,48 +96,55 @@ The rows of the logic run once, in Icarus and OpenROAD, with no analog corner:
 |---|---|---|---|
 | failed checks of the self-checking testbench around the sequencer and the model (`logic_bench`) | 0 | 0 of 3,128 checks, 295 frames | `logic` |
 | sequencer outputs unknown after reset (`logic_reset`) | 0 | 0 | `logic` |
-| worst setup slack, slow and fast corner, 5% derate (`flow_setup_slack`) | at least 0 ns | 8.518 ns, 9.234 ns | `flow` |
-| worst hold slack, slow and fast corner, 5% derate (`flow_hold_slack`) | at least 0 ns | 0.390 ns, 0.135 ns | `flow` |
+| worst setup slack, slow and fast corner, 5% derate (`flow_setup_slack`) | at least 0 ns | 8.468 ns, 9.224 ns | `flow` |
+| worst hold slack, slow and fast corner, 5% derate (`flow_hold_slack`) | at least 0 ns | 0.345 ns, 0.117 ns | `flow` |
 | routing, antenna, DRC and electrical violations of the routed sequencer (`flow_violations`) | 0 | 0 | `flow` |
+| sequencer power at typical on ten 4 us frames (project row `sequencer_power`) | at most 0.10 mW | 0.082 mW | `flow` |
 
 The four planted faults are caught: a swapped threshold phase and a last-stage gain resistor drawn at twice its
 width, each by `function_typical`, a swapped pair of gates in the drawn core by LVS, and HIT registered at the
 strobe edge by `logic_bench`.
 
-The transistors draw 1.919 mW at typical, under the 2 mW limit of the row `power`. The sequencer runs in d_cosim
-and draws nothing there, and its share, estimated by the flow testbench from the routed netlist on ten 4 us
-frames, is 0.091 mW. With it the channel comes to about 2.010 mW, 10 uW over 2 mW, which stands in
-`signoff/pending` with the share of each noise source, which is not printed. Neither item is a row of the
-limits, so `signoff` does not judge them, and both configurations end `SIGNOFF PASS`. In `.ci/run` on clean
-clones with an empty HOME, the whole sign-off of both configurations took 1212 s (20.2 minutes) for commit
-e224a3c, 1463 s (24.4 minutes) for commit 74c0afd and 1541 s (25.7 minutes) for commit abf5ee8 on 8 cores,
-with the four planted faults caught in each; `.ci/run` prints this time on every run.
+The transistors draw 1.568 mW at typical, and the routed sequencer an estimated 0.082 mW on the flow's frame
+workload, so the channel comes to about 1.650 mW. The sequencer runs in d_cosim and draws nothing in the channel
+testbenches, so its share comes from the flow testbench. The stretch goal of the threshold, missed at ff_hot,
+stands in `signoff/pending` with the share of each noise source, which is not printed, and the charge threshold
+mode of the plan, which is not built yet. None of these is a gating row, and both configurations end `SIGNOFF
+PASS`. The sign-off run of both configurations in the working tree took 1256 s and 313 s
+(26.2 minutes) on 8 cores, with other simulations running beside it part of the time, and `.ci/run` prints
+this time on every run.
 
-The same short testbenches were run at the corner crossings (slow and cold at 3.6 V, fast and hot at 3.0 V,
-and ss, ff and tt transistors against the other passive corner) with `make crossings`. Their figures, all met,
-are in the design notes.
+The same short testbenches were run again at the corner crossings (slow and cold at 3.6 V, fast and hot at 3.0
+V, and ss, ff and tt transistors against the other passive corner) with `make crossings` after the power cut and
+the new VBL buffer. Their figures, all met, are in the design notes.
 
 ## Sequencer layout
 
 The sequencer is placed and routed by the stock OpenROAD flow (ORFS) for ihp-sg13g2. `flow/run_flow.py` runs the
 flow and its KLayout DRC target, then times the routed design in OpenROAD at the slow and at the fast Liberty,
 one corner at a time, with the parasitics that the flow extracted and the SDC `flow/sequencer.sdc`, 5% derate
-included. It prints the figures of the rows `flow_setup_slack`, `flow_hold_slack` and `flow_violations`, and
+included. It prints the figures of the rows `flow_setup_slack`, `flow_hold_slack`, `flow_violations` and
+`sequencer_power`, and
 stops with an error when a report or a line it reads is missing or can't be parsed. You run it with `make flow`
 (run folder `build/flow`) or with `signoff sim signoff/knitag.toml flow --corner tt`, where it is the bench
-`flow`. It takes about 95 s on 2 cores, and repeated runs gave the same figures.
+`flow`. It took 116 s on 2 cores in the sign-off run, and a separate `make flow` run gave the same figures.
 
 | figure | slow (1.08 V, 125 C) | fast (1.32 V, -40 C) |
 |---|---|---|
-| worst setup or recovery slack | 8.518 ns | 9.234 ns |
-| worst hold or removal slack | 0.390 ns | 0.135 ns |
+| worst setup or recovery slack | 8.468 ns | 9.224 ns |
+| worst hold or removal slack | 0.345 ns | 0.117 ns |
 
 | figure | value |
 |---|---|
 | violations: detailed routing, antenna nets, KLayout DRC, final slew, capacitance and fanout | 0 |
-| standard-cell area, fill left out | 3901 um2 |
-| total power at typical with OpenSTA's default activity (0.1 transitions a clock period on each input) | 166 uW |
-| total power at typical on ten 4 us frames at DELAY 32, from a gate-level run of the routed netlist in Icarus | 90.5 uW |
+| standard-cell area, fill left out | 4487 um2 |
+| total power at typical with OpenSTA's default activity (0.1 transitions a clock period on each input) | 170 uW |
+| total power at typical on ten 4 us frames at DELAY 32, from a gate-level run of the routed netlist in Icarus | 81.9 uW |
+
+The DELAY register and the five phase registers take their clock through two of the kit's latch clock gates
+(`sg13g2_lgcp_1`, placed by the platform's map of `OPENROAD_CLKGATE`), which pass an edge only at cycle 0, on
+the few cycles at which a phase moves and in test mode. The gates took the frame power from 95.9 uW to
+81.9 uW after the re-arm moved from cycle 120 to 150.
 
 The clock is CLK at 25 ns. Port delays count from the mean clock arrival at the registers (`at_mean_arrival` of
 the sign-off tool), so they follow the built tree.
