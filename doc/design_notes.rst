@@ -1498,3 +1498,10 @@ patch now carries the new RF line, still makes the frames testbench miss one fra
 repository). The model extraction now gives a CSA rise time of
 62 ns at tt and 54 ns at ss_cold, against 30 and 26 ns before, and the parameter files under ``model/params`` are
 those of these runs.
+
+**Power cut and VBL buffer together.** The power cut and the flipped-follower VBL buffer were designed side by
+side and merged afterwards. The sign-off run of the merged channel (``signoff run signoff/knitag.toml``, extracted
+core, 2026-12-24) reads 1.568 mW at tt in ``power`` (AVDD 474.8 uA), because the new buffer draws 5 uA less,
+and every row of the table above stays met at every corner. The parameter files under ``model/params`` were
+replaced by those of that run's ``model`` testbench, which is what ``make model-params`` keeps, and the model
+records and plots of the datasheet were run again on them.
