@@ -9,7 +9,7 @@ vclk clk_source 0 pulse(0 {dvdd} 0 1n 1n 11.5n 25n)
 rclk clk_source CLK 50
 vrst rst_source 0 pwl(0 0 200n 0 201n {dvdd})
 rrst rst_source RST_N 50
-vsync sync_source 0 pulse(0 {dvdd} {sync_first} 1n 1n {sync_high} 4u)
+vsync sync_source 0 pulse(0 {dvdd} {sync_first} 1n 1n {sync_high} {sync_period})
 rsync sync_source SYNC 50
 vtest test_source 0 dc {test_level}
 rtest test_source TEST 50

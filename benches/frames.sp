@@ -3,7 +3,7 @@ Knitag frames: eight decisions at a 0.3 pe threshold
 .include benches/channel.spice
 
 * frame timing and tester procedure constants
-.param sync_first=507n sync_high=100n test_level={dvdd}
+.param sync_first=507n sync_high=100n sync_period=4u test_level={dvdd}
 .param probe_delay=10n sync_latency=3 tester_from=0.9u tester_to=2.3u
 .csparam sync_first={sync_first} probe_delay={probe_delay} sync_latency={sync_latency}
 .csparam tester_from={tester_from} tester_to={tester_to} logic_supply={dvdd}
@@ -30,7 +30,7 @@ iin8 IN 0 pulse(0 {q8 * amp} {t8} 1n 1n 4n 1)
 .param last_stage_gain=9.9
 .csparam last_stage_gain={last_stage_gain}
 .csparam q1={q1} q2={q2} q3={q3} q4={q4} q5={q5} q6={q6} q7={q7} q8={q8}
-.csparam threshold_pe={threshold_pe} pulse_lead={lead} sync_period=4u
+.csparam threshold_pe={threshold_pe} pulse_lead={lead} sync_period={sync_period}
 
 .control
 save v(HIT) v(PROBE) v(xdut.sh) v(xdut.vbl) v(xdut.hold_pk) v(xdut.xcore.az_top) v(xdut.az_track)

@@ -3,7 +3,7 @@ Knitag model agreement: transistor frames at 1 and 5 pe
 .include benches/channel.spice
 
 * frame timing and tester procedure constants
-.param sync_first=507n sync_high=100n test_level={dvdd}
+.param sync_first=507n sync_high=100n sync_period=4u test_level={dvdd}
 .param probe_delay=10n sync_latency=3 tester_from=0.9u tester_to=2.3u
 .csparam sync_first={sync_first} probe_delay={probe_delay} sync_latency={sync_latency}
 .csparam tester_from={tester_from} tester_to={tester_to} logic_supply={dvdd}

@@ -3,7 +3,7 @@ Knitag overload: 20, 50 and 100 pe frames, each followed by small frames
 .include benches/channel.spice
 
 * frame timing and tester procedure constants
-.param sync_first=507n sync_high=100n test_level={dvdd}
+.param sync_first=507n sync_high=100n sync_period=4u test_level={dvdd}
 .param probe_delay=10n sync_latency=3 tester_from=0.9u tester_to=2.3u
 .csparam sync_first={sync_first} probe_delay={probe_delay} sync_latency={sync_latency}
 .csparam tester_from={tester_from} tester_to={tester_to} logic_supply={dvdd}
@@ -33,7 +33,7 @@ iin9 IN 0 pulse(0 {q9 * amp} {t9} 1n 1n 4n 1)
 iin10 IN 0 pulse(0 {q10 * amp} {t10} 1n 1n 4n 1)
 iin11 IN 0 pulse(0 {q11 * amp} {t11} 1n 1n 4n 1)
 .csparam q1={q1} q2={q2} q3={q3} q4={q4} q5={q5} q6={q6} q7={q7} q8={q8} q9={q9} q10={q10} q11={q11}
-.csparam threshold_pe={threshold_pe} pulse_lead={lead} sync_period=4u
+.csparam threshold_pe={threshold_pe} pulse_lead={lead} sync_period={sync_period}
 
 .control
 save v(HIT) v(PROBE) v(xdut.sh) v(xdut.csa_out) v(xdut.hold_pk) v(xdut.xcore.az_top) v(xdut.az_track)

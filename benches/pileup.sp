@@ -1,8 +1,6 @@
 Knitag pile-up: frames at the shortest SYNC period after 5, 20 and 100 pe
 
-.include cells/shaper.spice
-.include cells/knitag.spice
-.include benches/sequencer_cosim.spice
+.include benches/channel.spice
 
 * frame timing and tester procedure constants
 * The SYNC period is the re-arm cycle of the sequencer, 150 cycles of 25 ns.
@@ -10,20 +8,6 @@ Knitag pile-up: frames at the shortest SYNC period after 5, 20 and 100 pe
 .param probe_delay=10n sync_latency=3 tester_from=0.9u tester_to=2.3u
 .csparam sync_first={sync_first} probe_delay={probe_delay} sync_latency={sync_latency} sync_period={sync_period}
 .csparam tester_from={tester_from} tester_to={tester_to} logic_supply={dvdd}
-
-* clock, reset and SYNC with real edges
-vclk clk_source 0 pulse(0 {dvdd} 0 1n 1n 11.5n 25n)
-rclk clk_source CLK 50
-vrst rst_source 0 pwl(0 0 200n 0 201n {dvdd})
-rrst rst_source RST_N 50
-vsync sync_source 0 pulse(0 {dvdd} {sync_first} 1n 1n {sync_high} {sync_period})
-rsync sync_source SYNC 50
-vtest test_source 0 dc {test_level}
-rtest test_source TEST 50
-
-.include benches/delay_pins.spice
-.include benches/supplies.spice
-.include benches/channel_pins.spice
 
 * threshold at 0.3 pe, with the VTH scale fixed at typical
 .param threshold_pe=0.3 vth={k_th * threshold_pe}

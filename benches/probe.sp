@@ -5,7 +5,7 @@ Knitag test mode: probe pin against the shaper at 2 pe
 * frame timing and tester procedure constants
 * The probe buffer is off until reset ends, so the test frame waits 2 us for PROBE to settle
 * on its baseline.
-.param sync_first=2507n sync_high=100n test_level={dvdd}
+.param sync_first=2507n sync_high=100n sync_period=4u test_level={dvdd}
 .param probe_delay=10n sync_latency=3 tester_from={sync_first + 0.4u} tester_to={sync_first + 1.8u}
 .csparam sync_first={sync_first} probe_delay={probe_delay} sync_latency={sync_latency}
 .csparam tester_from={tester_from} tester_to={tester_to} logic_supply={dvdd}
