@@ -311,17 +311,17 @@ Power
      - 0.001 mW
      - the same run
    * - DVDD, 1.2 V, sequencer
-     - 68 uA
-     - 0.082 mW (estimate)
+     - 67 uA
+     - 0.081 mW (estimate)
      - flow testbench: the routed sequencer in Icarus for ten 4 us frames, activity read into OpenROAD at the
-       typical Liberty corner, sign-off run
+       typical Liberty corner, ``make flow``
    * - all
      -
-     - 1.650 mW (estimate)
+     - 1.648 mW (estimate)
      -
 
-The transistors of the channel draw 1.568 mW at typical, and the sequencer adds an estimated 0.082 mW, so the
-channel comes to about 1.650 mW, under the 2 mW of the specification. The sequencer runs in d_cosim in every
+The transistors of the channel draw 1.568 mW at typical, and the sequencer adds an estimated 0.081 mW, so the
+channel comes to about 1.648 mW, under the 2 mW of the specification. The sequencer runs in d_cosim in every
 channel testbench and draws nothing there, so its share is an estimate from the flow. The analog blocks draw
 the following at tt, from an operating point of the analog chain with a supply source for each block (scratch
 runs on the schematic, not part of the testbenches):
@@ -360,7 +360,7 @@ Area
      - 14,743 um2 (85.5 um by 172.4 um)
      - layout check of the sign-off run of ``tag_core``
    * - sequencer
-     - 4,487 um2 of standard cells, fill left out
+     - 4,474 um2 of standard cells, fill left out
      - flow testbench (``make flow``)
 
 The other analog blocks are not drawn, and their area is not given.
@@ -483,11 +483,11 @@ stock OpenROAD flow for ihp-sg13g2, meets timing with a 5% derate:
      - Slow corner (1.08 V, 125 C)
      - Fast corner (1.32 V, -40 C)
    * - worst setup or recovery slack
-     - 8.468 ns
-     - 9.224 ns
+     - 8.435 ns
+     - 9.202 ns
    * - worst hold or removal slack
-     - 0.345 ns
-     - 0.117 ns
+     - 0.380 ns
+     - 0.131 ns
 
 Detailed routing, the antenna check, the flow's KLayout DRC and the slew, capacitance and fanout checks leave
 no violation (flow testbench, ``make flow``). The KLayout deck's global density rules are left to the chip's

@@ -27,6 +27,7 @@ module sequencer (
   logic [7:0] cycle, next_cycle;
   logic [5:0] peak_cycle;
   logic       sync_rise, armed, frame_start;
+  logic       at_threshold, at_peak, at_strobe, at_hit, at_release, at_track;
   logic       phase_edge, phase_clock_on, phase_clk, delay_clk;
 
   // Release reset synchronously
@@ -90,9 +91,13 @@ module sequencer (
   end
 
   // Mark the cycles at which a phase may move
-  assign phase_edge = (next_cycle == 8'd1) | (next_cycle == {2'b0, peak_cycle}) | (next_cycle == peak_cycle + 8'd2)
-                    | (next_cycle == peak_cycle + 8'd4) | (next_cycle == peak_cycle + 8'd5)
-                    | (next_cycle == peak_cycle + 8'd6);
+  assign at_threshold = next_cycle == 8'd1;
+  assign at_peak      = next_cycle == {2'b0, peak_cycle};
+  assign at_strobe    = next_cycle == peak_cycle + 8'd2;
+  assign at_hit       = next_cycle == peak_cycle + 8'd4;
+  assign at_release   = next_cycle == peak_cycle + 8'd5;
+  assign at_track     = next_cycle == peak_cycle + 8'd6;
+  assign phase_edge   = at_threshold | at_peak | at_strobe | at_hit | at_release | at_track;
   assign phase_clock_on = test_mode | frame_start | (running & phase_edge);
 
   // Gate the clock of the DELAY and phase registers, which move on a few cycles of a frame.
@@ -129,15 +134,15 @@ module sequencer (
     end else if (frame_start) begin
       az_track <= 1'b0;
     end else if (running) begin
-      if (next_cycle == 8'd1) th_sel <= 1'b1;
-      if (next_cycle == {2'b0, peak_cycle}) pk_track <= 1'b0;
-      if (next_cycle == peak_cycle + 8'd2) cmp_strobe <= 1'b1;
-      if (next_cycle == peak_cycle + 8'd4) hit <= dec;
-      if (next_cycle == peak_cycle + 8'd5) begin
+      if (at_threshold) th_sel <= 1'b1;
+      if (at_peak) pk_track <= 1'b0;
+      if (at_strobe) cmp_strobe <= 1'b1;
+      if (at_hit) hit <= dec;
+      if (at_release) begin
         cmp_strobe <= 1'b0;
         th_sel     <= 1'b0;
       end
-      if (next_cycle == peak_cycle + 8'd6) begin
+      if (at_track) begin
         az_track <= 1'b1;
         pk_track <= 1'b1;
       end

@@ -96,17 +96,17 @@ The rows of the logic run once, in Icarus and OpenROAD, with no analog corner:
 |---|---|---|---|
 | failed checks of the self-checking testbench around the sequencer and the model (`logic_bench`) | 0 | 0 of 3,128 checks, 295 frames | `logic` |
 | sequencer outputs unknown after reset (`logic_reset`) | 0 | 0 | `logic` |
-| worst setup slack, slow and fast corner, 5% derate (`flow_setup_slack`) | at least 0 ns | 8.468 ns, 9.224 ns | `flow` |
-| worst hold slack, slow and fast corner, 5% derate (`flow_hold_slack`) | at least 0 ns | 0.345 ns, 0.117 ns | `flow` |
+| worst setup slack, slow and fast corner, 5% derate (`flow_setup_slack`) | at least 0 ns | 8.435 ns, 9.202 ns | `flow` |
+| worst hold slack, slow and fast corner, 5% derate (`flow_hold_slack`) | at least 0 ns | 0.380 ns, 0.131 ns | `flow` |
 | routing, antenna, DRC and electrical violations of the routed sequencer (`flow_violations`) | 0 | 0 | `flow` |
-| sequencer power at typical on ten 4 us frames (project row `sequencer_power`) | at most 0.10 mW | 0.082 mW | `flow` |
+| sequencer power at typical on ten 4 us frames (project row `sequencer_power`) | at most 0.10 mW | 0.081 mW | `flow` |
 
 The four planted faults are caught: a swapped threshold phase and a last-stage gain resistor drawn at twice its
 width, each by `function_typical`, a swapped pair of gates in the drawn core by LVS, and HIT registered at the
 strobe edge by `logic_bench`.
 
-The transistors draw 1.568 mW at typical, and the routed sequencer an estimated 0.082 mW on the flow's frame
-workload, so the channel comes to about 1.650 mW. The sequencer runs in d_cosim and draws nothing in the channel
+The transistors draw 1.568 mW at typical, and the routed sequencer an estimated 0.081 mW on the flow's frame
+workload, so the channel comes to about 1.648 mW. The sequencer runs in d_cosim and draws nothing in the channel
 testbenches, so its share comes from the flow testbench. The stretch goal of the threshold, missed at ff_hot,
 stands in `signoff/pending` with the share of each noise source, which is not printed, and the charge threshold
 mode of the plan, which is not built yet. None of these is a gating row, and both configurations end `SIGNOFF
@@ -127,24 +127,24 @@ included. It prints the figures of the rows `flow_setup_slack`, `flow_hold_slack
 `sequencer_power`, and
 stops with an error when a report or a line it reads is missing or can't be parsed. You run it with `make flow`
 (run folder `build/flow`) or with `signoff sim signoff/knitag.toml flow --corner tt`, where it is the bench
-`flow`. It took 116 s on 2 cores in the sign-off run, and a separate `make flow` run gave the same figures.
+`flow`. The figures below are from a `make flow` run on 2 cores after the last change to the sequencer.
 
 | figure | slow (1.08 V, 125 C) | fast (1.32 V, -40 C) |
 |---|---|---|
-| worst setup or recovery slack | 8.468 ns | 9.224 ns |
-| worst hold or removal slack | 0.345 ns | 0.117 ns |
+| worst setup or recovery slack | 8.435 ns | 9.202 ns |
+| worst hold or removal slack | 0.380 ns | 0.131 ns |
 
 | figure | value |
 |---|---|
 | violations: detailed routing, antenna nets, KLayout DRC, final slew, capacitance and fanout | 0 |
-| standard-cell area, fill left out | 4487 um2 |
-| total power at typical with OpenSTA's default activity (0.1 transitions a clock period on each input) | 170 uW |
-| total power at typical on ten 4 us frames at DELAY 32, from a gate-level run of the routed netlist in Icarus | 81.9 uW |
+| standard-cell area, fill left out | 4474 um2 |
+| total power at typical with OpenSTA's default activity (0.1 transitions a clock period on each input) | 164 uW |
+| total power at typical on ten 4 us frames at DELAY 32, from a gate-level run of the routed netlist in Icarus | 80.7 uW |
 
 The DELAY register and the five phase registers take their clock through two of the kit's latch clock gates
 (`sg13g2_lgcp_1`, placed by the platform's map of `OPENROAD_CLKGATE`), which pass an edge only at cycle 0, on
-the few cycles at which a phase moves and in test mode. The gates took the frame power from 95.9 uW to
-81.9 uW after the re-arm moved from cycle 120 to 150.
+the few cycles at which a phase moves and in test mode. In the `make flow` run that added them, the gates took the frame
+power from 95.9 uW to 81.9 uW after the re-arm moved from cycle 120 to 150.
 
 The clock is CLK at 25 ns. Port delays count from the mean clock arrival at the registers (`at_mean_arrival` of
 the sign-off tool), so they follow the built tree.
