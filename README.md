@@ -110,8 +110,8 @@ workload, so the channel comes to about 1.648 mW. The sequencer runs in d_cosim 
 testbenches, so its share comes from the flow testbench. The stretch goal of the threshold, missed at ff_hot,
 stands in `signoff/pending` with the share of each noise source, which is not printed, and the charge threshold
 mode of the plan, which is not built yet. None of these is a gating row, and both configurations end `SIGNOFF
-PASS`. In `.ci/run` on a clean clone of commit 60c3213 with an empty HOME, the whole sign-off of both
-configurations took 1387 s (23.1 minutes) on 8 cores, with the four planted faults caught, and `.ci/run`
+PASS`. In `.ci/run` on a clean clone of commit beddf23 with an empty HOME, the whole sign-off of both
+configurations took 1361 s (22.7 minutes) on 8 cores, with the four planted faults caught, and `.ci/run`
 prints this time on every run.
 
 The same short testbenches were run again at the corner crossings (slow and cold at 3.6 V, fast and hot at 3.0
