@@ -15,6 +15,7 @@ vtest test_source 0 dc {test_level}
 rtest test_source TEST 50
 
 .include benches/delay_pins.spice
+.include benches/qcode_pins.spice
 
 .include benches/supplies.spice
 .include benches/channel_pins.spice

@@ -16,5 +16,6 @@ rdelay3 DELAY3 0 1meg
 rdelay4 DELAY4 0 1meg
 rdelay5 DELAY5 0 1meg
 
+.include benches/qcode_pins.spice
 .include benches/supplies.spice
 .include benches/channel_pins.spice

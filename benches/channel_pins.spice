@@ -14,5 +14,5 @@ cprobe PROBE 0 10p
 rprobe PROBE 0 1meg
 chit HIT 0 5p
 
-xdut IN VTH IREF PROBE CLK RST_N SYNC TEST DELAY0 DELAY1 DELAY2 DELAY3 DELAY4 DELAY5 HIT
-+ AVDD 0 DVDD 0 knitag
+xdut IN VTH IREF PROBE CLK RST_N SYNC TEST DELAY0 DELAY1 DELAY2 DELAY3 DELAY4 DELAY5
++ QMODE QCODE0 QCODE1 QCODE2 QCODE3 QCODE4 QCODE5 HIT AVDD 0 DVDD 0 knitag

@@ -44,6 +44,7 @@ vsync sync_source 0 pulse(0 {dvdd} {sync_first} 1n 1n {sync_high} 4u)
 rsync sync_source SYNC 50
 
 .include benches/delay_pins.spice
+.include benches/qcode_pins.spice
 .include benches/channel_pins.spice
 
 * frame timing and tester procedure constants

@@ -103,6 +103,62 @@ resume
         self.assertEqual(self.code(1.74e-6), 63)
 
 
+class PhasedTesterProcedure(unittest.TestCase):
+    """Peak cycle of the phase sources: the timed code, no earlier than cycle 4, or cycle 19 in QTH mode"""
+
+    def peak(self, peak_after_sync, qmode):
+        deck = f"""tester procedure of the phase sources on a known probe peak
+.param sync_first=507n probe_delay=10n sync_latency=3 tester_from=0.9u tester_to=2.3u dvdd=1.2
+.param peak_cycle=36 test_mode=1 qmode={qmode}
+.csparam sync_first={{sync_first}} probe_delay={{probe_delay}} sync_latency={{sync_latency}}
+.csparam tester_from={{tester_from}} tester_to={{tester_to}} qmode={{qmode}}
+{gaussian("probe", "PROBE", 507e-9 + peak_after_sync, 1.0, 0.4)}
+vcycle cycle 0 dc {{peak_cycle}}
+rcycle cycle 0 1k
+vtest test 0 dc {{test_mode}}
+rtest test 0 1k
+.control
+tran 1n 3u
+{snippet("normal_frames")}
+reset
+op
+print v(cycle) v(test)
+.endc
+.end
+"""
+        values, output = run(deck)
+        self.assertIn("v(cycle)", output, output)
+        cycle = float(re.search(r"v\(cycle\) = (\S+)", output)[1])
+        test = float(re.search(r"v\(test\) = (\S+)", output)[1])
+        self.assertEqual(test, 0.0, "TEST not released")
+        return cycle
+
+    def test_timed_code_in_vth_mode(self):
+        print("phased tester procedure: VTH mode keeps the timed code", flush=True)
+        self.assertEqual(self.peak(1.05e-6, 0), 39)
+
+    def test_early_peak_in_qth_mode(self):
+        print("phased tester procedure: QTH mode holds no earlier than cycle 19", flush=True)
+        self.assertEqual(self.peak(0.5e-6, 1), 19)
+        self.assertEqual(self.peak(1.05e-6, 1), 39)
+
+    def test_missing_mode_fails(self):
+        print("phased tester procedure: a deck without qmode fails", flush=True)
+        deck_values, output = run(f"""no mode
+.param sync_first=507n probe_delay=10n sync_latency=3 tester_from=0.9u tester_to=2.3u peak_cycle=36 test_mode=1
+.csparam sync_first={{sync_first}} probe_delay={{probe_delay}} sync_latency={{sync_latency}}
+.csparam tester_from={{tester_from}} tester_to={{tester_to}}
+{gaussian("probe", "PROBE", 507e-9 + 1.05e-6, 1.0, 0.4)}
+.control
+tran 1n 3u
+{snippet("normal_frames")}
+print peak
+.endc
+.end
+""")
+        self.assertRegex(output, ERROR, "a missing mode gave no error")
+
+
 class HeldValues(unittest.TestCase):
     """Baseline 20 ns after the AZ hold, peak at the strobe rise"""
 

@@ -1,0 +1,85 @@
+Knitag charge threshold: trip charge in QTH mode by bisection
+
+.include benches/channel_phased.spice
+
+* Same tolerances as the VTH threshold testbench, for the same reasons
+.options reltol=1e-3 trtol=1
+
+* frame timing and tester procedure constants
+.param sync_first=507n probe_delay=10n sync_latency=3 tester_from=0.9u tester_to=2.3u
+.csparam sync_first={sync_first} probe_delay={probe_delay} sync_latency={sync_latency}
+.csparam tester_from={tester_from} tester_to={tester_to} logic_supply={dvdd}
+
+* QTH mode at the code of the row; VTH is left at its 0.3 pe level and never reaches the plate
+.param qmode=1 qcode={code} vth={k_th * 0.3}
+.param threshold_pe={0.02 * code}
+.csparam threshold_pe={threshold_pe}
+
+* Every measured frame follows a 5 pe frame by 4 us, as in the VTH threshold testbench
+.param test_mode=1 peak_cycle=36 phase_first={sync_first + 4u} frame_period=8u
+.csparam peak_cycle={peak_cycle} phase_first={phase_first}
+
+* anode: 2 pe in the TEST transient, then 5 pe frames and the measured frames between them
+.param pe=0.144p amp={pe / 5n} test_charge=2 big_charge=0
+.param t_first={sync_first + 20n} t_measured={t_first + 4u}
+.csparam amp={amp} t_measured={t_measured}
+ifirst IN 0 pulse(0 {(test_charge + big_charge) * amp} {t_first} 1n 1n 4n 8u)
+imeasured IN 0 pulse(0 {threshold_pe * amp} {t_measured} 1n 1n 4n 8u)
+
+.control
+save v(PROBE) v(xdut.dec) v(xdut.hold_pk) v(xdut.xcore.az_top) v(xdut.az_bot) v(xdut.az_track)
++ v(xdut.cmp_strobe)
+
+* tester procedure, then normal frames at the code it found
+tran 20n $&tester_to
+.include benches/measure/normal_frames.control
+alterparam test_charge = 0
+alterparam big_charge = 5
+reset
+let run_end = phase_first + 8u * 7 + 68.5n + (peak + 4) * 25n + 20n
+stop when time > 0.1u
+tran 20n $&run_end
+
+* bisect over 0.2 pe either side of the programmed charge, one measured frame a step
+let low = threshold_pe - 0.2
+if low < 0
+  let low = 0
+end
+let high = threshold_pe + 0.2
+let step = 0
+while step < 8
+  let charge = (low + high) / 2
+  let level = charge * amp
+  let start = t_measured + 8u * step
+  alter @imeasured[pulse] = [ 0 $&level $&start 1n 1n 4n 8u ]
+  let decided_at = phase_first + 8u * step + 68.5n + (peak + 4) * 25n
+  delete all
+  stop when time > $&decided_at
+  resume
+  meas tran decision find v(xdut.dec) at=$&decided_at
+  if decision > logic_supply / 2
+    let high = charge
+  else
+    let low = charge
+  end
+  echo "step $&step charge $&charge pe: decision $&decision"
+  let step = step + 1
+end
+delete all
+resume
+let trip_pe = (low + high) / 2
+let error_pe = trip_pe - threshold_pe
+
+* step on both plates and gain of the last measured frame
+let half = logic_supply / 2
+let frame_start = phase_first + 8u * 7
+.include benches/measure/held.control
+meas tran bottom_base find v(xdut.az_bot) at=$&baseline_time
+meas tran bottom_step_end find v(xdut.az_bot) at=$&strobe_start
+meas tran top_step_end find v(xdut.xcore.az_top) at=$&strobe_start
+let bottom_step_mv = 1000 * (bottom_step_end - bottom_base)
+let top_step_mv = 1000 * (top_step_end - held_base)
+let gain_per_pe = held_amplitude / charge
+print trip_pe error_pe bottom_step_mv top_step_mv gain_per_pe
+.endc
+.end
