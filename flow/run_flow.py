@@ -22,7 +22,8 @@ LIBERTY = {
 }
 POWER_CORNER = "typ"
 TYPICAL_LIBERTY = "sg13g2_stdcell_typ_1p20V_25C.lib"
-WORKLOAD = "ten 4 us frames at DELAY 32 from a gate-level run of the routed netlist, HIT in every other frame"
+WORKLOAD = ("ten 4 us frames in QTH mode at DELAY 32 and QCODE 63 from a gate-level run of the routed netlist, "
+            "HIT in every other frame")
 ACTIVITY = "OpenSTA's default activity (every input 0.1 transitions a clock period at a duty of 0.5, propagated)"
 FLOW_MINUTES = 12
 DRC_MINUTES = 3

@@ -23,8 +23,10 @@ set_timing_derate -late 1.05
 set outside [at_mean_arrival clk]
 
 # Static inputs
-set_input_delay {*}$outside -max 10.0 [get_ports {delay[*]}]
-set_input_delay {*}$outside -min 0.0 [get_ports {delay[*]}]
+# QMODE is registered at cycle 0 with DELAY and QCODE, and also enters a two-register synchroniser that the
+# sequencer follows while idle. Both paths are timed from the same input delay.
+set_input_delay {*}$outside -max 10.0 [get_ports {delay[*] qmode qcode[*]}]
+set_input_delay {*}$outside -min 0.0 [get_ports {delay[*] qmode qcode[*]}]
 
 # Comparator decision
 set_input_delay {*}$outside -max 40.0 [get_ports dec]
