@@ -5,12 +5,13 @@
 // Power-up of a bare sequencer
 module power_up_test;
 
-  localparam integer OUTPUTS = 6;
+  localparam integer OUTPUTS = 15;
 
   // Start with every input undriven, as the supplies come up
-  logic clk = 1'bx, rst_n = 1'bx, sync = 1'bz, test = 1'bz, dec = 1'bx;
-  logic [5:0] delay = 6'bz;
-  logic az_track, pk_track, th_sel, cmp_strobe, probe_en, hit;
+  logic clk = 1'bx, rst_n = 1'bx, sync = 1'bz, test = 1'bz, dec = 1'bx, qmode = 1'bz;
+  logic [5:0] delay = 6'bz, qcode = 6'bz;
+  logic az_track, pk_track, th_sel, cmp_strobe, probe_en, hit, bot_ground, q_on, q_reset;
+  logic [5:0] q_bit;
 
   integer unknown_outputs = 0, failures = 0;
   bit done = 1'b0, clock_on = 1'b0;
@@ -25,19 +26,20 @@ module power_up_test;
     #12.5;
   end
 
-  // Compare every output with its reset value
-  task automatic look(input string when);
+  // Compare every output with its reset value, or with QTH mode once QMODE has been followed
+  task automatic look(input string when, input bit charge_mode = 1'b0);
     logic [OUTPUTS-1:0] outputs, reset_values;
     string names[OUTPUTS];
-    names = '{"hit", "probe_en", "cmp_strobe", "th_sel", "pk_track", "az_track"};
-    outputs = {az_track, pk_track, th_sel, cmp_strobe, probe_en, hit};
-    reset_values = 6'b110000;
+    names = '{"q_bit[0]", "q_bit[1]", "q_bit[2]", "q_bit[3]", "q_bit[4]", "q_bit[5]", "q_reset", "q_on", "bot_ground",
+              "hit", "probe_en", "cmp_strobe", "th_sel", "pk_track", "az_track"};
+    outputs = {az_track, pk_track, th_sel, cmp_strobe, probe_en, hit, bot_ground, q_on, q_reset, q_bit};
+    reset_values = {6'b110000, ~charge_mode, charge_mode, 1'b1, 6'd0};
     for (int bit_index = 0; bit_index < OUTPUTS; bit_index++) begin
       if (outputs[bit_index] === 1'bx || outputs[bit_index] === 1'bz) begin
         $display("reset test: %s is %b %s", names[bit_index], outputs[bit_index], when);
         ever_unknown[bit_index] = 1'b1;
       end else if (outputs[bit_index] !== reset_values[bit_index]) begin
-        $display("FAIL reset test: %s is %b %s, its reset value is %b", names[bit_index], outputs[bit_index], when,
+        $display("FAIL reset test: %s is %b %s, %b expected", names[bit_index], outputs[bit_index], when,
                  reset_values[bit_index]);
         failures++;
       end
@@ -45,7 +47,7 @@ module power_up_test;
   endtask
 
   initial begin
-    $display("reset test: power-up with CLK stopped and SYNC, TEST, DELAY floating");
+    $display("reset test: power-up with CLK stopped and SYNC, TEST, DELAY, QMODE and QCODE floating");
 
     // Pull RST_N low as the supplies come up
     #1 rst_n = 1'b0;
@@ -55,15 +57,18 @@ module power_up_test;
     clock_on = 1'b1;
     #300 look("in reset with CLK running");
 
-    // Drive the tester's inputs, leave DEC unknown and release reset between edges
+    // Drive the tester's inputs in QTH mode, leave DEC unknown and release reset between edges
     sync = 1'b0;
     test = 1'b0;
     delay = 6'd32;
+    qmode = 1'b1;
+    qcode = 6'd15;
     #111.3 rst_n = 1'b1;
     #0.5 look("just after RST_N rises");
     for (int cycles = 1; cycles <= 40; cycles++) begin
       @(posedge clk);
-      #1 if (cycles <= 4 || cycles % 10 == 0) look($sformatf("at cycle %0d after RST_N rises", cycles));
+      // QMODE reaches q_on three cycles after the internal reset is released, two cycles after RST_N
+      #1 if (cycles <= 5 || cycles % 10 == 0) look($sformatf("at cycle %0d after RST_N rises", cycles), cycles >= 5);
     end
 
     unknown_outputs = $countones(ever_unknown);
@@ -84,6 +89,9 @@ module logic_tb;
   localparam real PROBE_DELAY = 10.0;
   localparam integer SYNC_LATENCY = 3;
   localparam integer MIN_DELAY = 4;
+  localparam integer MIN_CHARGE_DELAY = 19;
+  localparam real CODE_PE = 0.02;
+  localparam integer BITS_ON = 2, BITS_OFF = 18;
   localparam integer REARM_CYCLE = 150;
   localparam real SPACING = REARM_CYCLE * PERIOD + 100.0;
   localparam integer RANDOM_FRAMES = 240;
@@ -100,21 +108,30 @@ module logic_tb;
   // At cycle 4 the shaper has barely left its baseline (0.5 to 1.1 mV/pe held against 58 mV), so up to
   // 5 pe never trips.
   localparam real EARLY_MAX_PE = 5.0;
+  // In QTH mode the model trips within 0.01 pe of the programmed charge at the tester's DELAY (0.091, 0.291 and
+  // 0.990 pe at codes 5, 15 and 50). The band is 0.03 pe plus 10% of the programmed charge.
+  localparam real CHARGE_GUARD_PE = 0.03;
+  localparam real CHARGE_GUARD_FRACTION = 0.1;
+  // DELAY codes up to 19 hold the peak at cycle 19, on the pulse's rise, where code 15 trips near 0.62 pe.
+  // Charges stay out of 0.4 to 1.0 pe there.
+  localparam real RISE_LOW_PE = 0.4;
+  localparam real RISE_HIGH_PE = 1.0;
 
-  logic clk = 1'b0, rst_n = 1'bx, sync = 1'b0, test = 1'b0;
-  logic [5:0] delay = 6'd0;
-  logic dec, az_track, pk_track, th_sel, cmp_strobe, probe_en, hit;
+  logic clk = 1'b0, rst_n = 1'bx, sync = 1'b0, test = 1'b0, qmode = 1'b0;
+  logic [5:0] delay = 6'd0, qcode = 6'd15;
+  logic dec, az_track, pk_track, th_sel, cmp_strobe, probe_en, hit, bot_ground, q_on, q_reset;
+  logic [5:0] q_bit;
   real anode_current = 0.0, vth = K_TH * THRESHOLD_PE;
-  real shaper_out, held_baseline, held_peak, probe;
+  real shaper_out, held_baseline, held_peak, az_top, probe;
 
   sequencer sequencer (
-      .clk, .rst_n, .sync, .test, .delay, .dec,
-      .az_track, .pk_track, .th_sel, .cmp_strobe, .probe_en, .hit
+      .clk, .rst_n, .sync, .test, .delay, .qmode, .qcode, .dec,
+      .az_track, .pk_track, .th_sel, .cmp_strobe, .probe_en, .hit, .bot_ground, .q_on, .q_reset, .q_bit
   );
 
   knitag_channel channel (
-      .anode_current, .vth, .az_track, .pk_track, .th_sel, .cmp_strobe, .probe_en,
-      .dec, .shaper_out, .held_baseline, .held_peak, .probe
+      .anode_current, .vth, .az_track, .pk_track, .th_sel, .cmp_strobe, .probe_en, .bot_ground, .q_on, .q_reset,
+      .q_bit, .dec, .shaper_out, .held_baseline, .held_peak, .az_top, .probe
   );
 
   power_up_test power_up ();
@@ -142,11 +159,19 @@ module logic_tb;
 
   // Phase marks of the running frame, in cycles from cycle 0
   localparam integer TH_RISE = 0, PK_FALL = 1, STROBE_RISE = 2, STROBE_FALL = 3, TH_FALL = 4, AZ_RISE = 5,
-                     PK_RISE = 6, MARKS = 7;
+                     PK_RISE = 6, BOT_FALL = 7, BOT_RISE = 8, RESET_FALL = 9, RESET_RISE = 10, BITS_RISE = 11,
+                     BITS_FALL = 12, MARKS = 13;
   integer mark[MARKS], mark_count[MARKS];
   integer frames_started = 0, expected_peak = MIN_DELAY;
   real start_time = -1.0e9, sync_time = 0.0;
   bit hit_may_clear = 1'b0;
+  logic [5:0] bits_seen = 6'd0;
+
+  // Running frame as the bench started it
+  string frame_label;
+  real frame_charge;
+  integer frame_code, frame_step_code;
+  bit frame_started, frame_mode;
 
   function automatic integer cycle_now();
     real elapsed;
@@ -166,6 +191,7 @@ module logic_tb;
   always @(negedge az_track) if (rst_n === 1'b1) begin
     frames_started++;
     start_time = $realtime;
+    bits_seen = 6'd0;
     for (int which = 0; which < MARKS; which++) begin
       mark[which] = -1;
       mark_count[which] = 0;
@@ -178,11 +204,46 @@ module logic_tb;
   always @(negedge th_sel) note(TH_FALL);
   always @(posedge az_track) note(AZ_RISE);
   always @(posedge pk_track) note(PK_RISE);
+  always @(negedge bot_ground) note(BOT_FALL);
+  always @(posedge bot_ground) note(BOT_RISE);
+  always @(negedge q_reset) note(RESET_FALL);
+  always @(posedge q_reset) note(RESET_RISE);
+  always @(q_bit) if (q_bit !== 6'd0) begin
+    note(BITS_RISE);
+    bits_seen = q_bit;
+  end else note(BITS_FALL);
 
   // HIT may change at cycle D+4 alone, apart from reset and TEST
   always @(hit) if (rst_n === 1'b1 && !(hit_may_clear && hit === 1'b0))
     check($sformatf("HIT changes to %b only at cycle D+4 = %0d, not at cycle %0d", hit, expected_peak + 4, cycle_now()),
           frames_started > 0 && cycle_now() == expected_peak + 4);
+
+  // Check at every strobe that the comparator decides from its inputs, on the step of the frame's mode.
+  // The preamplifier is never gated. In QTH mode th_sel stays low, so a preamplifier enabled by th_sel would leave
+  // these decisions to the latch's own offset, and frames on both sides of the threshold would read alike.
+  localparam real DECISION_MARGIN = 0.002;
+  integer charge_strobes = 0, charge_hits = 0, threshold_strobes = 0;
+  always @(posedge cmp_strobe) if (rst_n === 1'b1) begin : strobe_check
+    real difference, step, expected_step;
+    #0.1;
+    difference = held_peak - az_top;
+    step = az_top - held_baseline;
+    if (frame_mode)
+      expected_step = channel.alpha * frame_step_code * channel.q_unit * (BITS_OFF - BITS_ON) * PERIOD * 1e-9
+                      / channel.q_cap;
+    else expected_step = channel.threshold_pedestal + channel.alpha * vth;
+    check($sformatf("%s: step %.4f mV on the AZ top plate at the strobe, %.4f mV expected", frame_label, 1e3 * step,
+                    1e3 * expected_step),
+          step - expected_step < 1e-6 + 1e-4 * expected_step && expected_step - step < 1e-6 + 1e-4 * expected_step);
+    if (difference > DECISION_MARGIN || difference < -DECISION_MARGIN)
+      check($sformatf("%s: comparator decides %b with the peak %.2f mV over the AZ top plate and th_sel %b",
+                      frame_label, dec, 1e3 * difference, th_sel),
+            dec === (difference > 0.0));
+    if (frame_mode) begin
+      charge_strobes++;
+      if (dec === 1'b1) charge_hits++;
+    end else threshold_strobes++;
+  end
 
   // Anode pulse of 5 ns with 1 ns ramps, in 0.1 ns steps
   real pulse_charge = 0.0, sync_width = 100.0;
@@ -238,7 +299,7 @@ module logic_tb;
 
   integer tester_code = 32;
 
-  // Decision that the model must give: 0 or 1, or -1 inside a guard band
+  // Decision that the model must give in VTH mode: 0 or 1, or -1 inside a guard band
   function automatic integer expected_hit(input real charge, input integer code);
     if (code <= MIN_DELAY) return (charge <= EARLY_MAX_PE) ? 0 : -1;
     if (code == 63) return (charge < LATE_LOW_PE) ? 0 : (charge > LATE_HIGH_PE) ? 1 : -1;
@@ -249,34 +310,57 @@ module logic_tb;
     return -1;
   endfunction
 
+  // The same in QTH mode, where QCODE sets the threshold
+  function automatic integer expected_charge_hit(input real charge, input integer code, input integer step_code);
+    real threshold, guard;
+    threshold = CODE_PE * step_code;
+    guard = CHARGE_GUARD_PE + CHARGE_GUARD_FRACTION * threshold;
+    if (step_code == 15 && code <= MIN_CHARGE_DELAY)
+      return (charge < RISE_LOW_PE) ? 0 : (charge > RISE_HIGH_PE) ? 1 : -1;
+    if (step_code == 15 && code == 63) return (charge < LATE_LOW_PE) ? 0 : (charge > LATE_HIGH_PE) ? 1 : -1;
+    if (code == tester_code) begin
+      if (charge < threshold - guard) return 0;
+      if (charge > threshold + guard) return 1;
+    end
+    return -1;
+  endfunction
+
+  function automatic integer expected_decision(input real charge, input integer code, input bit mode,
+                                               input integer step_code);
+    return mode ? expected_charge_hit(charge, code, step_code) : expected_hit(charge, code);
+  endfunction
+
   // Draw a charge clear of the guard band of a DELAY code
-  function automatic real draw_charge(input integer code);
+  function automatic real draw_charge(input integer code, input bit mode = 1'b0, input integer step_code = 15);
     real charge;
     for (int tries = 0; tries < 100; tries++) begin
-      if (code <= MIN_DELAY) charge = uniform(0.0, EARLY_MAX_PE);
+      if (code <= MIN_DELAY && !mode) charge = uniform(0.0, EARLY_MAX_PE);
       else if (code == 63) charge = uniform(0.0, 4.0);
+      else if (mode) charge = uniform(0.0, 2.0 * CODE_PE * step_code + 0.3);
       else charge = uniform(0.0, 2.0);
-      if (expected_hit(charge, code) >= 0) return charge;
+      if (expected_decision(charge, code, mode, step_code) >= 0) return charge;
     end
     $fatal(1, "logic bench: no charge drawn clear of the guard band at DELAY %0d", code);
   endfunction
-
-  string frame_label;
-  real frame_charge;
-  integer frame_code;
-  bit frame_started;
 
   // Start a frame and check its SYNC latency
   task automatic frame_begin(input string label, input real charge, input integer code, input real phase,
                              input real width);
     integer count;
-    frame_label = $sformatf("%s (DELAY %0d, %.3f pe, SYNC %.1f ns after CLK, %.0f ns wide)", label, code, charge,
-                            phase, width);
+    frame_mode = qmode;
+    frame_step_code = qcode;
+    if (frame_mode)
+      frame_label = $sformatf("%s (QTH mode, QCODE %0d, DELAY %0d, %.3f pe, SYNC %.1f ns after CLK, %.0f ns wide)",
+                              label, frame_step_code, code, charge, phase, width);
+    else
+      frame_label = $sformatf("%s (DELAY %0d, %.3f pe, SYNC %.1f ns after CLK, %.0f ns wide)", label, code, charge,
+                              phase, width);
     frame_charge = charge;
     frame_code = code;
     count = frames_started;
     delay = code;
-    expected_peak = (code < MIN_DELAY) ? MIN_DELAY : code;
+    if (frame_mode) expected_peak = (code < MIN_CHARGE_DELAY) ? MIN_CHARGE_DELAY : code;
+    else expected_peak = (code < MIN_DELAY) ? MIN_DELAY : code;
     fire(phase, width, 1'b1, charge);
     frame_started = 1'b0;
     repeat (4) if (!frame_started) begin
@@ -290,15 +374,16 @@ module logic_tb;
   endtask
 
   // Check the decision at D+4 and every phase edge at D+6
+  // A cycle of -1 means that the edge must not come at all.
   task automatic frame_end();
-    integer expected, peak;
+    integer expected, peak, bits_on, bits_off;
     integer cycles[MARKS];
     string names[MARKS];
     if (!frame_started) begin
       check({frame_label, ": no decision"}, 1'b0);
       return;
     end
-    expected = expected_hit(frame_charge, frame_code);
+    expected = expected_decision(frame_charge, frame_code, frame_mode, frame_step_code);
     if (expected < 0) $fatal(1, "logic bench: %s lies inside a guard band", frame_label);
     peak = expected_peak;
 
@@ -307,13 +392,27 @@ module logic_tb;
     check($sformatf("%s: HIT %b, expected %0d", frame_label, hit, expected), hit === expected[0]);
 
     at_cycle(peak + 6);
-    cycles = '{1, peak, peak + 2, peak + 5, peak + 5, peak + 6, peak + 6};
+    bits_on = (frame_mode && frame_step_code != 0) ? BITS_ON : -1;
+    bits_off = (frame_mode && frame_step_code != 0) ? BITS_OFF : -1;
+    if (frame_mode)
+      cycles = '{-1, peak, peak + 2, peak + 5, -1, peak + 6, peak + 6, -1, -1, 1, peak + 6, bits_on, bits_off};
+    else
+      cycles = '{1, peak, peak + 2, peak + 5, peak + 5, peak + 6, peak + 6, 1, peak + 5, -1, -1, -1, -1};
     names = '{"th_sel rises", "pk_track falls", "cmp_strobe rises", "cmp_strobe falls", "th_sel falls",
-              "az_track rises", "pk_track rises"};
+              "az_track rises", "pk_track rises", "bot_ground falls", "bot_ground rises", "q_reset falls",
+              "q_reset rises", "q_bit rises", "q_bit falls"};
     for (int which = 0; which < MARKS; which++)
-      check($sformatf("%s: %s once at cycle %0d (cycle %0d, %0d times)", frame_label, names[which], cycles[which],
-                      mark[which], mark_count[which]),
-            mark[which] == cycles[which] && mark_count[which] == 1);
+      if (cycles[which] < 0)
+        check($sformatf("%s: %s never (%0d times)", frame_label, names[which], mark_count[which]),
+              mark_count[which] == 0);
+      else
+        check($sformatf("%s: %s once at cycle %0d (cycle %0d, %0d times)", frame_label, names[which],
+                        cycles[which], mark[which], mark_count[which]),
+              mark[which] == cycles[which] && mark_count[which] == 1);
+    if (frame_mode)
+      check($sformatf("%s: q_bit %b during the window", frame_label, bits_seen),
+            bits_seen === frame_step_code[5:0]);
+    check($sformatf("%s: integrator %s", frame_label, frame_mode ? "on" : "off"), q_on === frame_mode);
   endtask
 
   task automatic run_frame(input string label, input real charge, input integer code, input real phase,
@@ -327,6 +426,8 @@ module logic_tb;
     check($sformatf("%s: both holds track", when), az_track === 1'b1 && pk_track === 1'b1);
     check($sformatf("%s: th_sel and cmp_strobe low", when), th_sel === 1'b0 && cmp_strobe === 1'b0);
     check($sformatf("%s: probe_en %b", when, in_test), probe_en === in_test);
+    check($sformatf("%s: integrator in reset with every q_bit low", when), q_reset === 1'b1 && q_bit === 6'd0);
+    check($sformatf("%s: bot_ground %b with q_on %b", when, bot_ground, q_on), bot_ground === ~q_on);
   endtask
 
   // Time the probe peak in TEST and set DELAY, as the tester does
@@ -525,7 +626,8 @@ module logic_tb;
       at_cycle(cycles[index]);
       #3 rst_n = 1'b0;
       #1 check($sformatf("reset at cycle %0d: outputs back to their reset values at once", cycles[index]),
-               {az_track, pk_track, th_sel, cmp_strobe, probe_en, hit} === 6'b110000);
+               {az_track, pk_track, th_sel, cmp_strobe, probe_en, hit, bot_ground, q_on, q_reset, q_bit}
+               === {6'b110000, 3'b101, 6'd0});
       #104.3 rst_n = 1'b1;
       wait_cycles(3);
       check_idle($sformatf("after reset at cycle %0d", cycles[index]), 1'b0);
@@ -534,14 +636,159 @@ module logic_tb;
     end
   endtask
 
+  // Set QMODE while idle and check that q_on follows on the third edge, before the next SYNC
+  task automatic set_mode(input bit mode);
+    integer edges;
+    wait_for_time(next_sync);
+    check($sformatf("sequencer idle when QMODE is set to %b", mode), az_track === 1'b1 && probe_en === 1'b0);
+    qmode = mode;
+    edges = 0;
+    while (q_on !== mode && edges < 10) begin
+      @(posedge clk);
+      #1 edges++;
+    end
+    check($sformatf("q_on follows QMODE %b on the third edge while idle (edge %0d)", mode, edges), edges == 3);
+    check_idle($sformatf("idle after QMODE %b", mode), 1'b0);
+  endtask
+
+  task automatic charge_frames();
+    integer codes[3] = '{5, 15, 50};
+    real threshold, guard;
+    $display("QTH mode: frames on both sides of the threshold at QCODE 5, 15 and 50");
+    set_mode(1'b1);
+    foreach (codes[index]) begin
+      qcode = codes[index];
+      threshold = CODE_PE * codes[index];
+      guard = CHARGE_GUARD_PE + CHARGE_GUARD_FRACTION * threshold;
+      spaced_frame("QTH frame", 0.0, tester_code, phases[index], 100.0);
+      if (threshold - guard > 0.015)
+        spaced_frame("QTH frame just below the threshold", threshold - guard - 0.01, tester_code, phases[index + 1],
+                     50.0);
+      spaced_frame("QTH frame just above the threshold", threshold + guard + 0.01, tester_code, phases[index + 2],
+                   100.0);
+      spaced_frame("QTH frame at half the threshold", (threshold - guard) / 2.0, tester_code, phases[index + 3],
+                   400.0);
+      spaced_frame("QTH frame at twice the threshold", 2.0 * threshold + 0.1, tester_code, phases[index + 4], 50.0);
+      spaced_frame("QTH frame at 5 pe", 5.0, tester_code, phases[index + 5], 100.0);
+    end
+
+    $display("QTH mode: QCODE 0, 1 and 63, and DELAY codes 0, 18, 19 and 63");
+    qcode = 6'd0;
+    spaced_frame("QTH frame at QCODE 0", 0.1, tester_code, 3.0, 100.0);
+    qcode = 6'd1;
+    spaced_frame("QTH frame at QCODE 1", 0.3, tester_code, 11.0, 100.0);
+    qcode = 6'd63;
+    spaced_frame("QTH frame at QCODE 63", 0.9, tester_code, 18.0, 100.0);
+    spaced_frame("QTH frame at QCODE 63", 1.8, tester_code, 22.0, 50.0);
+    qcode = 6'd15;
+    spaced_frame("QTH DELAY 0", 0.2, 0, 0.1, 100.0);
+    spaced_frame("QTH DELAY 0", 1.5, 0, 12.5, 50.0);
+    spaced_frame("QTH DELAY 18", 0.3, 18, 7.0, 100.0);
+    spaced_frame("QTH DELAY 18", 2.0, 18, 24.9, 100.0);
+    spaced_frame("QTH DELAY 19", 0.1, 19, 18.0, 400.0);
+    spaced_frame("QTH DELAY 19", 1.2, 19, 3.0, 100.0);
+    spaced_frame("QTH DELAY 63", 0.8, 63, 11.0, 100.0);
+    spaced_frame("QTH DELAY 63", 2.5, 63, 22.0, 50.0);
+
+    // QCODE is registered at cycle 0, so a change at cycle 1 waits for the next frame
+    $display("QTH mode: QCODE and QMODE changed mid-frame");
+    qcode = 6'd50;
+    spaced_begin("QCODE moved from 50 to 5 at cycle 1", 0.5, tester_code, 12.5, 100.0);
+    at_cycle(1);
+    qcode = 6'd5;
+    frame_end();
+    spaced_frame("frame after the QCODE change", 0.5, tester_code, 7.0, 100.0);
+
+    // QMODE dropped mid-frame takes effect after the re-arm
+    qcode = 6'd15;
+    spaced_begin("QMODE dropped at cycle 2", 0.6, tester_code, 3.0, 100.0);
+    at_cycle(2);
+    qmode = 1'b0;
+    frame_end();
+    at_cycle(REARM_CYCLE - 2);
+    check("q_on held while the frame runs", q_on === 1'b1 && bot_ground === 1'b0);
+    at_cycle(REARM_CYCLE + 2);
+    check("q_on follows QMODE one edge after the re-arm", q_on === 1'b0 && bot_ground === 1'b1);
+    spaced_frame("VTH frame after QTH", 0.15, tester_code, 24.9, 100.0);
+
+    // QMODE raised mid-frame takes effect after the re-arm
+    qcode = 6'd5;
+    spaced_begin("QMODE raised at cycle 2", 0.15, tester_code, 11.0, 100.0);
+    at_cycle(2);
+    qmode = 1'b1;
+    frame_end();
+    at_cycle(REARM_CYCLE - 2);
+    check("q_on stays low while the frame runs", q_on === 1'b0 && bot_ground === 1'b1);
+    at_cycle(REARM_CYCLE + 2);
+    check("q_on follows QMODE one edge after the re-arm", q_on === 1'b1 && bot_ground === 1'b0);
+    spaced_frame("QTH frame after VTH", 0.15, tester_code, 0.1, 100.0);
+  endtask
+
+  task automatic charge_test_and_reset();
+    integer count;
+    integer cycles[2];
+    $display("QTH mode: TEST and reset");
+
+    // TEST holds both modes in track with no step
+    wait_for_time(next_sync);
+    test = 1'b1;
+    hit_may_clear = 1'b1;
+    wait_cycles(5);
+    check_idle("TEST in QTH mode", 1'b1);
+    check("TEST in QTH mode keeps the integrator on", q_on === 1'b1 && bot_ground === 1'b0);
+    count = frames_started;
+    fire(7.0, 100.0, 1'b1, 1.0);
+    next_sync = sync_time + SPACING;
+    wait_cycles(60);
+    check("SYNC in TEST starts no frame in QTH mode", frames_started == count);
+    check_idle("SYNC in TEST in QTH mode", 1'b1);
+    test = 1'b0;
+    wait_cycles(5);
+    hit_may_clear = 1'b0;
+    check_idle("TEST released in QTH mode", 1'b0);
+    check("QTH mode kept through TEST", q_on === 1'b1);
+    spaced_frame("QTH frame after TEST", 0.9, tester_code, 18.0, 100.0);
+
+    // Reset in the bit window and after the strobe
+    for (int index = 0; index < 2; index++) begin
+      spaced_frame("QTH hit before reset", 1.4, tester_code, phases[index + 2], 100.0);
+      spaced_begin("QTH frame cut by reset", 1.6, tester_code, phases[index + 6], 50.0);
+      cycles = '{5, expected_peak + 3};
+      at_cycle(cycles[index]);
+      #3 rst_n = 1'b0;
+      #1 check($sformatf("reset at cycle %0d in QTH mode: outputs back to their reset values at once", cycles[index]),
+               {az_track, pk_track, th_sel, cmp_strobe, probe_en, hit, bot_ground, q_on, q_reset, q_bit}
+               === {6'b110000, 3'b101, 6'd0});
+      #104.3 rst_n = 1'b1;
+      wait_cycles(6);
+      check_idle($sformatf("after reset at cycle %0d in QTH mode", cycles[index]), 1'b0);
+      check("QMODE followed again after reset", q_on === 1'b1);
+      check("HIT low after reset", hit === 1'b0);
+      spaced_frame("QTH frame after reset", index == 1 ? 0.0 : 0.55, tester_code, phases[index + 5], 100.0);
+    end
+  endtask
+
   task automatic random_frames();
-    integer code, choice;
+    integer code, choice, step_code;
+    bit mode;
     real charge;
     $display("random frames: %0d, seed %0d", RANDOM_FRAMES, seed);
     for (int index = 1; index <= RANDOM_FRAMES; index++) begin
+      // Pick the mode and set its pins while the last frame still runs
+      mode = ($unsigned($random(seed)) % 3) == 0;
       choice = $unsigned($random(seed)) % 20;
-      code = (choice < 14) ? tester_code : (choice < 17) ? 63 : (choice < 19) ? 4 : 0;
-      charge = draw_charge(code);
+      if (mode) begin
+        choice = $unsigned($random(seed)) % 20;
+        step_code = (choice < 6) ? 5 : (choice < 14) ? 15 : 50;
+        code = tester_code;
+        if (step_code == 15 && choice >= 11) code = (choice < 13) ? 63 : (choice == 13) ? 19 : 4;
+      end else begin
+        step_code = $unsigned($random(seed)) % 64;
+        code = (choice < 14) ? tester_code : (choice < 17) ? 63 : (choice < 19) ? 4 : 0;
+      end
+      qmode = mode;
+      qcode = step_code;
+      charge = draw_charge(code, mode, step_code);
       wait_for_time(next_sync + uniform(0.0, 900.0));
       run_frame($sformatf("random frame %0d", index), charge, code, uniform(0.05, 24.95),
                 widths[$unsigned($random(seed)) % 4]);
@@ -582,7 +829,14 @@ module logic_tb;
     delay_codes();
     test_mid_frame();
     reset_mid_frame();
+    charge_frames();
+    charge_test_and_reset();
     random_frames();
+
+    // Both decisions at the strobes in QTH mode, where th_sel stays low
+    check($sformatf("QTH strobes decide both ways (%0d hits in %0d strobes), VTH strobes %0d", charge_hits,
+                    charge_strobes, threshold_strobes),
+          charge_hits > 0 && charge_hits < charge_strobes && threshold_strobes > 0);
 
     $display("%0d frames decided, %0d checks, %0d failed", decisions, checks, failures);
     $display("failures = %0d", failures);

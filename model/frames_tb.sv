@@ -11,23 +11,28 @@ module frames_tb;
   localparam real PE_CHARGE = 0.144e-12;
   localparam real K_TH = 0.2 / 0.945;
   localparam real PROBE_DELAY = 10.0;
+  localparam real CODE_PE = 0.02;
   localparam integer SYNC_LATENCY = 3;
   localparam integer MAX_FRAMES = 4096;
 
   logic clk = 1'b0, rst_n = 1'b0, sync = 1'b0, test = 1'b0;
   logic [5:0] delay = 6'd0;
+  logic qmode = 1'b0;
+  logic [5:0] qcode = 6'd0;
   logic dec, az_track, pk_track, th_sel, cmp_strobe, probe_en, hit;
+  logic bot_ground, q_on, q_reset;
+  logic [5:0] q_bit;
   real anode_current = 0.0, vth = 0.0;
-  real shaper_out, held_baseline, held_peak, probe;
+  real shaper_out, held_baseline, held_peak, az_top, probe;
 
   sequencer sequencer (
-      .clk, .rst_n, .sync, .test, .delay, .dec,
-      .az_track, .pk_track, .th_sel, .cmp_strobe, .probe_en, .hit
+      .clk, .rst_n, .sync, .test, .delay, .qmode, .qcode, .dec,
+      .az_track, .pk_track, .th_sel, .cmp_strobe, .probe_en, .hit, .bot_ground, .q_on, .q_reset, .q_bit
   );
 
   knitag_channel channel (
-      .anode_current, .vth, .az_track, .pk_track, .th_sel, .cmp_strobe, .probe_en,
-      .dec, .shaper_out, .held_baseline, .held_peak, .probe
+      .anode_current, .vth, .az_track, .pk_track, .th_sel, .cmp_strobe, .probe_en, .bot_ground, .q_on, .q_reset,
+      .q_bit, .dec, .shaper_out, .held_baseline, .held_peak, .az_top, .probe
   );
 
   // Clock edges where the benches' 1 ns ramps cross half the supply
@@ -116,7 +121,7 @@ module frames_tb;
   endtask
 
   // Measure one frame's held values, as the transistor testbenches do
-  real frame_baseline, frame_peak, frame_top, frame_top_time, frame_sync;
+  real frame_baseline, frame_peak, frame_top, frame_top_time, frame_sync, frame_step;
   task automatic measure_frame(input integer k, input real charge);
     frame_sync = SYNC_FIRST + k * FRAME;
     frame_top = shaper_out;
@@ -130,6 +135,7 @@ module frames_tb;
       begin
         @(posedge cmp_strobe);
         frame_peak = held_peak;
+        frame_step = az_top - held_baseline;
       end
       begin
         #(frame_sync + 3000.0 - $realtime);
@@ -146,6 +152,7 @@ module frames_tb;
     $display("frame %0d charge_pe = %.4f baseline_v = %.6f peak_v = %.6f amplitude_v = %.6f hit = %b top_v = %.6f top_time_ns = %.1f",
              k, charge, frame_baseline, frame_peak, frame_peak - frame_baseline, hit,
              frame_top, frame_top_time);
+    if (qmode) $display("step %0d step_v = %.7f", k, frame_step);
   endtask
 
   initial begin
@@ -153,7 +160,14 @@ module frames_tb;
     integer code, k, step;
     real low, high, middle;
 
-    void'($value$plusargs("threshold_pe=%f", threshold_pe));
+    // Take the charge threshold of +qcode=N, or the VTH threshold of +threshold_pe=X
+    if ($value$plusargs("qcode=%d", code)) begin
+      if (code < 0 || code > 63) $fatal(1, "frames: QCODE %0d outside 0 to 63", code);
+      qmode = 1'b1;
+      qcode = code;
+      threshold_pe = CODE_PE * code;
+      $display("frames: QTH mode at QCODE %0d", code);
+    end else void'($value$plusargs("threshold_pe=%f", threshold_pe));
     vth = K_TH * threshold_pe;
     #200.5 rst_n = 1'b1;
 

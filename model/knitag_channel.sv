@@ -10,10 +10,15 @@ module knitag_channel (
     input  logic th_sel,
     input  logic cmp_strobe,
     input  logic probe_en,
+    input  logic bot_ground,
+    input  logic q_on,
+    input  logic q_reset,
+    input  logic [5:0] q_bit,
     output logic dec,
     output real  shaper_out,
     output real  held_baseline,
     output real  held_peak,
+    output real  az_top,
     output real  probe
 );
 
@@ -40,6 +45,9 @@ module knitag_channel (
   real pk_drift;           // V/s
   real comparator_offset;  // V
   real probe_lag;          // s
+  real q_unit;             // DAC unit current, A
+  real q_cap;              // integrator feedback capacitor C_q, F
+  bit  charge_parameters = 1'b0;
 
   // Noise of each held sample, for records only
   real    noise_rms = 0.0;
@@ -53,13 +61,15 @@ module knitag_channel (
   real biquad2_out = 0.0, biquad2_slope = 0.0;
   real last_out = 0.0;
   real threshold_step = 0.0;
+  real integrator_out = 0.0, plate_at_hold = 0.0, charge_step = 0.0;
 
   // Load the parameter file named by +params=
   task automatic read_parameters;
     string file, line, name;
     real value;
-    integer fd, fields, count;
+    integer fd, fields, count, charges;
     count = 0;
+    charges = 0;
     if (!$value$plusargs("params=%s", file)) $fatal(1, "model: no +params=FILE given");
     fd = $fopen(file, "r");
     if (fd == 0) $fatal(1, "model: cannot open parameter file %s", file);
@@ -89,19 +99,29 @@ module knitag_channel (
       else if (name == "pk_drift_v_s") pk_drift = value;
       else if (name == "comparator_offset_v") comparator_offset = value;
       else if (name == "probe_lag_s") probe_lag = value;
+      else if (name == "q_unit_a") q_unit = value;
+      else if (name == "q_cap_f") q_cap = value;
       else $fatal(1, "model: unknown parameter %s in %s", name, file);
+      if (name == "q_unit_a" || name == "q_cap_f") charges++;
     end
     $fclose(fd);
 
     // Every parameter exactly once, each in its physical range
-    if (count != 21) $fatal(1, "model: %0d parameter lines in %s, 21 expected", count, file);
+    // The two charge threshold parameters come as a pair. A file without them still runs VTH frames, and the
+    // first charge step then stops the run.
+    if (charges != 0 && charges != 2)
+      $fatal(1, "model: %0d of the 2 charge threshold parameters in %s", charges, file);
+    if (count != 21 + charges) $fatal(1, "model: %0d parameter lines in %s, %0d expected", count, file, 21 + charges);
+    charge_parameters = charges == 2;
+    if (charge_parameters && !(q_unit > 0 && q_cap > 0))
+      $fatal(1, "model: charge threshold parameter out of range in %s", file);
     if (!(charge_gain > 0 && csa_decay > 0 && csa_rise > 0 && pz_zero > 0 && pz_pole > 0))
       $fatal(1, "model: CSA or pole-zero parameter out of range in %s", file);
     if (!(biquad1_omega > 0 && biquad1_q > 0 && biquad2_omega > 0 && biquad2_q > 0))
       $fatal(1, "model: biquad parameter out of range in %s", file);
     if (!(last_pole > 0 && last_gain > 0 && probe_lag > 0 && alpha > 0 && alpha <= 1))
       $fatal(1, "model: last stage, probe or alpha out of range in %s", file);
-    $display("model: 21 parameters read from %s", file);
+    $display("model: %0d parameters read from %s", count, file);
   endtask
 
   // First-order lag, tau dy/dt = input - y, by the trapezoidal rule
@@ -170,6 +190,17 @@ module knitag_channel (
       last_in_last = last_gain * biquad2_out;
       shaper_out = vbl + baseline_offset + last_out;
 
+      // Integrate the DAC's bits onto C_q while the integrator is on and its reset open
+      if (q_on !== 1'b1 || q_reset !== 1'b0) integrator_out = 0.0;
+      else begin
+        if (!charge_parameters) $fatal(1, "model: charge step without q_unit_a and q_cap_f");
+        integrator_out = integrator_out + q_bit * q_unit * STEP / q_cap;
+      end
+
+      // Move the AZ top plate with the integrator's step since the hold
+      if (q_on === 1'b1 && bot_ground === 1'b0) charge_step = alpha * (integrator_out - plate_at_hold);
+      else charge_step = 0.0;
+
       // Holds track, or droop while held
       if (az_track) held_baseline = shaper_out;
       else held_baseline = held_baseline + az_drift * STEP;
@@ -186,7 +217,11 @@ module knitag_channel (
   end
 
   // Sample the baseline and the peak
-  always @(negedge az_track) held_baseline = shaper_out + az_pedestal + noise_sample();
+  always @(negedge az_track) begin
+    held_baseline = shaper_out + az_pedestal + noise_sample();
+    plate_at_hold = integrator_out;
+    charge_step = 0.0;
+  end
   always @(negedge pk_track) held_peak = shaper_out + pk_pedestal + noise_sample();
 
   // Add the threshold to the held baseline, and take it off again
@@ -194,6 +229,7 @@ module knitag_channel (
   always @(negedge th_sel) threshold_step = 0.0;
 
   // Decide on the strobe, against the AZ top plate
-  always @(posedge cmp_strobe) dec <= (held_peak - held_baseline - threshold_step) > comparator_offset;
+  assign az_top = held_baseline + threshold_step + charge_step;
+  always @(posedge cmp_strobe) dec <= held_peak - az_top > comparator_offset;
 
 endmodule

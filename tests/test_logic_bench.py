@@ -9,8 +9,8 @@ SPEC = importlib.util.spec_from_file_location("logic_runner", ROOT / "benches" /
 logic = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(logic)
 
-GOOD = """model: 21 parameters read from model/params/tt.params
-reset test: power-up with CLK stopped and SYNC, TEST, DELAY floating
+GOOD = """model: 23 parameters read from model/params/tt.params
+reset test: power-up with CLK stopped and SYNC, TEST, DELAY, QMODE and QCODE floating
 unknown_outputs = 0
 tester procedure in TEST
 FAIL at 7751.5 ns: random frame 3 (DELAY 32, 0.600 pe, SYNC 0.1 ns after CLK, 50 ns wide): HIT 0, expected 1

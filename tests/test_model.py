@@ -1,5 +1,6 @@
 """Model extraction and model bench on cases with known answers"""
 
+import re
 import sys
 import tempfile
 import unittest
@@ -102,6 +103,87 @@ class ModelRuns(unittest.TestCase):
         with self.assertRaises(model.BenchError):
             model.run_model(self.folder, self.parameters("negative.params", self.scaled("csa_decay_s", -1.0)),
                             [1.0], 32)
+
+
+class ChargeStep(unittest.TestCase):
+    """The model's charge threshold step, alpha N I_unit T / C_q, in QTH frames"""
+
+    WINDOW_S = 16 * 25e-9
+
+    def setUp(self):
+        self.folder_handle = tempfile.TemporaryDirectory()
+        self.folder = Path(self.folder_handle.name)
+        self.addCleanup(self.folder_handle.cleanup)
+        self.lines = TYPICAL.read_text().splitlines()
+        self.values = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in self.lines
+                       if " = " in line and not line.startswith("#")}
+
+    def parameters(self, name, lines):
+        path = self.folder / name
+        path.write_text("\n".join(lines) + "\n")
+        return path
+
+    def changed(self, name, value):
+        return [f"{name} = {value}" if line.startswith(name + " = ") else line for line in self.lines]
+
+    def run_charge(self, path, code, charges=(0.0,)):
+        frames, output = model.run_model(self.folder, path, list(charges), 32, [f"+qcode={code}"])
+        steps = [float(value) for value in re.findall(r"(?m)^step \d+ step_v = (\S+)$", output)]
+        if len(steps) != len(charges):
+            raise AssertionError(f"{len(steps)} step lines for {len(charges)} frames")
+        return frames, steps
+
+    def expected_step(self, code, unit=None, cap=None):
+        unit = self.values["q_unit_a"] if unit is None else unit
+        cap = self.values["q_cap_f"] if cap is None else cap
+        return self.values["alpha"] * code * unit * self.WINDOW_S / cap
+
+    def test_step_equation(self):
+        print("model: charge step at QCODE 15", flush=True)
+        _, steps = self.run_charge(TYPICAL, 15)
+        self.assertAlmostEqual(steps[0] / self.expected_step(15), 1.0, delta=1e-4)
+        self.assertAlmostEqual(steps[0], 0.0599, delta=0.0005)
+
+    def test_step_follows_code(self):
+        print("model: charge step at QCODE 0, 5 and 50", flush=True)
+        steps = [self.run_charge(TYPICAL, code)[1][0] for code in (0, 5, 50)]
+        self.assertEqual(steps[0], 0.0)
+        self.assertAlmostEqual(steps[2] / steps[1], 10.0, delta=1e-3)
+        self.assertAlmostEqual(steps[1] / self.expected_step(5), 1.0, delta=1e-4)
+
+    def test_step_follows_unit_and_capacitor(self):
+        print("model: charge step with the unit current and C_q doubled", flush=True)
+        unit = 2 * self.values["q_unit_a"]
+        cap = 2 * self.values["q_cap_f"]
+        _, doubled = self.run_charge(self.parameters("unit.params", self.changed("q_unit_a", unit)), 15)
+        _, halved = self.run_charge(self.parameters("cap.params", self.changed("q_cap_f", cap)), 15)
+        self.assertAlmostEqual(doubled[0] / self.expected_step(15), 2.0, delta=2e-4)
+        self.assertAlmostEqual(halved[0] / self.expected_step(15), 0.5, delta=1e-4)
+
+    def test_decisions_on_both_sides(self):
+        print("model: QTH decisions around 0.3 pe at QCODE 15", flush=True)
+        frames, _ = self.run_charge(TYPICAL, 15, (0.25, 0.35, 0.0, 0.6))
+        self.assertEqual([frame["hit"] for frame in frames], ["0", "1", "0", "1"])
+
+    def test_threshold_frames_need_no_charge_parameters(self):
+        print("model: VTH frames without the charge parameters, and a QTH frame that must fail", flush=True)
+        lines = [line for line in self.lines if not line.startswith(("q_unit_a", "q_cap_f"))]
+        path = self.parameters("vth.params", lines)
+        frames, _ = model.run_model(self.folder, path, [0.0, 1.0], 32)
+        self.assertEqual([frame["hit"] for frame in frames], ["0", "1"])
+        with self.assertRaises(model.BenchError):
+            self.run_charge(path, 15)
+
+    def test_half_pair_fails(self):
+        for name in ("q_unit_a", "q_cap_f"):
+            lines = [line for line in self.lines if not line.startswith(name)]
+            with self.subTest(missing=name), self.assertRaises(model.BenchError):
+                model.run_model(self.folder, self.parameters("half.params", lines), [1.0], 32)
+
+    def test_garbled_or_negative_charge_parameter_fails(self):
+        for name, value in (("q_unit_a", "x2e-8"), ("q_cap_f", "-2e-12"), ("q_unit_a", "0")):
+            with self.subTest(name=name, value=value), self.assertRaises(model.BenchError):
+                model.run_model(self.folder, self.parameters("bad.params", self.changed(name, value)), [1.0], 32)
 
 
 class FrameParsing(unittest.TestCase):
