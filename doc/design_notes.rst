@@ -848,6 +848,15 @@ supply Metal1 reaches into the row. The flow places fill after detailed routing,
 those shapes. A trial run with them was clean in the router and in the minimal KLayout deck, which has no check
 for a short, so they are left out of ``FILL_CELLS`` rather than trusted.
 
+**Sequencer with the charge threshold mode.** ``signoff sim signoff/knitag.toml flow`` on the sequencer with
+QMODE, QCODE and the nine new outputs gives a worst setup slack of 8.407 ns at the slow and 9.191 ns at the fast
+corner, a worst hold slack of 0.347 ns and 0.118 ns, 0 violations, 6,305 um2 of standard cells (4,474 um2
+before) and 89.8 uW on ten frames in QTH mode at QCODE 63 (80.7 uW before, on VTH frames). The growth in area is
+mostly the 16 new registers and the buffers that the flow puts on the new ports and on the longer reset and clock
+nets. The workload runs in QTH mode at QCODE 63, where every output line moves, so VTH frames draw less. A scratch
+OpenROAD script on the routed design of that run read the six ``q_bit`` outputs within 12 ps of each other at
+typical and 19 ps at the slow corner, against the 1 ns of skew that the step's budget allows.
+
 Real-number model
 -----------------
 
@@ -917,6 +926,70 @@ point at typical of the model's chain deck, run by hand with a supply source of 
 that is not kept), gives the bias cell 90 uA, the CSA 138 uA, the shaper with its three opamps and the VBL buffer
 311 uA and the core 41 uA; the probe buffer and the level shifters draw no static current. The shaper is 81 uA above the 230 uA of the first budget, which is where
 the 10 uW would come from. No reduction was tried in this round, because every row would have to be run again.
+
+**Charge threshold mode.** The sequencer registers QMODE and QCODE at cycle 0 with DELAY, and between frames its
+mode register follows QMODE through a two-register synchroniser, so ``q_on`` turns the integrator on one edge
+after the re-arm, or three edges after the pin moves while the sequencer is idle. That mode register, the QCODE
+register and the peak register share the first clock gate, whose enable is now cycle 0 or an idle mode change.
+``bot_ground``, ``q_reset`` and the six ``q_bit`` registers share the phase gate, and the bit window has cycle
+wires of its own (``at_bits_on``, ``at_bits_off``), which fire only in QTH mode. ``bot_ground`` is high exactly
+when ``th_sel`` and ``q_on`` are both low. When the mode changes it moves with the mode register, at cycle 0 or at
+the idle follow, so the AZ bottom plate is never grounded while the integrator drives it. The sequencer test (``make test-rtl``)
+passes 613 checks, and the logic testbench (``signoff sim signoff/knitag.toml logic``) decides 336 frames with
+6,779 checks, 0 failed and 0 unknown outputs.
+
+To see that the new checks can fail, these slips were run on scratch copies, which are not kept. The counts are
+failed checks in the sequencer test and in the logic testbench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - slip
+     - sequencer test
+     - logic testbench
+   * - bit window one cycle late (cycles 3 to 19)
+     - 40
+     - 214
+   * - ``q_bit`` loaded from the QCODE pin at cycle 2
+     - 1
+     - 3
+   * - QTH peak hold at ``max(DELAY, 18)``
+     - 30
+     - 28
+   * - mode register following QMODE while a frame runs
+     - 11
+     - not run
+   * - ``q_on`` taken from the QMODE pin as well as the register
+     - 11
+     - not run
+   * - ``bot_ground`` not moved at the idle follow
+     - 7
+     - not run
+   * - ``bot_ground`` held high in both modes
+     - not run
+     - 159
+   * - the model's comparator deciding on its offset unless ``th_sel`` is high (a preamplifier enabled by
+       ``th_sel``)
+     - not run
+     - 73
+
+The planted fault ``hit_on_strobe_edge``, rebased onto the new phase block, gives 315 failed checks in the logic
+testbench on a patched copy of the repository.
+
+A frame in QTH mode decides with ``th_sel`` low, so the last slip fails at every strobe whose peak lies more than
+2 mV away from the AZ top plate on the side that the latch's offset does not give. The logic testbench checks
+that decision at every strobe, together with the step on the AZ top plate, which must equal alpha N I_unit T / C_q
+with T = 16 cycles.
+
+**Step lines read as frames.** The first QTH runs of the model tests stopped with "1 model frame lines could not
+be read". ``model/frames_tb.sv`` printed the AZ step of each QTH frame on a line that began with ``frame``, and
+the model testbench runner counts every such line as a frame. The step lines now begin with ``step``.
+
+**Charge threshold parameters not extracted.** The model's charge step reads ``q_unit_a`` and ``q_cap_f``, which
+``model/extract.py`` does not write until the ``qth_dac`` cell has a block simulation. The files under
+``model/params`` carry the design values (21.2 nA and 2.0 pF) under a comment that says so. A parameter file
+without the pair still runs VTH frames, which keeps the ``model`` testbench running on what ``model/extract.py``
+writes today, and the first charge step then stops the run. One of the two alone stops it at once.
 
 Pile-up at the shortest SYNC period
 -----------------------------------
