@@ -197,8 +197,8 @@ module knitag_channel (
         integrator_out = integrator_out + q_bit * q_unit * STEP / q_cap;
       end
 
-      // Move the AZ top plate with the integrator's step since the hold
-      if (q_on === 1'b1 && bot_ground === 1'b0) charge_step = alpha * (integrator_out - plate_at_hold);
+      // Move the held AZ top plate with the integrator's step since the hold
+      if (!az_track && q_on === 1'b1 && bot_ground === 1'b0) charge_step = alpha * (integrator_out - plate_at_hold);
       else charge_step = 0.0;
 
       // Holds track, or droop while held
