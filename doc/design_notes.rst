@@ -991,7 +991,7 @@ the model testbench runner counts every such line as a frame. The step lines now
 without the pair still runs VTH frames, which keeps the ``model`` testbench running on what ``model/extract.py``
 writes today, and the first charge step then stops the run. One of the two alone stops it at once. With the
 same design values at every corner, a bisection of 12 frames in ``model/frames_tb.sv`` (``+qcode=N
-+bisect_steps=12``, after the tester procedure) trips at 0.092, 0.291 and 0.990 pe at codes 5, 15 and 50 at tt,
++bisect_steps=12``, after the tester procedure) trips at 0.091, 0.291 and 0.990 pe at codes 5, 15 and 50 at tt,
 at 0.103, 0.321 and 1.084 pe at ss_cold and at 0.081, 0.263 and 0.897 pe at ff_hot. The spread follows the gain,
 because C_q does not move with the cap_cmim corner here as Cf does, so these figures say nothing about the
 circuit until the pair is extracted at each corner.
