@@ -974,7 +974,16 @@ failed checks in the sequencer test and in the logic testbench:
      - 73
 
 The planted fault ``hit_on_strobe_edge``, rebased onto the new phase block, gives 315 failed checks in the logic
-testbench on a patched copy of the repository.
+testbench on a patched copy of the repository. The routed netlist of the flow run below, simulated in Icarus with
+the kit's functional cell models in place of the RTL, passes the sequencer test (613 checks) and the logic
+testbench (6,779 checks, 0 unknown outputs) unchanged.
+
+The SPICE wrapper was tried in a scratch deck, not kept, that holds only the ``sequencer`` subcircuit with ideal
+logic sources at tt (DELAY 10, QCODE 50, QMODE raised during a VTH frame). In the operating point AZ_TRACK,
+PK_TRACK, BOT_GROUND and Q_RESET sit at DVDD and every other output at 0 V. The VTH frame moved TH_SEL and
+BOT_GROUND at cycle 1, PK_TRACK at cycle 10 and both back at cycle 15. Q_ON rose one cycle after the re-arm,
+225 ns before the next cycle 0, and the QTH frame that followed opened Q_RESET at cycle 1, raised Q_BIT1, Q_BIT4
+and Q_BIT5 together from cycle 2 to 18, held the peak at cycle 19 and closed Q_RESET at cycle 25.
 
 A frame in QTH mode decides with ``th_sel`` low, so the last slip fails at every strobe whose peak lies more than
 2 mV away from the AZ top plate on the side that the latch's offset does not give. The logic testbench checks
