@@ -853,7 +853,9 @@ QMODE, QCODE and the nine new outputs gives a worst setup slack of 8.407 ns at t
 corner, a worst hold slack of 0.347 ns and 0.118 ns, 0 violations, 6,305 um2 of standard cells (4,474 um2
 before) and 89.8 uW on ten frames in QTH mode at QCODE 63 (80.7 uW before, on VTH frames). The growth in area is
 mostly the 16 new registers and the buffers that the flow puts on the new ports and on the longer reset and clock
-nets. The workload runs in QTH mode at QCODE 63, where every output line moves, so VTH frames draw less. A scratch
+nets. The workload runs in QTH mode at QCODE 63, where every output line moves. A scratch copy of the
+workload with QMODE low, run on the same routed netlist and read by ``flow/power_workload.tcl``, gives 88.1 uW on
+VTH frames. A scratch
 OpenROAD script on the routed design of that run read the six ``q_bit`` outputs within 12 ps of each other at
 typical and 19 ps at the slow corner, against the 1 ns of skew that the step's budget allows.
 
