@@ -848,15 +848,15 @@ supply Metal1 reaches into the row. The flow places fill after detailed routing,
 those shapes. A trial run with them was clean in the router and in the minimal KLayout deck, which has no check
 for a short, so they are left out of ``FILL_CELLS`` rather than trusted.
 
-**Sequencer with the charge threshold mode.** ``signoff sim signoff/knitag.toml flow`` on the sequencer with
-QMODE, QCODE and the nine new outputs gives a worst setup slack of 8.407 ns at the slow and 9.191 ns at the fast
-corner, a worst hold slack of 0.347 ns and 0.118 ns, 0 violations, 6,305 um2 of standard cells (4,474 um2
-before) and 89.8 uW on ten frames in QTH mode at QCODE 63 (80.7 uW before, on VTH frames). The area grew with the
-17 new registers (45 in all), the logic around them, and the flow's buffers, of which 32 now sit on the ports. The workload runs in QTH mode at QCODE 63, where every output line moves. A scratch copy of the
-workload with QMODE low, run on the same routed netlist and read by ``flow/power_workload.tcl``, gives 88.1 uW on
-VTH frames. A scratch
-OpenROAD script on the routed design of that run read the six ``q_bit`` outputs within 12 ps of each other at
-typical and 19 ps at the slow corner, against the 1 ns of skew that the step's budget allows.
+**Sequencer with the charge threshold mode.** ``signoff sim signoff/knitag.toml flow`` on the sequencer with QMODE,
+QCODE and the nine new outputs gives a worst setup slack of 8.407 ns at the slow and 9.191 ns at the fast corner, a
+worst hold slack of 0.347 ns and 0.118 ns, 0 violations, 6,305 um2 of standard cells (4,474 um2 before) and 89.8 uW
+on ten frames in QTH mode at QCODE 63 (80.7 uW before, on VTH frames). The area grew with the 17 new registers (45
+in all), the logic around them, and the flow's buffers, of which 32 now sit on the ports. The workload runs in QTH
+mode at QCODE 63, where every output line moves. A scratch copy of the workload with QMODE low, run on the same
+routed netlist and read by ``flow/power_workload.tcl``, gives 88.1 uW on VTH frames. A scratch OpenROAD script on
+the routed design of that run read the six ``q_bit`` outputs within 12 ps of each other at typical and 19 ps at the
+slow corner, against the 1 ns of skew that the step's budget allows.
 
 Real-number model
 -----------------
