@@ -929,15 +929,15 @@ that is not kept), gives the bias cell 90 uA, the CSA 138 uA, the shaper with it
 the 10 uW would come from. No reduction was tried in this round, because every row would have to be run again.
 
 **Charge threshold mode.** The sequencer registers QMODE and QCODE at cycle 0 with DELAY, and between frames its
-mode register follows QMODE through a two-register synchroniser, so ``q_on`` turns the integrator on one edge
-after the re-arm, or three edges after the pin moves while the sequencer is idle. That mode register, the QCODE
-register and the peak register share the first clock gate, whose enable is now cycle 0 or an idle mode change.
+mode register follows QMODE through a two-register synchroniser, so ``q_on`` turns the integrator on one edge after
+the re-arm, or three edges after the pin moves while the sequencer is idle. That mode register, the QCODE register
+and the peak register share the first clock gate, whose enable is now cycle 0 or an idle mode change.
 ``bot_ground``, ``q_reset`` and the six ``q_bit`` registers share the phase gate, and the bit window has cycle
 wires of its own (``at_bits_on``, ``at_bits_off``), which fire only in QTH mode. ``bot_ground`` is high exactly
 when ``th_sel`` and ``q_on`` are both low. When the mode changes it moves with the mode register, at cycle 0 or at
-the idle follow, so the AZ bottom plate is never grounded while the integrator drives it. The sequencer test (``make test-rtl``)
-passes 613 checks, and the logic testbench (``signoff sim signoff/knitag.toml logic``) decides 336 frames with
-6,779 checks, 0 failed and 0 unknown outputs.
+the idle follow, so the AZ bottom plate is never grounded while the integrator drives it. The sequencer test
+(``make test-rtl``) passes 613 checks, and the logic testbench (``signoff sim signoff/knitag.toml logic``) decides
+336 frames with 6,779 checks, 0 failed and 0 unknown outputs.
 
 To see that the new checks can fail, these slips were run on scratch copies, which are not kept. The counts are
 failed checks in the sequencer test and in the logic testbench:
