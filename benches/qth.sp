@@ -33,6 +33,7 @@ save v(PROBE) v(xdut.dec) v(xdut.hold_pk) v(xdut.xcore.az_top) v(xdut.az_bot) v(
 * tester procedure, then normal frames at the code it found
 tran 20n $&tester_to
 .include benches/measure/normal_frames.control
+set held_cycle = "$&peak"
 alterparam test_charge = 0
 alterparam big_charge = 5
 reset
@@ -52,7 +53,7 @@ while step < 8
   let level = charge * amp
   let start = t_measured + 8u * step
   alter @imeasured[pulse] = [ 0 $&level $&start 1n 1n 4n 8u ]
-  let decided_at = phase_first + 8u * step + 68.5n + (peak + 4) * 25n
+  let decided_at = phase_first + 8u * step + 68.5n + ($held_cycle + 4) * 25n
   delete all
   stop when time > $&decided_at
   resume
