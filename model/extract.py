@@ -24,7 +24,7 @@ NAMES = [
     "charge_gain_v", "csa_decay_s", "csa_rise_s", "pz_zero_s", "pz_pole_s",
     "biquad1_omega_rad_s", "biquad1_q", "biquad2_omega_rad_s", "biquad2_q", "last_pole_s", "last_gain",
     "vbl_v", "baseline_offset_v", "az_pedestal_v", "threshold_pedestal_v", "alpha", "az_drift_v_s",
-    "pk_pedestal_v", "pk_drift_v_s", "comparator_offset_v", "probe_lag_s",
+    "pk_pedestal_v", "pk_drift_v_s", "comparator_offset_v", "probe_lag_s", "q_unit_a", "q_cap_f",
 ]
 
 
@@ -267,6 +267,12 @@ def probe_parameters(folder, header, netlist):
     return {"probe_lag_s": printed(log, "probe_lag_s")}
 
 
+def charge_step_parameters(folder, header, netlist):
+    """Unit current of qth_dac and its C_q, from the step of code 63 less that of code 0."""
+    log = simulate(folder, "qth.sp", header, netlist)
+    return {name: printed(log, name) for name in ("q_unit_a", "q_cap_f")}
+
+
 def write_parameters(path, parameters, corner):
     missing = [name for name in NAMES if name not in parameters or not math.isfinite(parameters[name])]
     if missing:
@@ -282,6 +288,7 @@ def extract(folder, header, netlist, corner):
     parameters, quality = chain_parameters(folder, header, netlist)
     parameters.update(core_parameters(folder, header, netlist, parameters["vbl_v"] + parameters["baseline_offset_v"]))
     parameters.update(probe_parameters(folder, header, netlist))
+    parameters.update(charge_step_parameters(folder, header, netlist))
     write_parameters(folder / "knitag.params", parameters, corner)
     return parameters, quality
 
