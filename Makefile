@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 FLOW_HOME ?= /opt/orfs/flow
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout PDK_ROOT=$(PDK_ROOT) klayout -zz
-CELLS := bias csa opamp vbl_opamp tag_core level_up level_down probe_buffer
+CELLS := bias csa opamp vbl_opamp tag_core level_up level_down probe_buffer qth_dac
 CONFIG := signoff/knitag.toml
 CORNERS := tt ss_cold ff_hot
 CROSSINGS := ss_cold_3v6,ff_hot_3v0,ss_cold_bcs,ff_hot_wcs,tt_wcs,tt_bcs

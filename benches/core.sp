@@ -49,7 +49,7 @@ xbuf_probe probe_en 0 DVDD 0 sg13g2_buf_1
 cdec dec 0 5f
 
 * the core between its bias, level shifters, the off probe buffer and the tester on PROBE
-xbias IREF VCM VBLREF ib_csa ib_sk1 ib_sk2 ib_last ib_vbl ib_core ib_probe AVDD 0 bias
+xbias IREF VCM VBLREF ib_csa ib_sk1 ib_sk2 ib_last ib_vbl ib_core ib_probe ib_q AVDD 0 bias
 xcore SH VTH HOLD_PK az_trk az_trkb pk_trk pk_trkb th_sel_h th_sel_hb stb stbb dec_h ib_core AVDD 0
 + tag_core
 xprobe HOLD_PK probe_on probe_onb PROBE PROBE ib_probe AVDD 0 probe_buffer

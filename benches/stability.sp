@@ -13,7 +13,7 @@ vtrack track 0 dc {dvdd}
 * preamplifier loop, loaded by the shaper
 iref_csa 0 iref_csa 10u
 riref_csa iref_csa 0 100meg
-xbias_csa iref_csa vcm_csa vblref_csa ib1_csa ib2_csa ib3_csa ib4_csa ib5_csa ib6_csa ib7_csa AVDD 0 bias
+xbias_csa iref_csa vcm_csa vblref_csa ib1_csa ib2_csa ib3_csa ib4_csa ib5_csa ib6_csa ib7_csa ibq_csa AVDD 0 bias
 cin_csa in_csa 0 10p
 xcsa in_csa out_csa fb_csa vcm_csa ib1_csa AVDD 0 csa
 vprobe_csa fb_csa out_csa dc 0 ac 1
@@ -31,7 +31,7 @@ rprobe_csa ib7_csa 0 100k
 * 10 uA bias source, so the loop read is the stage's own.
 iref_sk1 0 iref_sk1 10u
 riref_sk1 iref_sk1 0 100meg
-xbias_sk1 iref_sk1 vcm_sk1 vblref_sk1 ib1_sk1 ib2_sk1 ib3_sk1 ib4_sk1 ib5_sk1 ib6_sk1 ib7_sk1 AVDD 0 bias
+xbias_sk1 iref_sk1 vcm_sk1 vblref_sk1 ib1_sk1 ib2_sk1 ib3_sk1 ib4_sk1 ib5_sk1 ib6_sk1 ib7_sk1 ibq_sk1 AVDD 0 bias
 xcsa_sk1 in_sk1 csa_sk1 csa_sk1 vcm_sk1 ib1_sk1 AVDD 0 csa
 cin_sk1 in_sk1 0 10p
 xpz_sk1 csa_sk1 pz_sk1 vblpz_sk1 0 pole_zero
@@ -51,7 +51,7 @@ rprobe_sk1 ib7_sk1 0 100k
 * second Sallen-Key loop
 iref_sk2 0 iref_sk2 10u
 riref_sk2 iref_sk2 0 100meg
-xbias_sk2 iref_sk2 vcm_sk2 vblref_sk2 ib1_sk2 ib2_sk2 ib3_sk2 ib4_sk2 ib5_sk2 ib6_sk2 ib7_sk2 AVDD 0 bias
+xbias_sk2 iref_sk2 vcm_sk2 vblref_sk2 ib1_sk2 ib2_sk2 ib3_sk2 ib4_sk2 ib5_sk2 ib6_sk2 ib7_sk2 ibq_sk2 AVDD 0 bias
 xcsa_sk2 in_sk2 csa_sk2 csa_sk2 vcm_sk2 ib1_sk2 AVDD 0 csa
 cin_sk2 in_sk2 0 10p
 xpz_sk2 csa_sk2 pz_sk2 vblpz_sk2 0 pole_zero
@@ -71,7 +71,7 @@ rprobe_sk2 ib7_sk2 0 100k
 * last stage loop, loaded by the tracking holds and the comparator
 iref_last 0 iref_last 10u
 riref_last iref_last 0 100meg
-xbias_last iref_last vcm_last vblref_last ib1_last ib2_last ib3_last ib4_last ib5_last ib6_last ib7_last AVDD 0 bias
+xbias_last iref_last vcm_last vblref_last ib1_last ib2_last ib3_last ib4_last ib5_last ib6_last ib7_last ibq_last AVDD 0 bias
 xcsa_last in_last csa_last csa_last vcm_last ib1_last AVDD 0 csa
 cin_last in_last 0 10p
 xpz_last csa_last pz_last vblpz_last 0 pole_zero
@@ -98,7 +98,7 @@ xup_off 0 probe_off probe_offb DVDD AVDD 0 level_up
 * VBL buffer loop, loaded by Rp and the last stage's gain resistor
 iref_vbl 0 iref_vbl 10u
 riref_vbl iref_vbl 0 100meg
-xbias_vbl iref_vbl vcm_vbl vblref_vbl ib1_vbl ib2_vbl ib3_vbl ib4_vbl ib5_vbl ib6_vbl ib7_vbl AVDD 0 bias
+xbias_vbl iref_vbl vcm_vbl vblref_vbl ib1_vbl ib2_vbl ib3_vbl ib4_vbl ib5_vbl ib6_vbl ib7_vbl ibq_vbl AVDD 0 bias
 xcsa_vbl in_vbl csa_vbl csa_vbl vcm_vbl ib1_vbl AVDD 0 csa
 cin_vbl in_vbl 0 10p
 xpz_vbl csa_vbl pz_vbl fb_vbl 0 pole_zero
@@ -117,7 +117,7 @@ rprobe_vbl ib7_vbl 0 100k
 * that tie at the gate of MN5 so that CM stays on the driving side.
 iref_vbl_local 0 iref_vbl_local 10u
 riref_vbl_local iref_vbl_local 0 100meg
-xbias_vbl_local iref_vbl_local vcm_vbl_local vblref_vbl_local ib1_vbl_local ib2_vbl_local ib3_vbl_local ib4_vbl_local ib5_vbl_local ib6_vbl_local ib7_vbl_local AVDD 0 bias
+xbias_vbl_local iref_vbl_local vcm_vbl_local vblref_vbl_local ib1_vbl_local ib2_vbl_local ib3_vbl_local ib4_vbl_local ib5_vbl_local ib6_vbl_local ib7_vbl_local ibq_vbl_local AVDD 0 bias
 xcsa_vbl_local in_vbl_local csa_vbl_local csa_vbl_local vcm_vbl_local ib1_vbl_local AVDD 0 csa
 cin_vbl_local in_vbl_local 0 10p
 xpz_vbl_local csa_vbl_local pz_vbl_local vbl_vbl_local 0 pole_zero
@@ -134,7 +134,7 @@ rprobe_vbl_local ib7_vbl_local 0 100k
 * probe buffer loop into the tester load
 iref_probe 0 iref_probe 10u
 riref_probe iref_probe 0 100meg
-xbias_probe iref_probe vcm_probe vblref_probe ib1_probe ib2_probe ib3_probe ib4_probe ib5_probe ib6_probe ib7_probe AVDD 0 bias
+xbias_probe iref_probe vcm_probe vblref_probe ib1_probe ib2_probe ib3_probe ib4_probe ib5_probe ib6_probe ib7_probe ibq_probe AVDD 0 bias
 vhold_probe hold_probe 0 dc 1.4
 xup_probe track probe_on probe_onb DVDD AVDD 0 level_up
 xstage_probe hold_probe probe_on probe_onb out_probe fb_probe ib7_probe AVDD 0 probe_buffer

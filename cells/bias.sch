@@ -14,8 +14,9 @@ C {opin.sym} -400 240 0 0 {name=p7 lab=IB_LAST}
 C {opin.sym} -400 280 0 0 {name=p8 lab=IB_VBL}
 C {opin.sym} -400 320 0 0 {name=p9 lab=IB_CORE}
 C {opin.sym} -400 360 0 0 {name=p10 lab=IB_PROBE}
-C {iopin.sym} -400 400 0 0 {name=p11 lab=AVDD}
-C {iopin.sym} -400 440 0 0 {name=p12 lab=AVSS}
+C {opin.sym} -400 400 0 0 {name=p13 lab=IB_Q}
+C {iopin.sym} -400 440 0 0 {name=p11 lab=AVDD}
+C {iopin.sym} -400 480 0 0 {name=p12 lab=AVSS}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RN w=0.5u l=21.5u model=rppd body=AVSS spiceprefix=X b=3 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=IREF}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=NG}
@@ -26,18 +27,18 @@ C {lab_pin.sym} 240 0 0 0 {name=l4 lab=IREF}
 C {lab_pin.sym} 280 30 0 0 {name=l5 lab=N0}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=AVSS}
 T {cascode} 220 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 0 0 0 {name=MN0 l=4u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 0 0 0 {name=MN0 l=32u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 0 {name=l7 lab=N0}
 C {lab_pin.sym} 500 0 0 0 {name=l8 lab=NG}
 C {lab_pin.sym} 540 30 0 0 {name=l9 lab=AVSS}
 C {lab_pin.sym} 540 0 0 0 {name=l10 lab=AVSS}
-T {NMOS unit, long for matching} 480 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 0 0 0 {name=MN1 l=4u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {NMOS unit, 1280 um2 because the charge threshold's reference copy starts here} 480 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 0 0 0 {name=MN1 l=32u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 0 {name=l11 lab=N1}
 C {lab_pin.sym} 760 0 0 0 {name=l12 lab=NG}
 C {lab_pin.sym} 800 30 0 0 {name=l13 lab=AVSS}
 C {lab_pin.sym} 800 0 0 0 {name=l14 lab=AVSS}
-T {NMOS unit} 740 50 0 0 0.2 0.2 {}
+T {NMOS unit, as MN0 so the 10 uA into MP0 is unchanged} 740 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 0 0 0 {name=MN1C l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 0 {name=l15 lab=PG}
 C {lab_pin.sym} 1020 0 0 0 {name=l16 lab=IREF}
@@ -197,3 +198,42 @@ C {lab_pin.sym} 2100 30 0 0 {name=lw4b lab=AVSS}
 C {capa.sym} 2220 0 0 0 {name=Cw_VBLREF m=1 value=20f footprint=1206 device="estimated wire load"}
 C {lab_pin.sym} 2220 -30 0 0 {name=lw5a lab=VBLREF}
 C {lab_pin.sym} 2220 30 0 0 {name=lw5b lab=AVSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1100 0 0 {name=MNQ l=96u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1070 0 0 {name=lqmnq0 lab=NQ1}
+C {lab_pin.sym} -20 1100 0 0 {name=lqmnq1 lab=NG}
+C {lab_pin.sym} 20 1130 0 0 {name=lqmnq2 lab=AVSS}
+C {lab_pin.sym} 20 1100 0 0 {name=lqmnq3 lab=AVSS}
+T {charge threshold reference, tenth of MN0 at its density, 1152 um2 for 0.2 mV of Vt sigma} -40 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 1100 0 0 {name=MNQC l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 1070 0 0 {name=lqmnqc0 lab=PQA}
+C {lab_pin.sym} 240 1100 0 0 {name=lqmnqc1 lab=IREF}
+C {lab_pin.sym} 280 1130 0 0 {name=lqmnqc2 lab=NQ1}
+C {lab_pin.sym} 280 1100 0 0 {name=lqmnqc3 lab=AVSS}
+T {cascode at the density of MN1C, so NQ1 sits at N0} 220 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 1100 0 0 {name=MPQ0 l=40u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 1070 0 0 {name=lqmpq00 lab=AVDD}
+C {lab_pin.sym} 500 1100 0 0 {name=lqmpq01 lab=PQA}
+C {lab_pin.sym} 540 1130 0 0 {name=lqmpq02 lab=PQ0}
+C {lab_pin.sym} 540 1100 0 0 {name=lqmpq03 lab=AVDD}
+T {1 uA diode at the density of MP0, 400 um2} 480 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 1100 0 0 {name=MPQ0C l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 1070 0 0 {name=lqmpq0c0 lab=PQ0}
+C {lab_pin.sym} 760 1100 0 0 {name=lqmpq0c1 lab=PG}
+C {lab_pin.sym} 800 1130 0 0 {name=lqmpq0c2 lab=PQA}
+C {lab_pin.sym} 800 1100 0 0 {name=lqmpq0c3 lab=AVDD}
+T {cascode at the density of MP0C, so PG serves it} 740 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 1100 0 0 {name=MPQ1 l=40u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 1070 0 0 {name=lqmpq10 lab=AVDD}
+C {lab_pin.sym} 1020 1100 0 0 {name=lqmpq11 lab=PQA}
+C {lab_pin.sym} 1060 1130 0 0 {name=lqmpq12 lab=PQ1}
+C {lab_pin.sym} 1060 1100 0 0 {name=lqmpq13 lab=AVDD}
+T {copy for IB_Q, matched to MPQ0} 1000 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 1100 0 0 {name=MPQ1C l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 1070 0 0 {name=lqmpq1c0 lab=PQ1}
+C {lab_pin.sym} 1280 1100 0 0 {name=lqmpq1c1 lab=PG}
+C {lab_pin.sym} 1320 1130 0 0 {name=lqmpq1c2 lab=IB_Q}
+C {lab_pin.sym} 1320 1100 0 0 {name=lqmpq1c3 lab=AVDD}
+T {cascode, flat from 0.6 to 1.5 V} 1260 1150 0 0 0.2 0.2 {}
+C {capa.sym} 2340 0 0 0 {name=Cw_PQA m=1 value=20f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 2340 -30 0 0 {name=lw6a lab=PQA}
+C {lab_pin.sym} 2340 30 0 0 {name=lw6b lab=AVSS}

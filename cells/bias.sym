@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -80 -120 80 -120 80 120 -80 120 -80 -120 {}
+P 4 5 -80 -120 80 -120 80 140 -80 140 -80 -120 {}
 L 4 -100 -100 -80 -100 {}
 B 5 -102.5 -102.5 -97.5 -97.5 {name=IREF dir=in}
 T {IREF} -76 -106 0 0 0.2 0.2 {}
@@ -39,10 +39,13 @@ L 4 100 60 80 60 {}
 B 5 97.5 57.5 102.5 62.5 {name=IB_PROBE dir=out}
 T {IB_PROBE} 76 54 0 1 0.2 0.2 {}
 L 4 100 80 80 80 {}
-B 5 97.5 77.5 102.5 82.5 {name=AVDD dir=inout}
-T {AVDD} 76 74 0 1 0.2 0.2 {}
+B 5 97.5 77.5 102.5 82.5 {name=IB_Q dir=out}
+T {IB_Q} 76 74 0 1 0.2 0.2 {}
 L 4 100 100 80 100 {}
-B 5 97.5 97.5 102.5 102.5 {name=AVSS dir=inout}
-T {AVSS} 76 94 0 1 0.2 0.2 {}
+B 5 97.5 97.5 102.5 102.5 {name=AVDD dir=inout}
+T {AVDD} 76 94 0 1 0.2 0.2 {}
+L 4 100 120 80 120 {}
+B 5 97.5 117.5 102.5 122.5 {name=AVSS dir=inout}
+T {AVSS} 76 114 0 1 0.2 0.2 {}
 T {@symname} -76 -144 0 0 0.3 0.3 {}
-T {@name} -76 124 0 0 0.2 0.2 {}
+T {@name} -76 144 0 0 0.2 0.2 {}

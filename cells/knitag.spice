@@ -4,7 +4,7 @@
 + AVDD AVSS DVDD DVSS
 
 * references and bias currents
-xbias IREF VCM VBLREF ib_csa ib_sk1 ib_sk2 ib_last ib_vbl ib_core ib_probe AVDD AVSS bias
+xbias IREF VCM VBLREF ib_csa ib_sk1 ib_sk2 ib_last ib_vbl ib_core ib_probe ib_q AVDD AVSS bias
 
 * preamplifier and shaper
 xcsa IN csa_out csa_out VCM ib_csa AVDD AVSS csa

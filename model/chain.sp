@@ -13,7 +13,7 @@ vvth VTH 0 dc 0
 .include cells/shaper.spice
 
 * analog chain as in the channel, both holds tracking
-xbias IREF VCM VBLREF ib_csa ib_sk1 ib_sk2 ib_last ib_vbl ib_core ib_probe AVDD 0 bias
+xbias IREF VCM VBLREF ib_csa ib_sk1 ib_sk2 ib_last ib_vbl ib_core ib_probe ib_q AVDD 0 bias
 xcsa IN csa_out csa_out VCM ib_csa AVDD 0 csa
 xshaper csa_out SH VBL VBLREF ib_sk1 ib_sk2 ib_last ib_vbl AVDD 0 shaper
 xcore SH VTH HOLD_PK az_trk az_trkb pk_trk pk_trkb th_sel_h th_sel_hb stb stbb dec_h ib_core AVDD 0 tag_core

@@ -5,7 +5,7 @@ vavdd AVDD 0 {vdd}
 vdvdd DVDD 0 {dvdd}
 iref 0 IREF 10u
 riref IREF 0 100meg
-xbias IREF VCM VBLREF ib_csa ib_sk1 ib_sk2 ib_last ib_vbl ib_core ib_probe AVDD 0 bias
+xbias IREF VCM VBLREF ib_csa ib_sk1 ib_sk2 ib_last ib_vbl ib_core ib_probe ib_q AVDD 0 bias
 
 * shaper output: the baseline, and a step between the holds of each searched frame
 .param baseline=1.0 frame=2u first=0.5u cycle=25n peak_cycle=32

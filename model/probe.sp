@@ -5,7 +5,7 @@ vavdd AVDD 0 {vdd}
 vdvdd DVDD 0 {dvdd}
 iref 0 IREF 10u
 riref IREF 0 100meg
-xbias IREF VCM VBLREF ib_csa ib_sk1 ib_sk2 ib_last ib_vbl ib_core ib_probe AVDD 0 bias
+xbias IREF VCM VBLREF ib_csa ib_sk1 ib_sk2 ib_last ib_vbl ib_core ib_probe ib_q AVDD 0 bias
 
 * peak hold node stepping by 0.2 V, buffer on
 .param start=1u
