@@ -119,6 +119,8 @@ let linearity_from = 15
 let noise_window = (strobe_cycle - 1) * cycle
 let source_time = 16 * cycle
 let source_current = (step_63_mv - step_mv[0]) * 1e-3 * cq / source_time
+* drop the save list, which leaves the noise analysis nothing to write
+delete all
 alter vavdd acmag=1
 noise v(OUT) vavdd dec 20 1k 1g
 .include benches/measure/qth_noise.control
