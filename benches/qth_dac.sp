@@ -23,12 +23,13 @@ rcsa ib_csa 0 100k
 rcore ib_core 0 100k
 
 * Frame timing: cycle 0 of frame f at frame_first + f frame_period, reset open from cycle 1 to
-* reset_cycle, bits from cycle 2 to cycle 18, strobe at strobe_cycle
-.param cycle=25n frame_first=1u frame_period=1.5u strobe_cycle=48 settle_cycle=21 reset_cycle=50
+* reset_cycle, bits from cycle 2 to cycle 18, strobe at strobe_cycle. The step must have settled by
+* settle_cycle, 75 ns after the bits, and must not creep from creep_cycle on.
+.param cycle=25n frame_first=1u frame_period=1.5u strobe_cycle=48 settle_cycle=21 creep_cycle=30 reset_cycle=50
 .param threshold_gain=0.2 alpha=0.945 unit_pe=0.02 cq_typical=2p frames=5
 .func tc(frame, count) {frame_first + frame * frame_period + count * cycle}
 .csparam cycle={cycle} frame_first={frame_first} frame_period={frame_period} frames={frames}
-.csparam strobe_cycle={strobe_cycle} settle_cycle={settle_cycle} cq_typical={cq_typical}
+.csparam strobe_cycle={strobe_cycle} settle_cycle={settle_cycle} creep_cycle={creep_cycle} cq_typical={cq_typical}
 .csparam threshold_gain={threshold_gain} alpha={alpha} unit_pe={unit_pe} logic_supply={dvdd}
 
 * codes 0, 5, 15, 50 and 63 in frames 0 to 4
@@ -95,12 +96,14 @@ let code[3] = 50
 let code[4] = 63
 let step_mv = vector(5)
 let flat_mv = vector(5)
+let creep_mv = vector(5)
 let frame = 0
 while frame < frames
   let frame_zero = frame_first + frame * frame_period
 .include benches/measure/qth_held.control
   let step_mv[frame] = 1000 * held_step
   let flat_mv[frame] = 1000 * held_flatness
+  let creep_mv[frame] = 1000 * held_creep
   let frame = frame + 1
 end
 let step_5_mv = step_mv[1]
@@ -108,8 +111,9 @@ let step_15_mv = step_mv[2]
 let step_50_mv = step_mv[3]
 let step_63_mv = step_mv[4]
 let flat_worst_mv = vecmax(flat_mv)
-let flat_pct = 100 * flat_worst_mv / step_63_mv
-print step_5_mv step_15_mv step_50_mv step_63_mv flat_worst_mv flat_pct
+let settle_pct = 100 * flat_worst_mv / step_63_mv
+let creep_worst_mv = vecmax(creep_mv)
+print step_5_mv step_15_mv step_50_mv step_63_mv settle_pct creep_worst_mv
 let unit_design_mv = 1000 * unit_pe * threshold_gain / alpha
 let linearity_from = 15
 .include benches/measure/qth_steps.control
@@ -122,7 +126,7 @@ let source_current = (step_63_mv - step_mv[0]) * 1e-3 * cq / source_time
 * drop the save list, which leaves the noise analysis nothing to write
 delete all
 alter vavdd acmag=1
-noise v(OUT) vavdd dec 20 1k 1g
+noise v(OUT) vavdd dec 50 1k 1g
 .include benches/measure/qth_noise.control
 
 * off current of the cell and its copy, QON low

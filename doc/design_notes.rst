@@ -1505,3 +1505,55 @@ core, 2026-12-24) reads 1.568 mW at tt in ``power`` (AVDD 474.8 uA), because the
 and every row of the table above stays met at every corner. The parameter files under ``model/params`` were
 replaced by those of that run's ``model`` testbench, which is what ``make model-params`` keeps, and the model
 records and plots of the datasheet were run again on them.
+
+Charge threshold DAC
+--------------------
+
+``qth_dac`` takes a 1 uA copy of IREF from the bias cell's IB_Q output into a cascoded NMOS diode of 47 unit
+devices, and mirrors it into 63 unit devices of 1 um by 40 um, grouped as bits of 1 to 32 units, each bit with its
+own cascode and a pair of 0.3 um by 0.45 um switches to the summing node or the dump node. The integrator is a
+two-stage Miller amplifier with C_q = 2 pF of cap_cmim, and a second amplifier of the same kind holds the dump
+node at VREF. Both amplifiers and the mirror are off when QON is low. The unit is set by the width of the 47 diode
+devices (46.24 um in all), trimmed once at tt on the ``qth_dac`` testbench to 4.2328 mV at C_q = 2 pF, which is
+0.02 pe with 200.0 mV/pe and alpha = 0.945.
+
+**Cascode in triode.** The first operating point (scratch run at tt, schematic) put the mirror's cascode node NQ
+at 0.698 V, 2 mV below NGQ, so the cascode of the diode sat in triode. The rhigh between VCQ and NGQ, 0.5 um by
+60 um with four bends, reads 965 kOhm and not the 190 kOhm expected, because the kit's resistor repeats the
+length l in each of its b + 1 segments. It is now 15.5 um long (260 kOhm), which puts NQ and every NU at 0.32 V
+at tt.
+
+**Dump buffer ringing.** At the start of the bit window the dump node fell 20 mV, rose 90 mV above VREF and rang
+for 75 ns (``signoff sim signoff/knitag.toml qth_dac --corner tt --samples 0``, schematic). Tian's method on the
+dump loop in a scratch run gave 40 degrees of phase margin and 5 to 6 dB of gain margin at tt. The phase fell
+without a change in slope, the sign of a zero in the right half-plane: the nulling resistor, rhigh 0.5 um by
+4 um, reads 13 kOhm against 1/gm of 43 kOhm for the second stage. It is now 30 um long (97 kOhm), and the second
+stage is 1.5 um by 1 um, which takes its gate capacitance off the first stage's output. The dump loop then has 75
+to 126 degrees and 13.9 to 23.6 dB over tt, ss_cold and ff_hot.
+
+**Slow settling at ss_cold.** With the integrator's second stage at 16 um by 4 um, 75 ns after the window the
+output was still 0.44 mV (0.18% of code 63) above its final value at ss_cold, with the summing node 0.42 mV above
+VREF. The 200 fF gate of that device on the first stage's output and a 31 kOhm nulling resistor made a pole and
+a zero near the 16 MHz crossing, and the tail of that pair was the slow part. The second stage is now 4 um by 1 um,
+with 20 kOhm of rppd. The loop then has 70 to 88 degrees and at least 31 dB of gain margin at the three corners,
+and the step stays within 0.058 mV of its strobe value from 75 ns after the window at ss_cold (0.009 mV at tt).
+
+**No noise data.** The noise analysis after the transient stopped with "no data saved for Noise analysis",
+because the ``save`` list of the transient left it nothing to write, and before that with "Too many iterations
+without convergence", because its input source had no AC value. The testbench now runs ``delete all`` and gives
+the supply source an AC magnitude of 1 before the noise analysis.
+
+**Charge lost at the steering edges.** With 1 um by 0.5 um switches the codes 5 and 15 read 4.1% and 2.4% low
+against the unit from code 63 at tt. A scratch run with a 0 V source in series with each switch to the summing
+node showed that bit 0 delivers 7.98 fC at code 5 and 7.72 fC at code 63, against 8.30 fC from its steady
+20.76 nA over 400 ns, and bit 5 about 0.7 fC less than its steady charge. The loss is nearly the same for every
+bit, so it is the switches' channel charge splitting unevenly between the two edges, and it grows with the code,
+because the summing node dips about 30 mV at the start of a full-scale window and kicks up 17 mV at its end.
+Separating every unit into a device of its own changed nothing (so the fingers' model effects are not the cause),
+nor did a 30% smaller Miller capacitor (so the ramp's 9 mV tracking error is not either). Minimum switches
+(0.3 um by 0.45 um) cut the error of code 15 to -0.84% at tt, which is -0.53 mV or -0.0025 pe. The
+remaining error is left as it is, and ``linearity_pct`` reports it.
+
+**Unit trim.** Narrowing the 47 diode devices from 47.3 um to 46.04 um in all moved the unit by 3.2% where 2.7%
+was expected, because of the narrow-width effect on devices of about 1 um. The final width of 46.24 um gives
+-0.04% at tt.

@@ -606,5 +606,174 @@ tran 10n $&run_end
         self.assertRegex(output, ERROR)
 
 
+class ChargeStepHeld(unittest.TestCase):
+    """Step of one frame from cycle 0 to the strobe, its spread after settle_cycle and its creep after creep_cycle"""
+
+    def held(self, step, creep, node="OUT"):
+        cycle = 25e-9
+        zero = 1e-6
+        points = [(0, 1.0), (zero + 2 * cycle, 1.0), (zero + 18 * cycle, 1.0 + step + 0.004),
+                  (zero + 19 * cycle, 1.0 + step - 0.003), (zero + 21 * cycle, 1.0 + step + 0.0004),
+                  (zero + 30 * cycle, 1.0 + step), (zero + 48 * cycle, 1.0 + step + creep)]
+        deck = f"""held charge step
+.param cycle=25n settle_cycle=21 creep_cycle=30 strobe_cycle=48
+.csparam cycle={{cycle}} settle_cycle={{settle_cycle}} creep_cycle={{creep_cycle}} strobe_cycle={{strobe_cycle}}
+vout {node} 0 {pwl(points, 3e-6)}
+rout {node} 0 1meg
+.control
+tran 1n 3u
+let frame_zero = 1u
+{snippet("qth_held")}
+print held_step held_flatness held_creep
+.endc
+.end
+"""
+        return run(deck)
+
+    def test_rising_step_with_creep(self):
+        print("charge step held: rising step, 50 uV of creep", flush=True)
+        values, output = self.held(0.2, 50e-6)
+        self.assertAlmostEqual(values.get("held_step", math.nan), 0.20005, delta=2e-6, msg=output)
+        self.assertAlmostEqual(values["held_flatness"], 400e-6, delta=2e-6)
+        self.assertAlmostEqual(values["held_creep"], 50e-6, delta=2e-6)
+
+    def test_falling_step_keeps_its_sign(self):
+        print("charge step held: falling step, creep down", flush=True)
+        values, output = self.held(-0.1, -800e-6)
+        self.assertAlmostEqual(values.get("held_step", math.nan), -0.1008, delta=2e-6, msg=output)
+        self.assertAlmostEqual(values["held_flatness"], 1200e-6, delta=2e-6)
+        self.assertAlmostEqual(values["held_creep"], 800e-6, delta=2e-6)
+
+    def test_missing_output_fails(self):
+        print("charge step held: no OUT node", flush=True)
+        values, output = self.held(0.2, 0.0, node="other")
+        self.assertRegex(output, ERROR)
+
+
+class ChargeSteps(unittest.TestCase):
+    """Unit from code 63, worst ratio error of the codes from 15 up, unit against its design value"""
+
+    def steps(self, steps, codes=(0, 5, 15, 50, 63), cq_ratio=1.0, design=4.0):
+        lines = "".join(f"let code[{index}] = {code}\n" for index, code in enumerate(codes))
+        lines += "".join(f"let step_mv[{index}] = {step}\n" for index, step in enumerate(steps))
+        deck = f"""charge steps
+v1 a 0 1
+r1 a 0 1
+.control
+op
+let code = vector({len(codes)})
+let step_mv = vector({len(steps)})
+{lines}let cq_ratio = {cq_ratio}
+let unit_design_mv = {design}
+let linearity_from = 15
+{snippet("qth_steps")}
+.endc
+.end
+"""
+        return run(deck)
+
+    @staticmethod
+    def line(errors, pedestal=0.2, unit=4.0):
+        codes = (0, 5, 15, 50, 63)
+        return [pedestal + unit * code * (1 + errors.get(code, 0.0) / 100) for code in codes]
+
+    def test_straight_line(self):
+        print("charge steps: straight line with a pedestal", flush=True)
+        values, output = self.steps(self.line({}))
+        self.assertAlmostEqual(values.get("unit_mv", math.nan), 4.0, places=6, msg=output)
+        self.assertAlmostEqual(values["pedestal_mv"], 0.2, places=6)
+        self.assertAlmostEqual(values["linearity_pct"], 0.0, places=6)
+        self.assertAlmostEqual(values["unit_error_pct"], 0.0, places=6)
+
+    def test_unit_error_follows_the_capacitor(self):
+        print("charge steps: unit against its design value, C_q 10% high", flush=True)
+        values, output = self.steps(self.line({}, unit=4.2), cq_ratio=1.1)
+        self.assertAlmostEqual(values.get("unit_error_pct", math.nan), 100 * (4.2 * 1.1 / 4.0 - 1), places=4, msg=output)
+        values, output = self.steps(self.line({}, unit=3.6))
+        self.assertAlmostEqual(values.get("unit_error_pct", math.nan), -10.0, places=4, msg=output)
+
+    def test_worst_code_in_both_orders(self):
+        print("charge steps: worst ratio error, either order and sign", flush=True)
+        values, output = self.steps(self.line({15: 1.0, 50: -2.0, 5: 10.0}))
+        self.assertAlmostEqual(values.get("linearity_pct", math.nan), -2.0, places=4, msg=output)
+        values, output = self.steps(self.line({15: -2.0, 50: 1.0}))
+        self.assertAlmostEqual(values.get("linearity_pct", math.nan), -2.0, places=4, msg=output)
+        values, output = self.steps(self.line({15: 3.0, 50: -1.0}))
+        self.assertAlmostEqual(values.get("linearity_pct", math.nan), 3.0, places=4, msg=output)
+
+    def test_falling_steps_fail(self):
+        print("charge steps: falling steps", flush=True)
+        values, output = self.steps([-value for value in self.line({})])
+        self.assertRegex(output, ERROR)
+        self.assertNotIn("unit_error_pct", values)
+
+    def test_missing_step_fails(self):
+        print("charge steps: one step missing", flush=True)
+        values, output = self.steps(self.line({})[:4])
+        self.assertRegex(output, ERROR)
+        self.assertNotIn("unit_error_pct", values)
+
+
+class ChargeThresholdNoise(unittest.TestCase):
+    """Output noise weighted by its change over a window, kT/C and shot noise, referred to pe"""
+
+    BOLTZMANN = 1.380649e-23
+    CHARGE = 1.602176634e-19
+
+    def noise(self, resistance, with_capacitor=True, analysis=True):
+        deck = f"""charge threshold noise
+.param noise_window=1.175u cq=2p source_current=1u source_time=400n alpha=0.945 threshold_gain=0.2
+.csparam noise_window={{noise_window}} cq_value={{cq}} current_value={{source_current}} time_value={{source_time}}
+.csparam alpha={{alpha}} threshold_gain={{threshold_gain}}
+vin b 0 dc 0 ac 1
+rin b a 1e12
+rout a 0 {resistance}
+{"cout a 0 1p" if with_capacitor else ""}
+.control
+tran 1n 10n
+let noise_window = tran1.noise_window
+let cq = tran1.cq_value
+let kelvin = 300.15
+let source_current = tran1.current_value
+let source_time = tran1.time_value
+let alpha = tran1.alpha
+let threshold_gain = tran1.threshold_gain
+{"noise v(a) vin dec 50 1k 1g" if analysis else ""}
+{snippet("qth_noise")}
+.endc
+.end
+"""
+        return run(deck)
+
+    def expected(self, resistance):
+        tau = resistance * 1e-12
+        amplifier = 2 * self.BOLTZMANN * 300.15 / 1e-12 * (1 - math.exp(-1.175e-6 / tau))
+        ktc = self.BOLTZMANN * 300.15 / 2e-12
+        source = self.CHARGE * 1e-6 * 400e-9 / 2e-12 ** 2
+        return amplifier, ktc, source
+
+    def check(self, resistance):
+        values, output = self.noise(resistance)
+        amplifier, ktc, source = self.expected(resistance)
+        self.assertAlmostEqual(values.get("amplifier_uv", math.nan) / (1e6 * math.sqrt(amplifier)), 1.0, delta=0.04, msg=output)
+        self.assertAlmostEqual(values["ktc_uv"], 1e6 * math.sqrt(ktc), delta=0.1)
+        self.assertAlmostEqual(values["source_uv"], 1e6 * math.sqrt(source), delta=0.1)
+        total = math.sqrt(amplifier + ktc + source) * 0.945 / 0.2
+        self.assertAlmostEqual(values["noise_pe"] / total, 1.0, delta=0.02)
+
+    def test_slow_output_noise(self):
+        print("charge threshold noise: 1 us output pole, partly cancelled", flush=True)
+        self.check(1e6)
+
+    def test_fast_output_noise(self):
+        print("charge threshold noise: 10 ns output pole, two whole samples", flush=True)
+        self.check(1e4)
+
+    def test_missing_analysis_fails(self):
+        print("charge threshold noise: no noise analysis", flush=True)
+        values, output = self.noise(1e6, analysis=False)
+        self.assertRegex(output, ERROR)
+
+
 if __name__ == "__main__":
     unittest.main()
