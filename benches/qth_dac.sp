@@ -83,10 +83,7 @@ let supply_to = supply_from + frame_period
 meas tran dac_supply avg i(vdac_supply) from=$&supply_from to=$&supply_to
 meas tran copy_supply avg i(vcopy) from=$&supply_from to=$&supply_to
 let supply_ua = 1e6 * (dac_supply + copy_supply)
-meas tran vref_high max v(VCM) from=$&frame_first to=8.5u
-meas tran vref_low min v(VCM) from=$&frame_first to=8.5u
-let vref_move_mv = 1000 * (vref_high - vref_low)
-print cq_ratio supply_ua vref_move_mv
+print cq_ratio supply_ua
 
 * held step and flatness of each frame
 let code = vector(5)
@@ -97,6 +94,7 @@ let code[4] = 63
 let step_mv = vector(5)
 let flat_mv = vector(5)
 let creep_mv = vector(5)
+let vref_shift_uv = vector(5)
 let frame = 0
 while frame < frames
   let frame_zero = frame_first + frame * frame_period
@@ -104,6 +102,9 @@ while frame < frames
   let step_mv[frame] = 1000 * held_step
   let flat_mv[frame] = 1000 * held_flatness
   let creep_mv[frame] = 1000 * held_creep
+  meas tran vref_base find v(VCM) at=$&base_time
+  meas tran vref_strobe find v(VCM) at=$&strobe_time
+  let vref_shift_uv[frame] = 1e6 * abs(vref_strobe - vref_base)
   let frame = frame + 1
 end
 let step_5_mv = step_mv[1]
@@ -113,7 +114,8 @@ let step_63_mv = step_mv[4]
 let flat_worst_mv = vecmax(flat_mv)
 let settle_pct = 100 * flat_worst_mv / step_63_mv
 let creep_worst_mv = vecmax(creep_mv)
-print step_5_mv step_15_mv step_50_mv step_63_mv settle_pct creep_worst_mv
+let vref_shift_worst_uv = vecmax(vref_shift_uv)
+print step_5_mv step_15_mv step_50_mv step_63_mv settle_pct creep_worst_mv vref_shift_worst_uv
 let unit_design_mv = 1000 * unit_pe * threshold_gain / alpha
 let linearity_from = 15
 .include benches/measure/qth_steps.control

@@ -1557,3 +1557,63 @@ remaining error is left as it is, and ``linearity_pct`` reports it.
 **Unit trim.** Narrowing the 47 diode devices from 47.3 um to 46.04 um in all moved the unit by 3.2% where 2.7%
 was expected, because of the narrow-width effect on devices of about 1 um. The final width of 46.24 um gives
 -0.04% at tt.
+
+**Figures of the first cut.** The table gives the ``qth_dac`` testbench (``signoff sim signoff/knitag.toml
+qth_dac --corner CORNER``, schematic of ``bias``, ``level_up`` and ``qth_dac``) at the nominal sample and, for the
+unit, the range over the eight mismatch samples of ``--samples 8``. The loop margins come from a scratch run of
+Tian's method with the testbench's loads, the integrator at code 0 with its reset open and a 1 GOhm across C_q
+for the operating point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - unit against its design value, nominal, %
+     - -0.04
+     - -0.09
+     - +0.04
+   * - the same, eight mismatch samples, %
+     - -0.06 to +0.60
+     - -0.11 to +0.58
+     - +0.04 to +0.65
+   * - step at code 15 and 50, mV
+     - 62.90, 211.66
+     - 57.23, 192.32
+     - 69.89, 235.37
+   * - worst ratio error of codes 15 and 50, %
+     - -0.84
+     - -0.71
+     - -0.96
+   * - spread of the step from 75 ns after the bits to the strobe, % of code 63
+     - 0.003
+     - 0.024
+     - 0.042
+   * - creep from cycle 30 to the strobe, mV
+     - 0.002
+     - 0.001
+     - 0.003
+   * - integrator loop, phase margin and gain margin
+     - 79 degrees, 34 dB
+     - 88 degrees, 31 dB
+     - 70 degrees, 37 dB
+   * - dump buffer loop, phase margin and gain margin
+     - 99 degrees, 22 dB
+     - 126 degrees, 14 dB
+     - 75 degrees, 24 dB
+   * - threshold noise added in QTH mode, estimate, pe RMS
+     - 0.0020
+     - 0.0018
+     - 0.0022
+   * - AVDD current of the cell and IQ in QTH mode, uA
+     - 20.0
+     - 20.7
+     - 19.3
+
+The noise estimate is the amplifier's output noise from ``.noise`` with the reset closed, weighted by its change
+between cycle 1 and the strobe, plus kT/C of the reset on C_q and the shot noise of the code 63 current over the
+16 cycles, in quadrature. The amplifier gives nearly all of it (390 uV at OUT at tt, against 45 uV and 146 uV).
+VCM, the integrator's reference, moves less than 2 uV between the baseline sample and the strobe, and up to
+0.1 mV for about 50 ns at the end of a full-scale window.
