@@ -40,7 +40,8 @@ vqb3 qb3_a 0 pwl(0 0 {tc(2,2)} 0 {tc(2,2)+1e-9} {dvdd} {tc(2,18)} {dvdd} {tc(2,1
 vqb4 qb4_a 0 pwl(0 0 {tc(3,2)} 0 {tc(3,2)+1e-9} {dvdd} {tc(3,18)} {dvdd} {tc(3,18)+1e-9} 0 {tc(4,2)} 0 {tc(4,2)+1e-9} {dvdd} {tc(4,18)} {dvdd} {tc(4,18)+1e-9} 0)
 vqb5 qb5_a 0 pwl(0 0 {tc(3,2)} 0 {tc(3,2)+1e-9} {dvdd} {tc(3,18)} {dvdd} {tc(3,18)+1e-9} 0 {tc(4,2)} 0 {tc(4,2)+1e-9} {dvdd} {tc(4,18)} {dvdd} {tc(4,18)+1e-9} 0)
 vqrst qrst_a 0 pulse({dvdd} 0 {tc(0,1)} 1n 1n {(reset_cycle - 1) * cycle - 1n} {frame_period})
-vqon qon_a 0 dc {dvdd}
+* QON falls after the last frame, for the current of the cell and its copy in VTH mode
+vqon qon_a 0 pwl(0 {dvdd} 8.6u {dvdd} 8.601u 0)
 
 * level shifters as in the channel
 xup_b0 qb0_a qb0 qb0b DVDD AVDD 0 level_up
@@ -70,7 +71,7 @@ rtemperature kelvin 0 1meg
 
 .control
 save v(OUT) v(VCM) v(cq_copy) v(kelvin) i(vdac_supply) i(vcopy)
-tran 0.5n 8.5u 0 2n
+tran 0.5n 9.6u 0 2n
 
 * C_q against its typical value, and the supply of the cell with its copy
 meas tran cq_before find v(cq_copy) at=50n
@@ -83,7 +84,10 @@ let supply_to = supply_from + frame_period
 meas tran dac_supply avg i(vdac_supply) from=$&supply_from to=$&supply_to
 meas tran copy_supply avg i(vcopy) from=$&supply_from to=$&supply_to
 let supply_ua = 1e6 * (dac_supply + copy_supply)
-print cq_ratio supply_ua
+meas tran dac_off avg i(vdac_supply) from=9.2u to=9.6u
+meas tran copy_off avg i(vcopy) from=9.2u to=9.6u
+let off_current_ua = 1e6 * (dac_off + copy_off)
+print cq_ratio supply_ua off_current_ua
 
 * held step and flatness of each frame
 let code = vector(5)
@@ -130,11 +134,5 @@ delete all
 alter vavdd acmag=1
 noise v(OUT) vavdd dec 50 1k 1g
 .include benches/measure/qth_noise.control
-
-* off current of the cell and its copy, QON low
-alter vqon dc=0
-op
-let off_current_ua = 1e6 * (i(vdac_supply) + i(vcopy))
-print off_current_ua
 .endc
 .end
