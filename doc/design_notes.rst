@@ -1517,6 +1517,13 @@ node at VREF. Both amplifiers and the mirror are off when QON is low. The unit i
 devices (46.24 um in all), trimmed once at tt on the ``qth_dac`` testbench to 4.2328 mV at C_q = 2 pF, which is
 0.02 pe with 200.0 mV/pe and alpha = 0.945.
 
+The copy comes from a branch of its own in the bias cell, so that no existing output changes: an NMOS of 12 um by
+96 um beside MN0 (a tenth of its density, 1 uA), a PMOS diode and its copy of 10 um by 40 um each, with cascodes
+at the densities of MN1C and MP0C. MN0 and MN1 grew from 5 um by 4 um to 40 um by 32 um at the same ratio, which
+moves every existing output by -0.02% at tt (scratch operating point against the previous bias cell, outputs at
+1.0 V). By hand the chain from MN0 to the 47 diode devices gives 0.26% at one sigma and the 50 units of code 50
+0.17%. The eight mismatch samples at each corner read 0.23% to 0.25% for the whole unit, 0.75% at 3 sigma.
+
 **Cascode in triode.** The first operating point (scratch run at tt, schematic) put the mirror's cascode node NQ
 at 0.698 V, 2 mV below NGQ, so the cascode of the diode sat in triode. The rhigh between VCQ and NGQ, 0.5 um by
 60 um with four bends, reads 965 kOhm and not the 190 kOhm expected, because the kit's resistor repeats the
@@ -1558,11 +1565,22 @@ remaining error is left as it is, and ``linearity_pct`` reports it.
 was expected, because of the narrow-width effect on devices of about 1 um. The final width of 46.24 um gives
 -0.04% at tt.
 
+**Operating point with QON low.** The operating point that the testbench ran with QON low, for the current in
+VTH mode, failed gmin and source stepping and fell back to a transient operating point. A scratch transient that
+started from that state showed VCM at 0.16 V, because the short transient operating point could not charge its
+10 pF through 6 MOhm, and both amplifiers then followed that VCM for tens of microseconds. With QON low the
+integrator output, the dump node and both second-stage gates had no DC path. Each is now pulled to AVSS by a
+small NMOS on QONB, and the testbench lowers QON at the end of its transient and reads the current there
+(0.001 uA at tt). A scratch transient that lowers QON for 10 us and raises it again shows the mirror gate within
+0.6 mV of its final value 10 us after QON rises and within 0.01 mV after 15 us, and the integrator output at VREF
+after 5 us. The amplifiers' input gates move VCM by 1.2 mV when QON falls, which VCM's 67 us low-pass takes about
+0.4 ms to remove, so QMODE must settle for that long after it changes.
+
 **Figures of the first cut.** The table gives the ``qth_dac`` testbench (``signoff sim signoff/knitag.toml
-qth_dac --corner CORNER``, schematic of ``bias``, ``level_up`` and ``qth_dac``) at the nominal sample and, for the
-unit, the range over the eight mismatch samples of ``--samples 8``. The loop margins come from a scratch run of
-Tian's method with the testbench's loads, the integrator at code 0 with its reset open and a 1 GOhm across C_q
-for the operating point.
+qth_dac --corner CORNER``, schematic of ``bias``, ``level_up`` and ``qth_dac``) at the nominal sample, and the
+range over the eight mismatch samples of ``--samples 8`` where a row says so. The loop margins come from a
+scratch run of Tian's method with the testbench's loads, the integrator at code 0 with its reset open and a
+1 GOhm across C_q for the operating point.
 
 .. list-table::
    :header-rows: 1
@@ -1576,25 +1594,29 @@ for the operating point.
      - -0.09
      - +0.04
    * - the same, eight mismatch samples, %
-     - -0.06 to +0.60
-     - -0.11 to +0.58
-     - +0.04 to +0.65
+     - -0.34 to +0.42
+     - -0.39 to +0.39
+     - -0.25 to +0.47
    * - step at code 15 and 50, mV
-     - 62.90, 211.66
+     - 62.91, 211.66
      - 57.23, 192.32
      - 69.89, 235.37
-   * - worst ratio error of codes 15 and 50, %
+   * - worst ratio error of codes 15 and 50, nominal, %
      - -0.84
      - -0.71
      - -0.96
+   * - the same, eight mismatch samples, %
+     - -1.30 to -0.27
+     - -1.16 to +0.13
+     - -1.41 to -0.41
    * - spread of the step from 75 ns after the bits to the strobe, % of code 63
      - 0.003
      - 0.024
-     - 0.042
+     - 0.041
    * - creep from cycle 30 to the strobe, mV
      - 0.002
-     - 0.001
-     - 0.003
+     - under 0.001
+     - 0.004
    * - integrator loop, phase margin and gain margin
      - 79 degrees, 34 dB
      - 88 degrees, 31 dB
@@ -1607,13 +1629,21 @@ for the operating point.
      - 0.0020
      - 0.0018
      - 0.0022
-   * - AVDD current of the cell and IQ in QTH mode, uA
+   * - AVDD current of the cell and IQ, QTH mode, uA
      - 20.0
      - 20.7
      - 19.3
+   * - the same, QON low, uA
+     - 0.001
+     - 0.001
+     - 0.001
 
 The noise estimate is the amplifier's output noise from ``.noise`` with the reset closed, weighted by its change
 between cycle 1 and the strobe, plus kT/C of the reset on C_q and the shot noise of the code 63 current over the
 16 cycles, in quadrature. The amplifier gives nearly all of it (390 uV at OUT at tt, against 45 uV and 146 uV).
 VCM, the integrator's reference, moves less than 2 uV between the baseline sample and the strobe, and up to
 0.1 mV for about 50 ns at the end of a full-scale window.
+
+At the six crossings of the corner-crossing configuration (``signoff sim benches/crossings.toml qth_dac --corner
+CROSSING --samples 0``, schematic) the unit reads -0.22% (ss_cold_3v6) to +0.18% (ff_hot_3v0), the worst ratio
+error -1.04% (ff_hot_wcs), the spread after 75 ns at most 0.045% and the creep at most 0.004 mV.
