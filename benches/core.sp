@@ -50,7 +50,7 @@ cdec dec 0 5f
 
 * the core between its bias, level shifters, the off probe buffer and the tester on PROBE
 xbias IREF VCM VBLREF ib_csa ib_sk1 ib_sk2 ib_last ib_vbl ib_core ib_probe AVDD 0 bias
-xcore SH VTH HOLD_PK az_trk az_trkb pk_trk pk_trkb th_sel_h th_sel_hb stb stbb dec_h ib_core AVDD 0
+xcore SH VTH HOLD_PK az_bot az_trk az_trkb pk_trk pk_trkb th_sel_h th_sel_hb stb stbb dec_h ib_core AVDD 0
 + tag_core
 xprobe HOLD_PK probe_on probe_onb PROBE PROBE ib_probe AVDD 0 probe_buffer
 cprobe PROBE 0 10p

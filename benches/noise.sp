@@ -16,7 +16,7 @@ vvth VTH 0 dc 0
 xbias IREF VCM VBLREF ib_csa ib_sk1 ib_sk2 ib_last ib_vbl ib_core ib_probe AVDD 0 bias
 xcsa IN csa_out csa_out VCM ib_csa AVDD 0 csa
 xshaper csa_out SH VBL VBLREF ib_sk1 ib_sk2 ib_last ib_vbl AVDD 0 shaper
-xcore SH VTH HOLD_PK az_trk az_trkb pk_trk pk_trkb th_sel_h th_sel_hb stb stbb dec_h ib_core AVDD 0 tag_core
+xcore SH VTH HOLD_PK az_bot az_trk az_trkb pk_trk pk_trkb th_sel_h th_sel_hb stb stbb dec_h ib_core AVDD 0 tag_core
 xprobe HOLD_PK probe_on probe_onb PROBE PROBE ib_probe AVDD 0 probe_buffer
 cprobe PROBE 0 10p
 rprobe PROBE 0 1meg

@@ -84,7 +84,7 @@ xstage_last sk2_last out_last fb_last vbl_last ib4_last AVDD 0 gain_stage
 vprobe_last fb_last out_last dc 0 ac 1
 iprobe_last 0 out_last dc 0 ac 0
 xbuf_last vblref_last vbl_last vbl_last ib5_last AVDD 0 vbl_buffer
-xcore_last out_last vth_last hold_last az_trk az_trkb pk_trk pk_trkb th_h th_hb stb stbb dec_last ib6_last AVDD 0 tag_core
+xcore_last out_last vth_last hold_last az_bot_last az_trk az_trkb pk_trk pk_trkb th_h th_hb stb stbb dec_last ib6_last AVDD 0 tag_core
 vvth_last vth_last 0 dc 0
 xprobe_last hold_last probe_off probe_offb probe_last probe_last ib7_last AVDD 0 probe_buffer
 cprobe_last probe_last 0 10p

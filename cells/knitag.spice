@@ -11,7 +11,7 @@ xcsa IN csa_out csa_out VCM ib_csa AVDD AVSS csa
 xshaper csa_out SH VBL VBLREF ib_sk1 ib_sk2 ib_last ib_vbl AVDD AVSS shaper
 
 * holds and comparator
-xcore SH VTH HOLD_PK az_trk az_trkb pk_trk pk_trkb th_sel_h th_sel_hb stb stbb dec_h ib_core AVDD AVSS tag_core
+xcore SH VTH HOLD_PK az_bot az_trk az_trkb pk_trk pk_trkb th_sel_h th_sel_hb stb stbb dec_h ib_core AVDD AVSS tag_core
 
 * test-mode probe
 xprobe HOLD_PK probe_on probe_onb PROBE PROBE ib_probe AVDD AVSS probe_buffer

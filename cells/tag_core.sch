@@ -8,18 +8,19 @@ T {tag_core} -400 -200 0 0 0.5 0.5 {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=SH}
 C {ipin.sym} -400 40 0 0 {name=p2 lab=VTH}
 C {iopin.sym} -400 80 0 0 {name=p3 lab=HOLD_PK}
-C {ipin.sym} -400 120 0 0 {name=p4 lab=AZ_TRK}
-C {ipin.sym} -400 160 0 0 {name=p5 lab=AZ_TRKB}
-C {ipin.sym} -400 200 0 0 {name=p6 lab=PK_TRK}
-C {ipin.sym} -400 240 0 0 {name=p7 lab=PK_TRKB}
-C {ipin.sym} -400 280 0 0 {name=p8 lab=TH_SEL}
-C {ipin.sym} -400 320 0 0 {name=p9 lab=TH_SELB}
-C {ipin.sym} -400 360 0 0 {name=p10 lab=STB}
-C {ipin.sym} -400 400 0 0 {name=p11 lab=STBB}
-C {opin.sym} -400 440 0 0 {name=p12 lab=DEC_H}
-C {iopin.sym} -400 480 0 0 {name=p13 lab=IBIAS}
-C {iopin.sym} -400 520 0 0 {name=p14 lab=AVDD}
-C {iopin.sym} -400 560 0 0 {name=p15 lab=AVSS}
+C {iopin.sym} -400 120 0 0 {name=p4 lab=AZ_BOT}
+C {ipin.sym} -400 160 0 0 {name=p5 lab=AZ_TRK}
+C {ipin.sym} -400 200 0 0 {name=p6 lab=AZ_TRKB}
+C {ipin.sym} -400 240 0 0 {name=p7 lab=PK_TRK}
+C {ipin.sym} -400 280 0 0 {name=p8 lab=PK_TRKB}
+C {ipin.sym} -400 320 0 0 {name=p9 lab=TH_SEL}
+C {ipin.sym} -400 360 0 0 {name=p10 lab=BOT_GND}
+C {ipin.sym} -400 400 0 0 {name=p11 lab=STB}
+C {ipin.sym} -400 440 0 0 {name=p12 lab=STBB}
+C {opin.sym} -400 480 0 0 {name=p13 lab=DEC_H}
+C {iopin.sym} -400 520 0 0 {name=p14 lab=IBIAS}
+C {iopin.sym} -400 560 0 0 {name=p15 lab=AVDD}
+C {iopin.sym} -400 600 0 0 {name=p16 lab=AVSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 2 0 {name=l1 lab=SH}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=AZ_TRK}
@@ -56,10 +57,10 @@ C {lab_pin.sym} 1620 0 2 0 {name=l22 lab=AVSS}
 T {VTH is 1 V at most} 1540 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 260 0 0 {name=M6 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 230 2 0 {name=l23 lab=AZ_BOT}
-C {lab_pin.sym} -20 260 0 0 {name=l24 lab=TH_SELB}
+C {lab_pin.sym} -20 260 0 0 {name=l24 lab=BOT_GND}
 C {lab_pin.sym} 20 290 2 0 {name=l25 lab=AVSS}
 C {lab_pin.sym} 20 260 2 0 {name=l26 lab=AVSS}
-T {bottom plate to ground} -60 310 0 0 0.2 0.2 {}
+T {bottom plate to ground, open in QTH mode} -60 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 320 260 0 0 {name=M7 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 230 2 0 {name=l27 lab=SH}
 C {lab_pin.sym} 300 260 0 0 {name=l28 lab=PK_TRK}

@@ -20,6 +20,9 @@ T {VTH} -115 14 0 0 0.2 0.2 {}
 B 5 157.5 -2.5 162.5 2.5 {name=HOLD_PK dir=inout}
 L 4 120 0 160 0 {}
 T {HOLD_PK} 115 -6 0 1 0.2 0.2 {}
+B 5 157.5 97.5 162.5 102.5 {name=AZ_BOT dir=inout}
+L 4 120 100 160 100 {}
+T {AZ_BOT} 115 94 0 1 0.2 0.2 {}
 B 5 -162.5 37.5 -157.5 42.5 {name=AZ_TRK dir=in}
 L 4 -160 40 -120 40 {}
 T {AZ_TRK} -115 34 0 0 0.2 0.2 {}
@@ -35,9 +38,9 @@ T {PK_TRKB} -115 94 0 0 0.2 0.2 {}
 B 5 -162.5 117.5 -157.5 122.5 {name=TH_SEL dir=in}
 L 4 -160 120 -120 120 {}
 T {TH_SEL} -115 114 0 0 0.2 0.2 {}
-B 5 -162.5 137.5 -157.5 142.5 {name=TH_SELB dir=in}
+B 5 -162.5 137.5 -157.5 142.5 {name=BOT_GND dir=in}
 L 4 -160 140 -120 140 {}
-T {TH_SELB} -115 134 0 0 0.2 0.2 {}
+T {BOT_GND} -115 134 0 0 0.2 0.2 {}
 B 5 -162.5 157.5 -157.5 162.5 {name=STB dir=in}
 L 4 -160 160 -120 160 {}
 T {STB} -115 154 0 0 0.2 0.2 {}

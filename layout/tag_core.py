@@ -13,9 +13,12 @@ LAYERS = {
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 VIAS = ["Via1", "Via2", "Via3", "Via4"]
 
-PORTS = ["SH", "VTH", "HOLD_PK", "AZ_TRK", "AZ_TRKB", "PK_TRK", "PK_TRKB", "TH_SEL", "TH_SELB",
+PORTS = ["SH", "VTH", "HOLD_PK", "AZ_BOT", "AZ_TRK", "AZ_TRKB", "PK_TRK", "PK_TRKB", "TH_SEL", "BOT_GND",
          "STB", "STBB", "DEC_H", "IBIAS", "AVDD", "AVSS"]
-PROBED = ["AZ_TOP", "AZ_BOT", "FA", "FP", "TAIL", "PAP", "PAN"]
+PROBED = ["AZ_TOP", "FA", "FP", "TAIL", "PAP", "PAN"]
+
+# ports that the charge threshold integrator drives, run out to the left edge
+EDGE = ("AZ_BOT", "BOT_GND")
 
 # hold lanes and channel tracks
 LANE = 2.5
@@ -160,7 +163,7 @@ for sign, hold, track, trackb in ((-1, "AZ_TOP", "AZ_TRK", "AZ_TRKB"), (1, "HOLD
     tap(switches, "ptap1", across(sign, 14.06, 1.0), "AVSS")
     if sign < 0:
         mos(switches, "n", across(sign, 16.06, 1.13), 2, 0.45, 1, "VTH", "TH_SEL", "AZ_BOT")
-        mos(switches, "n", across(sign, 18.19, 1.13), 2, 0.45, 1, "AZ_BOT", "TH_SELB", "AVSS")
+        mos(switches, "n", across(sign, 18.19, 1.13), 2, 0.45, 1, "AZ_BOT", "BOT_GND", "AVSS")
     else:
         mos(switches, "n", across(sign, 16.06, 1.13), 2, 0.45, 1, "AVSS", "AVSS", "AVSS")
         mos(switches, "n", across(sign, 18.19, 1.13), 2, 0.45, 1, "AVSS", "AVSS", "AVSS")
@@ -341,6 +344,8 @@ for channel_top, channel_bottom, order, stubs in spans:
         low, high = min(xs), max(xs)
         if high - low < 0.6:
             low, high = low - 0.3, high + 0.3
+        if net in EDGE:
+            low = spine - 2.0
         spans_of[net] = (low, high)
 
     # mirror the two hold tracks and let them share one where they do not overlap

@@ -31,7 +31,7 @@ xup_th th_a th_sel_h th_sel_hb DVDD AVDD 0 level_up
 xup_stb stb_a stb stbb DVDD AVDD 0 level_up
 
 * the core, with the probe buffer off on the peak hold and the decision shifted down
-xcore SH VTH HOLD_PK az_trk az_trkb pk_trk pk_trkb th_sel_h th_sel_hb stb stbb dec_h ib_core AVDD 0 tag_core
+xcore SH VTH HOLD_PK az_bot az_trk az_trkb pk_trk pk_trkb th_sel_h th_sel_hb stb stbb dec_h ib_core AVDD 0 tag_core
 xup_probe 0 probe_on probe_onb DVDD AVDD 0 level_up
 xprobe HOLD_PK probe_on probe_onb PROBE PROBE ib_probe AVDD 0 probe_buffer
 cprobe PROBE 0 10p
