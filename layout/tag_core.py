@@ -27,6 +27,7 @@ PITCH = 0.5
 HOLDS = ("AZ_TOP", "HOLD_PK")
 TRACK_ORDER = ["AZ_TOP", "AVSS", "HOLD_PK", "AVDD", "SH", "AZ_BOT", "VTH"]
 WIDE = {"AVSS": 1.0, "AVDD": 1.0}
+PLATE_GUARD = 5.2
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -98,7 +99,7 @@ def um(value):
     return f"{value:.3f}u"
 
 
-def mos(row, kind, x, w, l, ng, d, g, s):
+def mos(row, kind, x, w, l, ng, d, g, s, low=None):
     """One hv MOS with its active top on the row line and its gate strapped above."""
     h = w / ng
     device = row.place("nmosHV" if kind == "n" else "pmosHV", x, -h, w=um(w), l=um(l), ng=ng)
@@ -114,9 +115,13 @@ def mos(row, kind, x, w, l, ng, d, g, s):
     rect(row.cell, "Metal1", left, 0.24, right, 0.50)
     row.pin(g, gates[0].center().x, 0.37)
 
-    # take every source and drain strip up to the channel
+    # take every source and drain strip up to the channel, and the low net down from the strip's foot
     for index, strip in enumerate(strips):
-        row.pin(s if index % 2 == 0 else d, strip.center().x, -0.2)
+        net = s if index % 2 == 0 else d
+        if net == low:
+            row.pin(net, strip.center().x, -h + 0.4, up=False)
+        else:
+            row.pin(net, strip.center().x, -0.2)
     return pya.DBox(strips[0].left - 0.07, -h, strips[-1].right + 0.07, 0)
 
 
@@ -155,10 +160,10 @@ rows.append(caps)
 switches = Row("switches")
 for sign, hold, track, trackb in ((-1, "AZ_TOP", "AZ_TRK", "AZ_TRKB"), (1, "HOLD_PK", "PK_TRK", "PK_TRKB")):
     well_tap = tap(switches, "ntap1", across(sign, 3.6, 1.0), "AVDD")
-    main = mos(switches, "p", across(sign, 5.2, 1.13), 4, 0.45, 1, "SH", trackb, hold)
+    main = mos(switches, "p", across(sign, 5.2, 1.13), 4, 0.45, 1, "SH", trackb, hold, low="SH")
     dummy = mos(switches, "p", across(sign, 7.33, 1.13), 2, 0.45, 1, hold, track, hold)
     switches.well(well_tap, main, dummy)
-    mos(switches, "n", across(sign, 9.8, 1.13), 2, 0.45, 1, "SH", track, hold)
+    mos(switches, "n", across(sign, 9.8, 1.13), 2, 0.45, 1, "SH", track, hold, low="SH")
     mos(switches, "n", across(sign, 11.93, 1.13), 1, 0.45, 1, hold, trackb, hold)
     tap(switches, "ptap1", across(sign, 14.06, 1.0), "AVSS")
     if sign < 0:
@@ -300,6 +305,18 @@ for upper_row, lower_row, channel_top, channel_bottom in channels:
     stubs += [(net, x, y, False) for net, x, y, up in lower_row.terminals() if up]
     nets = sorted({net for net, _, _, _ in stubs},
                   key=lambda net: (TRACK_ORDER.index(net) if net in TRACK_ORDER else len(TRACK_ORDER), net))
+
+    # keep the hold stubs of the switches short, SH one AVSS track away from the hold tracks, and the AZ
+    # follower's source between AZ_TOP and the peak follower above it
+    if upper_row is caps:
+        guard = [net for net in ("AVSS",) + HOLDS if net in nets]
+        nets = [net for net in nets if net not in guard] + guard
+    elif "SH" in nets:
+        guard = [net for net in ("SH", "AVSS") if net in nets]
+        nets = guard + [net for net in nets if net not in guard]
+    elif upper_row is upper:
+        guard = [net for net in ("FA", "AZ_TOP", "AVSS", "HOLD_PK", "FP") if net in nets]
+        nets = guard + [net for net in nets if net not in guard]
     above = {net: set() for net in nets}
     for net_a, xa, _, from_above in stubs:
         for net_b, xb, _, from_below in stubs:
@@ -403,7 +420,13 @@ shield = pya.Region(pya.DBox(-SHIELD, hold_bottom - 0.6, SHIELD, 3.0).to_itype(l
 for hole in shield_holes:
     shield -= pya.Region(hole.to_itype(layout.dbu))
 top.shapes(layer("Metal3")).insert(shield)
-rect(top, "Metal4", -0.1, hold_bottom - 0.6, 0.1, 3.0)
+rect(top, "Metal4", -0.1, hold_bottom - 0.6, 0.1, PLATE_GUARD + 0.31)
+
+# ground a TopMetal1 strip between the two top plates, clear of the straps
+rect(top, "TopMetal1", -0.9, PLATE_GUARD - 0.7, 0.9, 36.5)
+rect(top, "TopVia1", -0.21, PLATE_GUARD - 0.21, 0.21, PLATE_GUARD + 0.21)
+rect(top, "Metal5", -0.31, PLATE_GUARD - 0.31, 0.31, PLATE_GUARD + 0.31)
+stack(top, 0.0, PLATE_GUARD, 4, 5)
 
 # leave the unused strobe phase as a labelled stub
 bottom = rows[-1].bbox().bottom
