@@ -523,12 +523,14 @@ Drawn core
 ``build/gds/tag_core.gds``. The two hold capacitors sit side by side at the top, mirrored about the centre line,
 and their top plates are strapped on TopMetal1 to two Metal4 lanes in the gap between them. The lanes run down the
 centre over a grounded Metal3 plate with a grounded Metal4 line between them, and every channel that carries a
-hold net has a grounded Metal1 floor. No routing runs over or under the capacitors. Below them come the switches
+hold net has a grounded Metal1 floor. A grounded TopMetal1 strip runs between the two top plates above the
+straps. No routing runs over or under the capacitors. Below them come the switches
 (each beside its half-size dummy, with the threshold switches on the AZ side and a shorted copy on the peak side),
 the two rows of the crossed follower quad, the two rows of the crossed preamplifier quad with dummy ends on AVSS,
 the bent loads and one row of latches. The follower dummies sit in their half's own well, so every terminal of a
-follower dummy is on that half's source net. LVS drops the shorted dummies. ``make layout-png`` redraws
-``doc/tag_core_layout.png``.
+follower dummy is on that half's source net. LVS drops the shorted dummies. The ports AZ_BOT and BOT_GND, which the
+charge threshold integrator and its own phase will drive, have tracks that run out to the core's left edge.
+``make layout-png`` redraws ``doc/tag_core_layout.png``.
 
 The figures below come from ``signoff extract``, ``signoff run signoff/tag_core.toml --only drc,lvs`` and
 ``signoff sim ... --corner tt --samples 0`` on the extracted core unless another run is named.
@@ -608,6 +610,71 @@ to one of its devices and leaves as = ps = 0 on some others, which the kit's MOS
 width. On the hold nets this adds one recomputed drain of the 2 um PMOS dummy on HOLD_PK (about 0.7 um2, under
 1 fF against 2 pF), and the rest falls on AVDD and AVSS. It was read from the extracted netlist of the droop run
 and left as it is.
+
+**Held baseline pulled through the plates and the switch terminals.** After the AVSS track between the hold
+tracks, the droop testbench (channel, extracted core, 85 C) still read 0.90, 0.76 and 1.10 mV at 5 pe at tt,
+ss_cold and ff_hot, against 0.015 to 0.027 mV on the schematic. SH, HOLD_PK and the peak follower's source FP
+all rise by about 1 V at 5 pe, and each fF from them onto AZ_TOP cost about 0.4 mV. The extraction that
+``signoff extract`` writes put these couplings on AZ_TOP:
+
+* 0.84 fF from HOLD_PK, mostly the side walls of the two plates' TopMetal1, which face each other 8 um apart
+  along 36.5 um. That is just inside the extractor's 8 um halo.
+* 1.04 fF from SH. The Metal3 stubs of the four AZ switches ran 7 um beside the AZ_TOP stubs up to the
+  channel, and their via pads faced each other 0.63 um apart. A Magic run of the two main switches alone gave
+  0.31 fF between drain and source strips inside the devices (0.20 fF for the 4 um PMOS, 0.10 fF for the 2 um
+  NMOS), and no wiring change removes that part.
+* 0.13 fF from FP, from the AZ_TOP track that ran just under the peak follower.
+
+The layout now has a grounded TopMetal1 strip between the plates, from 1.68 um above the straps (the TopMetal1
+spacing) to the top. Below the caps the hold tracks sit at the bottom of the channel under AVSS, so their stubs
+are 3 um long. The SH terminals of the main switches leave from the foot of their strips, away from the AZ_TOP
+via pads, and go down to the next channel, where SH has the top track and AVSS lies between it and the hold
+tracks. FA is the top track of the channel between the follower rows, so AZ_TOP no longer runs under the peak
+follower. Each step was checked with a Magic extraction of a scratch copy before the droop runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Coupling onto AZ_TOP, fF (``signoff extract``)
+     - before
+     - after
+   * - SH
+     - 1.041
+     - 0.415
+   * - HOLD_PK
+     - 0.843
+     - 0.166
+   * - FP
+     - 0.127
+     - 0.034
+   * - fixed nets (AVSS, AVDD, the phases, AZ_BOT and the rest)
+     - 49.9
+     - 48.1
+   * - FA, which the follower bootstraps
+     - 10.1
+     - 12.5
+
+.. list-table::
+   :header-rows: 1
+
+   * - droop at 0, 0.35 and 5 pe, mV (extracted core, ``signoff sim signoff/knitag.toml droop``)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - before
+     - 0.023, 0.044, 0.902
+     - 0.015, 0.040, 0.760
+     - 0.031, 0.050, 1.096
+   * - after
+     - 0.037, 0.016, 0.239
+     - 0.028, 0.010, 0.205
+     - 0.048, 0.022, 0.292
+
+AZ_TOP's capacitance to fixed nets fell by 1.8 fF, about 1.5% of its 0.12 pF of parasitics, so alpha moves by
+under 0.1%. Most of what is left at 5 pe is the switches' own 0.31 fF.
+
+**TopVia1 enclosure.** The first DRC run of the plate shield found TV1.d (TopMetal1 enclosure of TopVia1, 0.42 um)
+at its via, which sat 0.19 um inside the strip's end. The via now sits 0.49 um inside.
 
 Corner crossings
 ----------------
