@@ -27,7 +27,7 @@ PITCH = 0.5
 HOLDS = ("AZ_TOP", "HOLD_PK")
 TRACK_ORDER = ["AZ_TOP", "AVSS", "HOLD_PK", "AVDD", "SH", "AZ_BOT", "VTH"]
 WIDE = {"AVSS": 1.0, "AVDD": 1.0}
-PLATE_GUARD = 5.2
+PLATE_GUARD_Y = 5.2
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -99,7 +99,7 @@ def um(value):
     return f"{value:.3f}u"
 
 
-def mos(row, kind, x, w, l, ng, d, g, s, low=None):
+def mos(row, kind, x, w, l, ng, d, g, s, down=None):
     """One hv MOS with its active top on the row line and its gate strapped above."""
     h = w / ng
     device = row.place("nmosHV" if kind == "n" else "pmosHV", x, -h, w=um(w), l=um(l), ng=ng)
@@ -115,10 +115,10 @@ def mos(row, kind, x, w, l, ng, d, g, s, low=None):
     rect(row.cell, "Metal1", left, 0.24, right, 0.50)
     row.pin(g, gates[0].center().x, 0.37)
 
-    # take every source and drain strip up to the channel, and the low net down from the strip's foot
+    # take every source and drain strip up to the channel, or down from its foot for the net named by down
     for index, strip in enumerate(strips):
         net = s if index % 2 == 0 else d
-        if net == low:
+        if net == down:
             row.pin(net, strip.center().x, -h + 0.4, up=False)
         else:
             row.pin(net, strip.center().x, -0.2)
@@ -160,10 +160,10 @@ rows.append(caps)
 switches = Row("switches")
 for sign, hold, track, trackb in ((-1, "AZ_TOP", "AZ_TRK", "AZ_TRKB"), (1, "HOLD_PK", "PK_TRK", "PK_TRKB")):
     well_tap = tap(switches, "ntap1", across(sign, 3.6, 1.0), "AVDD")
-    main = mos(switches, "p", across(sign, 5.2, 1.13), 4, 0.45, 1, "SH", trackb, hold, low="SH")
+    main = mos(switches, "p", across(sign, 5.2, 1.13), 4, 0.45, 1, "SH", trackb, hold, down="SH")
     dummy = mos(switches, "p", across(sign, 7.33, 1.13), 2, 0.45, 1, hold, track, hold)
     switches.well(well_tap, main, dummy)
-    mos(switches, "n", across(sign, 9.8, 1.13), 2, 0.45, 1, "SH", track, hold, low="SH")
+    mos(switches, "n", across(sign, 9.8, 1.13), 2, 0.45, 1, "SH", track, hold, down="SH")
     mos(switches, "n", across(sign, 11.93, 1.13), 1, 0.45, 1, hold, trackb, hold)
     tap(switches, "ptap1", across(sign, 14.06, 1.0), "AVSS")
     if sign < 0:
@@ -420,13 +420,13 @@ shield = pya.Region(pya.DBox(-SHIELD, hold_bottom - 0.6, SHIELD, 3.0).to_itype(l
 for hole in shield_holes:
     shield -= pya.Region(hole.to_itype(layout.dbu))
 top.shapes(layer("Metal3")).insert(shield)
-rect(top, "Metal4", -0.1, hold_bottom - 0.6, 0.1, PLATE_GUARD + 0.31)
+rect(top, "Metal4", -0.1, hold_bottom - 0.6, 0.1, PLATE_GUARD_Y + 0.31)
 
 # ground a TopMetal1 strip between the two top plates, clear of the straps
-rect(top, "TopMetal1", -0.9, PLATE_GUARD - 0.7, 0.9, 36.5)
-rect(top, "TopVia1", -0.21, PLATE_GUARD - 0.21, 0.21, PLATE_GUARD + 0.21)
-rect(top, "Metal5", -0.31, PLATE_GUARD - 0.31, 0.31, PLATE_GUARD + 0.31)
-stack(top, 0.0, PLATE_GUARD, 4, 5)
+rect(top, "TopMetal1", -0.9, PLATE_GUARD_Y - 0.7, 0.9, 36.5)
+rect(top, "TopVia1", -0.21, PLATE_GUARD_Y - 0.21, 0.21, PLATE_GUARD_Y + 0.21)
+rect(top, "Metal5", -0.31, PLATE_GUARD_Y - 0.31, 0.31, PLATE_GUARD_Y + 0.31)
+stack(top, 0.0, PLATE_GUARD_Y, 4, 5)
 
 # leave the unused strobe phase as a labelled stub
 bottom = rows[-1].bbox().bottom
