@@ -671,7 +671,12 @@ follower. Each step was checked with a Magic extraction of a scratch copy before
      - 0.048, 0.022, 0.292
 
 AZ_TOP's capacitance to fixed nets fell by 1.8 fF, about 1.5% of its 0.12 pF of parasitics, so alpha moves by
-under 0.1%. Most of what is left at 5 pe is the switches' own 0.31 fF.
+under 0.1% (0.9417 to 0.9423 in the model's core run at tt). Most of what is left at 5 pe is the switches' own
+0.31 fF. The shorter hold stubs also took about 1.5 fF off each hold's coupling to its own track phases, which
+moved the pedestals that the model reads from the core (``model/core.sp``, tt) from -3.33 to -2.30 mV on AZ_TOP
+and from -2.00 to -1.46 mV on HOLD_PK. The model testbench at tt then read 0.26% and 0.10% at 1 and 5 pe
+against 0.12% and 0.10% before. The sign-off run of ``tag_core`` after the change gave the core row as before:
+-0.018 to +0.001, -0.015 to +0.002 and -0.021 to -0.002 pe at tt, ss_cold and ff_hot.
 
 **TopVia1 enclosure.** The first DRC run of the plate shield found TV1.d (TopMetal1 enclosure of TopVia1, 0.42 um)
 at its via, which sat 0.19 um inside the strip's end. The via now sits 0.49 um inside.
