@@ -39,7 +39,10 @@ alterparam big_charge = 5
 reset
 let run_end = phase_first + 8u * 7 + 68.5n + (peak + 4) * 25n + 20n
 stop when time > 0.1u
-tran 20n $&run_end
+
+* Hold the step to 5 ns, as the core testbench does. At ff_hot and code 50 the strobe edge otherwise stopped
+* the run with "timestep too small".
+tran 20n $&run_end 0 5n
 
 * bisect over 0.2 pe either side of the programmed charge, one measured frame a step
 let low = threshold_pe - 0.2
@@ -71,15 +74,17 @@ resume
 let trip_pe = (low + high) / 2
 let error_pe = trip_pe - threshold_pe
 
-* step on both plates and gain of the last measured frame
+* steps on both plates from before the baseline hold to the strobe, and gain, in the last measured frame
 let half = logic_supply / 2
 let frame_start = phase_first + 8u * 7
 .include benches/measure/held.control
-meas tran bottom_base find v(xdut.az_bot) at=$&baseline_time
-meas tran bottom_step_end find v(xdut.az_bot) at=$&strobe_start
-meas tran top_step_end find v(xdut.xcore.az_top) at=$&strobe_start
-let bottom_step_mv = 1000 * (bottom_step_end - bottom_base)
-let top_step_mv = 1000 * (top_step_end - held_base)
+let tracked_time = hold_start - 5n
+meas tran bottom_tracked find v(xdut.az_bot) at=$&tracked_time
+meas tran top_tracked find v(xdut.xcore.az_top) at=$&tracked_time
+meas tran bottom_decided find v(xdut.az_bot) at=$&strobe_start
+meas tran top_decided find v(xdut.xcore.az_top) at=$&strobe_start
+let bottom_step_mv = 1000 * (bottom_decided - bottom_tracked)
+let top_step_mv = 1000 * (top_decided - top_tracked)
 let gain_per_pe = held_amplitude / charge
 print trip_pe error_pe bottom_step_mv top_step_mv gain_per_pe
 .endc

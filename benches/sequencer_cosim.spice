@@ -12,10 +12,13 @@ aseq_in [CLK RST_N SYNC TEST DELAY0 DELAY1 DELAY2 DELAY3 DELAY4 DELAY5 QMODE QCO
 .model seq_in adc_bridge(in_low={dvdd/2} in_high={dvdd/2})
 
 * run the RTL
+* Post the outputs 3 ns after their clock edge, not the default 1 ns. With 1 ns, the six bit lines of QTH mode
+* switching at cycle 2 made ngspice cut back a step that Icarus had already passed, and the run stopped with
+* a time reversal in the Icarus shim.
 aseq [clk_d rst_n_d sync_d test_d delay0_d delay1_d delay2_d delay3_d delay4_d delay5_d qmode_d qcode0_d qcode1_d
 + qcode2_d qcode3_d qcode4_d qcode5_d dec_d]
 + [az_n pk_n th_d stb_d probe_d hit_d bot_n qon_d qrst_n qbit0_d qbit1_d qbit2_d qbit3_d qbit4_d qbit5_d] seq_rtl
-.model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_cosim.vvp"]
+.model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_cosim.vvp"] delay=3n
 
 * restore the outputs that reset high, which leave the wrapper inverted
 aseq_az az_n az_d seq_not

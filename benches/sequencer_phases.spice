@@ -4,7 +4,8 @@
 + QCODE4 QCODE5 DEC AZ_TRACK PK_TRACK TH_SEL CMP_STROBE PROBE_EN HIT BOT_GROUND Q_ON Q_RESET Q_BIT0 Q_BIT1 Q_BIT2
 + Q_BIT3 Q_BIT4 Q_BIT5 DVDD DVSS
 
-* cycle 0 falls 68.5 ns after a SYNC edge, as the sequencer's three stages put it
+* cycle 0 falls 68.5 ns after a SYNC edge, as the sequencer's three stages put it; the co-simulated
+* sequencer's outputs come 2 ns later, through the output delay of its d_cosim model
 * The sources take 1 ns edges ahead of the kit buffers. With 100 ps edges, two threshold samples stopped with
 * "timestep too small" at the peak-hold edge.
 .param cycle=25n frame_zero={phase_first + 68.5n} swing={dvdd * (1 - test_mode)}
