@@ -8,7 +8,7 @@ CELLS := bias csa opamp vbl_opamp tag_core level_up level_down probe_buffer qth_
 CONFIG := signoff/knitag.toml
 CORNERS := tt ss_cold ff_hot
 CROSSINGS := ss_cold_3v6,ff_hot_3v0,ss_cold_bcs,ff_hot_wcs,tt_wcs,tt_bcs
-CROSSING_BENCHES := droop probe stability noise inl threshold frames qth_dac qth
+CROSSING_BENCHES := droop probe stability noise inl threshold frames qth_dac
 BENCHES := frames threshold inl droop probe power noise stability overload power_up vcm_filter pileup qth frames_qth power_qth qth_dac model
 BENCH ?= frames
 CORNER ?= tt
@@ -78,6 +78,7 @@ corners: all
 	for corner in $(CORNERS); do signoff sim $(CONFIG) $(BENCH) --corner $$corner || exit 1; done
 
 # Run each block's short testbenches at the corner crossings, outside CI
+# qth runs at its three codes, because --samples 0 would leave out the code-15 row with its mismatch samples
 crossings: all
 	@mkdir -p build/crossings
 	failed=""; for bench in $(CROSSING_BENCHES); do \
@@ -85,6 +86,9 @@ crossings: all
 	    || failed="$$failed $$bench"; \
 	  cat build/crossings/$$bench.log; \
 	done; \
+	signoff sim benches/crossings.toml qth --corner $(CROSSINGS) --samples 0 --at code=5,15,50 \
+	  > build/crossings/qth.log 2>&1 || failed="$$failed qth"; \
+	cat build/crossings/qth.log; \
 	test -z "$$failed" || { echo "crossing runs that failed:$$failed"; exit 1; }
 
 # Run the sequencer through the stock OpenROAD flow, outside sign-off

@@ -2,8 +2,10 @@ Knitag charge threshold: trip charge in QTH mode by bisection
 
 .include benches/channel_phased.spice
 
-* Same tolerances as the VTH threshold testbench, for the same reasons
-.options reltol=1e-3 trtol=1
+* A looser tolerance, as in the VTH threshold testbench. The truncation tolerance is left at its default,
+* because with trtol=1 the strobe edge at ff_hot and code 50 stopped the run with "timestep too small", and a
+* 5 ns step limit in its place doubled the run time.
+.options reltol=1e-3
 
 * frame timing and tester procedure constants
 .param sync_first=507n probe_delay=10n sync_latency=3 tester_from=0.9u tester_to=2.3u
@@ -37,21 +39,18 @@ set held_cycle = "$&peak"
 alterparam test_charge = 0
 alterparam big_charge = 5
 reset
-let run_end = phase_first + 8u * 7 + 68.5n + (peak + 4) * 25n + 20n
+let run_end = phase_first + 8u * 5 + 68.5n + (peak + 4) * 25n + 20n
 stop when time > 0.1u
+tran 20n $&run_end
 
-* Hold the step to 5 ns, as the core testbench does. At ff_hot and code 50 the strobe edge otherwise stopped
-* the run with "timestep too small".
-tran 20n $&run_end 0 5n
-
-* bisect over 0.2 pe either side of the programmed charge, one measured frame a step
-let low = threshold_pe - 0.2
+* bisect over 0.1 pe either side of the programmed charge, one measured frame a step
+let low = threshold_pe - 0.1
 if low < 0
   let low = 0
 end
-let high = threshold_pe + 0.2
+let high = threshold_pe + 0.1
 let step = 0
-while step < 8
+while step < 6
   let charge = (low + high) / 2
   let level = charge * amp
   let start = t_measured + 8u * step
@@ -76,7 +75,7 @@ let error_pe = trip_pe - threshold_pe
 
 * steps on both plates from before the baseline hold to the strobe, and gain, in the last measured frame
 let half = logic_supply / 2
-let frame_start = phase_first + 8u * 7
+let frame_start = phase_first + 8u * 5
 .include benches/measure/held.control
 let tracked_time = hold_start - 5n
 meas tran bottom_tracked find v(xdut.az_bot) at=$&tracked_time

@@ -1807,3 +1807,50 @@ VCM, the integrator's reference, moves less than 2 uV between the baseline sampl
 At the six crossings of the corner-crossing configuration (``signoff sim benches/crossings.toml qth_dac --corner
 CROSSING --samples 0``, schematic) the unit reads -0.22% (ss_cold_3v6) to +0.18% (ff_hot_3v0), the worst ratio
 error -1.04% (ff_hot_wcs), the spread after 75 ns at most 0.045% and the creep at most 0.004 mV.
+
+Charge threshold in the channel
+-------------------------------
+
+In the channel, ``qth_dac`` takes VCM as its reference and drives AZ_BOT through its output switch, and its
+bit, reset and mode lines each pass a ``level_up`` from the sequencer. The frame-table phases of the long
+testbenches follow the sequencer in both modes, and their tester procedure holds the peak no earlier than cycle
+19 in QTH mode. ``qth`` bisects the trip charge after a 5 pe frame as ``threshold`` does, at the code of each
+row, over 0.1 pe either side of the programmed charge in six frames (0.003 pe resolution).
+
+**Time reversal in the Icarus shim.** The first runs of ``frames_qth`` and ``power_qth`` at tt stopped at
+4.627 us with "time reversal (4.627023e-06->4.626979573e-06) in Icarus Shim VPI", after "XSPICE time is behind
+vtime". That is cycle 2 of the first normal frame, where the four bit lines of code 15 switch. A scratch copy of
+the ``power_qth`` run at code 0 ran through, and copies with 1 ns edges on the output bridges or with
+``irreversible=1`` on the d_cosim model stopped at the same point. The d_cosim model runs Icarus forward when
+an analog step is accepted and cannot take that back, so a step that ngspice cut after the bits' output event
+left Icarus ahead of it. With the outputs posted 3 ns after their clock edge (``delay=3n`` on the d_cosim
+model, 1 ns by default, measured with a scratch deck of the sequencer alone) the run went through, and so did
+``frames_qth`` and ``power_qth`` at tt. Every co-simulated phase now comes 2 ns later than before.
+
+**Operating point with the DAC off.** The first ``frames`` run with ``qth_dac`` in the channel failed gmin and
+source stepping and hung in the transient operating point. A scratch netlist that pulled the integrator output,
+the dump node and both second-stage gates to AVSS in VTH mode converged by dynamic gmin stepping, as before, and
+the cell now does so (see the charge threshold DAC above).
+
+**Threshold low by 0.017 pe in QTH mode.** In the first ``qth`` runs (``signoff sim signoff/knitag.toml qth``,
+schematic with the extracted core) every code tripped low by about the same charge: -0.017 pe at code 5 at
+all three corners, -0.034 to -0.015 pe over four samples at code 15 at tt and -0.012 pe at code 50. A scratch
+copy of the tt run at code 5 printed both plates every cycle of a measured frame. Before the baseline hold the
+top plate followed SH at 1.0034 V in both modes. Right after the hold it sat 1.6 mV lower in VTH mode, which is
+the switches' pedestal, but 5.1 mV lower in QTH mode. The bottom plate was 1.7 mV below its level 10 ns after
+the hold and had not come back when the reset opened at cycle 1. In VTH mode M6 holds the bottom plate at AVSS
+through the hold, but in QTH mode it hangs on the integrator, which is a follower in reset with tens of
+nanoseconds to settle. The AZ switches' edges move the loosely held plate, and what is left at cycle 1 stays
+in C_q. The top plate then follows the bottom plate's 22.6 mV step at code 5 by alpha (21.5 mV), so the
+threshold is the step less about 3.4 mV. Three changes were tried in scratch netlists. Output switches four
+times wider left the top plate 5.1 mV low. A reset switch four times wider left it 5.1 mV low too. A 2.5 pF
+cap_cmim from AZ_BOT to AVSS cut it to 2.0 mV low (0.4 mV from VTH mode), but in the ``qth_dac`` testbench the
+integrator then lost its virtual ground at code 63: the summing node ended 6 mV below VREF, and the step spread
+by 6.8% of full scale after the window. That change was taken out, and the offset stands. It is a fixed
+charge of about 0.8 units, so the error is nearly the same at every code and corner.
+
+**Timestep at ff_hot.** ``qth`` at ff_hot and code 50 stopped with "timestep too small" at 29.35 us, at a
+strobe edge, with the tolerances of ``threshold`` (reltol=1e-3, trtol=1). A scratch copy with a 5 ns step
+limit ran through in 190 s and another with the default trtol in 85 s, 0.005 pe apart. The testbench keeps the
+default trtol, because the step limit doubled the run time of a testbench that must fit the sign-off with its
+mismatch samples.

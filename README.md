@@ -7,25 +7,27 @@ per-chip tuning. Per-event auto-zero makes that possible: the shaper baseline is
 the pulse rises, and the threshold is added to it by switching the hold capacitor's bottom plate onto VTH.
 
 ```
-  CLK SYNC RST_N TEST DELAY[5:0]                                    HIT
+  CLK SYNC RST_N TEST DELAY[5:0] QMODE QCODE[5:0]                   HIT
    |                                                                 ^
  +-v-----------------------------------------------------------------+--+
  | sequencer (SystemVerilog, DVDD)                                      |
- +--+---------+---------+----------+-----------+--------------^---------+
-    az_track  pk_track  th_sel     cmp_strobe  probe_en       | dec
- +--v---------v---------v----------v-----------v--+     +-----+------+
- | level_up x5 (DVDD to AVDD, both phases)        |     | level_down |
- +--+---------+---------+----------+-----------+--+     +-----^------+
-    |  +------v---------v----------v---------+  |             |
-    +->| tag_core: AZ hold, threshold summing |--+-------------+
-       | from VTH, peak hold, comparator      |  |
-       +---^------------------+---------------+  |
-           | SH               | HOLD_PK          |
- IN  +-----+------+    +------v-------+          |
- --->| csa, shaper|    | probe_buffer |<---------+
+ +--+---------+---------+----------+-----------+-----------+--^---------+
+    az_track  pk_track  th_sel     cmp_strobe  probe_en    |  | dec
+    bot_ground                                 q_on q_reset q_bit[5:0]
+ +--v---------v---------v----------v-----------v-----------v--+ +------+-----+
+ | level_up x14 (DVDD to AVDD, both phases)                   | | level_down |
+ +--+---------+---------+----------+-----------+-----------+--+ +------^-----+
+    |  +------v---------v----------v---------+  |           |          |
+    +->| tag_core: AZ hold, threshold summing |--+-----------+----------+
+       | from VTH or AZ_BOT, peak hold,       |<-- AZ_BOT --+ qth_dac: current DAC
+       | comparator                           |               into an integrator
+       +---^------------------+---------------+               with C_q = 2 pF
+           | SH               | HOLD_PK
+ IN  +-----+------+    +------v-------+
+ --->| csa, shaper|    | probe_buffer |
      +-----^------+    +------+-------+
            | VCM, VBL         +--------> PROBE (10 pF tester input)
- IREF ---> bias
+ IREF ---> bias (IB_Q: 1 uA copy for qth_dac)
 ```
 
 The analog chain runs from AVDD = 3.3 V on sg13_hv devices. A folded-cascode charge-sensitive amplifier
