@@ -41,288 +41,12 @@ C {lab_pin.sym} 500 0 0 0 {name=l8 lab=VCQ}
 C {lab_pin.sym} 540 30 0 0 {name=l9 lab=NQ}
 C {lab_pin.sym} 540 0 0 0 {name=l10 lab=AVSS}
 T {cascode at the density of MCU, so NQ sits at NU} 480 50 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 0 0 0 {name=MQD0 l=40u w=0.98383u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 0 0 0 {name=MQD l=40u w=0.98383u ng=1 m=47 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 0 {name=l11 lab=NQ}
 C {lab_pin.sym} 760 0 0 0 {name=l12 lab=NGQ}
 C {lab_pin.sym} 800 30 0 0 {name=l13 lab=AVSS}
 C {lab_pin.sym} 800 0 0 0 {name=l14 lab=AVSS}
-T {input diode of 47 units, 1 uA; their width sets the unit, trim it here} 740 50 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 0 0 0 {name=MQD1 l=40u w=0.98383u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 -30 0 0 {name=l15 lab=NQ}
-C {lab_pin.sym} 1020 0 0 0 {name=l16 lab=NGQ}
-C {lab_pin.sym} 1060 30 0 0 {name=l17 lab=AVSS}
-C {lab_pin.sym} 1060 0 0 0 {name=l18 lab=AVSS}
-T {input diode} 1000 50 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 0 0 0 {name=MQD2 l=40u w=0.98383u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 -30 0 0 {name=l19 lab=NQ}
-C {lab_pin.sym} 1280 0 0 0 {name=l20 lab=NGQ}
-C {lab_pin.sym} 1320 30 0 0 {name=l21 lab=AVSS}
-C {lab_pin.sym} 1320 0 0 0 {name=l22 lab=AVSS}
-T {input diode} 1260 50 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 0 0 0 {name=MQD3 l=40u w=0.98383u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 -30 0 0 {name=l23 lab=NQ}
-C {lab_pin.sym} 1540 0 0 0 {name=l24 lab=NGQ}
-C {lab_pin.sym} 1580 30 0 0 {name=l25 lab=AVSS}
-C {lab_pin.sym} 1580 0 0 0 {name=l26 lab=AVSS}
-T {input diode} 1520 50 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1820 0 0 0 {name=MQD4 l=40u w=0.98383u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1840 -30 0 0 {name=l27 lab=NQ}
-C {lab_pin.sym} 1800 0 0 0 {name=l28 lab=NGQ}
-C {lab_pin.sym} 1840 30 0 0 {name=l29 lab=AVSS}
-C {lab_pin.sym} 1840 0 0 0 {name=l30 lab=AVSS}
-T {input diode} 1780 50 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 220 0 0 {name=MQD5 l=40u w=0.98383u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 190 0 0 {name=l31 lab=NQ}
-C {lab_pin.sym} -20 220 0 0 {name=l32 lab=NGQ}
-C {lab_pin.sym} 20 250 0 0 {name=l33 lab=AVSS}
-C {lab_pin.sym} 20 220 0 0 {name=l34 lab=AVSS}
-T {input diode} -40 270 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 220 0 0 {name=MQD6 l=40u w=0.98383u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 190 0 0 {name=l35 lab=NQ}
-C {lab_pin.sym} 240 220 0 0 {name=l36 lab=NGQ}
-C {lab_pin.sym} 280 250 0 0 {name=l37 lab=AVSS}
-C {lab_pin.sym} 280 220 0 0 {name=l38 lab=AVSS}
-T {input diode} 220 270 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 220 0 0 {name=MQD7 l=40u w=0.98383u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 190 0 0 {name=l39 lab=NQ}
-C {lab_pin.sym} 500 220 0 0 {name=l40 lab=NGQ}
-C {lab_pin.sym} 540 250 0 0 {name=l41 lab=AVSS}
-C {lab_pin.sym} 540 220 0 0 {name=l42 lab=AVSS}
-T {input diode} 480 270 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 220 0 0 {name=MQD8 l=40u w=0.98383u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 190 0 0 {name=l43 lab=NQ}
-C {lab_pin.sym} 760 220 0 0 {name=l44 lab=NGQ}
-C {lab_pin.sym} 800 250 0 0 {name=l45 lab=AVSS}
-C {lab_pin.sym} 800 220 0 0 {name=l46 lab=AVSS}
-T {input diode} 740 270 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 220 0 0 {name=MQD9 l=40u w=0.98383u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 190 0 0 {name=l47 lab=NQ}
-C {lab_pin.sym} 1020 220 0 0 {name=l48 lab=NGQ}
-C {lab_pin.sym} 1060 250 0 0 {name=l49 lab=AVSS}
-C {lab_pin.sym} 1060 220 0 0 {name=l50 lab=AVSS}
-T {input diode} 1000 270 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 220 0 0 {name=MQD10 l=40u w=0.98383u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 190 0 0 {name=l51 lab=NQ}
-C {lab_pin.sym} 1280 220 0 0 {name=l52 lab=NGQ}
-C {lab_pin.sym} 1320 250 0 0 {name=l53 lab=AVSS}
-C {lab_pin.sym} 1320 220 0 0 {name=l54 lab=AVSS}
-T {input diode} 1260 270 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 220 0 0 {name=MQD11 l=40u w=0.98383u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 190 0 0 {name=l55 lab=NQ}
-C {lab_pin.sym} 1540 220 0 0 {name=l56 lab=NGQ}
-C {lab_pin.sym} 1580 250 0 0 {name=l57 lab=AVSS}
-C {lab_pin.sym} 1580 220 0 0 {name=l58 lab=AVSS}
-T {input diode} 1520 270 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1820 220 0 0 {name=MQD12 l=40u w=0.98383u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1840 190 0 0 {name=l59 lab=NQ}
-C {lab_pin.sym} 1800 220 0 0 {name=l60 lab=NGQ}
-C {lab_pin.sym} 1840 250 0 0 {name=l61 lab=AVSS}
-C {lab_pin.sym} 1840 220 0 0 {name=l62 lab=AVSS}
-T {input diode} 1780 270 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 440 0 0 {name=MQD13 l=40u w=0.98383u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 410 0 0 {name=l63 lab=NQ}
-C {lab_pin.sym} -20 440 0 0 {name=l64 lab=NGQ}
-C {lab_pin.sym} 20 470 0 0 {name=l65 lab=AVSS}
-C {lab_pin.sym} 20 440 0 0 {name=l66 lab=AVSS}
-T {input diode} -40 490 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 440 0 0 {name=MQD14 l=40u w=0.98383u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 410 0 0 {name=l67 lab=NQ}
-C {lab_pin.sym} 240 440 0 0 {name=l68 lab=NGQ}
-C {lab_pin.sym} 280 470 0 0 {name=l69 lab=AVSS}
-C {lab_pin.sym} 280 440 0 0 {name=l70 lab=AVSS}
-T {input diode} 220 490 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 440 0 0 {name=MQD15 l=40u w=0.98383u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 410 0 0 {name=l71 lab=NQ}
-C {lab_pin.sym} 500 440 0 0 {name=l72 lab=NGQ}
-C {lab_pin.sym} 540 470 0 0 {name=l73 lab=AVSS}
-C {lab_pin.sym} 540 440 0 0 {name=l74 lab=AVSS}
-T {input diode} 480 490 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 440 0 0 {name=MQD16 l=40u w=0.98383u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 410 0 0 {name=l75 lab=NQ}
-C {lab_pin.sym} 760 440 0 0 {name=l76 lab=NGQ}
-C {lab_pin.sym} 800 470 0 0 {name=l77 lab=AVSS}
-C {lab_pin.sym} 800 440 0 0 {name=l78 lab=AVSS}
-T {input diode} 740 490 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 440 0 0 {name=MQD17 l=40u w=0.98383u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 410 0 0 {name=l79 lab=NQ}
-C {lab_pin.sym} 1020 440 0 0 {name=l80 lab=NGQ}
-C {lab_pin.sym} 1060 470 0 0 {name=l81 lab=AVSS}
-C {lab_pin.sym} 1060 440 0 0 {name=l82 lab=AVSS}
-T {input diode} 1000 490 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 440 0 0 {name=MQD18 l=40u w=0.98383u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 410 0 0 {name=l83 lab=NQ}
-C {lab_pin.sym} 1280 440 0 0 {name=l84 lab=NGQ}
-C {lab_pin.sym} 1320 470 0 0 {name=l85 lab=AVSS}
-C {lab_pin.sym} 1320 440 0 0 {name=l86 lab=AVSS}
-T {input diode} 1260 490 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 440 0 0 {name=MQD19 l=40u w=0.98383u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 410 0 0 {name=l87 lab=NQ}
-C {lab_pin.sym} 1540 440 0 0 {name=l88 lab=NGQ}
-C {lab_pin.sym} 1580 470 0 0 {name=l89 lab=AVSS}
-C {lab_pin.sym} 1580 440 0 0 {name=l90 lab=AVSS}
-T {input diode} 1520 490 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1820 440 0 0 {name=MQD20 l=40u w=0.98383u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1840 410 0 0 {name=l91 lab=NQ}
-C {lab_pin.sym} 1800 440 0 0 {name=l92 lab=NGQ}
-C {lab_pin.sym} 1840 470 0 0 {name=l93 lab=AVSS}
-C {lab_pin.sym} 1840 440 0 0 {name=l94 lab=AVSS}
-T {input diode} 1780 490 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 660 0 0 {name=MQD21 l=40u w=0.98383u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 630 0 0 {name=l95 lab=NQ}
-C {lab_pin.sym} -20 660 0 0 {name=l96 lab=NGQ}
-C {lab_pin.sym} 20 690 0 0 {name=l97 lab=AVSS}
-C {lab_pin.sym} 20 660 0 0 {name=l98 lab=AVSS}
-T {input diode} -40 710 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 660 0 0 {name=MQD22 l=40u w=0.98383u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 630 0 0 {name=l99 lab=NQ}
-C {lab_pin.sym} 240 660 0 0 {name=l100 lab=NGQ}
-C {lab_pin.sym} 280 690 0 0 {name=l101 lab=AVSS}
-C {lab_pin.sym} 280 660 0 0 {name=l102 lab=AVSS}
-T {input diode} 220 710 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 660 0 0 {name=MQD23 l=40u w=0.98383u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 630 0 0 {name=l103 lab=NQ}
-C {lab_pin.sym} 500 660 0 0 {name=l104 lab=NGQ}
-C {lab_pin.sym} 540 690 0 0 {name=l105 lab=AVSS}
-C {lab_pin.sym} 540 660 0 0 {name=l106 lab=AVSS}
-T {input diode} 480 710 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 660 0 0 {name=MQD24 l=40u w=0.98383u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 630 0 0 {name=l107 lab=NQ}
-C {lab_pin.sym} 760 660 0 0 {name=l108 lab=NGQ}
-C {lab_pin.sym} 800 690 0 0 {name=l109 lab=AVSS}
-C {lab_pin.sym} 800 660 0 0 {name=l110 lab=AVSS}
-T {input diode} 740 710 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 660 0 0 {name=MQD25 l=40u w=0.98383u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 630 0 0 {name=l111 lab=NQ}
-C {lab_pin.sym} 1020 660 0 0 {name=l112 lab=NGQ}
-C {lab_pin.sym} 1060 690 0 0 {name=l113 lab=AVSS}
-C {lab_pin.sym} 1060 660 0 0 {name=l114 lab=AVSS}
-T {input diode} 1000 710 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 660 0 0 {name=MQD26 l=40u w=0.98383u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 630 0 0 {name=l115 lab=NQ}
-C {lab_pin.sym} 1280 660 0 0 {name=l116 lab=NGQ}
-C {lab_pin.sym} 1320 690 0 0 {name=l117 lab=AVSS}
-C {lab_pin.sym} 1320 660 0 0 {name=l118 lab=AVSS}
-T {input diode} 1260 710 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 660 0 0 {name=MQD27 l=40u w=0.98383u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 630 0 0 {name=l119 lab=NQ}
-C {lab_pin.sym} 1540 660 0 0 {name=l120 lab=NGQ}
-C {lab_pin.sym} 1580 690 0 0 {name=l121 lab=AVSS}
-C {lab_pin.sym} 1580 660 0 0 {name=l122 lab=AVSS}
-T {input diode} 1520 710 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1820 660 0 0 {name=MQD28 l=40u w=0.98383u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1840 630 0 0 {name=l123 lab=NQ}
-C {lab_pin.sym} 1800 660 0 0 {name=l124 lab=NGQ}
-C {lab_pin.sym} 1840 690 0 0 {name=l125 lab=AVSS}
-C {lab_pin.sym} 1840 660 0 0 {name=l126 lab=AVSS}
-T {input diode} 1780 710 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 880 0 0 {name=MQD29 l=40u w=0.98383u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 850 0 0 {name=l127 lab=NQ}
-C {lab_pin.sym} -20 880 0 0 {name=l128 lab=NGQ}
-C {lab_pin.sym} 20 910 0 0 {name=l129 lab=AVSS}
-C {lab_pin.sym} 20 880 0 0 {name=l130 lab=AVSS}
-T {input diode} -40 930 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 880 0 0 {name=MQD30 l=40u w=0.98383u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 850 0 0 {name=l131 lab=NQ}
-C {lab_pin.sym} 240 880 0 0 {name=l132 lab=NGQ}
-C {lab_pin.sym} 280 910 0 0 {name=l133 lab=AVSS}
-C {lab_pin.sym} 280 880 0 0 {name=l134 lab=AVSS}
-T {input diode} 220 930 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 880 0 0 {name=MQD31 l=40u w=0.98383u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 850 0 0 {name=l135 lab=NQ}
-C {lab_pin.sym} 500 880 0 0 {name=l136 lab=NGQ}
-C {lab_pin.sym} 540 910 0 0 {name=l137 lab=AVSS}
-C {lab_pin.sym} 540 880 0 0 {name=l138 lab=AVSS}
-T {input diode} 480 930 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 880 0 0 {name=MQD32 l=40u w=0.98383u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 850 0 0 {name=l139 lab=NQ}
-C {lab_pin.sym} 760 880 0 0 {name=l140 lab=NGQ}
-C {lab_pin.sym} 800 910 0 0 {name=l141 lab=AVSS}
-C {lab_pin.sym} 800 880 0 0 {name=l142 lab=AVSS}
-T {input diode} 740 930 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 880 0 0 {name=MQD33 l=40u w=0.98383u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 850 0 0 {name=l143 lab=NQ}
-C {lab_pin.sym} 1020 880 0 0 {name=l144 lab=NGQ}
-C {lab_pin.sym} 1060 910 0 0 {name=l145 lab=AVSS}
-C {lab_pin.sym} 1060 880 0 0 {name=l146 lab=AVSS}
-T {input diode} 1000 930 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 880 0 0 {name=MQD34 l=40u w=0.98383u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 850 0 0 {name=l147 lab=NQ}
-C {lab_pin.sym} 1280 880 0 0 {name=l148 lab=NGQ}
-C {lab_pin.sym} 1320 910 0 0 {name=l149 lab=AVSS}
-C {lab_pin.sym} 1320 880 0 0 {name=l150 lab=AVSS}
-T {input diode} 1260 930 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 880 0 0 {name=MQD35 l=40u w=0.98383u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 850 0 0 {name=l151 lab=NQ}
-C {lab_pin.sym} 1540 880 0 0 {name=l152 lab=NGQ}
-C {lab_pin.sym} 1580 910 0 0 {name=l153 lab=AVSS}
-C {lab_pin.sym} 1580 880 0 0 {name=l154 lab=AVSS}
-T {input diode} 1520 930 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1820 880 0 0 {name=MQD36 l=40u w=0.98383u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1840 850 0 0 {name=l155 lab=NQ}
-C {lab_pin.sym} 1800 880 0 0 {name=l156 lab=NGQ}
-C {lab_pin.sym} 1840 910 0 0 {name=l157 lab=AVSS}
-C {lab_pin.sym} 1840 880 0 0 {name=l158 lab=AVSS}
-T {input diode} 1780 930 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1100 0 0 {name=MQD37 l=40u w=0.98383u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1070 0 0 {name=l159 lab=NQ}
-C {lab_pin.sym} -20 1100 0 0 {name=l160 lab=NGQ}
-C {lab_pin.sym} 20 1130 0 0 {name=l161 lab=AVSS}
-C {lab_pin.sym} 20 1100 0 0 {name=l162 lab=AVSS}
-T {input diode} -40 1150 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 1100 0 0 {name=MQD38 l=40u w=0.98383u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 1070 0 0 {name=l163 lab=NQ}
-C {lab_pin.sym} 240 1100 0 0 {name=l164 lab=NGQ}
-C {lab_pin.sym} 280 1130 0 0 {name=l165 lab=AVSS}
-C {lab_pin.sym} 280 1100 0 0 {name=l166 lab=AVSS}
-T {input diode} 220 1150 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 1100 0 0 {name=MQD39 l=40u w=0.98383u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 1070 0 0 {name=l167 lab=NQ}
-C {lab_pin.sym} 500 1100 0 0 {name=l168 lab=NGQ}
-C {lab_pin.sym} 540 1130 0 0 {name=l169 lab=AVSS}
-C {lab_pin.sym} 540 1100 0 0 {name=l170 lab=AVSS}
-T {input diode} 480 1150 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 1100 0 0 {name=MQD40 l=40u w=0.98383u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 1070 0 0 {name=l171 lab=NQ}
-C {lab_pin.sym} 760 1100 0 0 {name=l172 lab=NGQ}
-C {lab_pin.sym} 800 1130 0 0 {name=l173 lab=AVSS}
-C {lab_pin.sym} 800 1100 0 0 {name=l174 lab=AVSS}
-T {input diode} 740 1150 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1100 0 0 {name=MQD41 l=40u w=0.98383u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 1070 0 0 {name=l175 lab=NQ}
-C {lab_pin.sym} 1020 1100 0 0 {name=l176 lab=NGQ}
-C {lab_pin.sym} 1060 1130 0 0 {name=l177 lab=AVSS}
-C {lab_pin.sym} 1060 1100 0 0 {name=l178 lab=AVSS}
-T {input diode} 1000 1150 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 1100 0 0 {name=MQD42 l=40u w=0.98383u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 1070 0 0 {name=l179 lab=NQ}
-C {lab_pin.sym} 1280 1100 0 0 {name=l180 lab=NGQ}
-C {lab_pin.sym} 1320 1130 0 0 {name=l181 lab=AVSS}
-C {lab_pin.sym} 1320 1100 0 0 {name=l182 lab=AVSS}
-T {input diode} 1260 1150 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 1100 0 0 {name=MQD43 l=40u w=0.98383u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 1070 0 0 {name=l183 lab=NQ}
-C {lab_pin.sym} 1540 1100 0 0 {name=l184 lab=NGQ}
-C {lab_pin.sym} 1580 1130 0 0 {name=l185 lab=AVSS}
-C {lab_pin.sym} 1580 1100 0 0 {name=l186 lab=AVSS}
-T {input diode} 1520 1150 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1820 1100 0 0 {name=MQD44 l=40u w=0.98383u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1840 1070 0 0 {name=l187 lab=NQ}
-C {lab_pin.sym} 1800 1100 0 0 {name=l188 lab=NGQ}
-C {lab_pin.sym} 1840 1130 0 0 {name=l189 lab=AVSS}
-C {lab_pin.sym} 1840 1100 0 0 {name=l190 lab=AVSS}
-T {input diode} 1780 1150 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1320 0 0 {name=MQD45 l=40u w=0.98383u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1290 0 0 {name=l191 lab=NQ}
-C {lab_pin.sym} -20 1320 0 0 {name=l192 lab=NGQ}
-C {lab_pin.sym} 20 1350 0 0 {name=l193 lab=AVSS}
-C {lab_pin.sym} 20 1320 0 0 {name=l194 lab=AVSS}
-T {input diode} -40 1370 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 1320 0 0 {name=MQD46 l=40u w=0.98383u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 1290 0 0 {name=l195 lab=NQ}
-C {lab_pin.sym} 240 1320 0 0 {name=l196 lab=NGQ}
-C {lab_pin.sym} 280 1350 0 0 {name=l197 lab=AVSS}
-C {lab_pin.sym} 280 1320 0 0 {name=l198 lab=AVSS}
-T {input diode} 220 1370 0 0 0.12 0.12 {}
+T {input diode of 47 units, 1 uA; their width sets the unit, trim it here; one instance with m=47 in place of 47, which halves the channel's run time, and the kit scales the threshold mismatch with m} 740 50 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 1320 0 0 {name=MOFFG l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1290 0 0 {name=l199 lab=NGQ}
 C {lab_pin.sym} 500 1320 0 0 {name=l200 lab=QONB}
@@ -335,12 +59,12 @@ C {lab_pin.sym} 760 1320 0 0 {name=l204 lab=QONB}
 C {lab_pin.sym} 800 1350 0 0 {name=l205 lab=AVSS}
 C {lab_pin.sym} 800 1320 0 0 {name=l206 lab=AVSS}
 T {holds the cascodes off in VTH mode} 740 1370 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1320 0 0 {name=MU0_0 l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1320 0 0 {name=MU0 l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1290 0 0 {name=l207 lab=NU0}
 C {lab_pin.sym} 1020 1320 0 0 {name=l208 lab=NGQ}
 C {lab_pin.sym} 1060 1350 0 0 {name=l209 lab=AVSS}
 C {lab_pin.sym} 1060 1320 0 0 {name=l210 lab=AVSS}
-T {unit, 40 um2 for 0.5% at 3 sigma at code 50; each a device of its own, as the diode's} 1000 1370 0 0 0.12 0.12 {}
+T {units of 40 um2 for 0.5% at 3 sigma at code 50, one instance with m as the diode} 1000 1370 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 1320 0 0 {name=MCU0 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 1290 0 0 {name=l211 lab=ST0}
 C {lab_pin.sym} 1280 1320 0 0 {name=l212 lab=VCQ}
@@ -359,18 +83,12 @@ C {lab_pin.sym} 1800 1320 0 0 {name=l220 lab=QB0B}
 C {lab_pin.sym} 1840 1350 0 0 {name=l221 lab=ST0}
 C {lab_pin.sym} 1840 1320 0 0 {name=l222 lab=AVSS}
 T {steer into the dump, same size so the edges cancel} 1780 1370 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1540 0 0 {name=MU1_0 l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1540 0 0 {name=MU1 l=40u w=1u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1510 0 0 {name=l223 lab=NU1}
 C {lab_pin.sym} -20 1540 0 0 {name=l224 lab=NGQ}
 C {lab_pin.sym} 20 1570 0 0 {name=l225 lab=AVSS}
 C {lab_pin.sym} 20 1540 0 0 {name=l226 lab=AVSS}
-T {unit, 40 um2 for 0.5% at 3 sigma at code 50; each a device of its own, as the diode's} -40 1590 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 1540 0 0 {name=MU1_1 l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 1510 0 0 {name=l227 lab=NU1}
-C {lab_pin.sym} 240 1540 0 0 {name=l228 lab=NGQ}
-C {lab_pin.sym} 280 1570 0 0 {name=l229 lab=AVSS}
-C {lab_pin.sym} 280 1540 0 0 {name=l230 lab=AVSS}
-T {unit} 220 1590 0 0 0.12 0.12 {}
+T {units of 40 um2 for 0.5% at 3 sigma at code 50, one instance with m as the diode} -40 1590 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 1540 0 0 {name=MCU1 l=2u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1510 0 0 {name=l231 lab=ST1}
 C {lab_pin.sym} 500 1540 0 0 {name=l232 lab=VCQ}
@@ -389,30 +107,12 @@ C {lab_pin.sym} 1020 1540 0 0 {name=l240 lab=QB1B}
 C {lab_pin.sym} 1060 1570 0 0 {name=l241 lab=ST1}
 C {lab_pin.sym} 1060 1540 0 0 {name=l242 lab=AVSS}
 T {steer into the dump, same size so the edges cancel} 1000 1590 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 1540 0 0 {name=MU2_0 l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 1540 0 0 {name=MU2 l=40u w=1u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 1510 0 0 {name=l243 lab=NU2}
 C {lab_pin.sym} 1280 1540 0 0 {name=l244 lab=NGQ}
 C {lab_pin.sym} 1320 1570 0 0 {name=l245 lab=AVSS}
 C {lab_pin.sym} 1320 1540 0 0 {name=l246 lab=AVSS}
-T {unit, 40 um2 for 0.5% at 3 sigma at code 50; each a device of its own, as the diode's} 1260 1590 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 1540 0 0 {name=MU2_1 l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 1510 0 0 {name=l247 lab=NU2}
-C {lab_pin.sym} 1540 1540 0 0 {name=l248 lab=NGQ}
-C {lab_pin.sym} 1580 1570 0 0 {name=l249 lab=AVSS}
-C {lab_pin.sym} 1580 1540 0 0 {name=l250 lab=AVSS}
-T {unit} 1520 1590 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1820 1540 0 0 {name=MU2_2 l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1840 1510 0 0 {name=l251 lab=NU2}
-C {lab_pin.sym} 1800 1540 0 0 {name=l252 lab=NGQ}
-C {lab_pin.sym} 1840 1570 0 0 {name=l253 lab=AVSS}
-C {lab_pin.sym} 1840 1540 0 0 {name=l254 lab=AVSS}
-T {unit} 1780 1590 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1760 0 0 {name=MU2_3 l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1730 0 0 {name=l255 lab=NU2}
-C {lab_pin.sym} -20 1760 0 0 {name=l256 lab=NGQ}
-C {lab_pin.sym} 20 1790 0 0 {name=l257 lab=AVSS}
-C {lab_pin.sym} 20 1760 0 0 {name=l258 lab=AVSS}
-T {unit} -40 1810 0 0 0.12 0.12 {}
+T {units of 40 um2 for 0.5% at 3 sigma at code 50, one instance with m as the diode} 1260 1590 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 260 1760 0 0 {name=MCU2 l=2u w=4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 1730 0 0 {name=l259 lab=ST2}
 C {lab_pin.sym} 240 1760 0 0 {name=l260 lab=VCQ}
@@ -431,54 +131,12 @@ C {lab_pin.sym} 760 1760 0 0 {name=l268 lab=QB2B}
 C {lab_pin.sym} 800 1790 0 0 {name=l269 lab=ST2}
 C {lab_pin.sym} 800 1760 0 0 {name=l270 lab=AVSS}
 T {steer into the dump, same size so the edges cancel} 740 1810 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1760 0 0 {name=MU3_0 l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1760 0 0 {name=MU3 l=40u w=1u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1730 0 0 {name=l271 lab=NU3}
 C {lab_pin.sym} 1020 1760 0 0 {name=l272 lab=NGQ}
 C {lab_pin.sym} 1060 1790 0 0 {name=l273 lab=AVSS}
 C {lab_pin.sym} 1060 1760 0 0 {name=l274 lab=AVSS}
-T {unit, 40 um2 for 0.5% at 3 sigma at code 50; each a device of its own, as the diode's} 1000 1810 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 1760 0 0 {name=MU3_1 l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 1730 0 0 {name=l275 lab=NU3}
-C {lab_pin.sym} 1280 1760 0 0 {name=l276 lab=NGQ}
-C {lab_pin.sym} 1320 1790 0 0 {name=l277 lab=AVSS}
-C {lab_pin.sym} 1320 1760 0 0 {name=l278 lab=AVSS}
-T {unit} 1260 1810 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 1760 0 0 {name=MU3_2 l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 1730 0 0 {name=l279 lab=NU3}
-C {lab_pin.sym} 1540 1760 0 0 {name=l280 lab=NGQ}
-C {lab_pin.sym} 1580 1790 0 0 {name=l281 lab=AVSS}
-C {lab_pin.sym} 1580 1760 0 0 {name=l282 lab=AVSS}
-T {unit} 1520 1810 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1820 1760 0 0 {name=MU3_3 l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1840 1730 0 0 {name=l283 lab=NU3}
-C {lab_pin.sym} 1800 1760 0 0 {name=l284 lab=NGQ}
-C {lab_pin.sym} 1840 1790 0 0 {name=l285 lab=AVSS}
-C {lab_pin.sym} 1840 1760 0 0 {name=l286 lab=AVSS}
-T {unit} 1780 1810 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1980 0 0 {name=MU3_4 l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1950 0 0 {name=l287 lab=NU3}
-C {lab_pin.sym} -20 1980 0 0 {name=l288 lab=NGQ}
-C {lab_pin.sym} 20 2010 0 0 {name=l289 lab=AVSS}
-C {lab_pin.sym} 20 1980 0 0 {name=l290 lab=AVSS}
-T {unit} -40 2030 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 1980 0 0 {name=MU3_5 l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 1950 0 0 {name=l291 lab=NU3}
-C {lab_pin.sym} 240 1980 0 0 {name=l292 lab=NGQ}
-C {lab_pin.sym} 280 2010 0 0 {name=l293 lab=AVSS}
-C {lab_pin.sym} 280 1980 0 0 {name=l294 lab=AVSS}
-T {unit} 220 2030 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 1980 0 0 {name=MU3_6 l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 1950 0 0 {name=l295 lab=NU3}
-C {lab_pin.sym} 500 1980 0 0 {name=l296 lab=NGQ}
-C {lab_pin.sym} 540 2010 0 0 {name=l297 lab=AVSS}
-C {lab_pin.sym} 540 1980 0 0 {name=l298 lab=AVSS}
-T {unit} 480 2030 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 1980 0 0 {name=MU3_7 l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 1950 0 0 {name=l299 lab=NU3}
-C {lab_pin.sym} 760 1980 0 0 {name=l300 lab=NGQ}
-C {lab_pin.sym} 800 2010 0 0 {name=l301 lab=AVSS}
-C {lab_pin.sym} 800 1980 0 0 {name=l302 lab=AVSS}
-T {unit} 740 2030 0 0 0.12 0.12 {}
+T {units of 40 um2 for 0.5% at 3 sigma at code 50, one instance with m as the diode} 1000 1810 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1980 0 0 {name=MCU3 l=2u w=8u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1950 0 0 {name=l303 lab=ST3}
 C {lab_pin.sym} 1020 1980 0 0 {name=l304 lab=VCQ}
@@ -497,102 +155,12 @@ C {lab_pin.sym} 1540 1980 0 0 {name=l312 lab=QB3B}
 C {lab_pin.sym} 1580 2010 0 0 {name=l313 lab=ST3}
 C {lab_pin.sym} 1580 1980 0 0 {name=l314 lab=AVSS}
 T {steer into the dump, same size so the edges cancel} 1520 2030 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1820 1980 0 0 {name=MU4_0 l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1820 1980 0 0 {name=MU4 l=40u w=1u ng=1 m=16 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1840 1950 0 0 {name=l315 lab=NU4}
 C {lab_pin.sym} 1800 1980 0 0 {name=l316 lab=NGQ}
 C {lab_pin.sym} 1840 2010 0 0 {name=l317 lab=AVSS}
 C {lab_pin.sym} 1840 1980 0 0 {name=l318 lab=AVSS}
-T {unit, 40 um2 for 0.5% at 3 sigma at code 50; each a device of its own, as the diode's} 1780 2030 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 2200 0 0 {name=MU4_1 l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2170 0 0 {name=l319 lab=NU4}
-C {lab_pin.sym} -20 2200 0 0 {name=l320 lab=NGQ}
-C {lab_pin.sym} 20 2230 0 0 {name=l321 lab=AVSS}
-C {lab_pin.sym} 20 2200 0 0 {name=l322 lab=AVSS}
-T {unit} -40 2250 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 2200 0 0 {name=MU4_2 l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 2170 0 0 {name=l323 lab=NU4}
-C {lab_pin.sym} 240 2200 0 0 {name=l324 lab=NGQ}
-C {lab_pin.sym} 280 2230 0 0 {name=l325 lab=AVSS}
-C {lab_pin.sym} 280 2200 0 0 {name=l326 lab=AVSS}
-T {unit} 220 2250 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 2200 0 0 {name=MU4_3 l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 2170 0 0 {name=l327 lab=NU4}
-C {lab_pin.sym} 500 2200 0 0 {name=l328 lab=NGQ}
-C {lab_pin.sym} 540 2230 0 0 {name=l329 lab=AVSS}
-C {lab_pin.sym} 540 2200 0 0 {name=l330 lab=AVSS}
-T {unit} 480 2250 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 2200 0 0 {name=MU4_4 l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 2170 0 0 {name=l331 lab=NU4}
-C {lab_pin.sym} 760 2200 0 0 {name=l332 lab=NGQ}
-C {lab_pin.sym} 800 2230 0 0 {name=l333 lab=AVSS}
-C {lab_pin.sym} 800 2200 0 0 {name=l334 lab=AVSS}
-T {unit} 740 2250 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 2200 0 0 {name=MU4_5 l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 2170 0 0 {name=l335 lab=NU4}
-C {lab_pin.sym} 1020 2200 0 0 {name=l336 lab=NGQ}
-C {lab_pin.sym} 1060 2230 0 0 {name=l337 lab=AVSS}
-C {lab_pin.sym} 1060 2200 0 0 {name=l338 lab=AVSS}
-T {unit} 1000 2250 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 2200 0 0 {name=MU4_6 l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 2170 0 0 {name=l339 lab=NU4}
-C {lab_pin.sym} 1280 2200 0 0 {name=l340 lab=NGQ}
-C {lab_pin.sym} 1320 2230 0 0 {name=l341 lab=AVSS}
-C {lab_pin.sym} 1320 2200 0 0 {name=l342 lab=AVSS}
-T {unit} 1260 2250 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 2200 0 0 {name=MU4_7 l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 2170 0 0 {name=l343 lab=NU4}
-C {lab_pin.sym} 1540 2200 0 0 {name=l344 lab=NGQ}
-C {lab_pin.sym} 1580 2230 0 0 {name=l345 lab=AVSS}
-C {lab_pin.sym} 1580 2200 0 0 {name=l346 lab=AVSS}
-T {unit} 1520 2250 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1820 2200 0 0 {name=MU4_8 l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1840 2170 0 0 {name=l347 lab=NU4}
-C {lab_pin.sym} 1800 2200 0 0 {name=l348 lab=NGQ}
-C {lab_pin.sym} 1840 2230 0 0 {name=l349 lab=AVSS}
-C {lab_pin.sym} 1840 2200 0 0 {name=l350 lab=AVSS}
-T {unit} 1780 2250 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 2420 0 0 {name=MU4_9 l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2390 0 0 {name=l351 lab=NU4}
-C {lab_pin.sym} -20 2420 0 0 {name=l352 lab=NGQ}
-C {lab_pin.sym} 20 2450 0 0 {name=l353 lab=AVSS}
-C {lab_pin.sym} 20 2420 0 0 {name=l354 lab=AVSS}
-T {unit} -40 2470 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 2420 0 0 {name=MU4_10 l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 2390 0 0 {name=l355 lab=NU4}
-C {lab_pin.sym} 240 2420 0 0 {name=l356 lab=NGQ}
-C {lab_pin.sym} 280 2450 0 0 {name=l357 lab=AVSS}
-C {lab_pin.sym} 280 2420 0 0 {name=l358 lab=AVSS}
-T {unit} 220 2470 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 2420 0 0 {name=MU4_11 l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 2390 0 0 {name=l359 lab=NU4}
-C {lab_pin.sym} 500 2420 0 0 {name=l360 lab=NGQ}
-C {lab_pin.sym} 540 2450 0 0 {name=l361 lab=AVSS}
-C {lab_pin.sym} 540 2420 0 0 {name=l362 lab=AVSS}
-T {unit} 480 2470 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 2420 0 0 {name=MU4_12 l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 2390 0 0 {name=l363 lab=NU4}
-C {lab_pin.sym} 760 2420 0 0 {name=l364 lab=NGQ}
-C {lab_pin.sym} 800 2450 0 0 {name=l365 lab=AVSS}
-C {lab_pin.sym} 800 2420 0 0 {name=l366 lab=AVSS}
-T {unit} 740 2470 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 2420 0 0 {name=MU4_13 l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 2390 0 0 {name=l367 lab=NU4}
-C {lab_pin.sym} 1020 2420 0 0 {name=l368 lab=NGQ}
-C {lab_pin.sym} 1060 2450 0 0 {name=l369 lab=AVSS}
-C {lab_pin.sym} 1060 2420 0 0 {name=l370 lab=AVSS}
-T {unit} 1000 2470 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 2420 0 0 {name=MU4_14 l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 2390 0 0 {name=l371 lab=NU4}
-C {lab_pin.sym} 1280 2420 0 0 {name=l372 lab=NGQ}
-C {lab_pin.sym} 1320 2450 0 0 {name=l373 lab=AVSS}
-C {lab_pin.sym} 1320 2420 0 0 {name=l374 lab=AVSS}
-T {unit} 1260 2470 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 2420 0 0 {name=MU4_15 l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 2390 0 0 {name=l375 lab=NU4}
-C {lab_pin.sym} 1540 2420 0 0 {name=l376 lab=NGQ}
-C {lab_pin.sym} 1580 2450 0 0 {name=l377 lab=AVSS}
-C {lab_pin.sym} 1580 2420 0 0 {name=l378 lab=AVSS}
-T {unit} 1520 2470 0 0 0.12 0.12 {}
+T {units of 40 um2 for 0.5% at 3 sigma at code 50, one instance with m as the diode} 1780 2030 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1820 2420 0 0 {name=MCU4 l=2u w=16u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1840 2390 0 0 {name=l379 lab=ST4}
 C {lab_pin.sym} 1800 2420 0 0 {name=l380 lab=VCQ}
@@ -611,198 +179,12 @@ C {lab_pin.sym} 240 2640 0 0 {name=l388 lab=QB4B}
 C {lab_pin.sym} 280 2670 0 0 {name=l389 lab=ST4}
 C {lab_pin.sym} 280 2640 0 0 {name=l390 lab=AVSS}
 T {steer into the dump, same size so the edges cancel} 220 2690 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 2640 0 0 {name=MU5_0 l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 2640 0 0 {name=MU5 l=40u w=1u ng=1 m=32 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 2610 0 0 {name=l391 lab=NU5}
 C {lab_pin.sym} 500 2640 0 0 {name=l392 lab=NGQ}
 C {lab_pin.sym} 540 2670 0 0 {name=l393 lab=AVSS}
 C {lab_pin.sym} 540 2640 0 0 {name=l394 lab=AVSS}
-T {unit, 40 um2 for 0.5% at 3 sigma at code 50; each a device of its own, as the diode's} 480 2690 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 2640 0 0 {name=MU5_1 l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 2610 0 0 {name=l395 lab=NU5}
-C {lab_pin.sym} 760 2640 0 0 {name=l396 lab=NGQ}
-C {lab_pin.sym} 800 2670 0 0 {name=l397 lab=AVSS}
-C {lab_pin.sym} 800 2640 0 0 {name=l398 lab=AVSS}
-T {unit} 740 2690 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 2640 0 0 {name=MU5_2 l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 2610 0 0 {name=l399 lab=NU5}
-C {lab_pin.sym} 1020 2640 0 0 {name=l400 lab=NGQ}
-C {lab_pin.sym} 1060 2670 0 0 {name=l401 lab=AVSS}
-C {lab_pin.sym} 1060 2640 0 0 {name=l402 lab=AVSS}
-T {unit} 1000 2690 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 2640 0 0 {name=MU5_3 l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 2610 0 0 {name=l403 lab=NU5}
-C {lab_pin.sym} 1280 2640 0 0 {name=l404 lab=NGQ}
-C {lab_pin.sym} 1320 2670 0 0 {name=l405 lab=AVSS}
-C {lab_pin.sym} 1320 2640 0 0 {name=l406 lab=AVSS}
-T {unit} 1260 2690 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 2640 0 0 {name=MU5_4 l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 2610 0 0 {name=l407 lab=NU5}
-C {lab_pin.sym} 1540 2640 0 0 {name=l408 lab=NGQ}
-C {lab_pin.sym} 1580 2670 0 0 {name=l409 lab=AVSS}
-C {lab_pin.sym} 1580 2640 0 0 {name=l410 lab=AVSS}
-T {unit} 1520 2690 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1820 2640 0 0 {name=MU5_5 l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1840 2610 0 0 {name=l411 lab=NU5}
-C {lab_pin.sym} 1800 2640 0 0 {name=l412 lab=NGQ}
-C {lab_pin.sym} 1840 2670 0 0 {name=l413 lab=AVSS}
-C {lab_pin.sym} 1840 2640 0 0 {name=l414 lab=AVSS}
-T {unit} 1780 2690 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 2860 0 0 {name=MU5_6 l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2830 0 0 {name=l415 lab=NU5}
-C {lab_pin.sym} -20 2860 0 0 {name=l416 lab=NGQ}
-C {lab_pin.sym} 20 2890 0 0 {name=l417 lab=AVSS}
-C {lab_pin.sym} 20 2860 0 0 {name=l418 lab=AVSS}
-T {unit} -40 2910 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 2860 0 0 {name=MU5_7 l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 2830 0 0 {name=l419 lab=NU5}
-C {lab_pin.sym} 240 2860 0 0 {name=l420 lab=NGQ}
-C {lab_pin.sym} 280 2890 0 0 {name=l421 lab=AVSS}
-C {lab_pin.sym} 280 2860 0 0 {name=l422 lab=AVSS}
-T {unit} 220 2910 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 2860 0 0 {name=MU5_8 l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 2830 0 0 {name=l423 lab=NU5}
-C {lab_pin.sym} 500 2860 0 0 {name=l424 lab=NGQ}
-C {lab_pin.sym} 540 2890 0 0 {name=l425 lab=AVSS}
-C {lab_pin.sym} 540 2860 0 0 {name=l426 lab=AVSS}
-T {unit} 480 2910 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 2860 0 0 {name=MU5_9 l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 2830 0 0 {name=l427 lab=NU5}
-C {lab_pin.sym} 760 2860 0 0 {name=l428 lab=NGQ}
-C {lab_pin.sym} 800 2890 0 0 {name=l429 lab=AVSS}
-C {lab_pin.sym} 800 2860 0 0 {name=l430 lab=AVSS}
-T {unit} 740 2910 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 2860 0 0 {name=MU5_10 l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 2830 0 0 {name=l431 lab=NU5}
-C {lab_pin.sym} 1020 2860 0 0 {name=l432 lab=NGQ}
-C {lab_pin.sym} 1060 2890 0 0 {name=l433 lab=AVSS}
-C {lab_pin.sym} 1060 2860 0 0 {name=l434 lab=AVSS}
-T {unit} 1000 2910 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 2860 0 0 {name=MU5_11 l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 2830 0 0 {name=l435 lab=NU5}
-C {lab_pin.sym} 1280 2860 0 0 {name=l436 lab=NGQ}
-C {lab_pin.sym} 1320 2890 0 0 {name=l437 lab=AVSS}
-C {lab_pin.sym} 1320 2860 0 0 {name=l438 lab=AVSS}
-T {unit} 1260 2910 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 2860 0 0 {name=MU5_12 l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 2830 0 0 {name=l439 lab=NU5}
-C {lab_pin.sym} 1540 2860 0 0 {name=l440 lab=NGQ}
-C {lab_pin.sym} 1580 2890 0 0 {name=l441 lab=AVSS}
-C {lab_pin.sym} 1580 2860 0 0 {name=l442 lab=AVSS}
-T {unit} 1520 2910 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1820 2860 0 0 {name=MU5_13 l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1840 2830 0 0 {name=l443 lab=NU5}
-C {lab_pin.sym} 1800 2860 0 0 {name=l444 lab=NGQ}
-C {lab_pin.sym} 1840 2890 0 0 {name=l445 lab=AVSS}
-C {lab_pin.sym} 1840 2860 0 0 {name=l446 lab=AVSS}
-T {unit} 1780 2910 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 3080 0 0 {name=MU5_14 l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 3050 0 0 {name=l447 lab=NU5}
-C {lab_pin.sym} -20 3080 0 0 {name=l448 lab=NGQ}
-C {lab_pin.sym} 20 3110 0 0 {name=l449 lab=AVSS}
-C {lab_pin.sym} 20 3080 0 0 {name=l450 lab=AVSS}
-T {unit} -40 3130 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 3080 0 0 {name=MU5_15 l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 3050 0 0 {name=l451 lab=NU5}
-C {lab_pin.sym} 240 3080 0 0 {name=l452 lab=NGQ}
-C {lab_pin.sym} 280 3110 0 0 {name=l453 lab=AVSS}
-C {lab_pin.sym} 280 3080 0 0 {name=l454 lab=AVSS}
-T {unit} 220 3130 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 3080 0 0 {name=MU5_16 l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 3050 0 0 {name=l455 lab=NU5}
-C {lab_pin.sym} 500 3080 0 0 {name=l456 lab=NGQ}
-C {lab_pin.sym} 540 3110 0 0 {name=l457 lab=AVSS}
-C {lab_pin.sym} 540 3080 0 0 {name=l458 lab=AVSS}
-T {unit} 480 3130 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 3080 0 0 {name=MU5_17 l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 3050 0 0 {name=l459 lab=NU5}
-C {lab_pin.sym} 760 3080 0 0 {name=l460 lab=NGQ}
-C {lab_pin.sym} 800 3110 0 0 {name=l461 lab=AVSS}
-C {lab_pin.sym} 800 3080 0 0 {name=l462 lab=AVSS}
-T {unit} 740 3130 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 3080 0 0 {name=MU5_18 l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 3050 0 0 {name=l463 lab=NU5}
-C {lab_pin.sym} 1020 3080 0 0 {name=l464 lab=NGQ}
-C {lab_pin.sym} 1060 3110 0 0 {name=l465 lab=AVSS}
-C {lab_pin.sym} 1060 3080 0 0 {name=l466 lab=AVSS}
-T {unit} 1000 3130 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 3080 0 0 {name=MU5_19 l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 3050 0 0 {name=l467 lab=NU5}
-C {lab_pin.sym} 1280 3080 0 0 {name=l468 lab=NGQ}
-C {lab_pin.sym} 1320 3110 0 0 {name=l469 lab=AVSS}
-C {lab_pin.sym} 1320 3080 0 0 {name=l470 lab=AVSS}
-T {unit} 1260 3130 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 3080 0 0 {name=MU5_20 l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 3050 0 0 {name=l471 lab=NU5}
-C {lab_pin.sym} 1540 3080 0 0 {name=l472 lab=NGQ}
-C {lab_pin.sym} 1580 3110 0 0 {name=l473 lab=AVSS}
-C {lab_pin.sym} 1580 3080 0 0 {name=l474 lab=AVSS}
-T {unit} 1520 3130 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1820 3080 0 0 {name=MU5_21 l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1840 3050 0 0 {name=l475 lab=NU5}
-C {lab_pin.sym} 1800 3080 0 0 {name=l476 lab=NGQ}
-C {lab_pin.sym} 1840 3110 0 0 {name=l477 lab=AVSS}
-C {lab_pin.sym} 1840 3080 0 0 {name=l478 lab=AVSS}
-T {unit} 1780 3130 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 3300 0 0 {name=MU5_22 l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 3270 0 0 {name=l479 lab=NU5}
-C {lab_pin.sym} -20 3300 0 0 {name=l480 lab=NGQ}
-C {lab_pin.sym} 20 3330 0 0 {name=l481 lab=AVSS}
-C {lab_pin.sym} 20 3300 0 0 {name=l482 lab=AVSS}
-T {unit} -40 3350 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 3300 0 0 {name=MU5_23 l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 3270 0 0 {name=l483 lab=NU5}
-C {lab_pin.sym} 240 3300 0 0 {name=l484 lab=NGQ}
-C {lab_pin.sym} 280 3330 0 0 {name=l485 lab=AVSS}
-C {lab_pin.sym} 280 3300 0 0 {name=l486 lab=AVSS}
-T {unit} 220 3350 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 3300 0 0 {name=MU5_24 l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 3270 0 0 {name=l487 lab=NU5}
-C {lab_pin.sym} 500 3300 0 0 {name=l488 lab=NGQ}
-C {lab_pin.sym} 540 3330 0 0 {name=l489 lab=AVSS}
-C {lab_pin.sym} 540 3300 0 0 {name=l490 lab=AVSS}
-T {unit} 480 3350 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 3300 0 0 {name=MU5_25 l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 3270 0 0 {name=l491 lab=NU5}
-C {lab_pin.sym} 760 3300 0 0 {name=l492 lab=NGQ}
-C {lab_pin.sym} 800 3330 0 0 {name=l493 lab=AVSS}
-C {lab_pin.sym} 800 3300 0 0 {name=l494 lab=AVSS}
-T {unit} 740 3350 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 3300 0 0 {name=MU5_26 l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 3270 0 0 {name=l495 lab=NU5}
-C {lab_pin.sym} 1020 3300 0 0 {name=l496 lab=NGQ}
-C {lab_pin.sym} 1060 3330 0 0 {name=l497 lab=AVSS}
-C {lab_pin.sym} 1060 3300 0 0 {name=l498 lab=AVSS}
-T {unit} 1000 3350 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 3300 0 0 {name=MU5_27 l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 3270 0 0 {name=l499 lab=NU5}
-C {lab_pin.sym} 1280 3300 0 0 {name=l500 lab=NGQ}
-C {lab_pin.sym} 1320 3330 0 0 {name=l501 lab=AVSS}
-C {lab_pin.sym} 1320 3300 0 0 {name=l502 lab=AVSS}
-T {unit} 1260 3350 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 3300 0 0 {name=MU5_28 l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 3270 0 0 {name=l503 lab=NU5}
-C {lab_pin.sym} 1540 3300 0 0 {name=l504 lab=NGQ}
-C {lab_pin.sym} 1580 3330 0 0 {name=l505 lab=AVSS}
-C {lab_pin.sym} 1580 3300 0 0 {name=l506 lab=AVSS}
-T {unit} 1520 3350 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1820 3300 0 0 {name=MU5_29 l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1840 3270 0 0 {name=l507 lab=NU5}
-C {lab_pin.sym} 1800 3300 0 0 {name=l508 lab=NGQ}
-C {lab_pin.sym} 1840 3330 0 0 {name=l509 lab=AVSS}
-C {lab_pin.sym} 1840 3300 0 0 {name=l510 lab=AVSS}
-T {unit} 1780 3350 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 3520 0 0 {name=MU5_30 l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 3490 0 0 {name=l511 lab=NU5}
-C {lab_pin.sym} -20 3520 0 0 {name=l512 lab=NGQ}
-C {lab_pin.sym} 20 3550 0 0 {name=l513 lab=AVSS}
-C {lab_pin.sym} 20 3520 0 0 {name=l514 lab=AVSS}
-T {unit} -40 3570 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 3520 0 0 {name=MU5_31 l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 3490 0 0 {name=l515 lab=NU5}
-C {lab_pin.sym} 240 3520 0 0 {name=l516 lab=NGQ}
-C {lab_pin.sym} 280 3550 0 0 {name=l517 lab=AVSS}
-C {lab_pin.sym} 280 3520 0 0 {name=l518 lab=AVSS}
-T {unit} 220 3570 0 0 0.12 0.12 {}
+T {units of 40 um2 for 0.5% at 3 sigma at code 50, one instance with m as the diode} 480 2690 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 3520 0 0 {name=MCU5 l=2u w=32u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 3490 0 0 {name=l519 lab=ST5}
 C {lab_pin.sym} 500 3520 0 0 {name=l520 lab=VCQ}

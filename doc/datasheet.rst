@@ -34,7 +34,7 @@ Pins
      - Threshold, VTH = k_th times the threshold in pe, 0 to 1.0 V.
    * - IREF
      - analog
-     - Bias reference, 10 uA into the pin.
+     - Bias reference, 10 uA into the pin. The charge threshold's step is a copy of it.
    * - PROBE
      - analog
      - Peak-hold node in test mode, for a 10 pF tester input.
@@ -44,6 +44,12 @@ Pins
    * - DELAY[5:0]
      - DVDD
      - Peak-hold delay in clock cycles, set by the tester procedure below.
+   * - QMODE
+     - DVDD
+     - Threshold mode, static: low for the VTH threshold, high for the charge threshold.
+   * - QCODE[5:0]
+     - DVDD
+     - Charge threshold in steps of 0.02 pe (2.88 fC), 0 to 1.26 pe, static. Unused when QMODE is low.
    * - HIT
      - DVDD
      - Decision of the last frame, registered, valid until the next decision.
@@ -56,7 +62,8 @@ Operation
 
 SYNC passes two synchronising flip-flops, and cycle 0 is the clock edge that sees its rising edge, two to
 three cycles after the SYNC edge. The sequencer then runs the frame below, in clock cycles from cycle 0, with
-D = max(DELAY, 4).
+D = max(DELAY, 4) in VTH mode (QMODE low). The charge threshold mode (QMODE high) is described in its own
+section below.
 
 .. list-table::
    :header-rows: 1
@@ -64,7 +71,7 @@ D = max(DELAY, 4).
    * - Cycle
      - Action
    * - 0
-     - The baseline is held on the AZ capacitor and DELAY is registered.
+     - The baseline is held on the AZ capacitor, and DELAY, QMODE and QCODE are registered.
    * - 1
      - The AZ capacitor's bottom plate moves from AVSS to VTH, which adds the threshold to the held baseline.
    * - D

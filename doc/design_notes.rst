@@ -1854,3 +1854,14 @@ strobe edge, with the tolerances of ``threshold`` (reltol=1e-3, trtol=1). A scra
 limit ran through in 190 s and another with the default trtol in 85 s, 0.005 pe apart. The testbench keeps the
 default trtol, because the step limit doubled the run time of a testbench that must fit the sign-off with its
 mismatch samples.
+
+**Run time with the DAC in the channel.** In the first whole sign-off run with ``qth_dac`` in the channel, a
+``threshold`` sample at tt took 128 s against 53 s in the last sign-off run, at ss_cold 388 s against 88 s, and
+``frames`` at tt 442 s against 203 s. The run was stopped. Scratch copies of one ``threshold`` sample at tt,
+four at a time, took 139 s as built, 100 s without ``qth_dac``, 93 s without its eight level shifters as well,
+and 75 s without the frame-table sources and kit buffers of its lines, against 63 s for the commit before the
+mode. The DAC's 110 unit devices were most of its share, so the diode and each bit are now one instance with
+m = 47 and m = 2^k. The kit scales the threshold mismatch of a device with m, so a bit keeps the statistics of
+its units, while its width mismatch is now drawn once for the bit, which is pessimistic. ``qth_dac`` at tt gives
+the same unit (4.2186 mV), ratio error (-0.839%) and settling as before, and the ``threshold`` sample took 121
+s.

@@ -203,8 +203,8 @@ Review of the pile-up, power and charge threshold sections
 
 The plan's sections on the charge threshold mode, on pile-up at the shortest SYNC period and on power with the
 sequencer were read against the specification and the rest of the plan by one reviewer with no part in them, by
-hand calculation. The charge threshold mode is not built yet, so its three findings have no test yet and the
-mode stands in ``signoff/pending``.
+hand calculation. Findings Q1, Q2 and Q5 concern the charge threshold mode and are covered by the runs named
+below.
 
 .. list-table::
    :header-rows: 1
@@ -219,15 +219,20 @@ mode stands in ``signoff/pending``.
        low, so HIT would follow the latch's own offset in every frame.
      - The preamplifier, if gated, gets a phase of its own from the re-arm to after the strobe, in both modes,
        and the followers stay on.
-     - Not built. The preamplifier is not gated in this design, so it is on at every strobe. The frames
-       testbench in the charge threshold mode and the logic testbench's check of the enable wait for that mode.
+     - The preamplifier is not gated in this design, so it is on at every strobe in both modes. ``frames_qth``
+       decides the eight frames of ``frames`` in QTH mode at code 15 at every corner with the sequencer in
+       d_cosim (project row ``function_qth``), and ``logic`` checks at every strobe in QTH mode that the
+       model's comparator decides from its inputs, a check that a copy with the enable tied to th_sel failed
+       73 times.
    * - Q2
      - With C_q from AZ_BOT to AVSS, about 15% of the step-setting capacitance was not cap_cmim, so the charge
        threshold moved +4.2% and -4.7% over the corners against 1.5% in its budget.
      - An integrator with C_q in its feedback drives the bottom plate, and the reference chain is sized for 1%
        at 3 sigma.
-     - Not built. The charge threshold testbench at codes 5, 15 and 50 at every corner, with mismatch samples
-       and at the crossings, waits for the mode.
+     - ``qth`` at codes 5, 15 and 50 at every corner, with four mismatch samples a corner at code 15 (project
+       rows ``qth_code5``, ``qth_code15`` and ``qth_code50``, within 0.03 pe plus 3% of the programmed charge),
+       ``qth`` at the six crossings (``make crossings``), and ``qth_dac`` with four mismatch samples a corner
+       for the unit against its design value (project row ``qth_dac_ratio``, within 1%).
    * - Q3
      - At a 3 us SYNC period the shaper output at ss_cold still sat 7.95 mV above its baseline after 5 pe and
        30.3 mV after 20 pe when the next baseline was held, so frames at 0.33 to 0.36 pe read no hit (3 wrong
@@ -250,4 +255,6 @@ mode stands in ``signoff/pending``.
      - A step that added AZ_BOT as a port of tag_core without redrawing it would break LVS of the
        configuration ``tag_core`` and every channel testbench on the extracted core.
      - The step that changes tag_core's schematic updates ``layout/tag_core.py`` too.
-     - Not built. The sign-off run of ``tag_core`` will cover it once the port is added.
+     - The port and the bot_ground switch were added to the schematic and to ``layout/tag_core.py`` in one
+       commit. The sign-off run of ``tag_core`` (DRC, LVS with 16 ports, extraction and the core row) and every
+       channel testbench of the sign-off run of ``knitag`` on the extracted core cover it.
