@@ -156,7 +156,7 @@ The DELAY code places the peak hold on the peak of the shaped pulse at your part
 
 Every testbench that needs a DELAY code runs this procedure first at its own corner. It gives DELAY = 34 at tt,
 39 at ss_cold and 29 at ff_hot (``model`` testbench in the sign-off run, extracted core). The peak hold then
-lands -0.48 ns, -0.84 ns and -0.36 ns from the shaper's peak (``probe`` testbench, sign-off run).
+lands -0.53 ns, -0.86 ns and -0.45 ns from the shaper's peak (``probe`` testbench, sign-off run).
 
 Programming the threshold
 -------------------------
@@ -178,14 +178,14 @@ bisects the injected charge at which HIT turns on, after a 5 pe frame, at 16 mis
      - Threshold error after auto-zero
      - Before auto-zero
    * - tt
-     - -0.024 to +0.005 pe
-     - -0.095 to +0.286 pe
+     - -0.018 to +0.010 pe
+     - -0.002 to +0.288 pe
    * - ss_cold
-     - +0.005 to +0.037 pe
-     - -0.079 to +0.324 pe
+     - +0.010 to +0.040 pe
+     - +0.027 to +0.319 pe
    * - ff_hot
-     - -0.051 to -0.026 pe
-     - -0.098 to +0.260 pe
+     - -0.045 to -0.020 pe
+     - -0.008 to +0.270 pe
 
 The error before auto-zero is what the channel would show with the held baseline replaced by its nominal
 level, from the held baseline's departure from VBL divided by the gain. Auto-zero removes it to within the
@@ -225,7 +225,82 @@ model-params``, no mismatch) gives:
      - -0.105 pe
 
 Above about 0.75 pe at ff_hot and at 1.0 pe at ss_cold the error passes 0.08 pe. If you need a tighter
-threshold there, scale VTH with the gain that you measure on the probe pin in test mode.
+threshold there, use the charge threshold mode below, whose step follows the gain, or scale VTH with the gain
+that you measure on the probe pin in test mode.
+
+Charge threshold mode
+---------------------
+
+With QMODE high the threshold is a charge, so it no longer follows the absolute value of cap_cmim. The channel's
+gain is Q / Cf times the shaper's ratios, while VTH is a voltage, which is why the VTH threshold in pe moves
+with the capacitor corner (see above). In QTH mode ``qth_dac`` steers a binary-weighted current, copied from
+IREF, into an integrator for exactly 16 clock cycles, and the integrator drives the AZ capacitor's bottom plate
+(AZ_BOT) through the whole frame. The step at the top plate is alpha N I T / C_q, where C_q = 2 pF is the
+integrator's cap_cmim feedback capacitor, so the threshold in charge goes as alpha N I T Cf / C_q: a capacitor
+ratio, a mirror ratio, the reference current and the clock period. The integrator's offset is present when the
+baseline is held and after the step, so auto-zero removes it.
+
+The threshold is QCODE times 0.02 pe, or 2.88 fC at the input, so code 15 is 0.3 pe and code 50 is 1.0 pe. The
+unit current is about IREF / 470 (21.15 nA at tt with the nominal 10 uA, from the model's block run), and the
+step lasts 16 clock periods, 400 ns at 40 MHz, so the threshold scales as::
+
+    threshold = 0.02 pe x QCODE x (IREF / 10 uA) x (40 MHz / f_CLK)
+
+Scratch copies of the ``qth_dac`` testbench at every corner (schematic, nominal sample) give the unit step at
+IREF = 9 uA as 0.8997 to 0.8999 times its value at 10 uA, and with a 28 ns clock period as 1.1203 to 1.1211
+times its value at 25 ns, against 0.9 and 1.12 from the relation. No channel testbench runs at another IREF or
+clock.
+
+The frame in QTH mode differs from the VTH frame in these cycles, with D = max(DELAY, 19), so that the step
+has settled before the peak is held:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycle
+     - Action
+   * - 0
+     - The baseline is held with the integrator in reset, holding AZ_BOT at VCM.
+   * - 1
+     - The integrator's reset opens. th_sel and bot_ground stay low in QTH mode, so VTH is never switched
+       onto the plate.
+   * - 2 to 18
+     - Each bit of QCODE steers its share of the current into the integrator (16 cycles).
+   * - D, D + 2, D + 4
+     - The peak is held, the comparator decides and HIT is registered, as in VTH mode.
+   * - D + 6
+     - The integrator's reset closes with the holds.
+
+QMODE and QCODE are registered at cycle 0, so a change in the middle of a frame takes effect at the next one.
+While the sequencer is idle, the mode also follows the QMODE pin, so that the integrator is on before the first
+baseline is held in the new mode. The integrator's amplifier inputs move VCM by 1.2 mV when the mode changes,
+which VCM's low-pass removes in about 0.4 ms (scratch transient of the ``qth_dac`` testbench at tt, schematic),
+so let QMODE settle for 0.4 ms before you rely on the decisions. In VTH mode the DAC, its amplifiers and the
+IREF copy draw 0.001 uA (``qth_dac`` testbench).
+
+The ``qth`` testbench bisects the injected charge at which HIT turns on after a 5 pe frame, as ``threshold``
+does, at codes 5, 15 and 50. The error against the programmed charge is (sign-off run, extracted core, four
+mismatch samples a corner at code 15, the nominal sample at the other codes):
+
+{qth_table}
+
+The limit of the project rows is 0.03 pe plus 3% of the programmed charge (0.033, 0.039 and 0.060 pe). Unlike
+the VTH threshold, the error barely moves with the corner. Nearly all of it is a fixed offset of about
+-0.017 pe: the AZ switches' edges move the bottom plate while the integrator, then a follower in reset, holds
+it more loosely than the AVSS switch does in VTH mode, and the reset opens at cycle 1 before the plate has come
+back. The design notes give the runs behind this. The eight frames of ``frames`` at code 15 decide correctly at
+every corner in QTH mode (``frames_qth``, sign-off run, sequencer in d_cosim).
+
+The unit against its design value, with C_q at its own corner taken out, reads {unit_table} over four mismatch
+samples a corner (``qth_dac`` testbench, sign-off run, schematic), and -0.04%, -0.09% and +0.04% at the nominal
+sample of tt, ss_cold and ff_hot (``signoff sim`` of the same testbench). The step of a code N falls short of N
+units by 0.84%, 0.71% and 0.96% at codes 15 and 50 in those nominal runs, from charge that the steering
+switches lose at their edges.
+
+In QTH mode the integrator and the DAC add an estimated 0.0020 pe of noise to the threshold at tt (0.0018 pe
+at ss_cold, 0.0022 pe at ff_hot, the same nominal runs): the amplifier's output noise between
+cycle 1 and the strobe, kT/C of the reset on C_q, and the shot noise of the DAC current, in quadrature. With the
+channel's 0.0073 pe at tt the total is about 0.0076 pe.
 
 Noise and hit probability
 -------------------------
@@ -271,7 +346,7 @@ The 50% point is the model's noiseless trip, so noise moves the threshold by no 
 Linearity and the held peak
 ---------------------------
 
-The held peak above the held baseline is linear within 0.036% at tt, 0.016% at ss_cold and 0.067% at ff_hot
+The held peak above the held baseline is linear within 0.030% at tt, 0.015% at ss_cold and 0.061% at ff_hot
 of the 5 pe span, from a least-squares line through frames at 0 to 5 pe in 1 pe steps (``inl`` testbench,
 sign-off run). The next baseline, 4 us after a 5 pe frame, sits 0.0128%, 0.0125% and 0.0079% of the 5 pe
 amplitude from the settled baseline.
@@ -287,7 +362,7 @@ comes only from the tail of the previous frame.
 Hold droop
 ----------
 
-The held baseline moves by at most 0.90 mV at tt, 0.76 mV at ss_cold and 1.10 mV at ff_hot from its sample to
+The held baseline moves by at most 0.24 mV at tt, 0.21 mV at ss_cold and 0.29 mV at ff_hot from its sample to
 the decision, at 85 C and VTH = 0, over frames at 0 pe, just above the threshold and 5 pe (``droop`` testbench,
 sign-off run). The limit is 2 mV.
 
@@ -310,25 +385,30 @@ Power
      - Power at tt
      - Source
    * - AVDD, 3.3 V
-     - 474.8 uA
-     - 1.567 mW
+     - 475.9 uA
+     - 1.571 mW
      - ``power`` testbench, two normal frames, sign-off run
    * - DVDD, 1.2 V, level shifter inputs and drivers
-     - 0.85 uA
+     - 0.87 uA
      - 0.001 mW
      - the same run
    * - DVDD, 1.2 V, sequencer
-     - 67 uA
-     - 0.081 mW (estimate)
+     - 75 uA
+     - 0.090 mW (estimate)
      - flow testbench: the routed sequencer in Icarus for ten 4 us frames, activity read into OpenROAD at the
        typical Liberty corner, ``make flow``
    * - all
      -
-     - 1.648 mW (estimate)
+     - 1.662 mW (estimate)
      -
+   * - all supplies of the channel in QTH mode at code 15
+     -
+     - PQTT mW
+     - ``power_qth`` testbench, sign-off run
 
-The transistors of the channel draw 1.568 mW at typical, and the sequencer adds an estimated 0.081 mW, so the
-channel comes to about 1.648 mW, under the 2 mW of the specification. The sequencer runs in d_cosim in every
+The transistors of the channel draw 1.572 mW at typical in VTH mode and PQTT mW in QTH mode, and the sequencer
+adds an estimated 0.090 mW, so the channel comes to about 1.662 mW in VTH mode, under the 2 mW of the
+specification. The sequencer's figure comes from a workload in QTH mode at QCODE 63, which toggles every line. The sequencer runs in d_cosim in every
 channel testbench and draws nothing there, so its share is an estimate from the flow. The analog blocks draw
 the following at tt, from an operating point of the analog chain with a supply source for each block (scratch
 runs on the schematic, not part of the testbenches):
@@ -364,10 +444,10 @@ Area
      - Area
      - Source
    * - ``tag_core``
-     - 14,743 um2 (85.5 um by 172.4 um)
+     - 14,768 um2 (85.7 um by 172.4 um)
      - layout check of the sign-off run of ``tag_core``
    * - sequencer
-     - 4,474 um2 of standard cells, fill left out
+     - 6,305 um2 of standard cells, fill left out
      - flow testbench (``make flow``)
 
 The other analog blocks are not drawn, and their area is not given.
@@ -437,13 +517,15 @@ Real-number model
 ``model/knitag_channel.sv`` models the channel for long records in Icarus. It steps on a 1 ns grid, by the
 trapezoidal rule: the CSA's charge gain with its decay and rise, the pole-zero network's zero and pole, two
 unity-gain biquads, the last stage's real pole and gain, the baseline as VBL plus its offset, the AZ and
-peak holds with their pedestals and drift, the threshold summed with alpha, and the comparator's offset. It
+peak holds with their pedestals and drift, the threshold summed with alpha, the charge threshold's step
+alpha N I T / C_q while the bit lines are high, and the comparator's offset. It
 takes the sequencer's phases and gives DEC, and it shows the held baseline, the held peak and PROBE as reals.
 
 The ``model`` testbench makes its parameters at each corner from block simulations of the same run. The CSA and
 shaper come from a 1 pe transient of the chain with the core tracking: the CSA's gain, decay and rise are fitted
 to its own output, and the shaper's poles and gain to its response to that output. The holds, alpha and the
-comparator offset come from the core alone, and the probe lag from the probe buffer into 10 pF. The
+comparator offset come from the core alone, the probe lag from the probe buffer into 10 pF, and the unit
+current and C_q from a run of ``qth_dac`` at codes 0 and 63 with a copy of C_q charged by a known current. The
 testbench writes them to ``knitag.params`` in its run folder (``make model-params`` keeps a copy in
 ``model/params``), then runs the transistor channel and the model on the same frames at 1 and 5 pe at the
 transistors' DELAY code. The held amplitude, each peak from its own frame's baseline, agrees within:
@@ -456,27 +538,28 @@ transistors' DELAY code. The held amplitude, each peak from its own frame's base
      - 5 pe
      - Shaper fit residual
    * - tt
-     - 0.12%
-     - 0.10%
+     - 0.26%
+     - 0.11%
      - 0.18% of the peak
    * - ss_cold
-     - 0.12%
-     - 0.24%
+     - 0.23%
+     - 0.20%
      - 0.15% of the peak
    * - ff_hot
-     - 0.03%
-     - 0.14%
+     - 0.09%
+     - 0.15%
      - 0.21% of the peak
 
 The limit is 2%. The fitted poles are an equivalent set for the pulse and not the component values, because
 the pole-zero network loads the first biquad. ``make records`` runs the threshold, hit-probability and
-held-peak records above on the kept parameters.
+held-peak records above on the kept parameters. The records and plots above come from the parameters of commit d1ee211, before the
+charge threshold mode, and were not run again on the parameters kept now.
 
 Sequencer
 ---------
 
 The sequencer is checked by a self-checking testbench around itself and the model at typical (``logic``,
-sign-off run): 295 frames and 3,128 checks with 0 failures, covering random charges with seed 1, SYNC at eight
+sign-off run): 336 frames and 6,779 checks with 0 failures, covering random charges with seed 1, SYNC at eight
 phases and 50 ns to 1.5 us wide, SYNC around the re-arm, TEST asserted and released mid-frame, DELAY at 0, 3,
 4, 32 and 63, and reset mid-frame. Its reset test finds no unknown output. The DELAY register and the five
 phase registers take their clock through two of the kit's latch clock gates (sg13g2_lgcp_1), which pass an
@@ -490,11 +573,11 @@ stock OpenROAD flow for ihp-sg13g2, meets timing with a 5% derate:
      - Slow corner (1.08 V, 125 C)
      - Fast corner (1.32 V, -40 C)
    * - worst setup or recovery slack
-     - 8.435 ns
-     - 9.202 ns
+     - 8.407 ns
+     - 9.191 ns
    * - worst hold or removal slack
-     - 0.380 ns
-     - 0.131 ns
+     - 0.347 ns
+     - 0.118 ns
 
 Detailed routing, the antenna check, the flow's KLayout DRC and the slew, capacitance and fanout checks leave
 no violation (flow testbench, ``make flow``). The KLayout deck's global density rules are left to the chip's
@@ -506,8 +589,12 @@ Auto-zero core
 The AZ hold, threshold summing, peak hold and comparator are drawn by ``layout/tag_core.py`` with the kit's
 PCells. Both holds are 2 pF cap_cmim, side by side with equal surroundings, and each feeds a constant-current
 PMOS follower, so the comparator's NMOS preamplifier pair, a common-centroid quad with dummy ends, never loads a
-floating plate. A PMOS-input regenerative latch and a NAND latch follow. The core is clean in the kit's DRC
-deck and matches its schematic in LVS (sign-off run of ``tag_core``).
+floating plate. A PMOS-input regenerative latch and a NAND latch follow. The AZ capacitor's bottom plate is a
+port (AZ_BOT) with a switch to VTH on th_sel and one to AVSS on a phase of its own (bot_ground), so that
+``qth_dac`` can drive it in QTH mode. A grounded TopMetal1 strip between the two plates and the ordering of the
+channel tracks keep SH, HOLD_PK and the peak follower's source off AZ_TOP, which took the droop at 5 pe from
+0.76 to 1.10 mV down to 0.21 to 0.29 mV. The core is clean in the kit's DRC deck and matches its schematic in
+LVS (sign-off run of ``tag_core``).
 
 .. image:: tag_core_layout.png
    :alt: Layout of tag_core

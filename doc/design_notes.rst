@@ -1865,3 +1865,13 @@ m = 47 and m = 2^k. The kit scales the threshold mismatch of a device with m, so
 its units, while its width mismatch is now drawn once for the bit, which is pessimistic. ``qth_dac`` at tt gives
 the same unit (4.2186 mV), ratio error (-0.839%) and settling as before, and the ``threshold`` sample took 121
 s.
+
+**Corner crossings.** ``qth_dac`` at the six crossings (``signoff sim benches/crossings.toml qth_dac --corner
+CROSSINGS --samples 0``, schematic, after the merge into instances with m) reads the unit -0.22% (ss_cold_3v6)
+to +0.18% (ff_hot_3v0) from its design value, the worst ratio error of codes 15 and 50 -1.04% (ff_hot_wcs), the
+spread from 75 ns after the bits to the strobe at most 0.049% of code 63 and the creep at most 0.004 mV.
+``qth`` at the crossings (the line of ``make crossings`` with ``--at code=5,15,50 --samples 0``, nominal sample,
+extracted core) was stopped after two of the six crossings, to leave the cores to the clean-clone CI run. At
+codes 5, 15 and 50 it read -0.014, -0.014 and -0.002 pe at ff_hot_3v0, and -0.020, -0.020 and -0.017 pe at
+ss_cold_3v6, each within its row's limit. The crossings ss_cold_bcs, ff_hot_wcs, tt_wcs and tt_bcs were not
+run for ``qth``, nor were the other crossing testbenches run again after the charge threshold mode.

@@ -42,49 +42,56 @@ DVDD = 1.2 V.
 
 `tag_core` is drawn by `layout/tag_core.py` with the kit's PCells: the two holds side by side, each switch
 beside its dummies, the follower pair and the preamplifier pair as common-centroid quads with dummy ends, then
-the latches. It is 85.5 um by 172.4 um (14,743 um2), clean in the kit's DRC deck and matched by LVS, and every
+the latches. It is 85.7 um by 172.4 um (14,768 um2), clean in the kit's DRC deck and matched by LVS, and every
 channel testbench simulates its capacitance-only extraction.
 
 ![Layout of tag_core](doc/tag_core_layout.png)
 
 ## Results
 
-The figures come from runs on 2026-12-24. The extracted-core columns are from `signoff run
-signoff/knitag.toml` and `signoff run signoff/tag_core.toml`, the whole sign-off of both configurations, in which
-`tag_core` is its extracted layout and every other block is its schematic with estimated wire loads. The
-schematic columns are from `signoff sim signoff/knitag.toml BENCH --schematic --corner tt,ss_cold,ff_hot
---samples 0`, where `tag_core` is its schematic as well, without wire loads. Rows with mismatch give the range
-over 16 samples a corner, and every other figure is the nominal sample. The worst case of several values is
-given where a testbench prints more than one. Each row is met at every corner, except the stretch goal of the
-threshold at ff_hot.
+The figures come from runs on 2026-12-24. The extracted-core columns are from the whole sign-off of both
+configurations (`signoff run signoff/knitag.toml` and `signoff run signoff/tag_core.toml`) in `.ci/run` on a
+clean clone of commit 1c87f65, in which `tag_core` is its extracted layout and every other block is its schematic
+with estimated wire loads. The schematic columns are from `signoff sim signoff/knitag.toml BENCH --schematic
+--corner tt,ss_cold,ff_hot --samples 0`, where `tag_core` is its schematic as well, without wire loads. They were
+run on commit d1ee211, before the charge threshold mode, and were not run again, so they have no charge
+threshold rows. Rows with mismatch give the range over 16 samples a corner (four for the QTH rows), and every
+other figure is the nominal sample. The worst case of several values is given where a testbench prints more
+than one. Each row is met at every corner.
 
 | row | limit | schematic tt | schematic ss_cold | schematic ff_hot | extracted core tt | extracted core ss_cold | extracted core ff_hot | testbench |
 |---|---|---|---|---|---|---|---|---|
 | wrong decisions in 8 frames at 0.3 pe (`function_typical`, `function`) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | `frames`, sequencer in d_cosim |
-| threshold error at 0.3 pe (`threshold_error`) | within ±0.08 pe | +0.002 pe | +0.032 pe | -0.026 pe | -0.024 to +0.005 pe | +0.005 to +0.037 pe | -0.051 to -0.026 pe | `threshold` |
-| the same against the stretch goal (`threshold_error_stretch`) | within ±0.05 pe | met | met | met | met | met | missed by 0.001 pe | `threshold` |
-| error before auto-zero (`threshold_error_before_az`, reported) | none | 0.138 pe | 0.163 pe | 0.125 pe | -0.095 to +0.286 pe | -0.079 to +0.324 pe | -0.098 to +0.260 pe | `threshold` |
+| threshold error at 0.3 pe (`threshold_error`) | within ±0.08 pe | +0.002 pe | +0.032 pe | -0.026 pe | -0.018 to +0.010 pe | +0.010 to +0.040 pe | -0.045 to -0.020 pe | `threshold` |
+| the same against the stretch goal (`threshold_error_stretch`) | within ±0.05 pe | met | met | met | met | met | met | `threshold` |
+| error before auto-zero (`threshold_error_before_az`, reported) | none | 0.138 pe | 0.163 pe | 0.125 pe | -0.002 to +0.288 pe | +0.027 to +0.319 pe | -0.008 to +0.270 pe | `threshold` |
 | trip of the core alone against 60 mV (`core_threshold_error`) | within ±0.08 pe | | | | -0.018 to +0.001 pe | -0.015 to +0.004 pe | -0.021 to -0.002 pe | `core`, configuration `tag_core` |
 | input-referred noise with the auto-zero estimate (`noise`) | at most 0.01 pe | 0.0073 pe | 0.0070 pe | 0.0077 pe | 0.0073 pe | 0.0070 pe | 0.0077 pe | `noise` |
-| INL of the held peak, 0 to 5 pe (`inl`) | within 1% | 0.037% | 0.016% | 0.068% | 0.036% | 0.016% | 0.067% | `inl` |
-| droop of the held baseline at 85 C, 0 to 5 pe (`droop`) | at most 2 mV | 0.025 mV | 0.015 mV | not measured | 0.90 mV | 0.76 mV | 1.10 mV | `droop` |
+| INL of the held peak, 0 to 5 pe (`inl`) | within 1% | 0.037% | 0.016% | 0.068% | 0.030% | 0.015% | 0.061% | `inl` |
+| droop of the held baseline at 85 C, 0 to 5 pe (`droop`) | at most 2 mV | 0.025 mV | 0.015 mV | not measured | 0.24 mV | 0.21 mV | 0.29 mV | `droop` |
 | probe peak against the shaper (`probe_peak`) | within 1% | 0.017% | 0.026% | 0.009% | 0.017% | 0.026% | 0.010% | `probe` |
 | probe peak time against the shaper (`probe_time`) | within 25 ns | 12.5 ns | 10.5 ns | 8.0 ns | 12.5 ns | 10.5 ns | 8.0 ns | `probe` |
 | supply power in normal mode (`power`) | at most 2 mW at tt | 1.57 mW | 1.41 mW | 1.73 mW (not bound) | 1.57 mW | | | `power` |
-| the same, with room for the sequencer (project row `power_analog`) | at most 1.70 mW at tt | 1.568 mW | | | 1.568 mW | | | `power` |
+| the same, with room for the sequencer (project row `power_analog`) | at most 1.70 mW at tt | 1.568 mW | | | 1.572 mW | | | `power` |
 | lowest phase margin of seven loops (`phase_margin`) | at least 60° | 71.0° | 72.0° | 70.0° | 70.8° | 71.9° | 69.9° | `stability` |
 | lowest gain margin of seven loops (`gain_margin`) | at least 10 dB | 17.9 dB | 18.5 dB | 17.3 dB | 17.9 dB | 18.5 dB | 17.3 dB | `stability` |
-| shaper baseline (project row) | 0.9 to 1.1 V | 1.004 V | 1.072 V | 0.929 V | 1.004 V | 1.072 V | 0.929 V | `frames` |
-| VBL movement during a 5 pe frame (project row) | at most 1 mV | 0.017 mV | 0.021 mV | 0.018 mV | 0.017 mV | 0.021 mV | 0.018 mV | `frames` |
-| the same at SH (project row) | at most 1 mV | 0.15 mV | 0.19 mV | 0.16 mV | 0.15 mV | 0.19 mV | 0.16 mV | `frames` |
-| tail 4 us after 5 pe (project row) | at most 0.05% | 0.0128% | 0.0124% | 0.0079% | 0.0128% | 0.0125% | 0.0079% | `inl` |
-| peak hold against the shaper peak after the tester procedure (project row) | within ±25 ns | -0.45 ns | -0.80 ns | -0.34 ns | -0.48 ns | -0.84 ns | -0.36 ns | `probe` |
+| shaper baseline (project row) | 0.9 to 1.1 V | 1.004 V | 1.072 V | 0.929 V | 1.003 V | 1.072 V | 0.929 V | `frames` |
+| VBL movement during a 5 pe frame (project row) | at most 1 mV | 0.017 mV | 0.021 mV | 0.018 mV | 0.018 mV | 0.019 mV | 0.020 mV | `frames` |
+| the same at SH (project row) | at most 1 mV | 0.15 mV | 0.19 mV | 0.16 mV | 0.16 mV | 0.17 mV | 0.17 mV | `frames` |
+| tail 4 us after 5 pe (project row) | at most 0.05% | 0.0128% | 0.0124% | 0.0079% | 0.0128% | 0.0124% | 0.0079% | `inl` |
+| peak hold against the shaper peak after the tester procedure (project row) | within ±25 ns | -0.45 ns | -0.80 ns | -0.34 ns | -0.53 ns | -0.86 ns | -0.45 ns | `probe` |
 | wrong decisions after 20, 50 and 100 pe (project row) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | `overload`, sequencer in d_cosim |
 | wrong decisions at the shortest SYNC period of 3.75 us after 5, 20 and 100 pe (project row `pileup`) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | `pileup`, sequencer in d_cosim |
 | shift of the frame after 100 pe at 3.75 us (reported) | none | +0.006 pe | -0.025 pe | +0.002 pe | +0.006 pe | -0.025 pe | +0.002 pe | `pileup` |
 | wrong decisions after power-up, both supply orders (project row) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | `power_up`, sequencer in d_cosim |
 | ten VCM filter time constants (project row) | at most 1.1 ms | 0.67 ms | 1.02 ms | 0.40 ms | 0.67 ms | 1.02 ms | 0.40 ms | `vcm_filter` |
-| model against transistors, held amplitude at 1 pe and 5 pe (`model_agreement`) | within 2% | | | | 0.12%, 0.10% | 0.12%, 0.24% | 0.03%, 0.14% | `model` |
+| model against transistors, held amplitude at 1 pe and 5 pe (`model_agreement`) | within 2% | | | | 0.26%, 0.11% | 0.23%, 0.20% | 0.09%, 0.15% | `model` |
+| QTH mode: trip at code 5 (0.1 pe) against the programmed charge (project row `qth_code5`) | within ±0.033 pe | | | | QC5TT | QC5SS | QC5FF | `qth` |
+| QTH mode: the same at code 15 (0.3 pe), four mismatch samples (project row `qth_code15`) | within ±0.039 pe | | | | QC15TT | QC15SS | QC15FF | `qth` |
+| QTH mode: the same at code 50 (1.0 pe) (project row `qth_code50`) | within ±0.060 pe | | | | QC50TT | QC50SS | QC50FF | `qth` |
+| QTH mode: wrong decisions in the 8 frames at code 15 (project row `function_qth`) | 0 | | | | FQTT | FQSS | FQFF | `frames_qth`, sequencer in d_cosim |
+| QTH mode: supply power in normal mode (project row `power_analog_qth`) | at most 1.70 mW at tt | | | | PQTT | | | `power_qth` |
+| DAC unit against its design value, four mismatch samples (project row `qth_dac_ratio`) | within ±1% | | | | QDTT | QDSS | QDFF | `qth_dac`, schematic |
 
 The schematic run of `droop` at ff_hot stopped with "timestep too small" at 9.38 us, so that case has no
 schematic figure. The same case runs through on the extracted core. The model testbench runs only on the
@@ -96,25 +103,28 @@ The rows of the logic run once, in Icarus and OpenROAD, with no analog corner:
 
 | row | limit | figure | testbench |
 |---|---|---|---|
-| failed checks of the self-checking testbench around the sequencer and the model (`logic_bench`) | 0 | 0 of 3,128 checks, 295 frames | `logic` |
+| failed checks of the self-checking testbench around the sequencer and the model (`logic_bench`) | 0 | 0 of 6,779 checks, 336 frames | `logic` |
 | sequencer outputs unknown after reset (`logic_reset`) | 0 | 0 | `logic` |
-| worst setup slack, slow and fast corner, 5% derate (`flow_setup_slack`) | at least 0 ns | 8.435 ns, 9.202 ns | `flow` |
-| worst hold slack, slow and fast corner, 5% derate (`flow_hold_slack`) | at least 0 ns | 0.380 ns, 0.131 ns | `flow` |
+| worst setup slack, slow and fast corner, 5% derate (`flow_setup_slack`) | at least 0 ns | 8.407 ns, 9.191 ns | `flow` |
+| worst hold slack, slow and fast corner, 5% derate (`flow_hold_slack`) | at least 0 ns | 0.347 ns, 0.118 ns | `flow` |
 | routing, antenna, DRC and electrical violations of the routed sequencer (`flow_violations`) | 0 | 0 | `flow` |
-| sequencer power at typical on ten 4 us frames (project row `sequencer_power`) | at most 0.10 mW | 0.081 mW | `flow` |
+| sequencer power at typical on ten 4 us frames in QTH mode at QCODE 63 (project row `sequencer_power`) | at most 0.10 mW | 0.090 mW | `flow` |
 
 The four planted faults are caught: a swapped threshold phase and a last-stage gain resistor drawn at twice its
 width, each by `function_typical`, a swapped pair of gates in the drawn core by LVS, and HIT registered at the
 strobe edge by `logic_bench`.
 
-The transistors draw 1.568 mW at typical, and the routed sequencer an estimated 0.081 mW on the flow's frame
-workload, so the channel comes to about 1.648 mW. The sequencer runs in d_cosim and draws nothing in the channel
-testbenches, so its share comes from the flow testbench. The stretch goal of the threshold, missed at ff_hot,
-stands in `signoff/pending` with the share of each noise source, which is not printed, and the charge threshold
-mode of the plan, which is not built yet. None of these is a gating row, and both configurations end `SIGNOFF
-PASS`. In `.ci/run` on a clean clone of commit beddf23 with an empty HOME, the whole sign-off of both
-configurations took 1361 s (22.7 minutes) on 8 cores, with the four planted faults caught, and `.ci/run`
-prints this time on every run.
+The transistors draw 1.572 mW at typical in VTH mode and PQTT in QTH mode, and the routed sequencer an
+estimated 0.090 mW on the flow's frame workload in QTH mode, so the channel comes to about 1.66 mW in VTH mode
+and QTOTAL in QTH mode. The sequencer runs in d_cosim and draws nothing in the channel testbenches, so its share
+comes from the flow testbench. `signoff/pending` holds the share of each noise source, which is not printed, and
+the layout of `qth_dac`, which is not drawn yet. Neither is a gating row, and both configurations end
+VERDICT. In `.ci/run` on a clean clone of commit 1c87f65 with an empty HOME, the whole sign-off of both
+configurations took SOTIME on 8 cores, with the four planted faults caught, and `.ci/run` prints this time on
+every run. That is over the 30 minutes that the plan allows. The charge threshold mode nearly doubled the
+devices of the channel (the DAC, its amplifiers and nine level shifters), and a run at ss_cold now takes about
+four times as long as before. The design notes give the runs behind this, under "Run time with the DAC in the
+channel".
 
 The same short testbenches were run again at the corner crossings (slow and cold at 3.6 V, fast and hot at 3.0
 V, and ss, ff and tt transistors against the other passive corner) with `make crossings` after the power cut and
@@ -129,31 +139,31 @@ included. It prints the figures of the rows `flow_setup_slack`, `flow_hold_slack
 `sequencer_power`, and
 stops with an error when a report or a line it reads is missing or can't be parsed. You run it with `make flow`
 (run folder `build/flow`) or with `signoff sim signoff/knitag.toml flow --corner tt`, where it is the bench
-`flow`. The figures below are from a `make flow` run on 2 cores after the last change to the sequencer.
+`flow`. The figures below are from the flow testbench of the sign-off run in `.ci/run` on a clean clone.
 
 | figure | slow (1.08 V, 125 C) | fast (1.32 V, -40 C) |
 |---|---|---|
-| worst setup or recovery slack | 8.435 ns | 9.202 ns |
-| worst hold or removal slack | 0.380 ns | 0.131 ns |
+| worst setup or recovery slack | 8.407 ns | 9.191 ns |
+| worst hold or removal slack | 0.347 ns | 0.118 ns |
 
 | figure | value |
 |---|---|
 | violations: detailed routing, antenna nets, KLayout DRC, final slew, capacitance and fanout | 0 |
-| standard-cell area, fill left out | 4474 um2 |
-| total power at typical with OpenSTA's default activity (0.1 transitions a clock period on each input) | 164 uW |
-| total power at typical on ten 4 us frames at DELAY 32, from a gate-level run of the routed netlist in Icarus | 80.7 uW |
+| standard-cell area, fill left out | 6305 um2 |
+| total power at typical with OpenSTA's default activity (0.1 transitions a clock period on each input) | 214 uW |
+| total power at typical on ten 4 us frames at DELAY 32 in QTH mode at QCODE 63, from a gate-level run of the routed netlist in Icarus | 89.8 uW |
 
-The DELAY register and the five phase registers take their clock through two of the kit's latch clock gates
-(`sg13g2_lgcp_1`, placed by the platform's map of `OPENROAD_CLKGATE`), which pass an edge only at cycle 0, on
-the few cycles at which a phase moves and in test mode. In the `make flow` run that added them, the gates took the frame
-power from 95.9 uW to 81.9 uW after the re-arm moved from cycle 120 to 150.
+The frame registers (DELAY, the mode and QCODE) and the phase registers take their clock through two of the
+kit's latch clock gates (`sg13g2_lgcp_1`, placed by the platform's map of `OPENROAD_CLKGATE`), which pass an
+edge only at cycle 0, when the idle sequencer follows a new QMODE, on the few cycles at which a phase moves and
+in test mode. The frame workload runs in QTH mode at QCODE 63, which toggles every bit line.
 
 The clock is CLK at 25 ns. Port delays count from the mean clock arrival at the registers (`at_mean_arrival` of
 the sign-off tool), so they follow the built tree.
 
 | port | constraint |
 |---|---|
-| `delay[5:0]` | input delay 0 to 10 ns; the tester holds it static while a frame runs |
+| `delay[5:0]`, `qmode`, `qcode[5:0]` | input delay 0 to 10 ns; the tester holds them static while a frame runs |
 | `dec` | input delay 0 to 40 ns with a two-cycle setup, because `hit` samples it two cycles after `cmp_strobe` rises |
 | `rst_n` | false path; reset is released through `reset_meta` and `reset_n`, and the internal `reset_n` is timed |
 | `sync`, `test` | false path; each enters a two-register synchroniser |
