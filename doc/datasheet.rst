@@ -130,6 +130,10 @@ extracted core):
      - -0.025 pe
      - +0.002 pe
 
+The figures in this table come from the sign-off run of commit d1ee211, before the charge threshold mode. In
+the sign-off run of commit 1c87f65 the ``pileup`` and ``overload`` testbenches read 0 wrong decisions at tt and
+ff_hot, and their runs at ss_cold did not finish within 30 minutes.
+
 Each shift is the next frame's held peak less its held baseline plus threshold, against the same for a settled
 frame of the same charge, divided by the gain of a 5 pe frame. A negative shift means the frame reads low, as if
 the threshold had risen by that much. After a 100 pe frame the next frame's threshold rises by up to 0.025 pe
@@ -181,8 +185,8 @@ bisects the injected charge at which HIT turns on, after a 5 pe frame, at 16 mis
      - -0.018 to +0.010 pe
      - -0.002 to +0.288 pe
    * - ss_cold
-     - +0.010 to +0.040 pe
-     - +0.027 to +0.319 pe
+     - +0.010 to +0.040 pe (15 samples)
+     - +0.027 to +0.319 pe (15 samples)
    * - ff_hot
      - -0.045 to -0.020 pe
      - -0.008 to +0.270 pe
@@ -279,10 +283,34 @@ so let QMODE settle for 0.4 ms before you rely on the decisions. In VTH mode the
 IREF copy draw 0.001 uA (``qth_dac`` testbench).
 
 The ``qth`` testbench bisects the injected charge at which HIT turns on after a 5 pe frame, as ``threshold``
-does, at codes 5, 15 and 50. The error against the programmed charge is (sign-off run, extracted core, four
-mismatch samples a corner at code 15, the nominal sample at the other codes):
+does, at codes 5, 15 and 50. The error against the programmed charge is as follows, with four mismatch samples a
+corner at code 15 and the nominal sample at the other codes, on the extracted core. The figures come from the
+sign-off run in ``.ci/run`` on commit 1c87f65, except code 15 at ss_cold and ff_hot, which that run left out and
+``signoff sim signoff/knitag.toml qth --corner ss_cold,ff_hot`` gave on the final commit.
 
-{qth_table}
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 5 (0.1 pe)
+     - Code 15 (0.3 pe)
+     - Code 50 (1.0 pe)
+     - VTH mode at 0.3 pe (``threshold``, 16 samples)
+   * - tt
+     - -0.017 pe
+     - -0.033 to -0.014 pe
+     - -0.011 pe
+     - -0.018 to +0.010 pe
+   * - ss_cold
+     - -0.017 pe
+     - -0.033 to -0.011 pe
+     - -0.014 pe
+     - +0.010 to +0.040 pe
+   * - ff_hot
+     - -0.017 pe
+     - -0.030 to -0.011 pe
+     - -0.005 pe
+     - -0.045 to -0.020 pe
 
 The limit of the project rows is 0.03 pe plus 3% of the programmed charge (0.033, 0.039 and 0.060 pe). Unlike
 the VTH threshold, the error barely moves with the corner. Nearly all of it is a fixed offset of about
@@ -291,7 +319,7 @@ it more loosely than the AVSS switch does in VTH mode, and the reset opens at cy
 back. The design notes give the runs behind this. The eight frames of ``frames`` at code 15 decide correctly at
 every corner in QTH mode (``frames_qth``, sign-off run, sequencer in d_cosim).
 
-The unit against its design value, with C_q at its own corner taken out, reads {unit_table} over four mismatch
+The unit against its design value, with C_q at its own corner taken out, reads -0.40% to +0.66% at tt, -0.45% to +0.63% at ss_cold and -0.30% to +0.72% at ff_hot over four mismatch
 samples a corner (``qth_dac`` testbench, sign-off run, schematic), and -0.04%, -0.09% and +0.04% at the nominal
 sample of tt, ss_cold and ff_hot (``signoff sim`` of the same testbench). The step of a code N falls short of N
 units by 0.84%, 0.71% and 0.96% at codes 15 and 50 in those nominal runs, from charge that the steering
@@ -403,10 +431,10 @@ Power
      -
    * - all supplies of the channel in QTH mode at code 15
      -
-     - PQTT mW
+     - 1.629 mW
      - ``power_qth`` testbench, sign-off run
 
-The transistors of the channel draw 1.572 mW at typical in VTH mode and PQTT mW in QTH mode, and the sequencer
+The transistors of the channel draw 1.572 mW at typical in VTH mode and 1.629 mW in QTH mode, and the sequencer
 adds an estimated 0.090 mW, so the channel comes to about 1.662 mW in VTH mode, under the 2 mW of the
 specification. The sequencer's figure comes from a workload in QTH mode at QCODE 63, which toggles every line. The sequencer runs in d_cosim in every
 channel testbench and draws nothing there, so its share is an estimate from the flow. The analog blocks draw

@@ -1875,3 +1875,20 @@ extracted core) was stopped after two of the six crossings, to leave the cores t
 codes 5, 15 and 50 it read -0.014, -0.014 and -0.002 pe at ff_hot_3v0, and -0.020, -0.020 and -0.017 pe at
 ss_cold_3v6, each within its row's limit. The crossings ss_cold_bcs, ff_hot_wcs, tt_wcs and tt_bcs were not
 run for ``qth``, nor were the other crossing testbenches run again after the charge threshold mode.
+
+**Samples at one corner.** In the sign-off run of ``.ci/run`` on commit 1c87f65, ``qth`` ran its code 15
+mismatch samples at tt only, while ``qth_dac`` ran them at all three corners. The row ``qth_code15`` named no
+corners, and the sign-off draws a row's samples at the typical corner unless the row names its corners. It now
+names tt, ss_cold and ff_hot, as ``qth_dac_ratio`` does.
+
+**Clean-clone sign-off of commit 1c87f65.** ``.ci/run`` took 4842 s, of which the whole sign-off was 4806 s
+(``knitag`` 4583 s, ``tag_core`` 223 s). ``tag_core`` ended ``SIGNOFF PASS``. ``knitag`` ended ``SIGNOFF FAIL``:
+``overload`` and ``pileup`` at ss_cold had not finished after their 30 minutes, and ``threshold`` at ss_cold
+sample 7 stopped with "timestep too small" at 21.6 us. ``frames`` at ss_cold took 1265 s there, against 332 s
+in the last sign-off run before the charge threshold mode. Every other row was met, the three planted faults of
+``knitag`` and the one of ``tag_core`` were caught, and ``make check`` passed (613 sequencer checks, 97 unit
+tests). The three unmeasured rows stand in ``signoff/pending``. Why a run at ss_cold grew by about four times,
+against about two at tt, is not found. Short scratch runs at ss_cold (the tester transient and one frame of
+``threshold``, four at a time) took 65 s as built, 44 s without ``qth_dac``, 38 s with the bias cell of commit
+d1ee211 as well, and 22 s without the eight new level shifters too.
+

@@ -231,7 +231,7 @@ below.
        at 3 sigma.
      - ``qth`` at codes 5, 15 and 50 at every corner, with four mismatch samples a corner at code 15 (project
        rows ``qth_code5``, ``qth_code15`` and ``qth_code50``, within 0.03 pe plus 3% of the programmed charge),
-       ``qth`` at the six crossings (``make crossings``), and ``qth_dac`` with four mismatch samples a corner
+       ``qth`` at two of the six crossings (ff_hot_3v0 and ss_cold_3v6; the other four were not run), and ``qth_dac`` with four mismatch samples a corner
        for the unit against its design value (project row ``qth_dac_ratio``, within 1%).
    * - Q3
      - At a 3 us SYNC period the shaper output at ss_cold still sat 7.95 mV above its baseline after 5 pe and

@@ -57,13 +57,14 @@ with estimated wire loads. The schematic columns are from `signoff sim signoff/k
 run on commit d1ee211, before the charge threshold mode, and were not run again, so they have no charge
 threshold rows. Rows with mismatch give the range over 16 samples a corner (four for the QTH rows), and every
 other figure is the nominal sample. The worst case of several values is given where a testbench prints more
-than one. Each row is met at every corner.
+than one. Each row is met at every corner where it was measured. At ss_cold, `overload`, `pileup` and one `threshold`
+sample gave no figure in that run (see below), and those rows stand in `signoff/pending`.
 
 | row | limit | schematic tt | schematic ss_cold | schematic ff_hot | extracted core tt | extracted core ss_cold | extracted core ff_hot | testbench |
 |---|---|---|---|---|---|---|---|---|
 | wrong decisions in 8 frames at 0.3 pe (`function_typical`, `function`) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | `frames`, sequencer in d_cosim |
-| threshold error at 0.3 pe (`threshold_error`) | within ±0.08 pe | +0.002 pe | +0.032 pe | -0.026 pe | -0.018 to +0.010 pe | +0.010 to +0.040 pe | -0.045 to -0.020 pe | `threshold` |
-| the same against the stretch goal (`threshold_error_stretch`) | within ±0.05 pe | met | met | met | met | met | met | `threshold` |
+| threshold error at 0.3 pe (`threshold_error`) | within ±0.08 pe | +0.002 pe | +0.032 pe | -0.026 pe | -0.018 to +0.010 pe | +0.010 to +0.040 pe (15 of 16 samples) | -0.045 to -0.020 pe | `threshold` |
+| the same against the stretch goal (`threshold_error_stretch`) | within ±0.05 pe | met | met | met | met | met (15 of 16 samples) | met | `threshold` |
 | error before auto-zero (`threshold_error_before_az`, reported) | none | 0.138 pe | 0.163 pe | 0.125 pe | -0.002 to +0.288 pe | +0.027 to +0.319 pe | -0.008 to +0.270 pe | `threshold` |
 | trip of the core alone against 60 mV (`core_threshold_error`) | within ±0.08 pe | | | | -0.018 to +0.001 pe | -0.015 to +0.004 pe | -0.021 to -0.002 pe | `core`, configuration `tag_core` |
 | input-referred noise with the auto-zero estimate (`noise`) | at most 0.01 pe | 0.0073 pe | 0.0070 pe | 0.0077 pe | 0.0073 pe | 0.0070 pe | 0.0077 pe | `noise` |
@@ -80,18 +81,23 @@ than one. Each row is met at every corner.
 | the same at SH (project row) | at most 1 mV | 0.15 mV | 0.19 mV | 0.16 mV | 0.16 mV | 0.17 mV | 0.17 mV | `frames` |
 | tail 4 us after 5 pe (project row) | at most 0.05% | 0.0128% | 0.0124% | 0.0079% | 0.0128% | 0.0124% | 0.0079% | `inl` |
 | peak hold against the shaper peak after the tester procedure (project row) | within ±25 ns | -0.45 ns | -0.80 ns | -0.34 ns | -0.53 ns | -0.86 ns | -0.45 ns | `probe` |
-| wrong decisions after 20, 50 and 100 pe (project row) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | `overload`, sequencer in d_cosim |
-| wrong decisions at the shortest SYNC period of 3.75 us after 5, 20 and 100 pe (project row `pileup`) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | `pileup`, sequencer in d_cosim |
+| wrong decisions after 20, 50 and 100 pe (project row) | 0 | 0 | 0 | 0 | 0 | not measured | 0 | `overload`, sequencer in d_cosim |
+| wrong decisions at the shortest SYNC period of 3.75 us after 5, 20 and 100 pe (project row `pileup`) | 0 | 0 | 0 | 0 | 0 | not measured | 0 | `pileup`, sequencer in d_cosim |
 | shift of the frame after 100 pe at 3.75 us (reported) | none | +0.006 pe | -0.025 pe | +0.002 pe | +0.006 pe | -0.025 pe | +0.002 pe | `pileup` |
 | wrong decisions after power-up, both supply orders (project row) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | `power_up`, sequencer in d_cosim |
 | ten VCM filter time constants (project row) | at most 1.1 ms | 0.67 ms | 1.02 ms | 0.40 ms | 0.67 ms | 1.02 ms | 0.40 ms | `vcm_filter` |
 | model against transistors, held amplitude at 1 pe and 5 pe (`model_agreement`) | within 2% | | | | 0.26%, 0.11% | 0.23%, 0.20% | 0.09%, 0.15% | `model` |
-| QTH mode: trip at code 5 (0.1 pe) against the programmed charge (project row `qth_code5`) | within ±0.033 pe | | | | QC5TT | QC5SS | QC5FF | `qth` |
-| QTH mode: the same at code 15 (0.3 pe), four mismatch samples (project row `qth_code15`) | within ±0.039 pe | | | | QC15TT | QC15SS | QC15FF | `qth` |
-| QTH mode: the same at code 50 (1.0 pe) (project row `qth_code50`) | within ±0.060 pe | | | | QC50TT | QC50SS | QC50FF | `qth` |
-| QTH mode: wrong decisions in the 8 frames at code 15 (project row `function_qth`) | 0 | | | | FQTT | FQSS | FQFF | `frames_qth`, sequencer in d_cosim |
-| QTH mode: supply power in normal mode (project row `power_analog_qth`) | at most 1.70 mW at tt | | | | PQTT | | | `power_qth` |
-| DAC unit against its design value, four mismatch samples (project row `qth_dac_ratio`) | within ±1% | | | | QDTT | QDSS | QDFF | `qth_dac`, schematic |
+| QTH mode: trip at code 5 (0.1 pe) against the programmed charge (project row `qth_code5`) | within ±0.033 pe | | | | -0.017 pe | -0.017 pe | -0.017 pe | `qth` |
+| QTH mode: the same at code 15 (0.3 pe), four mismatch samples (project row `qth_code15`) | within ±0.039 pe | | | | -0.033 to -0.014 pe | -0.033 to -0.011 pe | -0.030 to -0.011 pe | `qth` |
+| QTH mode: the same at code 50 (1.0 pe) (project row `qth_code50`) | within ±0.060 pe | | | | -0.011 pe | -0.014 pe | -0.005 pe | `qth` |
+| QTH mode: wrong decisions in the 8 frames at code 15 (project row `function_qth`) | 0 | | | | 0 | 0 | 0 | `frames_qth`, sequencer in d_cosim |
+| QTH mode: supply power in normal mode (project row `power_analog_qth`) | at most 1.70 mW at tt | | | | 1.629 mW | | | `power_qth` |
+| DAC unit against its design value, four mismatch samples (project row `qth_dac_ratio`) | within ±1% | | | | -0.40% to +0.66% | -0.45% to +0.63% | -0.30% to +0.72% | `qth_dac`, schematic |
+
+In the sign-off run of commit 1c87f65 the row `qth_code15` drew its mismatch samples at tt only, because it did
+not name its corners, and a row with samples runs at the typical corner unless it does. It now names all three.
+Its ss_cold and ff_hot figures above come from `signoff sim signoff/knitag.toml qth --corner ss_cold,ff_hot` on
+the final commit, with the extracted core, and were not part of a whole sign-off run.
 
 The schematic run of `droop` at ff_hot stopped with "timestep too small" at 9.38 us, so that case has no
 schematic figure. The same case runs through on the extracted core. The model testbench runs only on the
@@ -114,21 +120,26 @@ The four planted faults are caught: a swapped threshold phase and a last-stage g
 width, each by `function_typical`, a swapped pair of gates in the drawn core by LVS, and HIT registered at the
 strobe edge by `logic_bench`.
 
-The transistors draw 1.572 mW at typical in VTH mode and PQTT in QTH mode, and the routed sequencer an
+The transistors draw 1.572 mW at typical in VTH mode and 1.629 mW in QTH mode, and the routed sequencer an
 estimated 0.090 mW on the flow's frame workload in QTH mode, so the channel comes to about 1.66 mW in VTH mode
-and QTOTAL in QTH mode. The sequencer runs in d_cosim and draws nothing in the channel testbenches, so its share
+and 1.72 mW in QTH mode. The sequencer runs in d_cosim and draws nothing in the channel testbenches, so its share
 comes from the flow testbench. `signoff/pending` holds the share of each noise source, which is not printed, and
-the layout of `qth_dac`, which is not drawn yet. Neither is a gating row, and both configurations end
-VERDICT. In `.ci/run` on a clean clone of commit 1c87f65 with an empty HOME, the whole sign-off of both
-configurations took SOTIME on 8 cores, with the four planted faults caught, and `.ci/run` prints this time on
-every run. That is over the 30 minutes that the plan allows. The charge threshold mode nearly doubled the
+the layout of `qth_dac`, which is not drawn yet. Neither is a gating row. In `.ci/run` on a clean clone of commit 1c87f65 with an empty HOME, `tag_core` ended
+`SIGNOFF PASS` and `knitag` ended `SIGNOFF FAIL`: the runs of `overload` and `pileup` at ss_cold did not finish in
+their 30 minutes, and `threshold` at ss_cold sample 7 stopped with "timestep too small". Those three are now
+listed in `signoff/pending`, so the same run on the final commit should end `SIGNOFF OPEN`, which was not run.
+The whole sign-off of both configurations took 4806 s (80 minutes) on 8 cores, with the four planted faults
+caught, and `.ci/run` prints this time on every run. That is over the 30 minutes that the plan allows. The charge threshold mode nearly doubled the
 devices of the channel (the DAC, its amplifiers and nine level shifters), and a run at ss_cold now takes about
 four times as long as before. The design notes give the runs behind this, under "Run time with the DAC in the
 channel".
 
 The same short testbenches were run again at the corner crossings (slow and cold at 3.6 V, fast and hot at 3.0
 V, and ss, ff and tt transistors against the other passive corner) with `make crossings` after the power cut and
-the new VBL buffer. Their figures, all met, are in the design notes.
+the new VBL buffer. Their figures, all met, are in the design notes. The charge threshold testbenches were run at the crossings on this commit's circuits: `qth_dac` at all six,
+and `qth` at ff_hot_3v0 and ss_cold_3v6 only, where it read -0.020 to -0.002 pe at codes 5, 15 and 50. The
+other four crossings of `qth`, and the other crossing testbenches after the charge threshold mode, were not
+run. The design notes give the figures.
 
 ## Sequencer layout
 
