@@ -19,7 +19,7 @@ Knitag charge threshold: trip charge in QTH mode by bisection
 
 * Every measured frame follows a 5 pe frame by 4 us, as in the VTH threshold testbench
 .param test_mode=1 peak_cycle=36 phase_first={sync_first + 4u} frame_period=8u
-.csparam peak_cycle={peak_cycle} phase_first={phase_first}
+.csparam peak_cycle={peak_cycle} phase_first={phase_first} frame_period={frame_period}
 
 * anode: 2 pe in the TEST transient, then 5 pe frames and the measured frames between them
 .param pe=0.144p amp={pe / 5n} test_charge=2 big_charge=0
@@ -35,7 +35,6 @@ save v(PROBE) v(xdut.dec) v(xdut.hold_pk) v(xdut.xcore.az_top) v(xdut.az_bot) v(
 * tester procedure, then normal frames at the code it found
 tran 20n $&tester_to
 .include benches/measure/normal_frames.control
-set held_cycle = "$&peak"
 alterparam test_charge = 0
 alterparam big_charge = 5
 reset
@@ -49,27 +48,8 @@ if low < 0
   let low = 0
 end
 let high = threshold_pe + 0.1
-let step = 0
-while step < 6
-  let charge = (low + high) / 2
-  let level = charge * amp
-  let start = t_measured + 8u * step
-  alter @imeasured[pulse] = [ 0 $&level $&start 1n 1n 4n 8u ]
-  let decided_at = phase_first + 8u * step + 68.5n + ($held_cycle + 4) * 25n
-  delete all
-  stop when time > $&decided_at
-  resume
-  meas tran decision find v(xdut.dec) at=$&decided_at
-  if decision > logic_supply / 2
-    let high = charge
-  else
-    let low = charge
-  end
-  echo "step $&step charge $&charge pe: decision $&decision"
-  let step = step + 1
-end
-delete all
-resume
+let bisection_steps = 6
+.include benches/measure/bisect_charge.control
 let trip_pe = (low + high) / 2
 let error_pe = trip_pe - threshold_pe
 

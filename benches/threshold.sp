@@ -19,7 +19,7 @@ Knitag threshold: trip charge at a programmed 0.3 pe by bisection
 * Every measured frame follows a 5 pe frame by 4 us. Only the measured frames hold and
 * decide, because only the tail and the VBL disturbance of the 5 pe frame reach them.
 .param test_mode=1 peak_cycle=36 phase_first={sync_first + 4u} frame_period=8u
-.csparam peak_cycle={peak_cycle} phase_first={phase_first}
+.csparam peak_cycle={peak_cycle} phase_first={phase_first} frame_period={frame_period}
 
 * anode: 2 pe in the TEST transient, then 5 pe frames and the measured frames between them
 .param pe=0.144p amp={pe / 5n} test_charge=2 big_charge=0
@@ -44,27 +44,8 @@ tran 20n $&run_end
 * bisect over 0.1 to 0.5 pe, one measured frame a step
 let low = 0.1
 let high = 0.5
-let step = 0
-while step < 8
-  let charge = (low + high) / 2
-  let level = charge * amp
-  let start = t_measured + 8u * step
-  alter @imeasured[pulse] = [ 0 $&level $&start 1n 1n 4n 8u ]
-  let decided_at = phase_first + 8u * step + 68.5n + (peak_cycle + 4) * 25n
-  delete all
-  stop when time > $&decided_at
-  resume
-  meas tran decision find v(xdut.dec) at=$&decided_at
-  if decision > logic_supply / 2
-    let high = charge
-  else
-    let low = charge
-  end
-  echo "step $&step charge $&charge pe: decision $&decision"
-  let step = step + 1
-end
-delete all
-resume
+let bisection_steps = 8
+.include benches/measure/bisect_charge.control
 let error_pe = (low + high) / 2 - threshold_pe
 
 * gain and baseline departure from the last measured frame

@@ -208,27 +208,27 @@ model-params``, no mismatch) gives:
      - ss_cold
      - ff_hot
    * - 0.1 pe
-     - -0.009 pe
-     - +0.003 pe
-     - -0.019 pe
+     - -0.006 pe
+     - +0.006 pe
+     - -0.015 pe
    * - 0.3 pe
-     - -0.009 pe
-     - +0.020 pe
-     - -0.038 pe
+     - -0.007 pe
+     - +0.024 pe
+     - -0.034 pe
    * - 0.5 pe
-     - -0.010 pe
-     - +0.038 pe
-     - -0.057 pe
+     - -0.007 pe
+     - +0.041 pe
+     - -0.054 pe
    * - 0.7 pe
-     - -0.011 pe
-     - +0.055 pe
-     - -0.076 pe
+     - -0.008 pe
+     - +0.059 pe
+     - -0.072 pe
    * - 1.0 pe
-     - -0.012 pe
-     - +0.081 pe
-     - -0.105 pe
+     - -0.009 pe
+     - +0.085 pe
+     - -0.101 pe
 
-Above about 0.75 pe at ff_hot and at 1.0 pe at ss_cold the error passes 0.08 pe. If you need a tighter
+From 0.8 pe at ff_hot and at 1.0 pe at ss_cold the error passes 0.08 pe. If you need a tighter
 threshold there, use the charge threshold mode below, whose step follows the gain, or scale VTH with the gain
 that you measure on the probe pin in test mode.
 
@@ -354,21 +354,21 @@ With that noise on each held sample, the model's hit probability against charge 
      - Sigma (fit)
    * - tt
      - 0.0073 pe
-     - 0.2905 pe
-     - 0.2905 pe
+     - 0.2935 pe
+     - 0.2934 pe
      - 0.0066 pe
    * - ss_cold
      - 0.0070 pe
-     - 0.3202 pe
-     - 0.3203 pe
+     - 0.3235 pe
+     - 0.3235 pe
      - 0.0063 pe
    * - ff_hot
      - 0.0077 pe
-     - 0.2618 pe
-     - 0.2619 pe
-     - 0.0070 pe
+     - 0.2655 pe
+     - 0.2655 pe
+     - 0.0069 pe
 
-The fitted sigma is 0.0063 pe to 0.0070 pe, close to the noise put in, as expected with 100 frames a point.
+The fitted sigma is 0.0063 pe to 0.0069 pe, close to the noise put in, as expected with 100 frames a point.
 The 50% point is the model's noiseless trip, so noise moves the threshold by no more than 0.0001 pe.
 
 Linearity and the held peak
@@ -380,7 +380,7 @@ sign-off run). The next baseline, 4 us after a 5 pe frame, sits 0.0128%, 0.0125%
 amplitude from the settled baseline.
 
 The model's held-peak record over 0 to 5 pe in 0.05 pe steps (``make records``) gives 200.00, 183.20 and
-218.86 mV/pe at tt, ss_cold and ff_hot, with an intercept of 1.0 mV to 1.5 mV from the difference of the two
+218.85 mV/pe at tt, ss_cold and ff_hot, with an intercept of 0.6 mV to 0.9 mV from the difference of the two
 holds' pedestals. The model is linear by construction, so its deviation from the line (0.0055% to 0.0089%)
 comes only from the tail of the previous frame.
 
@@ -580,8 +580,9 @@ transistors' DELAY code. The held amplitude, each peak from its own frame's base
 
 The limit is 2%. The fitted poles are an equivalent set for the pulse and not the component values, because
 the pole-zero network loads the first biquad. ``make records`` runs the threshold, hit-probability and
-held-peak records above on the kept parameters. The records and plots above come from the parameters of commit d1ee211, before the
-charge threshold mode, and were not run again on the parameters kept now.
+held-peak records above on the kept parameters. The records and plots above were run
+again (``make plots``) on the parameters kept now, which ``make model-params`` extracted with KLU on the
+circuits of the charge threshold mode.
 
 Sequencer
 ---------

@@ -1873,8 +1873,13 @@ spread from 75 ns after the bits to the strobe at most 0.049% of code 63 and the
 ``qth`` at the crossings (the line of ``make crossings`` with ``--at code=5,15,50 --samples 0``, nominal sample,
 extracted core) was stopped after two of the six crossings, to leave the cores to the clean-clone CI run. At
 codes 5, 15 and 50 it read -0.014, -0.014 and -0.002 pe at ff_hot_3v0, and -0.020, -0.020 and -0.017 pe at
-ss_cold_3v6, each within its row's limit. The crossings ss_cold_bcs, ff_hot_wcs, tt_wcs and tt_bcs were not
-run for ``qth``, nor were the other crossing testbenches run again after the charge threshold mode.
+ss_cold_3v6, each within its row's limit. The other four crossings were run after the change to KLU (below),
+with ``signoff sim benches/crossings.toml qth --corner ss_cold_bcs,ff_hot_wcs,tt_wcs,tt_bcs --samples 0 --at
+code=5,15,50``: at codes 5, 15 and 50 it read -0.014, -0.017 and -0.014 pe at ss_cold_bcs, -0.020, -0.020 and
+-0.011 pe at ff_hot_wcs, -0.017, -0.020 and -0.011 pe at tt_wcs, and -0.017, -0.017 and -0.008 pe at tt_bcs,
+each within its row's limit (0.033, 0.039 and 0.060 pe). At codes 5 and 50 the four crossings stay within 0.004 pe
+of the nominal sample at tt (-0.017 and -0.011 pe, ``signoff sim signoff/knitag.toml qth --corner tt --samples
+0``).
 
 **Samples at one corner.** In the sign-off run of ``.ci/run`` on commit 1c87f65, ``qth`` ran its code 15
 mismatch samples at tt only, while ``qth_dac`` ran them at all three corners. The row ``qth_code15`` named no
@@ -1891,4 +1896,20 @@ tests). The three unmeasured rows stand in ``signoff/pending``. Why a run at ss_
 against about two at tt, is not found. Short scratch runs at ss_cold (the tester transient and one frame of
 ``threshold``, four at a time) took 65 s as built, 44 s without ``qth_dac``, 38 s with the bias cell of commit
 d1ee211 as well, and 22 s without the eight new level shifters too.
+
+**The ss_cold factor was the matrix solver.** ngspice's ``rusage all`` after one ``threshold`` sample cut to the
+tester transient and one bisection frame (sample 1 of the clean-clone run's decks, extracted core, three runs at
+a time) gave the same work at every corner: 10,161 time points and 30,676 iterations at tt, 10,721 and 32,997
+at ss_cold. The time did not follow: 83 s at tt (device loading 62 s, matrix factoring 9 s), 84 s at ff_hot,
+and 300 s at ss_cold, where factoring took 197 s and loading 74 s. The devices and the time steps were not the
+cause, the sparse matrix factoring of ngspice's default solver (Sparse 1.3) was, and the cut-down scratch runs
+above had only shrunk the matrix. With ``klu`` in the options of both configurations the same runs took 64 s
+at tt and 69 s at ss_cold (factoring 4.4 and 4.7 s), with the same time points and decisions. Runs of
+``signoff sim`` with KLU, one testbench at one corner: ``threshold`` at ss_cold, samples 1 to 8, read the same
+error as the clean-clone run of 1c87f65 to the last digit in samples 1 to 6 and 8, and sample 7, which had
+stopped there with "timestep too small" at 21.6 us, read +0.016 pe; the eight took 162 s, four at a time.
+``overload`` at ss_cold ran in 339 s and ``pileup`` at ss_cold in 373 s, both with 0 wrong decisions (neither
+had finished in 30 minutes with Sparse). ``core`` of ``tag_core`` at tt read the same 16 errors as that run.
+``noise`` and ``qth_dac`` keep Sparse through ``.options sparse`` in their decks, because KLU breaks ``.noise``;
+the ``noise`` log names Sparse, and its figure at tt is unchanged (0.00726 pe).
 

@@ -831,5 +831,55 @@ let threshold_gain = tran1.threshold_gain
         self.assertRegex(output, ERROR)
 
 
+class ChargeBisection(unittest.TestCase):
+    """Trip charge of a known comparator by the bisection of the threshold and qth testbenches"""
+
+    def trip(self, trip_pe, decision="dec", low=0.1, high=0.5, steps=8):
+        deck = f"""bisection on a known comparator
+.param dvdd=1.2 pe=1p amp={{pe / 5n}} phase_first=1u frame_period=2u peak_cycle=20 t_measured=1.05u
+.csparam logic_supply={{dvdd}} amp={{amp}} phase_first={{phase_first}} frame_period={{frame_period}}
+.csparam peak_cycle={{peak_cycle}} t_measured={{t_measured}}
+imeasured IN 0 pulse(0 0 {{t_measured}} 1n 1n 4n {{frame_period}})
+.subckt comparator IN
+* the charge of each frame on 1 pF, cleared at the start of every frame, so 1 pC reads 1 V
+ch IN 0 1p
+sclear IN 0 clear 0 clearing
+vclear clear 0 pulse(0 1 {{phase_first}} 1n 1n 20n {{frame_period}})
+.model clearing sw vt=0.5 ron=1 roff=1e14
+bdec {decision} 0 v = {{dvdd}} * (-v(IN) > {trip_pe} ? 1 : 0)
+rdec {decision} 0 1meg
+.ends
+xdut IN comparator
+.control
+let run_end = phase_first + frame_period * {steps}
+stop when time > 0.1u
+tran 1n $&run_end
+let low = {low}
+let high = {high}
+let bisection_steps = {steps}
+{snippet("bisect_charge")}
+let trip_pe = (low + high) / 2
+print trip_pe
+.endc
+.end
+"""
+        return run(deck)
+
+    def test_low_trip(self):
+        print("charge bisection: trip at 0.27 pe", flush=True)
+        values, output = self.trip(0.27)
+        self.assertAlmostEqual(values.get("trip_pe", math.nan), 0.27, delta=0.002, msg=output)
+
+    def test_high_trip_in_six_steps(self):
+        print("charge bisection: trip at 1.04 pe, six steps over 0.9 to 1.1 pe", flush=True)
+        values, output = self.trip(1.04, low=0.9, high=1.1, steps=6)
+        self.assertAlmostEqual(values.get("trip_pe", math.nan), 1.04, delta=0.0035, msg=output)
+
+    def test_missing_decision_fails(self):
+        print("charge bisection: no decision node", flush=True)
+        values, output = self.trip(0.27, decision="other")
+        self.assertRegex(output, ERROR)
+
+
 if __name__ == "__main__":
     unittest.main()
