@@ -1871,15 +1871,57 @@ CROSSINGS --samples 0``, schematic, after the merge into instances with m) reads
 to +0.18% (ff_hot_3v0) from its design value, the worst ratio error of codes 15 and 50 -1.04% (ff_hot_wcs), the
 spread from 75 ns after the bits to the strobe at most 0.049% of code 63 and the creep at most 0.004 mV.
 ``qth`` at the crossings (the line of ``make crossings`` with ``--at code=5,15,50 --samples 0``, nominal sample,
-extracted core) was stopped after two of the six crossings, to leave the cores to the clean-clone CI run. At
-codes 5, 15 and 50 it read -0.014, -0.014 and -0.002 pe at ff_hot_3v0, and -0.020, -0.020 and -0.017 pe at
-ss_cold_3v6, each within its row's limit. The other four crossings were run after the change to KLU (below),
-with ``signoff sim benches/crossings.toml qth --corner ss_cold_bcs,ff_hot_wcs,tt_wcs,tt_bcs --samples 0 --at
-code=5,15,50``: at codes 5, 15 and 50 it read -0.014, -0.017 and -0.014 pe at ss_cold_bcs, -0.020, -0.020 and
--0.011 pe at ff_hot_wcs, -0.017, -0.020 and -0.011 pe at tt_wcs, and -0.017, -0.017 and -0.008 pe at tt_bcs,
-each within its row's limit (0.033, 0.039 and 0.060 pe). At codes 5 and 50 the four crossings stay within 0.004 pe
-of the nominal sample at tt (-0.017 and -0.011 pe, ``signoff sim signoff/knitag.toml qth --corner tt --samples
-0``).
+extracted core) was first stopped after two of the six crossings, to leave the cores to the clean-clone CI run.
+After the change to KLU (below), ``make crossings`` ran whole on commit 0c2e32a in 11.5 minutes (schematic with
+the extracted core, nominal sample), every testbench to its end. ``qth`` read, at codes 5, 15 and 50:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Code 5 (pe)
+     - Code 15 (pe)
+     - Code 50 (pe)
+     - VTH threshold at 0.3 pe (pe)
+   * - ss_cold_3v6
+     - -0.020
+     - -0.020
+     - -0.017
+     - +0.023
+   * - ff_hot_3v0
+     - -0.014
+     - -0.014
+     - -0.002
+     - -0.034
+   * - ss_cold_bcs
+     - -0.014
+     - -0.017
+     - -0.014
+     - -0.035
+   * - ff_hot_wcs
+     - -0.020
+     - -0.020
+     - -0.011
+     - +0.024
+   * - tt_wcs
+     - -0.017
+     - -0.020
+     - -0.011
+     - +0.024
+   * - tt_bcs
+     - -0.017
+     - -0.017
+     - -0.008
+     - -0.035
+
+Each is within its row's limit (0.033, 0.039 and 0.060 pe). The last column is the ``threshold`` testbench of the
+same run: in VTH mode the trip at 0.3 pe spreads over 0.059 pe across the crossings, with the capacitor corner,
+while in QTH mode code 15 spreads over 0.006 pe. The ``qth_dac`` unit read -0.22% (ss_cold_3v6) to +0.18%
+(ff_hot_3v0) from its design value and the worst ratio error of codes 15 and 50 -1.04% (ff_hot_wcs), as in the run
+before KLU. Every other row of the crossing run was met: droop at most 0.295 mV, probe 0.024% and 12.5 ns, hold
+timing -1.19 ns, phase margin at least 69.5 deg and gain margin at least 17.2 dB, noise at most 0.0083 pe, INL at
+most 0.052%, tail at most 0.017%, no wrong decision in ``frames``, shaper baseline 0.929 to 1.072 V, VBL movement
+at most 0.033 mV and its image at SH at most 0.29 mV.
 
 **Samples at one corner.** In the sign-off run of ``.ci/run`` on commit 1c87f65, ``qth`` ran its code 15
 mismatch samples at tt only, while ``qth_dac`` ran them at all three corners. The row ``qth_code15`` named no

@@ -134,12 +134,12 @@ devices of the channel (the DAC, its amplifiers and nine level shifters), and a 
 four times as long as before. The design notes give the runs behind this, under "Run time with the DAC in the
 channel".
 
-The same short testbenches were run again at the corner crossings (slow and cold at 3.6 V, fast and hot at 3.0
-V, and ss, ff and tt transistors against the other passive corner) with `make crossings` after the power cut and
-the new VBL buffer. Their figures, all met, are in the design notes. The charge threshold testbenches were run at the crossings on this commit's circuits: `qth_dac` at all six,
-and `qth` at ff_hot_3v0 and ss_cold_3v6 only, where it read -0.020 to -0.002 pe at codes 5, 15 and 50. The
-other four crossings of `qth`, and the other crossing testbenches after the charge threshold mode, were not
-run. The design notes give the figures.
+The short testbenches were run at the corner crossings (slow and cold at 3.6 V, fast and hot at 3.0 V, and ss, ff
+and tt transistors against the other passive corner) with `make crossings` on commit 0c2e32a, with the charge
+threshold mode in the channel (schematic with the extracted core, nominal sample, 11.5 minutes). Every row was
+met at every crossing. `qth` read -0.020 to -0.002 pe at codes 5, 15 and 50, and code 15 spread over 0.006 pe
+across the six crossings, where the VTH threshold at 0.3 pe spread over 0.059 pe (-0.035 to +0.024 pe). The
+design notes give the figures.
 
 ## Sequencer layout
 
