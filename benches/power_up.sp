@@ -14,11 +14,10 @@ vdvdd dvdd_source 0 pulse(0 {dvdd} {dvdd_start} {supply_ramp} {supply_ramp} 1 2)
 rdvdd dvdd_source DVDD 0.5
 cdvdd DVDD 0 1n
 
-* Breakpoints every 50 ns hold the step down while the supplies ramp. With the 100 ns steps of the
-* reset, a level shifter latch that flips as DVDD rises stops the run with "timestep too small".
-.param pace=50n
-vpace pace 0 pulse(0 1 0 {pace / 2} {pace / 2} 0 {pace} {int(3 * supply_ramp / pace)})
-rpace pace 0 1k
+* 1 TOhm from every node to ground. While AVDD is up and DVDD is not, the latch node XP of each level shifter
+* with a low input sits at about 1.4 V with both of its devices off, and as DVDD rose the run stopped with
+* "timestep too small" at ss_cold with AVDD first; 1 pA at 1 V is far below any current the bench judges.
+.options rshunt=1e12
 
 * RST_N held low for the datasheet's 1.1 ms after AVDD reaches 3.0 V
 .param reset_time=1.1m avdd_good={avdd_start + supply_ramp * 3.0 / vdd}
@@ -73,9 +72,9 @@ iin4 IN 0 pulse(0 {q4 * amp} {t4} 1n 1n 4n 1)
 save v(HIT) v(PROBE) v(xdut.cmp_strobe) v(AVDD) v(DVDD) v(RST_N) v(xdut.vcm) v(xdut.vblref) v(xdut.vbl)
 + v(xdut.sh) v(xdut.csa_out) v(IN) v(xdut.xcore.az_top) v(xdut.hold_pk) v(xdut.az_track)
 
-* Steps of up to 50 ns carry the quiet reset. With 1 us steps the run lost the later corners of every
-* anode pulse after the tester frame, which the frame judgement reports, and with 100 ns steps the
-* Sallen-Key opamps waking as VBL passes 0.24 V (31 us at tt) stopped it with "timestep too small".
+* Steps of up to 50 ns carry the supply ramps and the quiet reset. With 1 us steps the run lost the later
+* corners of every anode pulse after the tester frame, which the frame judgement reports, and with 100 ns
+* steps the Sallen-Key opamps waking as VBL passes 0.24 V (31 us at tt) stopped it with "timestep too small".
 stop when time > $&tester_to
 tran 20n $&run_end 0 50n
 .include benches/measure/tester.control

@@ -41,12 +41,14 @@ C {lab_pin.sym} 1260 0 0 0 {name=l18 lab=XP}
 C {lab_pin.sym} 1300 -30 2 0 {name=l19 lab=AVDD}
 C {lab_pin.sym} 1300 0 2 0 {name=l20 lab=AVDD}
 T {weak, M3 must overpower it at 3.6 V} 1220 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 0 0 0 {name=M6 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 0 0 0 {name=M6 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 30 2 0 {name=l21 lab=XP}
 C {lab_pin.sym} 1580 0 0 0 {name=l22 lab=XN}
 C {lab_pin.sym} 1620 -30 2 0 {name=l23 lab=AVDD}
 C {lab_pin.sym} 1620 0 2 0 {name=l24 lab=AVDD}
-T {weak, M4 must overpower it at 3.6 V} 1540 50 0 0 0.2 0.2 {}
+T {weak, M4 must overpower it at 3.6 V;
+weaker than M5, so that without DVDD the latch
+comes up as for a low input (XN high)} 1540 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 260 0 0 {name=M7 l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 290 2 0 {name=l25 lab=Y}
 C {lab_pin.sym} -20 260 0 0 {name=l26 lab=XN}

@@ -41,7 +41,7 @@ C {lab_pin.sym} 500 0 0 0 {name=l8 lab=VCQ}
 C {lab_pin.sym} 540 30 0 0 {name=l9 lab=NQ}
 C {lab_pin.sym} 540 0 0 0 {name=l10 lab=AVSS}
 T {cascode at the density of MCU, so NQ sits at NU} 480 50 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 0 0 0 {name=MQD l=40u w=0.98383u ng=1 m=47 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 0 0 0 {name=MQD l=40u w=0.98157u ng=1 m=47 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 0 {name=l11 lab=NQ}
 C {lab_pin.sym} 760 0 0 0 {name=l12 lab=NGQ}
 C {lab_pin.sym} 800 30 0 0 {name=l13 lab=AVSS}

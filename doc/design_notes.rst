@@ -73,7 +73,8 @@ pulses with 1 us steps, and runs with 100 ns steps for that reason.
 **Level shifter flip in the DVDD ramp.** With AVDD up first, the first power-up runs stopped at DVDD = 0.63 V with
 "timestep too small". The latch of the th_sel level shifter sat at XN = 1.59 V while both of its pull-downs were
 off, and was flipping as the inverter inside the cell turned on. A 10 ns maximum step ran through, but over the
-whole reset it would take 110,000 steps, so a pacing source gives breakpoints every 50 ns for the first 30 us only.
+whole reset it would take 110,000 steps, so a pacing source was meant to give breakpoints every 50 ns for the
+first 30 us only (it gave none, as found later under "Pacing source without breakpoints").
 
 **Power-up run time.** The clock is left out of the reset, which the sequencer holds in asynchronous reset, because
 44,000 cycles of CLK would take about an hour of CPU at the frames testbench's 120 s for 36 us. CLK and TEST start
@@ -1954,4 +1955,35 @@ stopped there with "timestep too small" at 21.6 us, read +0.016 pe; the eight to
 had finished in 30 minutes with Sparse). ``core`` of ``tag_core`` at tt read the same 16 errors as that run.
 ``noise`` and ``qth_dac`` keep Sparse through ``.options sparse`` in their decks, because KLU breaks ``.noise``;
 the ``noise`` log names Sparse, and its figure at tt is unchanged (0.00726 pe).
+
+**Power-up with KLU.** The first clean-clone ``.ci/run`` with KLU (commit c105504) took 2117 s for the whole
+sign-off, and ``power_up`` at tt with AVDD first stopped with "timestep too small" at 15.54 us, as DVDD passed
+0.66 V; the other five runs and every other row were met. A copy of that run cut at 20 us stopped at the same
+point in 12 s, and the same copy with Sparse ran through. With every node saved, the last time points showed
+seven level shifters whose inputs are low (q_on and the six bit lines) flipping together: their latches had come
+up with AVDD alone in the state of a high input (XP 2.80 V, XN 1.59 V), and as DVDD rose the inverter inside each
+cell turned M4 on, which pulled XP down against M6 until the latch regenerated. The latch is symmetric, so with
+DVDD absent its state was left to the solver. Three solver settings, each tried on the six runs cut at 32 us,
+were no fix: a relative pivot tolerance of 1e-2 ran tt through but stopped ss_cold with AVDD first at 16.9 us, and
+gmin = 1e-10 and maxord = 2 stopped where KLU did. With the period of the pacing source set to 20 ns the run went through, and with 10 ns it
+stopped; that source gives no breakpoints (below), so the stop followed small changes of the numerics. Now M6 is 2 um
+long against M5's 1 um, so that with DVDD absent the PMOS pair comes up with XN high, the state of a low input:
+the cells with low inputs no longer flip when DVDD rises, and only the four whose sequencer outputs reset high
+(az_track, pk_track, bot_ground, q_reset) switch, driven by their inputs. All six cut runs then ran through, and
+so did the whole ``power_up`` testbench at every corner and both supply orders (0 wrong decisions). Without the
+pacing source (below), ss_cold with AVDD first stopped again, at 14.93 us. Its last time points showed no flip:
+the XP nodes of the eight cells with low inputs, left at about 1.4 V with both of their devices off while DVDD
+was absent, fell smoothly as M4 turned on, with the YB outputs rising from 1.07 to 1.61 V. With 1 TOhm from every
+node to ground (``rshunt``, in the power-up deck only) the six cut runs ran through, and so did the whole
+testbench at every corner and both orders, 0 wrong decisions. The same shunt on the symmetric latch still stopped
+at tt and ss_cold with AVDD first, so both changes stay. The weaker M6
+also shortened the window of the bit lines: the ``qth_dac`` unit at tt read -0.23% from its design value, so the
+input diode was trimmed from 0.98383 um to 0.98157 um wide, which gives +0.04%.
+
+**Pacing source without breakpoints.** The power-up testbench had a source ``vpace`` meant to give a breakpoint
+every 50 ns over the supply ramps. A pulse with zero width gives ngspice no breakpoints: a copy of that source
+beside an RC, with a 1 us step limit, took 68 time points over 40 us, and with a width of a quarter period
+14,090. A trial with a 1 us step limit between a paced start and paced frames took 0.1 to 0.3 us steps through
+the DVDD ramp, and its anode pulses after the reset were unresolved. The testbench has always run on its 50 ns
+step limit, so the source is removed.
 

@@ -217,7 +217,7 @@ Two commands do all the set-up on a fresh machine:
 | command | what it does |
 |---|---|
 | `make demo` | the main job: builds the cells, the layout and the sequencer, runs the channel through nine frames at typical with the sequencer in the loop, and plots them into `build/demo/frames_tt.png` (installs matplotlib from PyPI) |
-| `make check` | the tests: builds everything, runs the sequencer test in Icarus and the tests of the testbench measurements; `.ci/run` calls it, then runs `signoff run` whole on every configuration in `signoff/`, prints the run time and `signoff/pending` |
+| `make check` | the tests: builds everything, runs the sequencer test in Icarus and the tests of the testbench measurements; `.ci/run` calls it, then runs `signoff run` whole on every configuration in `signoff/` (`knitag` first, and `tag_core` on five cores beside the planted faults of `knitag` once its simulations have ended), prints each log, the run times and `signoff/pending` |
 
 While you design, run one testbench at one corner with `make BENCH CORNER=tt` (for example `make threshold
 CORNER=ss_cold`), or all three corners with `make corners BENCH=inl`. `make layout` writes
