@@ -6,6 +6,10 @@ Knitag charge threshold: trip charge in QTH mode by bisection
 * because with trtol=1 the strobe edge at ff_hot and code 50 stopped the run with "timestep too small", and a
 * 5 ns step limit in its place doubled the run time.
 .options reltol=1e-3
+* 1 TOhm from every node to ground: without it, code 50 at ss_cold stopped with "timestep too small" at the
+* strobe of the last frame (node AVDD named), after its six decisions, in the clean-clone run of commit 2c34e51;
+* with it, or with gmin = 1e-11, the same run ends with the same trip. 1 pA at 1 V is far below what it judges.
+.options rshunt=1e12
 
 * frame timing and tester procedure constants
 .param sync_first=507n probe_delay=10n sync_latency=3 tester_from=0.9u tester_to=2.3u
