@@ -123,16 +123,15 @@ extracted core):
      - +0.000 pe
    * - shift of the next frame after 20 pe
      - +0.003 pe
-     - -0.008 pe
+     - -0.007 pe
      - +0.001 pe
    * - shift of the next frame after 100 pe
      - +0.006 pe
      - -0.025 pe
      - +0.002 pe
 
-The figures in this table come from the sign-off run of commit d1ee211, before the charge threshold mode. In
-the sign-off run of commit 1c87f65 the ``pileup`` and ``overload`` testbenches read 0 wrong decisions at tt and
-ff_hot, and their runs at ss_cold did not finish within 30 minutes.
+The figures in this table come from the sign-off run in ``.ci/run`` on commit 5e08f8f. The ``overload``
+testbench read 0 wrong decisions at every corner in the same run.
 
 Each shift is the next frame's held peak less its held baseline plus threshold, against the same for a settled
 frame of the same charge, divided by the gain of a 5 pe frame. A negative shift means the frame reads low, as if
@@ -160,7 +159,7 @@ The DELAY code places the peak hold on the peak of the shaped pulse at your part
 
 Every testbench that needs a DELAY code runs this procedure first at its own corner. It gives DELAY = 34 at tt,
 39 at ss_cold and 29 at ff_hot (``model`` testbench in the sign-off run, extracted core). The peak hold then
-lands -0.53 ns, -0.86 ns and -0.45 ns from the shaper's peak (``probe`` testbench, sign-off run).
+lands -0.50 ns, -0.77 ns and -0.43 ns from the shaper's peak (``probe`` testbench, sign-off run).
 
 Programming the threshold
 -------------------------
@@ -183,10 +182,10 @@ bisects the injected charge at which HIT turns on, after a 5 pe frame, at 16 mis
      - Before auto-zero
    * - tt
      - -0.018 to +0.010 pe
-     - -0.002 to +0.288 pe
+     - -0.001 to +0.288 pe
    * - ss_cold
-     - +0.010 to +0.040 pe (15 samples)
-     - +0.027 to +0.319 pe (15 samples)
+     - +0.010 to +0.040 pe
+     - +0.016 to +0.319 pe
    * - ff_hot
      - -0.045 to -0.020 pe
      - -0.008 to +0.270 pe
@@ -285,8 +284,7 @@ IREF copy draw 0.001 uA (``qth_dac`` testbench).
 The ``qth`` testbench bisects the injected charge at which HIT turns on after a 5 pe frame, as ``threshold``
 does, at codes 5, 15 and 50. The error against the programmed charge is as follows, with four mismatch samples a
 corner at code 15 and the nominal sample at the other codes, on the extracted core. The figures come from the
-sign-off run in ``.ci/run`` on commit 1c87f65, except code 15 at ss_cold and ff_hot, which that run left out and
-``signoff sim signoff/knitag.toml qth --corner ss_cold,ff_hot`` gave on the final commit.
+sign-off run in ``.ci/run`` on commit 5e08f8f.
 
 .. list-table::
    :header-rows: 1
@@ -319,10 +317,11 @@ it more loosely than the AVSS switch does in VTH mode, and the reset opens at cy
 back. The design notes give the runs behind this. The eight frames of ``frames`` at code 15 decide correctly at
 every corner in QTH mode (``frames_qth``, sign-off run, sequencer in d_cosim).
 
-The unit against its design value, with C_q at its own corner taken out, reads -0.40% to +0.66% at tt, -0.45% to +0.63% at ss_cold and -0.30% to +0.72% at ff_hot over four mismatch
-samples a corner (``qth_dac`` testbench, sign-off run, schematic), and -0.04%, -0.09% and +0.04% at the nominal
-sample of tt, ss_cold and ff_hot (``signoff sim`` of the same testbench). The step of a code N falls short of N
-units by 0.84%, 0.71% and 0.96% at codes 15 and 50 in those nominal runs, from charge that the steering
+The unit against its design value, with C_q at its own corner taken out, reads -0.31% to +0.75% at tt, -0.40% to +0.68% at ss_cold and -0.20% to +0.83% at ff_hot over four mismatch
+samples a corner (``qth_dac`` testbench, sign-off run, schematic), and +0.04% at the nominal sample of tt
+(``signoff sim`` of the same testbench, after the input diode was trimmed for the level shifter's new latch;
+the nominal samples of ss_cold and ff_hot were not run again). The step of a code N falls short of N units by
+0.85% at codes 15 and 50 in that nominal run, and by 0.33% to 1.02% over the sign-off run's samples, from charge that the steering
 switches lose at their edges.
 
 In QTH mode the integrator and the DAC add an estimated 0.0020 pe of noise to the threshold at tt (0.0018 pe
@@ -390,7 +389,7 @@ comes only from the tail of the previous frame.
 Hold droop
 ----------
 
-The held baseline moves by at most 0.24 mV at tt, 0.21 mV at ss_cold and 0.29 mV at ff_hot from its sample to
+The held baseline moves by at most 0.24 mV at tt, 0.20 mV at ss_cold and 0.29 mV at ff_hot from its sample to
 the decision, at 85 C and VTH = 0, over frames at 0 pe, just above the threshold and 5 pe (``droop`` testbench,
 sign-off run). The limit is 2 mV.
 
@@ -413,8 +412,8 @@ Power
      - Power at tt
      - Source
    * - AVDD, 3.3 V
-     - 475.9 uA
-     - 1.571 mW
+     - 476.3 uA
+     - 1.572 mW
      - ``power`` testbench, two normal frames, sign-off run
    * - DVDD, 1.2 V, level shifter inputs and drivers
      - 0.87 uA
@@ -431,10 +430,10 @@ Power
      -
    * - all supplies of the channel in QTH mode at code 15
      -
-     - 1.629 mW
+     - 1.631 mW
      - ``power_qth`` testbench, sign-off run
 
-The transistors of the channel draw 1.572 mW at typical in VTH mode and 1.629 mW in QTH mode, and the sequencer
+The transistors of the channel draw 1.573 mW at typical in VTH mode and 1.631 mW in QTH mode, and the sequencer
 adds an estimated 0.090 mW, so the channel comes to about 1.662 mW in VTH mode, under the 2 mW of the
 specification. The sequencer's figure comes from a workload in QTH mode at QCODE 63, which toggles every line. The sequencer runs in d_cosim in every
 channel testbench and draws nothing there, so its share is an estimate from the flow. The analog blocks draw
@@ -566,16 +565,16 @@ transistors' DELAY code. The held amplitude, each peak from its own frame's base
      - 5 pe
      - Shaper fit residual
    * - tt
-     - 0.26%
-     - 0.11%
+     - 0.23%
+     - 0.10%
      - 0.18% of the peak
    * - ss_cold
-     - 0.23%
-     - 0.20%
+     - 0.22%
+     - 0.19%
      - 0.15% of the peak
    * - ff_hot
-     - 0.09%
-     - 0.15%
+     - 0.05%
+     - 0.17%
      - 0.21% of the peak
 
 The limit is 2%. The fitted poles are an equivalent set for the pulse and not the component values, because

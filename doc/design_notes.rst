@@ -1987,3 +1987,40 @@ beside an RC, with a 1 us step limit, took 68 time points over 40 us, and with a
 the DVDD ramp, and its anode pulses after the reset were unresolved. The testbench has always run on its 50 ns
 step limit, so the source is removed.
 
+**Sign-off run time after KLU.** Three changes were made for the 30 minutes of the plan, each measured in a
+clean-clone ``.ci/run``:
+
+1. KLU (commit c105504): the whole sign-off took 2117 s against 4806 s, ``knitag`` 1916 s (its simulations
+   1615 s, its three planted faults 300 s) and ``tag_core`` 201 s after it. The runs of the simulations added up
+   to 10,757 s of one core, and the model, flow and logic commands to about 720 s more.
+2. ``tag_core`` beside the planted faults of ``knitag`` (``.ci/run`` of commit 2c34e51): the faults run three
+   co-simulated ``frames`` at once and leave five cores idle for about 300 s, so ``.ci/run`` now starts
+   ``tag_core`` on five cores when the spec line of ``knitag`` is printed. Its 48 ``core`` samples then took
+   368 s beside the faults' 322 s.
+3. Row order (same run): the sign-off started its runs in the order of the rows, the locked rows first, so the
+   co-simulated testbenches of the project's rows (``frames_qth``, ``overload``, ``pileup``, ``power_up``)
+   started last and ended alone. Their rows now stand first among the project's rows.
+
+The run of commit 2c34e51 still took 2155 s: the simulations 1779 s and ``tag_core`` ended 54 s after the
+faults. The simulations had grown to 12,626 s of one core. One cause was found: the weaker M6 of the level
+shifter. A ``threshold`` sample at tt took 98 s and 10,879 time points with it, against 86 s and 10,296 with
+the old latch, both run together on an idle machine, with the same trip. The last run to start,
+``power_qth`` (114 s), started at 1665 s and ended the simulations alone, so its row now stands before the long
+ones (commit 5e08f8f). Divided over eight cores, the simulations need at least about 1,670 s, and with the
+faults about 2,000 s, so scheduling alone does not bring the sign-off under 30 minutes: the simulations must
+take about a fifth less. The next steps are a power-up fix that leaves the latch's speed as it was, and
+breakpoints that work in the quiet 1.1 ms of the power-up reset in place of its 50 ns step limit (about 600 s
+of one core).
+
+The clean-clone ``.ci/run`` of commit 5e08f8f (the ``qth`` deck with the shunt of the next note, and
+``power_analog_qth`` ahead of the long rows) exited 0 with both configurations ``SIGNOFF PASS`` and every row
+met: the whole sign-off took 1894 s, ``knitag`` 1832 s (its simulations 1584 s, its faults 247 s) and
+``tag_core`` 306 s beside the faults, ending 62 s after ``knitag``. That is 94 s over the 30 minutes.
+
+**Code 50 at ss_cold.** In the run of commit 2c34e51, ``qth`` at code 50 and ss_cold stopped with "timestep too
+small" (node AVDD named) at 45.6 us, the strobe of the last frame, after its six decisions, so the row had no
+value. A copy of that run stopped at the same point; with ``rshunt = 1e12`` or with ``gmin = 1e-11`` it ran to
+its end with the same trip, -0.014 pe. The ``qth`` deck now has the shunt, and ``signoff sim`` of ``qth`` at
+every corner read the same figures as before (code 15 -0.033 to -0.011 pe over its samples, code 5 -0.017 pe,
+code 50 -0.014 to -0.005 pe).
+

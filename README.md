@@ -51,53 +51,47 @@ channel testbench simulates its capacitance-only extraction.
 
 The figures come from runs on 2026-12-24. The extracted-core columns are from the whole sign-off of both
 configurations (`signoff run signoff/knitag.toml` and `signoff run signoff/tag_core.toml`) in `.ci/run` on a
-clean clone of commit 1c87f65, in which `tag_core` is its extracted layout and every other block is its schematic
+clean clone of commit 5e08f8f, in which `tag_core` is its extracted layout and every other block is its schematic
 with estimated wire loads. The schematic columns are from `signoff sim signoff/knitag.toml BENCH --schematic
 --corner tt,ss_cold,ff_hot --samples 0`, where `tag_core` is its schematic as well, without wire loads. They were
-run on commit d1ee211, before the charge threshold mode, and were not run again, so they have no charge
-threshold rows. Rows with mismatch give the range over 16 samples a corner (four for the QTH rows), and every
-other figure is the nominal sample. The worst case of several values is given where a testbench prints more
-than one. Each row is met at every corner where it was measured. At ss_cold, `overload`, `pileup` and one `threshold`
-sample gave no figure in that run (see below), and those rows stand in `signoff/pending`.
+run on commit d1ee211, before the charge threshold mode, KLU and the level shifter's power-up state, and were not
+run again, so they have no charge threshold rows. Rows with mismatch give the range over 16 samples a corner
+(four for the QTH rows), and every other figure is the nominal sample. The worst case of several values is given
+where a testbench prints more than one. Each row is met at every corner.
 
 | row | limit | schematic tt | schematic ss_cold | schematic ff_hot | extracted core tt | extracted core ss_cold | extracted core ff_hot | testbench |
 |---|---|---|---|---|---|---|---|---|
 | wrong decisions in 8 frames at 0.3 pe (`function_typical`, `function`) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | `frames`, sequencer in d_cosim |
-| threshold error at 0.3 pe (`threshold_error`) | within ±0.08 pe | +0.002 pe | +0.032 pe | -0.026 pe | -0.018 to +0.010 pe | +0.010 to +0.040 pe (15 of 16 samples) | -0.045 to -0.020 pe | `threshold` |
-| the same against the stretch goal (`threshold_error_stretch`) | within ±0.05 pe | met | met | met | met | met (15 of 16 samples) | met | `threshold` |
-| error before auto-zero (`threshold_error_before_az`, reported) | none | 0.138 pe | 0.163 pe | 0.125 pe | -0.002 to +0.288 pe | +0.027 to +0.319 pe | -0.008 to +0.270 pe | `threshold` |
-| trip of the core alone against 60 mV (`core_threshold_error`) | within ±0.08 pe | | | | -0.018 to +0.001 pe | -0.015 to +0.004 pe | -0.021 to -0.002 pe | `core`, configuration `tag_core` |
+| threshold error at 0.3 pe (`threshold_error`) | within ±0.08 pe | +0.002 pe | +0.032 pe | -0.026 pe | -0.018 to +0.010 pe | +0.010 to +0.040 pe | -0.045 to -0.020 pe | `threshold` |
+| the same against the stretch goal (`threshold_error_stretch`) | within ±0.05 pe | met | met | met | met | met | met | `threshold` |
+| error before auto-zero (`threshold_error_before_az`, reported) | none | 0.138 pe | 0.163 pe | 0.125 pe | -0.001 to +0.288 pe | +0.016 to +0.319 pe | -0.008 to +0.270 pe | `threshold` |
+| trip of the core alone against 60 mV (`core_threshold_error`) | within ±0.08 pe |  |  |  | -0.024 to +0.005 pe | -0.021 to +0.007 pe | -0.027 to +0.002 pe | `core`, configuration `tag_core` |
 | input-referred noise with the auto-zero estimate (`noise`) | at most 0.01 pe | 0.0073 pe | 0.0070 pe | 0.0077 pe | 0.0073 pe | 0.0070 pe | 0.0077 pe | `noise` |
 | INL of the held peak, 0 to 5 pe (`inl`) | within 1% | 0.037% | 0.016% | 0.068% | 0.030% | 0.015% | 0.061% | `inl` |
-| droop of the held baseline at 85 C, 0 to 5 pe (`droop`) | at most 2 mV | 0.025 mV | 0.015 mV | not measured | 0.24 mV | 0.21 mV | 0.29 mV | `droop` |
+| droop of the held baseline at 85 C, 0 to 5 pe (`droop`) | at most 2 mV | 0.025 mV | 0.015 mV | not measured | 0.24 mV | 0.20 mV | 0.29 mV | `droop` |
 | probe peak against the shaper (`probe_peak`) | within 1% | 0.017% | 0.026% | 0.009% | 0.017% | 0.026% | 0.010% | `probe` |
 | probe peak time against the shaper (`probe_time`) | within 25 ns | 12.5 ns | 10.5 ns | 8.0 ns | 12.5 ns | 10.5 ns | 8.0 ns | `probe` |
 | supply power in normal mode (`power`) | at most 2 mW at tt | 1.57 mW | 1.41 mW | 1.73 mW (not bound) | 1.57 mW | | | `power` |
-| the same, with room for the sequencer (project row `power_analog`) | at most 1.70 mW at tt | 1.568 mW | | | 1.572 mW | | | `power` |
+| the same, with room for the sequencer (project row `power_analog`) | at most 1.70 mW at tt | 1.568 mW |  |  | 1.573 mW |  |  | `power` |
 | lowest phase margin of seven loops (`phase_margin`) | at least 60° | 71.0° | 72.0° | 70.0° | 70.8° | 71.9° | 69.9° | `stability` |
 | lowest gain margin of seven loops (`gain_margin`) | at least 10 dB | 17.9 dB | 18.5 dB | 17.3 dB | 17.9 dB | 18.5 dB | 17.3 dB | `stability` |
 | shaper baseline (project row) | 0.9 to 1.1 V | 1.004 V | 1.072 V | 0.929 V | 1.003 V | 1.072 V | 0.929 V | `frames` |
-| VBL movement during a 5 pe frame (project row) | at most 1 mV | 0.017 mV | 0.021 mV | 0.018 mV | 0.018 mV | 0.019 mV | 0.020 mV | `frames` |
-| the same at SH (project row) | at most 1 mV | 0.15 mV | 0.19 mV | 0.16 mV | 0.16 mV | 0.17 mV | 0.17 mV | `frames` |
+| VBL movement during a 5 pe frame (project row) | at most 1 mV | 0.017 mV | 0.021 mV | 0.018 mV | 0.015 mV | 0.016 mV | 0.016 mV | `frames` |
+| the same at SH (project row) | at most 1 mV | 0.15 mV | 0.19 mV | 0.16 mV | 0.13 mV | 0.14 mV | 0.15 mV | `frames` |
 | tail 4 us after 5 pe (project row) | at most 0.05% | 0.0128% | 0.0124% | 0.0079% | 0.0128% | 0.0124% | 0.0079% | `inl` |
-| peak hold against the shaper peak after the tester procedure (project row) | within ±25 ns | -0.45 ns | -0.80 ns | -0.34 ns | -0.53 ns | -0.86 ns | -0.45 ns | `probe` |
-| wrong decisions after 20, 50 and 100 pe (project row) | 0 | 0 | 0 | 0 | 0 | not measured | 0 | `overload`, sequencer in d_cosim |
-| wrong decisions at the shortest SYNC period of 3.75 us after 5, 20 and 100 pe (project row `pileup`) | 0 | 0 | 0 | 0 | 0 | not measured | 0 | `pileup`, sequencer in d_cosim |
+| peak hold against the shaper peak after the tester procedure (project row) | within ±25 ns | -0.45 ns | -0.80 ns | -0.34 ns | -0.50 ns | -0.77 ns | -0.43 ns | `probe` |
+| wrong decisions after 20, 50 and 100 pe (project row) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | `overload`, sequencer in d_cosim |
+| wrong decisions at the shortest SYNC period of 3.75 us after 5, 20 and 100 pe (project row `pileup`) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | `pileup`, sequencer in d_cosim |
 | shift of the frame after 100 pe at 3.75 us (reported) | none | +0.006 pe | -0.025 pe | +0.002 pe | +0.006 pe | -0.025 pe | +0.002 pe | `pileup` |
 | wrong decisions after power-up, both supply orders (project row) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | `power_up`, sequencer in d_cosim |
 | ten VCM filter time constants (project row) | at most 1.1 ms | 0.67 ms | 1.02 ms | 0.40 ms | 0.67 ms | 1.02 ms | 0.40 ms | `vcm_filter` |
-| model against transistors, held amplitude at 1 pe and 5 pe (`model_agreement`) | within 2% | | | | 0.26%, 0.11% | 0.23%, 0.20% | 0.09%, 0.15% | `model` |
+| model against transistors, held amplitude at 1 pe and 5 pe (`model_agreement`) | within 2% |  |  |  | 0.23%, 0.10% | 0.22%, 0.19% | 0.05%, 0.17% | `model` |
 | QTH mode: trip at code 5 (0.1 pe) against the programmed charge (project row `qth_code5`) | within ±0.033 pe | | | | -0.017 pe | -0.017 pe | -0.017 pe | `qth` |
-| QTH mode: the same at code 15 (0.3 pe), four mismatch samples (project row `qth_code15`) | within ±0.039 pe | | | | -0.033 to -0.014 pe | -0.033 to -0.011 pe | -0.030 to -0.011 pe | `qth` |
+| QTH mode: the same at code 15 (0.3 pe), four mismatch samples (project row `qth_code15`) | within ±0.039 pe |  |  |  | -0.033 to -0.014 pe | -0.033 to -0.011 pe | -0.030 to -0.011 pe | `qth` |
 | QTH mode: the same at code 50 (1.0 pe) (project row `qth_code50`) | within ±0.060 pe | | | | -0.011 pe | -0.014 pe | -0.005 pe | `qth` |
 | QTH mode: wrong decisions in the 8 frames at code 15 (project row `function_qth`) | 0 | | | | 0 | 0 | 0 | `frames_qth`, sequencer in d_cosim |
-| QTH mode: supply power in normal mode (project row `power_analog_qth`) | at most 1.70 mW at tt | | | | 1.629 mW | | | `power_qth` |
-| DAC unit against its design value, four mismatch samples (project row `qth_dac_ratio`) | within ±1% | | | | -0.40% to +0.66% | -0.45% to +0.63% | -0.30% to +0.72% | `qth_dac`, schematic |
-
-In the sign-off run of commit 1c87f65 the row `qth_code15` drew its mismatch samples at tt only, because it did
-not name its corners, and a row with samples runs at the typical corner unless it does. It now names all three.
-Its ss_cold and ff_hot figures above come from `signoff sim signoff/knitag.toml qth --corner ss_cold,ff_hot` on
-the final commit, with the extracted core, and were not part of a whole sign-off run.
+| QTH mode: supply power in normal mode (project row `power_analog_qth`) | at most 1.70 mW at tt |  |  |  | 1.631 mW |  |  | `power_qth` |
+| DAC unit against its design value, four mismatch samples (project row `qth_dac_ratio`) | within ±1% |  |  |  | -0.31% to +0.75% | -0.40% to +0.68% | -0.20% to +0.83% | `qth_dac`, schematic |
 
 The schematic run of `droop` at ff_hot stopped with "timestep too small" at 9.38 us, so that case has no
 schematic figure. The same case runs through on the extracted core. The model testbench runs only on the
@@ -120,19 +114,20 @@ The four planted faults are caught: a swapped threshold phase and a last-stage g
 width, each by `function_typical`, a swapped pair of gates in the drawn core by LVS, and HIT registered at the
 strobe edge by `logic_bench`.
 
-The transistors draw 1.572 mW at typical in VTH mode and 1.629 mW in QTH mode, and the routed sequencer an
+The transistors draw 1.573 mW at typical in VTH mode and 1.631 mW in QTH mode, and the routed sequencer an
 estimated 0.090 mW on the flow's frame workload in QTH mode, so the channel comes to about 1.66 mW in VTH mode
 and 1.72 mW in QTH mode. The sequencer runs in d_cosim and draws nothing in the channel testbenches, so its share
 comes from the flow testbench. `signoff/pending` holds the share of each noise source, which is not printed, and
-the layout of `qth_dac`, which is not drawn yet. Neither is a gating row. In `.ci/run` on a clean clone of commit 1c87f65 with an empty HOME, `tag_core` ended
-`SIGNOFF PASS` and `knitag` ended `SIGNOFF FAIL`: the runs of `overload` and `pileup` at ss_cold did not finish in
-their 30 minutes, and `threshold` at ss_cold sample 7 stopped with "timestep too small". Those three are now
-listed in `signoff/pending`, so the same run on the final commit should end `SIGNOFF OPEN`, which was not run.
-The whole sign-off of both configurations took 4806 s (80 minutes) on 8 cores, with the four planted faults
-caught, and `.ci/run` prints this time on every run. That is over the 30 minutes that the plan allows. The charge threshold mode nearly doubled the
-devices of the channel (the DAC, its amplifiers and nine level shifters), and a run at ss_cold now takes about
-four times as long as before. The design notes give the runs behind this, under "Run time with the DAC in the
-channel".
+the layout of `qth_dac`, which is not drawn yet. Neither is a gating row.
+
+`.ci/run` on a clean clone of commit 5e08f8f with an empty HOME exited 0: `make check` passed (613 sequencer
+checks, 100 unit tests), `knitag` ended `SIGNOFF PASS` (its simulations 1584 s, its three planted faults 247 s)
+and `tag_core` ended `SIGNOFF PASS` (306 s, started on five cores beside the faults of `knitag`). The whole
+sign-off took 1894 s (31.6 minutes) on 8 cores, which `.ci/run` prints on every run. That is still over the 30
+minutes that the plan allows. The charge threshold mode nearly doubled the devices of the channel, and its first
+whole sign-off took 4806 s. Most of the excess was ngspice's default matrix solver at ss_cold: with KLU the same
+run took 2117 s. The design notes give the runs behind this and what is left, under "Sign-off run time after
+KLU".
 
 The short testbenches were run at the corner crossings (slow and cold at 3.6 V, fast and hot at 3.0 V, and ss, ff
 and tt transistors against the other passive corner) with `make crossings` on commit 0c2e32a, with the charge
