@@ -57,7 +57,7 @@ with estimated wire loads. The schematic columns are from `signoff sim signoff/k
 run on commit d1ee211, before the charge threshold mode, KLU and the level shifter's power-up state, and were not
 run again, so they have no charge threshold rows. Rows with mismatch give the range over 16 samples a corner
 (four for the QTH rows), and every other figure is the nominal sample. The worst case of several values is given
-where a testbench prints more than one. Each row is met at every corner.
+where a testbench prints more than one. Each row is met at every corner where it was measured.
 
 | row | limit | schematic tt | schematic ss_cold | schematic ff_hot | extracted core tt | extracted core ss_cold | extracted core ff_hot | testbench |
 |---|---|---|---|---|---|---|---|---|
