@@ -2,8 +2,8 @@ Knitag threshold: trip charge at a programmed 0.3 pe by bisection
 
 .include benches/channel_phased.spice
 
-* A looser tolerance halves the time points; the trip charge moved by one bisection step
-* (0.0016 pe) against reltol=1e-4 at tt. The tighter truncation tolerance keeps the steps short
+* A looser tolerance halves the time points; the trip charge moved by 0.0016 pe against
+* reltol=1e-4 at tt. The tighter truncation tolerance keeps the steps short
 * across the strobe edge, which some mismatch samples otherwise crossed in one step or failed on.
 .options reltol=1e-3 trtol=1
 
@@ -37,20 +37,21 @@ tran 20n $&tester_to
 alterparam test_charge = 0
 alterparam big_charge = 5
 reset
-let run_end = phase_first + 8u * 7 + 68.5n + (peak + 4) * 25n + 20n
+let run_end = phase_first + 8u * 5 + 68.5n + (peak + 4) * 25n + 20n
 stop when time > 0.1u
 tran 20n $&run_end
 
-* bisect over 0.1 to 0.5 pe, one measured frame a step
-let low = 0.1
-let high = 0.5
-let bisection_steps = 8
+* Bisect over 0.1 pe either side of the programmed charge, one measured frame a step (0.003 pe
+* resolution). A trip outside that window reads 0.098 pe from its value, beyond the row's limit.
+let low = threshold_pe - 0.1
+let high = threshold_pe + 0.1
+let bisection_steps = 6
 .include benches/measure/bisect_charge.control
 let error_pe = (low + high) / 2 - threshold_pe
 
 * gain and baseline departure from the last measured frame
 let half = logic_supply / 2
-let frame_start = phase_first + 8u * 7
+let frame_start = phase_first + 8u * 5
 .include benches/measure/held.control
 meas tran vbl_level find v(xdut.vbl) at=$&baseline_time
 let gain_per_pe = held_amplitude / charge
