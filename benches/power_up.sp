@@ -19,6 +19,10 @@ cdvdd DVDD 0 1n
 * "timestep too small" at ss_cold with AVDD first; 1 pA at 1 V is far below any current the bench judges.
 .options rshunt=1e12
 
+* Breakpoints every 100 ns over the first 120 us
+vpace pace 0 pulse(0 1 0 100n 100n 100n 300n 400)
+rpace pace 0 1meg
+
 * RST_N held low for the datasheet's 1.1 ms after AVDD reaches 3.0 V
 .param reset_time=1.1m avdd_good={avdd_start + supply_ramp * 3.0 / vdd}
 .param reset_release={avdd_good + reset_time}
@@ -72,11 +76,12 @@ iin4 IN 0 pulse(0 {q4 * amp} {t4} 1n 1n 4n 1)
 save v(HIT) v(PROBE) v(xdut.cmp_strobe) v(AVDD) v(DVDD) v(RST_N) v(xdut.vcm) v(xdut.vblref) v(xdut.vbl)
 + v(xdut.sh) v(xdut.csa_out) v(IN) v(xdut.xcore.az_top) v(xdut.hold_pk) v(xdut.az_track)
 
-* Steps of up to 50 ns carry the supply ramps and the quiet reset. With 1 us steps the run lost the later
-* corners of every anode pulse after the tester frame, which the frame judgement reports, and with 100 ns
-* steps the Sallen-Key opamps waking as VBL passes 0.24 V (31 us at tt) stopped it with "timestep too small".
+* Steps of up to 200 ns carry the quiet reset, and the pacing source keeps them under 40 ns through the
+* supply ramps and the wake-up of the bias. With 200 ns steps alone, AVDD first at ff_hot stopped with
+* "timestep too small" at 14.4 us as DVDD rose, and with 1 us steps the run lost the corners of the anode
+* pulses, which the frame judgement reports.
 stop when time > $&tester_to
-tran 20n $&run_end 0 50n
+tran 20n $&run_end 0 200n
 .include benches/measure/tester.control
 delete all
 resume
