@@ -2,6 +2,10 @@ Knitag overload: 20, 50 and 100 pe frames, each followed by small frames
 
 .include benches/channel.spice
 
+* A looser tolerance, as in the threshold testbench: at tt it took 16% fewer iterations with the same
+* decisions.
+.options reltol=1e-3
+
 * frame timing and tester procedure constants
 .param sync_first=507n sync_high=100n sync_period=4u test_level={dvdd}
 .param probe_delay=10n sync_latency=3 tester_from=0.9u tester_to=2.3u

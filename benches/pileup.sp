@@ -2,6 +2,10 @@ Knitag pile-up: frames at the shortest SYNC period after 5, 20 and 100 pe
 
 .include benches/channel.spice
 
+* A looser tolerance, as in the threshold testbench: at tt it took 16% fewer iterations with the same
+* decisions, and moved the reported shifts of the pile-up frames by at most 0.00001 pe.
+.options reltol=1e-3
+
 * frame timing and tester procedure constants
 * The SYNC period is the re-arm cycle of the sequencer, 150 cycles of 25 ns.
 .param sync_first=507n sync_high=100n sync_period=3.75u test_level={dvdd}
