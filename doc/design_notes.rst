@@ -2024,3 +2024,94 @@ its end with the same trip, -0.014 pe. The ``qth`` deck now has the shunt, and `
 every corner read the same figures as before (code 15 -0.033 to -0.011 pe over its samples, code 5 -0.017 pe,
 code 50 -0.014 to -0.005 pe).
 
+
+Sign-off run time under 30 minutes
+----------------------------------
+
+The clean-clone sign-off of commit 5e08f8f took 1894 s, 94 s over the 30 minutes of the plan. Its simulations
+fill all eight cores nearly to the end, so only less work could shorten it. Each testbench was first run once at
+tt (``signoff sim signoff/knitag.toml BENCH --corner tt -j 1``, eight testbenches at a time, schematic with the
+extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Runs in the sign-off
+     - Time of one run at tt
+     - Time points
+   * - ``threshold``
+     - 48
+     - 82 s
+     - 8,869
+   * - ``frames`` (and the two circuit faults)
+     - 5
+     - 271 s
+     - 40,758
+   * - ``frames_qth``
+     - 3
+     - 287 s
+     - 41,937
+   * - ``overload``
+     - 3
+     - 380 s
+     - 55,079
+   * - ``pileup``
+     - 3
+     - 409 s
+     - 60,469
+   * - ``power_up``
+     - 6
+     - 245 s
+     - 43,161
+   * - ``qth``
+     - 18
+     - 48 s
+     - 4,847
+   * - ``model``
+     - 3
+     - 180 s
+     -
+
+Eight runs at a time are slower than two: the same ``power`` run took 82 s beside one other run and 121 s beside
+seven co-simulated ones. Run times here are therefore compared at equal load, or by their Newton iterations
+(``rusage all``).
+
+**Threshold bisection.** The bisection of ``threshold`` now spans 0.1 pe either side of the programmed 0.3 pe in
+six frames, as ``qth`` does, in place of 0.1 to 0.5 pe in eight. The resolution goes from 0.0016 to 0.003 pe, and
+a trip outside the window reads 0.098 pe from its value, so it still fails the row. Sample 1 at tt took 67 s
+against 85 s on the same deck copy, and read -0.0141 against -0.0133 pe. Samples 1 and 2 at ss_cold and ff_hot
+read within 0.0008 pe of the eight-frame bisection. A 100 ns maximum step in the same deck saved another 10%, but
+moved the gain read from the last frame by 0.35%, so it was not taken.
+
+**Power-up steps.** The 50 ns step limit gave 22,000 time points to the quiet 1.1 ms of the reset, half of the
+run. With a 200 ns limit, AVDD first at ff_hot stopped with "timestep too small" at 14.35 us as DVDD rose. A
+pacing source now gives breakpoints every 100 ns over the first 120 us (a pulse with equal rise, width and fall,
+and 400 pulses), which keeps the steps under 40 ns through the supply ramps and the wake-up of the bias, and the
+200 ns limit carries the reset. Unlike the pacing source removed earlier, this one has a width, so it gives
+breakpoints. All six runs then decided every frame right, with 31,000 time points in place of 43,000.
+
+**Clock.** In a quiet stretch of ``frames`` the pulse source of CLK alone set 24 time points a cycle: each of
+its four corners is a breakpoint, after which ngspice restarts at a tenth of its last step and doubles from
+there. Longer edges do not help, because the restart scales with them: 4 ns edges cut the iterations of
+``power`` by 13% only, and were not taken. Two clocks made in the event domain were tried and given up:
+
+1. A ``d_osc`` straight into the clock input of d_cosim stopped ``frames`` at tt with "time reversal in Icarus
+   Shim VPI" at 5.55 us.
+2. A ``d_osc`` driving CLK through a ``dac_bridge`` with 1 ns edges and 50 Ohm took 9 time points a cycle.
+   ``frames`` took 153 s against 240 s (81,000 against 120,000 iterations) with the same decisions, and
+   ``frames``, ``frames_qth``, ``pileup`` and ``probe`` ran at every corner. The sequencer then took each edge
+   at the first time point past half DVDD, up to 1 ns late. But ``overload`` and ``power_up`` at ff_hot stopped
+   with "timestep too small" at the latch node XN of a level shifter (bot_ground and az_track) as the sequencer
+   switched it. 1 TOhm from every node to ground, which ``power_up`` already has, did not carry ``overload``
+   through either.
+
+The pulse source stays, because no other clock ran every testbench at every corner.
+
+**Tolerance of the decision testbenches.** ``overload`` and ``pileup`` judge decisions only, as ``threshold``
+and ``qth`` do, and now run at reltol=1e-3 as those do. At tt, ``overload`` took 16% fewer iterations and
+``pileup`` 16% fewer, with the same decisions, and the reported shifts of the pile-up frames moved by at most
+0.00001 pe. Both decided every frame right at ss_cold and ff_hot too, and the shift after 100 pe read -0.025 pe at
+ss_cold and +0.002 pe at ff_hot, as before. ``power_up`` at reltol=1e-3 stopped with "timestep too small" at
+14.37 us with AVDD first at ff_hot, in the DVDD ramp, so it keeps reltol=1e-4. ``frames`` and ``frames_qth`` keep
+it too, because they also print the VBL movement of some 20 uV.
