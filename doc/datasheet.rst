@@ -130,7 +130,7 @@ extracted core):
      - -0.025 pe
      - +0.002 pe
 
-The figures in this table come from the sign-off run in ``.ci/run`` on commit 5e08f8f. The ``overload``
+The figures in this table come from the sign-off run in ``.ci/run`` on commit aa0de4b. The ``overload``
 testbench read 0 wrong decisions at every corner in the same run.
 
 Each shift is the next frame's held peak less its held baseline plus threshold, against the same for a settled
@@ -171,8 +171,8 @@ VTH on a low-impedance source (the testbenches use 200 Ohm and 10 pF at the pin)
 2 pF is switched onto it at cycle 1.
 
 The specification holds the threshold within 0.08 pe at a programmed 0.3 pe. The ``threshold`` testbench
-bisects the injected charge at which HIT turns on, after a 5 pe frame, at 16 mismatch samples a corner
-(sign-off run, extracted core):
+bisects the injected charge at which HIT turns on, after a 5 pe frame, in 0.003 pe steps, at 16 mismatch samples
+a corner (sign-off run in ``.ci/run`` on commit aa0de4b, extracted core):
 
 .. list-table::
    :header-rows: 1
@@ -181,14 +181,14 @@ bisects the injected charge at which HIT turns on, after a 5 pe frame, at 16 mis
      - Threshold error after auto-zero
      - Before auto-zero
    * - tt
-     - -0.018 to +0.010 pe
+     - -0.017 to +0.011 pe
      - -0.001 to +0.288 pe
    * - ss_cold
-     - +0.010 to +0.040 pe
-     - +0.016 to +0.319 pe
+     - +0.011 to +0.039 pe
+     - +0.016 to +0.320 pe
    * - ff_hot
      - -0.045 to -0.020 pe
-     - -0.008 to +0.270 pe
+     - -0.007 to +0.270 pe
 
 The error before auto-zero is what the channel would show with the held baseline replaced by its nominal
 level, from the held baseline's departure from VBL divided by the gain. Auto-zero removes it to within the
@@ -284,7 +284,7 @@ IREF copy draw 0.001 uA (``qth_dac`` testbench).
 The ``qth`` testbench bisects the injected charge at which HIT turns on after a 5 pe frame, as ``threshold``
 does, at codes 5, 15 and 50. The error against the programmed charge is as follows, with four mismatch samples a
 corner at code 15 and the nominal sample at the other codes, on the extracted core. The figures come from the
-sign-off run in ``.ci/run`` on commit 5e08f8f.
+sign-off run in ``.ci/run`` on commit aa0de4b.
 
 .. list-table::
    :header-rows: 1
@@ -298,12 +298,12 @@ sign-off run in ``.ci/run`` on commit 5e08f8f.
      - -0.017 pe
      - -0.033 to -0.014 pe
      - -0.011 pe
-     - -0.018 to +0.010 pe
+     - -0.017 to +0.011 pe
    * - ss_cold
      - -0.017 pe
      - -0.033 to -0.011 pe
      - -0.014 pe
-     - +0.010 to +0.040 pe
+     - +0.011 to +0.039 pe
    * - ff_hot
      - -0.017 pe
      - -0.030 to -0.011 pe

@@ -2115,3 +2115,12 @@ and ``qth`` do, and now run at reltol=1e-3 as those do. At tt, ``overload`` took
 ss_cold and +0.002 pe at ff_hot, as before. ``power_up`` at reltol=1e-3 stopped with "timestep too small" at
 14.37 us with AVDD first at ff_hot, in the DVDD ramp, so it keeps reltol=1e-4. ``frames`` and ``frames_qth`` keep
 it too, because they also print the VBL movement of some 20 uV.
+
+The clean-clone ``.ci/run`` of commit aa0de4b, with the bisection, the power-up steps and the tolerance above,
+exited 0 with both configurations ``SIGNOFF PASS`` and every row met. The whole sign-off took 1631 s: ``knitag``
+1617 s (its simulations 1360 s, its three planted faults 257 s) and ``tag_core`` 268 s beside the faults. From
+the times of each run's files, its decks took 10,118 s of one core, of which ``threshold`` 3,045 s (63 s a sample),
+``power_up`` 1,247 s, ``pileup`` 1,139 s, ``overload`` 1,053 s, ``qth`` 931 s, ``frames_qth`` 858 s and
+``frames`` 827 s. The threshold error read -0.017 to +0.011 pe at tt, +0.011 to +0.039 pe at ss_cold and -0.045 to
+-0.020 pe at ff_hot, against -0.018 to +0.010, +0.010 to +0.040 and -0.045 to -0.020 pe with the eight-frame
+bisection. The co-simulated testbenches still spend most of their time points on the clock's breakpoints.

@@ -51,7 +51,7 @@ channel testbench simulates its capacitance-only extraction.
 
 The figures come from runs on 2026-12-24. The extracted-core columns are from the whole sign-off of both
 configurations (`signoff run signoff/knitag.toml` and `signoff run signoff/tag_core.toml`) in `.ci/run` on a
-clean clone of commit 5e08f8f, in which `tag_core` is its extracted layout and every other block is its schematic
+clean clone of commit aa0de4b, in which `tag_core` is its extracted layout and every other block is its schematic
 with estimated wire loads. The schematic columns are from `signoff sim signoff/knitag.toml BENCH --schematic
 --corner tt,ss_cold,ff_hot --samples 0`, where `tag_core` is its schematic as well, without wire loads. They were
 run on commit d1ee211, before the charge threshold mode, KLU and the level shifter's power-up state, and were not
@@ -62,9 +62,9 @@ where a testbench prints more than one. Each row is met at every corner where it
 | row | limit | schematic tt | schematic ss_cold | schematic ff_hot | extracted core tt | extracted core ss_cold | extracted core ff_hot | testbench |
 |---|---|---|---|---|---|---|---|---|
 | wrong decisions in 8 frames at 0.3 pe (`function_typical`, `function`) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | `frames`, sequencer in d_cosim |
-| threshold error at 0.3 pe (`threshold_error`) | within ±0.08 pe | +0.002 pe | +0.032 pe | -0.026 pe | -0.018 to +0.010 pe | +0.010 to +0.040 pe | -0.045 to -0.020 pe | `threshold` |
+| threshold error at 0.3 pe (`threshold_error`) | within ±0.08 pe | +0.002 pe | +0.032 pe | -0.026 pe | -0.017 to +0.011 pe | +0.011 to +0.039 pe | -0.045 to -0.020 pe | `threshold` |
 | the same against the stretch goal (`threshold_error_stretch`) | within ±0.05 pe | met | met | met | met | met | met | `threshold` |
-| error before auto-zero (`threshold_error_before_az`, reported) | none | 0.138 pe | 0.163 pe | 0.125 pe | -0.001 to +0.288 pe | +0.016 to +0.319 pe | -0.008 to +0.270 pe | `threshold` |
+| error before auto-zero (`threshold_error_before_az`, reported) | none | 0.138 pe | 0.163 pe | 0.125 pe | -0.001 to +0.288 pe | +0.016 to +0.320 pe | -0.007 to +0.270 pe | `threshold` |
 | trip of the core alone against 60 mV (`core_threshold_error`) | within ±0.08 pe |  |  |  | -0.024 to +0.005 pe | -0.021 to +0.007 pe | -0.027 to +0.002 pe | `core`, configuration `tag_core` |
 | input-referred noise with the auto-zero estimate (`noise`) | at most 0.01 pe | 0.0073 pe | 0.0070 pe | 0.0077 pe | 0.0073 pe | 0.0070 pe | 0.0077 pe | `noise` |
 | INL of the held peak, 0 to 5 pe (`inl`) | within 1% | 0.037% | 0.016% | 0.068% | 0.030% | 0.015% | 0.061% | `inl` |
@@ -84,7 +84,7 @@ where a testbench prints more than one. Each row is met at every corner where it
 | wrong decisions at the shortest SYNC period of 3.75 us after 5, 20 and 100 pe (project row `pileup`) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | `pileup`, sequencer in d_cosim |
 | shift of the frame after 100 pe at 3.75 us (reported) | none | +0.006 pe | -0.025 pe | +0.002 pe | +0.006 pe | -0.025 pe | +0.002 pe | `pileup` |
 | wrong decisions after power-up, both supply orders (project row) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | `power_up`, sequencer in d_cosim |
-| ten VCM filter time constants (project row) | at most 1.1 ms | 0.67 ms | 1.02 ms | 0.40 ms | 0.67 ms | 1.02 ms | 0.40 ms | `vcm_filter` |
+| ten VCM filter time constants (project row) | at most 1.1 ms | 0.67 ms | 1.02 ms | 0.40 ms | 0.67 ms | 1.03 ms | 0.40 ms | `vcm_filter` |
 | model against transistors, held amplitude at 1 pe and 5 pe (`model_agreement`) | within 2% |  |  |  | 0.23%, 0.10% | 0.22%, 0.19% | 0.05%, 0.17% | `model` |
 | QTH mode: trip at code 5 (0.1 pe) against the programmed charge (project row `qth_code5`) | within ±0.033 pe | | | | -0.017 pe | -0.017 pe | -0.017 pe | `qth` |
 | QTH mode: the same at code 15 (0.3 pe), four mismatch samples (project row `qth_code15`) | within ±0.039 pe |  |  |  | -0.033 to -0.014 pe | -0.033 to -0.011 pe | -0.030 to -0.011 pe | `qth` |
@@ -120,14 +120,14 @@ and 1.72 mW in QTH mode. The sequencer runs in d_cosim and draws nothing in the 
 comes from the flow testbench. `signoff/pending` holds the share of each noise source, which is not printed, and
 the layout of `qth_dac`, which is not drawn yet. Neither is a gating row.
 
-`.ci/run` on a clean clone of commit 5e08f8f with an empty HOME exited 0: `make check` passed (613 sequencer
-checks, 100 unit tests), `knitag` ended `SIGNOFF PASS` (its simulations 1584 s, its three planted faults 247 s)
-and `tag_core` ended `SIGNOFF PASS` (306 s, started on five cores beside the faults of `knitag`). The whole
-sign-off took 1894 s (31.6 minutes) on 8 cores, which `.ci/run` prints on every run. That is still over the 30
-minutes that the plan allows. The charge threshold mode nearly doubled the devices of the channel, and its first
-whole sign-off took 4806 s. Most of the excess was ngspice's default matrix solver at ss_cold: with KLU the same
-run took 2117 s. The design notes give the runs behind this and what is left, under "Sign-off run time after
-KLU".
+`.ci/run` on a clean clone of commit aa0de4b with an empty HOME exited 0: `make check` passed (613 sequencer
+checks, 100 unit tests), `knitag` ended `SIGNOFF PASS` (its simulations 1360 s, its three planted faults 257 s)
+and `tag_core` ended `SIGNOFF PASS` (268 s, started on five cores beside the faults of `knitag`). The whole
+sign-off took 1631 s (27.2 minutes) on 8 cores, which `.ci/run` prints on every run, against the 30 minutes
+that the plan allows. The threshold testbench bisects in six frames over 0.1 pe either side of 0.3 pe (0.003 pe
+steps), the power-up testbench takes 200 ns steps through the quiet reset, and the overload and pile-up
+testbenches run at the looser tolerance of the threshold testbench. The design notes give the runs behind these
+changes, and the event-domain clocks that were tried and given up, under "Sign-off run time under 30 minutes".
 
 The short testbenches were run at the corner crossings (slow and cold at 3.6 V, fast and hot at 3.0 V, and ss, ff
 and tt transistors against the other passive corner) with `make crossings` on commit 0c2e32a, with the charge
