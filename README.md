@@ -118,7 +118,7 @@ The transistors draw 1.573 mW at typical in VTH mode and 1.631 mW in QTH mode, a
 estimated 0.090 mW on the flow's frame workload in QTH mode, so the channel comes to about 1.66 mW in VTH mode
 and 1.72 mW in QTH mode. The sequencer runs in d_cosim and draws nothing in the channel testbenches, so its share
 comes from the flow testbench. `signoff/pending` holds the share of each noise source, which is not printed, and
-the layout of `qth_dac`, which is not drawn yet. Neither is a gating row.
+the layouts of `qth_dac` and `csa`, which are not drawn yet. None is a gating row.
 
 `.ci/run` on a clean clone of commit aa0de4b with an empty HOME exited 0: `make check` passed (613 sequencer
 checks, 100 unit tests), `knitag` ended `SIGNOFF PASS` (its simulations 1360 s, its three planted faults 257 s)
