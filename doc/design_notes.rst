@@ -2082,7 +2082,10 @@ six frames, as ``qth`` does, in place of 0.1 to 0.5 pe in eight. The resolution 
 a trip outside the window reads 0.098 pe from its value, so it still fails the row. Sample 1 at tt took 67 s
 against 85 s on the same deck copy, and read -0.0141 against -0.0133 pe. Samples 1 and 2 at ss_cold and ff_hot
 read within 0.0008 pe of the eight-frame bisection. A 100 ns maximum step in the same deck saved another 10%, but
-moved the gain read from the last frame by 0.35%, so it was not taken.
+moved the gain read from the last frame by 0.35%, so it was not taken. A first cut that set the step count
+before the second transient, to derive the run's end from it, failed every measurement after the bisection at
+ss_cold and ff_hot: a vector made with ``let`` belongs to the plot that is current, and the transient opens a new
+one. The step count is set after the transient again, as in ``qth``, and the run's end keeps its literal.
 
 **Power-up steps.** The 50 ns step limit gave 22,000 time points to the quiet 1.1 ms of the reset, half of the
 run. With a 200 ns limit, AVDD first at ff_hot stopped with "timestep too small" at 14.35 us as DVDD rose. A
