@@ -32,7 +32,7 @@ build/cells/%.spice: cells/%.sch
 	@mkdir -p build/cells $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/cells $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
-	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
+	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*+ /+ /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
 
 # Draw the core with the kit's PCells
 layout: $(GDS)

@@ -54,7 +54,8 @@ xup_rst qrst_a qrst qrstb DVDD AVDD 0 level_up
 xup_on qon_a qon qonb DVDD AVDD 0 level_up
 
 * the DAC into AZ_BOT: 1.33 pF of cap_cmim to a top plate with 0.12 pF and a comparator gate
-xdac qb0 qb0b qb1 qb1b qb2 qb2b qb3 qb3b qb4 qb4b qb5 qb5b qrst qrstb qon qonb IQ VCM OUT AVDD_DAC 0 qth_dac
+xdac qb0 qb0b qb1 qb1b qb2 qb2b qb3 qb3b qb4 qb4b qb5 qb5b qrst qrstb qon qonb IQ VCM OUT int int sum dump dump
++ AVDD_DAC 0 qth_dac
 xaz OUT AZ_TOP cap_cmim w=29.78u l=29.78u
 caz_par AZ_TOP 0 0.12p
 caz_gate AZ_TOP 0 5f

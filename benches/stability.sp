@@ -2,6 +2,9 @@ Knitag stability: loop gain of every feedback amplifier by Tian's method
 
 .include cells/shaper.spice
 
+* 1 TOhm from every node to ground, for the AZ top plate that the integrating copy holds
+.options rshunt=1e12
+
 * supplies and references shared by the copies
 vavdd AVDD 0 {vdd}
 vdvdd DVDD 0 {dvdd}
@@ -148,6 +151,70 @@ rbias_probe4 ib4_probe 0 100k
 rbias_probe5 ib5_probe 0 100k
 rbias_probe6 ib6_probe 0 100k
 
+* charge threshold integrator in reset, a follower onto AZ_BOT while the AZ top plate tracks SH
+* In QTH mode th_sel and bot_ground stay low, and the DAC's bits are low between the bit windows.
+iref_qreset 0 iref_qreset 10u
+riref_qreset iref_qreset 0 100meg
+xbias_qreset iref_qreset vcm_qreset vblref_qreset ib1_qreset ib2_qreset ib3_qreset ib4_qreset ib5_qreset ib6_qreset ib7_qreset ibq_qreset AVDD 0 bias
+cin_qreset in_qreset 0 10p
+xcsa_qreset in_qreset csa_qreset csa_qreset vcm_qreset ib1_qreset AVDD 0 csa
+xshaper_qreset csa_qreset sh_qreset vbl_qreset vblref_qreset ib2_qreset ib3_qreset ib4_qreset ib5_qreset AVDD 0 shaper
+xup_on_qreset track on_qreset onb_qreset DVDD AVDD 0 level_up
+xup_off_qreset 0 off_qreset offb_qreset DVDD AVDD 0 level_up
+xcore_qreset sh_qreset vth_qreset hold_qreset az_bot_qreset on_qreset onb_qreset on_qreset onb_qreset off_qreset off_qreset off_qreset offb_qreset dec_qreset
++ ib6_qreset AVDD 0 tag_core
+vvth_qreset vth_qreset 0 dc 0
+xprobe_qreset hold_qreset off_qreset offb_qreset probe_qreset probe_qreset ib7_qreset AVDD 0 probe_buffer
+cprobe_qreset probe_qreset 0 10p
+rtester_qreset probe_qreset 0 1meg
+xdac_qreset off_qreset offb_qreset off_qreset offb_qreset off_qreset offb_qreset off_qreset offb_qreset off_qreset offb_qreset off_qreset offb_qreset
++ on_qreset onb_qreset on_qreset onb_qreset ibq_qreset vcm_qreset az_bot_qreset out_qreset fb_qreset sum_qreset dump_qreset dump_qreset AVDD 0 qth_dac
+vprobe_qreset fb_qreset out_qreset dc 0 ac 1
+iprobe_qreset 0 out_qreset dc 0 ac 0
+
+* charge threshold integrator integrating at code 0, the AZ baseline held
+* 100 MOhm across C_q gives the summing node its operating point. Its pole near 1 kHz lies far below the
+* loop's crossing.
+iref_qint 0 iref_qint 10u
+riref_qint iref_qint 0 100meg
+xbias_qint iref_qint vcm_qint vblref_qint ib1_qint ib2_qint ib3_qint ib4_qint ib5_qint ib6_qint ib7_qint ibq_qint AVDD 0 bias
+cin_qint in_qint 0 10p
+xcsa_qint in_qint csa_qint csa_qint vcm_qint ib1_qint AVDD 0 csa
+xshaper_qint csa_qint sh_qint vbl_qint vblref_qint ib2_qint ib3_qint ib4_qint ib5_qint AVDD 0 shaper
+xup_on_qint track on_qint onb_qint DVDD AVDD 0 level_up
+xup_off_qint 0 off_qint offb_qint DVDD AVDD 0 level_up
+xcore_qint sh_qint vth_qint hold_qint az_bot_qint off_qint offb_qint on_qint onb_qint off_qint off_qint off_qint offb_qint dec_qint
++ ib6_qint AVDD 0 tag_core
+vvth_qint vth_qint 0 dc 0
+xprobe_qint hold_qint off_qint offb_qint probe_qint probe_qint ib7_qint AVDD 0 probe_buffer
+cprobe_qint probe_qint 0 10p
+rtester_qint probe_qint 0 1meg
+xdac_qint off_qint offb_qint off_qint offb_qint off_qint offb_qint off_qint offb_qint off_qint offb_qint off_qint offb_qint
++ off_qint offb_qint on_qint onb_qint ibq_qint vcm_qint az_bot_qint out_qint fb_qint sum_qint dump_qint dump_qint AVDD 0 qth_dac
+rdc_qint fb_qint sum_qint 100meg
+vprobe_qint fb_qint out_qint dc 0 ac 1
+iprobe_qint 0 out_qint dc 0 ac 0
+
+* dump buffer at code 0, which sinks every unit and leaves its second stage the least current
+iref_qdump 0 iref_qdump 10u
+riref_qdump iref_qdump 0 100meg
+xbias_qdump iref_qdump vcm_qdump vblref_qdump ib1_qdump ib2_qdump ib3_qdump ib4_qdump ib5_qdump ib6_qdump ib7_qdump ibq_qdump AVDD 0 bias
+cin_qdump in_qdump 0 10p
+xcsa_qdump in_qdump csa_qdump csa_qdump vcm_qdump ib1_qdump AVDD 0 csa
+xshaper_qdump csa_qdump sh_qdump vbl_qdump vblref_qdump ib2_qdump ib3_qdump ib4_qdump ib5_qdump AVDD 0 shaper
+xup_on_qdump track on_qdump onb_qdump DVDD AVDD 0 level_up
+xup_off_qdump 0 off_qdump offb_qdump DVDD AVDD 0 level_up
+xcore_qdump sh_qdump vth_qdump hold_qdump az_bot_qdump on_qdump onb_qdump on_qdump onb_qdump off_qdump off_qdump off_qdump offb_qdump dec_qdump
++ ib6_qdump AVDD 0 tag_core
+vvth_qdump vth_qdump 0 dc 0
+xprobe_qdump hold_qdump off_qdump offb_qdump probe_qdump probe_qdump ib7_qdump AVDD 0 probe_buffer
+cprobe_qdump probe_qdump 0 10p
+rtester_qdump probe_qdump 0 1meg
+xdac_qdump off_qdump offb_qdump off_qdump offb_qdump off_qdump offb_qdump off_qdump offb_qdump off_qdump offb_qdump off_qdump offb_qdump
++ on_qdump onb_qdump on_qdump onb_qdump ibq_qdump vcm_qdump az_bot_qdump int_qdump int_qdump sum_qdump out_qdump fb_qdump AVDD 0 qth_dac
+vprobe_qdump fb_qdump out_qdump dc 0 ac 1
+iprobe_qdump 0 out_qdump dc 0 ac 0
+
 .control
 * voltage injection, then current injection
 ac dec 40 1k 10g
@@ -158,6 +225,9 @@ alter vprobe_last acmag=0
 alter vprobe_vbl acmag=0
 alter vprobe_vbl_local acmag=0
 alter vprobe_probe acmag=0
+alter vprobe_qreset acmag=0
+alter vprobe_qint acmag=0
+alter vprobe_qdump acmag=0
 alter iprobe_csa acmag=1
 alter iprobe_sk1 acmag=1
 alter iprobe_sk2 acmag=1
@@ -165,9 +235,12 @@ alter iprobe_last acmag=1
 alter iprobe_vbl acmag=1
 alter iprobe_vbl_local acmag=1
 alter iprobe_probe acmag=1
+alter iprobe_qreset acmag=1
+alter iprobe_qint acmag=1
+alter iprobe_qdump acmag=1
 ac dec 40 1k 10g
 
-foreach loop csa sk1 sk2 last vbl vbl_local probe
+foreach loop csa sk1 sk2 last vbl vbl_local probe qreset qint qdump
 .include benches/measure/loop_gain.control
 end
 .endc

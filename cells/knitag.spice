@@ -16,7 +16,7 @@ xcore SH VTH HOLD_PK az_bot az_trk az_trkb pk_trk pk_trkb th_sel_h bot_gnd_h stb
 
 * charge threshold step on the AZ bottom plate
 xqth q0_h q0_hb q1_h q1_hb q2_h q2_hb q3_h q3_hb q4_h q4_hb q5_h q5_hb q_rst_h q_rst_hb q_on_h q_on_hb
-+ ib_q VCM az_bot AVDD AVSS qth_dac
++ ib_q VCM az_bot q_int q_int q_sum q_dump q_dump AVDD AVSS qth_dac
 
 * test-mode probe
 xprobe HOLD_PK probe_on probe_onb PROBE PROBE ib_probe AVDD AVSS probe_buffer

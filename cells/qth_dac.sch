@@ -23,8 +23,13 @@ C {ipin.sym} -400 600 0 0 {name=p16 lab=QONB}
 C {ipin.sym} -400 640 0 0 {name=p17 lab=IQ}
 C {ipin.sym} -400 680 0 0 {name=p18 lab=VREF}
 C {opin.sym} -400 720 0 0 {name=p19 lab=OUT}
-C {iopin.sym} -400 760 0 0 {name=p20 lab=AVDD}
-C {iopin.sym} -400 800 0 0 {name=p21 lab=AVSS}
+C {iopin.sym} -400 760 0 0 {name=p22 lab=INT}
+C {iopin.sym} -400 800 0 0 {name=p23 lab=INTFB}
+C {iopin.sym} -400 840 0 0 {name=p24 lab=SUM}
+C {iopin.sym} -400 880 0 0 {name=p25 lab=DUMP}
+C {iopin.sym} -400 920 0 0 {name=p26 lab=DUMPFB}
+C {iopin.sym} -400 960 0 0 {name=p20 lab=AVDD}
+C {iopin.sym} -400 1000 0 0 {name=p21 lab=AVSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MSWQ l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=IQ}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=QON}
@@ -297,10 +302,10 @@ C {lab_pin.sym} 1040 3990 0 0 {name=l590 lab=INT}
 T {nulling resistor near 1/gm of MN5} 1000 4010 0 0 0.12 0.12 {}
 C {sg13g2_pr/cap_cmim.sym} 1300 3960 0 0 {name=CQ model=cap_cmim w=36.515u l=36.515u m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 3930 0 0 {name=l591 lab=SUM}
-C {lab_pin.sym} 1300 3990 0 0 {name=l592 lab=INT}
+C {lab_pin.sym} 1300 3990 0 0 {name=l592 lab=INTFB}
 T {C_q, 2 pF; the step is I T / C_q} 1260 4010 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1560 3960 0 0 {name=MRST l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 3930 0 0 {name=l593 lab=INT}
+C {lab_pin.sym} 1580 3930 0 0 {name=l593 lab=INTFB}
 C {lab_pin.sym} 1540 3960 0 0 {name=l594 lab=QRST}
 C {lab_pin.sym} 1580 3990 0 0 {name=l595 lab=SUM}
 C {lab_pin.sym} 1580 3960 0 0 {name=l596 lab=AVSS}
@@ -331,7 +336,7 @@ C {lab_pin.sym} 540 4180 0 0 {name=l612 lab=AVDD}
 T {tail, 1.2 uA} 480 4230 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 780 4180 0 0 {name=MP1D l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 4150 0 0 {name=l613 lab=TAILD}
-C {lab_pin.sym} 760 4180 0 0 {name=l614 lab=DUMP}
+C {lab_pin.sym} 760 4180 0 0 {name=l614 lab=DUMPFB}
 C {lab_pin.sym} 800 4210 0 0 {name=l615 lab=N1D}
 C {lab_pin.sym} 800 4180 0 0 {name=l616 lab=AVDD}
 T {follower input, inverting side} 740 4230 0 0 0.12 0.12 {}

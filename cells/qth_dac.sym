@@ -66,10 +66,25 @@ L 4 100 80 80 80 {}
 B 5 97.5 77.5 102.5 82.5 {name=OUT dir=out}
 T {OUT} 76 74 0 1 0.2 0.2 {}
 L 4 100 100 80 100 {}
-B 5 97.5 97.5 102.5 102.5 {name=AVDD dir=inout}
-T {AVDD} 76 94 0 1 0.2 0.2 {}
+B 5 97.5 97.5 102.5 102.5 {name=INT dir=inout}
+T {INT} 76 94 0 1 0.2 0.2 {}
 L 4 100 120 80 120 {}
-B 5 97.5 117.5 102.5 122.5 {name=AVSS dir=inout}
-T {AVSS} 76 114 0 1 0.2 0.2 {}
+B 5 97.5 117.5 102.5 122.5 {name=INTFB dir=inout}
+T {INTFB} 76 114 0 1 0.2 0.2 {}
+L 4 100 140 80 140 {}
+B 5 97.5 137.5 102.5 142.5 {name=SUM dir=inout}
+T {SUM} 76 134 0 1 0.2 0.2 {}
+L 4 100 160 80 160 {}
+B 5 97.5 157.5 102.5 162.5 {name=DUMP dir=inout}
+T {DUMP} 76 154 0 1 0.2 0.2 {}
+L 4 100 180 80 180 {}
+B 5 97.5 177.5 102.5 182.5 {name=DUMPFB dir=inout}
+T {DUMPFB} 76 174 0 1 0.2 0.2 {}
+L 4 100 200 80 200 {}
+B 5 97.5 197.5 102.5 202.5 {name=AVDD dir=inout}
+T {AVDD} 76 194 0 1 0.2 0.2 {}
+L 4 100 220 80 220 {}
+B 5 97.5 217.5 102.5 222.5 {name=AVSS dir=inout}
+T {AVSS} 76 214 0 1 0.2 0.2 {}
 T {@symname} -76 -44 0 0 0.3 0.3 {}
 T {@name} -76 304 0 0 0.2 0.2 {}

@@ -15,7 +15,8 @@ vqon qon_a 0 dc {dvdd}
 xup_b qb_a qb qbb DVDD AVDD 0 level_up
 xup_rst qrst_a qrst qrstb DVDD AVDD 0 level_up
 xup_on qon_a qon qonb DVDD AVDD 0 level_up
-xdac qb qbb qb qbb qb qbb qb qbb qb qbb qb qbb qrst qrstb qon qonb ib_q VCM OUT AVDD 0 qth_dac
+xdac qb qbb qb qbb qb qbb qb qbb qb qbb qb qbb qrst qrstb qon qonb ib_q VCM OUT int int sum dump dump AVDD 0
++ qth_dac
 
 * AZ capacitor with its top-plate parasitics and the comparator gate
 xaz OUT AZ_TOP cap_cmim w=29.78u l=29.78u
