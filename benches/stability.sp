@@ -2,8 +2,9 @@ Knitag stability: loop gain of every feedback amplifier by Tian's method
 
 .include cells/shaper.spice
 
-* 1 TOhm from every node to ground, for the AZ top plate that the integrating copy holds
-.options rshunt=1e12
+* 10 GOhm from every node to ground, for the AZ top plate that the integrating copy holds. Without it the
+* operating point was singular, and with 1 TOhm it still failed with the schematic core at ff_hot.
+.options rshunt=1e10
 
 * supplies and references shared by the copies
 vavdd AVDD 0 {vdd}
