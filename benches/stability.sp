@@ -152,67 +152,43 @@ rbias_probe4 ib4_probe 0 100k
 rbias_probe5 ib5_probe 0 100k
 rbias_probe6 ib6_probe 0 100k
 
-* charge threshold integrator in reset, a follower onto AZ_BOT while the AZ top plate tracks SH
-* In QTH mode th_sel and bot_ground stay low, and the DAC's bits are low between the bit windows.
-iref_qreset 0 iref_qreset 10u
-riref_qreset iref_qreset 0 100meg
-xbias_qreset iref_qreset vcm_qreset vblref_qreset ib1_qreset ib2_qreset ib3_qreset ib4_qreset ib5_qreset ib6_qreset ib7_qreset ibq_qreset AVDD 0 bias
-cin_qreset in_qreset 0 10p
-xcsa_qreset in_qreset csa_qreset csa_qreset vcm_qreset ib1_qreset AVDD 0 csa
-xshaper_qreset csa_qreset sh_qreset vbl_qreset vblref_qreset ib2_qreset ib3_qreset ib4_qreset ib5_qreset AVDD 0 shaper
-xup_on_qreset track on_qreset onb_qreset DVDD AVDD 0 level_up
-xup_off_qreset 0 off_qreset offb_qreset DVDD AVDD 0 level_up
-xcore_qreset sh_qreset vth_qreset hold_qreset az_bot_qreset on_qreset onb_qreset on_qreset onb_qreset off_qreset off_qreset off_qreset offb_qreset dec_qreset
-+ ib6_qreset AVDD 0 tag_core
-vvth_qreset vth_qreset 0 dc 0
-xprobe_qreset hold_qreset off_qreset offb_qreset probe_qreset probe_qreset ib7_qreset AVDD 0 probe_buffer
-cprobe_qreset probe_qreset 0 10p
-rtester_qreset probe_qreset 0 1meg
-xdac_qreset off_qreset offb_qreset off_qreset offb_qreset off_qreset offb_qreset off_qreset offb_qreset off_qreset offb_qreset off_qreset offb_qreset
-+ on_qreset onb_qreset on_qreset onb_qreset ibq_qreset vcm_qreset az_bot_qreset out_qreset fb_qreset sum_qreset dump_qreset dump_qreset AVDD 0 qth_dac
+* whole channel in QTH mode with the bits low, for the three loops of qth_dac
+* The AZ and reset phases come in at the logic level. th_sel and bot_ground stay low in QTH mode.
+.subckt qth_channel INT INTFB SUM DUMP DUMPFB AZ_TRACK Q_RESET DVDD AVDD AVSS
+iref AVSS iref 10u
+riref iref AVSS 100meg
+xbias iref vcm vblref ib_csa ib_sk1 ib_sk2 ib_last ib_vbl ib_core ib_probe ib_q AVDD AVSS bias
+cin in AVSS 10p
+xcsa in csa csa vcm ib_csa AVDD AVSS csa
+xshaper csa sh vbl vblref ib_sk1 ib_sk2 ib_last ib_vbl AVDD AVSS shaper
+xup_on DVDD on onb DVDD AVDD AVSS level_up
+xup_off AVSS off offb DVDD AVDD AVSS level_up
+xup_az AZ_TRACK az_trk az_trkb DVDD AVDD AVSS level_up
+xup_rst Q_RESET rst rstb DVDD AVDD AVSS level_up
+xcore sh vth hold az_bot az_trk az_trkb on onb off off off offb dec ib_core AVDD AVSS tag_core
+vvth vth AVSS dc 0
+xprobe hold off offb probe probe ib_probe AVDD AVSS probe_buffer
+cprobe probe AVSS 10p
+rtester probe AVSS 1meg
+xdac off offb off offb off offb off offb off offb off offb rst rstb on onb ib_q vcm az_bot INT INTFB SUM
++ DUMP DUMPFB AVDD AVSS qth_dac
+.ends qth_channel
+
+* integrator in reset, a follower onto AZ_BOT while the AZ top plate tracks SH
+xqreset out_qreset fb_qreset sum_qreset dump_qreset dump_qreset DVDD DVDD DVDD AVDD 0 qth_channel
 vprobe_qreset fb_qreset out_qreset dc 0 ac 1
 iprobe_qreset 0 out_qreset dc 0 ac 0
 
-* charge threshold integrator integrating at code 0, the AZ baseline held
+* integrator integrating at code 0, the AZ baseline held
 * 100 MOhm across C_q gives the summing node its operating point. Its pole near 1 kHz lies far below the
 * loop's crossing.
-iref_qint 0 iref_qint 10u
-riref_qint iref_qint 0 100meg
-xbias_qint iref_qint vcm_qint vblref_qint ib1_qint ib2_qint ib3_qint ib4_qint ib5_qint ib6_qint ib7_qint ibq_qint AVDD 0 bias
-cin_qint in_qint 0 10p
-xcsa_qint in_qint csa_qint csa_qint vcm_qint ib1_qint AVDD 0 csa
-xshaper_qint csa_qint sh_qint vbl_qint vblref_qint ib2_qint ib3_qint ib4_qint ib5_qint AVDD 0 shaper
-xup_on_qint track on_qint onb_qint DVDD AVDD 0 level_up
-xup_off_qint 0 off_qint offb_qint DVDD AVDD 0 level_up
-xcore_qint sh_qint vth_qint hold_qint az_bot_qint off_qint offb_qint on_qint onb_qint off_qint off_qint off_qint offb_qint dec_qint
-+ ib6_qint AVDD 0 tag_core
-vvth_qint vth_qint 0 dc 0
-xprobe_qint hold_qint off_qint offb_qint probe_qint probe_qint ib7_qint AVDD 0 probe_buffer
-cprobe_qint probe_qint 0 10p
-rtester_qint probe_qint 0 1meg
-xdac_qint off_qint offb_qint off_qint offb_qint off_qint offb_qint off_qint offb_qint off_qint offb_qint off_qint offb_qint
-+ off_qint offb_qint on_qint onb_qint ibq_qint vcm_qint az_bot_qint out_qint fb_qint sum_qint dump_qint dump_qint AVDD 0 qth_dac
+xqint out_qint fb_qint sum_qint dump_qint dump_qint 0 0 DVDD AVDD 0 qth_channel
 rdc_qint fb_qint sum_qint 100meg
 vprobe_qint fb_qint out_qint dc 0 ac 1
 iprobe_qint 0 out_qint dc 0 ac 0
 
 * dump buffer at code 0, which sinks every unit and leaves its second stage the least current
-iref_qdump 0 iref_qdump 10u
-riref_qdump iref_qdump 0 100meg
-xbias_qdump iref_qdump vcm_qdump vblref_qdump ib1_qdump ib2_qdump ib3_qdump ib4_qdump ib5_qdump ib6_qdump ib7_qdump ibq_qdump AVDD 0 bias
-cin_qdump in_qdump 0 10p
-xcsa_qdump in_qdump csa_qdump csa_qdump vcm_qdump ib1_qdump AVDD 0 csa
-xshaper_qdump csa_qdump sh_qdump vbl_qdump vblref_qdump ib2_qdump ib3_qdump ib4_qdump ib5_qdump AVDD 0 shaper
-xup_on_qdump track on_qdump onb_qdump DVDD AVDD 0 level_up
-xup_off_qdump 0 off_qdump offb_qdump DVDD AVDD 0 level_up
-xcore_qdump sh_qdump vth_qdump hold_qdump az_bot_qdump on_qdump onb_qdump on_qdump onb_qdump off_qdump off_qdump off_qdump offb_qdump dec_qdump
-+ ib6_qdump AVDD 0 tag_core
-vvth_qdump vth_qdump 0 dc 0
-xprobe_qdump hold_qdump off_qdump offb_qdump probe_qdump probe_qdump ib7_qdump AVDD 0 probe_buffer
-cprobe_qdump probe_qdump 0 10p
-rtester_qdump probe_qdump 0 1meg
-xdac_qdump off_qdump offb_qdump off_qdump offb_qdump off_qdump offb_qdump off_qdump offb_qdump off_qdump offb_qdump off_qdump offb_qdump
-+ on_qdump onb_qdump on_qdump onb_qdump ibq_qdump vcm_qdump az_bot_qdump int_qdump int_qdump sum_qdump out_qdump fb_qdump AVDD 0 qth_dac
+xqdump int_qdump int_qdump sum_qdump out_qdump fb_qdump DVDD DVDD DVDD AVDD 0 qth_channel
 vprobe_qdump fb_qdump out_qdump dc 0 ac 1
 iprobe_qdump 0 out_qdump dc 0 ac 0
 
