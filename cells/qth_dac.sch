@@ -295,11 +295,11 @@ T {output source, 9.2 uA, sources the whole code current} 480 4010 0 0 0.12 0.12
 C {sg13g2_pr/cap_cmim.sym} 780 3960 0 0 {name=CC model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 780 3930 0 0 {name=l587 lab=N2}
 C {lab_pin.sym} 780 3990 0 0 {name=l588 lab=NZ}
-T {Miller capacitor, sets the crossing under the output pole that the AZ capacitor makes in reset} 740 4010 0 0 0.12 0.12 {}
+T {Miller capacitor} 740 4010 0 0 0.12 0.12 {}
 C {sg13g2_pr/rppd.sym} 1040 3960 0 0 {name=RZ w=0.5u l=70u model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 3930 0 0 {name=l589 lab=NZ}
 C {lab_pin.sym} 1040 3990 0 0 {name=l590 lab=INT}
-T {nulling resistor, about 3/gm of MN5: its zero near 11 MHz props up the phase against the 2 pF of the AZ capacitor in reset} 1000 4010 0 0 0.12 0.12 {}
+T {nulling resistor, about 3/gm of MN5, so that its zero near 11 MHz offsets the output pole of the 2 pF AZ capacitor in reset} 1000 4010 0 0 0.12 0.12 {}
 C {sg13g2_pr/cap_cmim.sym} 1300 3960 0 0 {name=CQ model=cap_cmim w=36.515u l=36.515u m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 3930 0 0 {name=l591 lab=SUM}
 C {lab_pin.sym} 1300 3990 0 0 {name=l592 lab=INTFB}

@@ -317,15 +317,14 @@ it more loosely than the AVSS switch does in VTH mode, and the reset opens at cy
 back. The design notes give the runs behind this. The eight frames of ``frames`` at code 15 decide correctly at
 every corner in QTH mode (``frames_qth``, sign-off run, sequencer in d_cosim).
 
-The unit against its design value, with C_q at its own corner taken out, reads -0.31% to +0.75% at tt, -0.40% to +0.68% at ss_cold and -0.20% to +0.83% at ff_hot over four mismatch
-samples a corner (``qth_dac`` testbench, sign-off run, schematic), and +0.04% at the nominal sample of tt
-(``signoff sim`` of the same testbench, after the input diode was trimmed for the level shifter's new latch;
-the nominal samples of ss_cold and ff_hot were not run again). The step of a code N falls short of N units by
-0.85% at codes 15 and 50 in that nominal run, and by 0.33% to 1.02% over the sign-off run's samples, from charge that the steering
-switches lose at their edges.
+The unit against its design value, with C_q at its own corner taken out, reads -0.32% to +0.73% at tt,
+-0.43% to +0.66% at ss_cold and -0.22% to +0.81% at ff_hot over four mismatch samples a corner, and +0.03%,
+-0.07% and +0.13% at the nominal samples (``qth_dac`` testbench, ``signoff sim`` on commit 62849dc, schematic).
+The step of a code N falls short of N units by 0.82% at codes 15 and 50 in the nominal run at tt, and by 0.30%
+to 1.01% over the four samples a corner, from charge that the steering switches lose at their edges.
 
-In QTH mode the integrator and the DAC add an estimated 0.0020 pe of noise to the threshold at tt (0.0018 pe
-at ss_cold, 0.0022 pe at ff_hot, the same nominal runs): the amplifier's output noise between
+In QTH mode the integrator and the DAC add an estimated 0.0022 pe of noise to the threshold at tt (0.0022 pe
+at ss_cold, 0.0023 pe at ff_hot, the same nominal runs): the amplifier's output noise between
 cycle 1 and the strobe, kT/C of the reset on C_q, and the shot noise of the DAC current, in quadrature. With the
 channel's 0.0073 pe at tt the total is about 0.0076 pe.
 

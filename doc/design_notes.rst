@@ -1737,11 +1737,41 @@ small NMOS on QONB, and the testbench lowers QON at the end of its transient and
 after 5 us. The amplifiers' input gates move VCM by 1.2 mV when QON falls, which VCM's 67 us low-pass takes about
 0.4 ms to remove, so QMODE must settle for that long after it changes.
 
-**Figures of the first cut.** The table gives the ``qth_dac`` testbench (``signoff sim signoff/knitag.toml
-qth_dac --corner CORNER``, schematic of ``bias``, ``level_up`` and ``qth_dac``) at the nominal sample, and the
-range over the eight mismatch samples of ``--samples 8`` where a row says so. The loop margins come from a
-scratch run of Tian's method with the testbench's loads, the integrator at code 0 with its reset open and a
-1 GOhm across C_q for the operating point.
+**Integrator margin with the AZ capacitor as load.** The compensation above was set with the ``qth_dac``
+testbench's load, the AZ capacitor after the hold, whose floating top plate leaves about 0.1 pF on AZ_BOT. In
+the channel the integrator is in reset from cycle D + 6 to cycle 1 of the next frame, a follower that drives the
+whole 2 pF through the output switch while the top plate tracks SH. Once the ``stability`` testbench opened that
+loop (ports INT and INTFB, and SUM for the operating point of the integrating state), it read 55.6 degrees at
+tt, 62.1 at ss_cold and 49.4 at ff_hot. The operating point at tt (scratch copy of the testbench's three charge
+threshold loops) showed the second stage MN5 at 9.2 uA with gm = 79 uS, the input pair at 2.3 uA a side with
+gm = 37 uS, and the output switch at 1.2 kOhm through its NMOS, the PMOS being off with INT at 1.0 V. The
+output pole gm / C_L therefore sat near 6 MHz, under the 6.7 MHz crossing, where the loop's phase was -124
+degrees, while 20.8 kOhm of nulling resistor against 12.6 kOhm of 1/gm put its zero at 37 MHz. Trials at ff_hot
+in scratch copies of the stability and ``qth_dac`` testbenches:
+
+- Miller capacitor 26 um square alone: 59.4 degrees, with the crossing down at 4.0 MHz.
+- MN5 and MP5 twice as wide (9 uA more): 67.5 degrees, but the worst ratio error of codes 15 and 50 grew
+  from 0.91% to 1.14% and the cell drew 30 uW more.
+- Nulling resistor 80 um long alone (41.6 kOhm): 66.9 degrees, but in the integrating state the loop gain
+  then stayed between 0 and +5 dB from 10 to 30 MHz at ss_cold, and its crossing moved out to 31 MHz.
+- Miller capacitor 22 um and nulling resistor 60 um: 64.9 degrees, and the step spread by 0.073% of code 63
+  after the window.
+
+The Miller capacitor is now 20 um square (0.6 pF) and the nulling resistor 70 um long (36 kOhm), which puts the
+zero near 11 MHz. The three loops then have at least 66.2 degrees and 13.9 dB at tt, ss_cold and ff_hot (table
+below). In the integrating state the loop gain stays within 3 dB of unity from 10 to 20 MHz at ss_cold, with the
+phase between -66 and -90 degrees, so its crossing moves from 12 to 22 MHz there. The step's spread from 75 ns
+after the window grew from at most 0.038% to 0.057% of code 63 and the amplifier's output noise at tt from 390
+to 447 uV, while ``qth``, ``frames_qth`` and ``power_qth`` read as before at every corner.
+
+**Figures.** The table gives the ``qth_dac`` testbench (``signoff sim signoff/knitag.toml qth_dac --corner
+CORNER --samples 0``, schematic of ``bias``, ``level_up`` and ``qth_dac``, commit 62849dc) at the nominal sample,
+and the range over the eight mismatch samples of ``--samples 8`` where a row says so. The loop margins come from
+the ``stability`` testbench of the same commit (``signoff sim signoff/knitag.toml stability``, schematic with the
+extracted core). Each loop is opened at its amplifier's output in a copy of the whole channel in QTH mode, with
+the bits low: the integrator in reset, a follower onto AZ_BOT while the AZ top plate tracks SH, the integrator
+with its reset open and the baseline held (100 MOhm across C_q gives the summing node its operating point), and
+the dump buffer, which at code 0 sinks every unit.
 
 .. list-table::
    :header-rows: 1
@@ -1751,48 +1781,52 @@ scratch run of Tian's method with the testbench's loads, the integrator at code 
      - ss_cold
      - ff_hot
    * - unit against its design value, nominal, %
-     - -0.04
-     - -0.09
-     - +0.04
+     - +0.03
+     - -0.07
+     - +0.13
    * - the same, eight mismatch samples, %
-     - -0.34 to +0.42
-     - -0.39 to +0.39
-     - -0.25 to +0.47
+     - -0.48 to +0.73
+     - -0.59 to +0.66
+     - -0.36 to +0.81
    * - step at code 15 and 50, mV
-     - 62.91, 211.66
-     - 57.23, 192.32
-     - 69.89, 235.37
+     - 62.97, 211.74
+     - 57.25, 192.34
+     - 70.01, 235.46
    * - worst ratio error of codes 15 and 50, nominal, %
-     - -0.84
-     - -0.71
-     - -0.96
+     - -0.82
+     - -0.70
+     - -0.90
    * - the same, eight mismatch samples, %
-     - -1.30 to -0.27
-     - -1.16 to +0.13
-     - -1.41 to -0.41
+     - -1.81 to -0.22
+     - -1.69 to +0.15
+     - -1.91 to -0.31
    * - spread of the step from 75 ns after the bits to the strobe, % of code 63
-     - 0.003
-     - 0.024
-     - 0.041
+     - 0.028
+     - 0.026
+     - 0.057
    * - creep from cycle 30 to the strobe, mV
-     - 0.002
-     - under 0.001
+     - 0.003
+     - 0.001
      - 0.004
-   * - integrator loop, phase margin and gain margin
-     - 79 degrees, 34 dB
-     - 88 degrees, 31 dB
-     - 70 degrees, 37 dB
-   * - dump buffer loop, phase margin and gain margin
-     - 99 degrees, 22 dB
-     - 126 degrees, 14 dB
-     - 75 degrees, 24 dB
+   * - integrator in reset, AZ top plate tracking SH, phase margin and gain margin
+     - 75.6 degrees, 36.6 dB
+     - 85.5 degrees, 34.1 dB
+     - 66.2 degrees, 39.4 dB
+   * - integrator integrating at code 0, baseline held, phase margin and gain margin
+     - 103.0 degrees, 30.5 dB
+     - 102.5 degrees, 28.1 dB
+     - 91.6 degrees, 33.8 dB
+   * - dump buffer at code 0, phase margin and gain margin
+     - 99.1 degrees, 22.0 dB
+     - 125.5 degrees, 13.9 dB
+     - 75.5 degrees, 23.4 dB
    * - threshold noise added in QTH mode, estimate, pe RMS
-     - 0.0020
-     - 0.0018
      - 0.0022
+     - 0.0022
+     - 0.0023
    * - AVDD current of the cell and IQ, QTH mode, uA
      - 20.0
-     - 20.7
+     - 20.8
      - 19.3
    * - the same, QON low, uA
      - 0.001
@@ -1801,13 +1835,17 @@ scratch run of Tian's method with the testbench's loads, the integrator at code 
 
 The noise estimate is the amplifier's output noise from ``.noise`` with the reset closed, weighted by its change
 between cycle 1 and the strobe, plus kT/C of the reset on C_q and the shot noise of the code 63 current over the
-16 cycles, in quadrature. The amplifier gives nearly all of it (390 uV at OUT at tt, against 45 uV and 146 uV).
+16 cycles, in quadrature. The amplifier gives nearly all of it (447 uV at OUT at tt, against 45 uV and 146 uV).
 VCM, the integrator's reference, moves less than 2 uV between the baseline sample and the strobe, and up to
 0.1 mV for about 50 ns at the end of a full-scale window.
 
 At the six crossings of the corner-crossing configuration (``signoff sim benches/crossings.toml qth_dac --corner
-CROSSING --samples 0``, schematic) the unit reads -0.22% (ss_cold_3v6) to +0.18% (ff_hot_3v0), the worst ratio
-error -1.04% (ff_hot_wcs), the spread after 75 ns at most 0.045% and the creep at most 0.004 mV.
+CROSSING --samples 0``, schematic, commit 62849dc) the unit reads -0.15% (ss_cold_3v6) to +0.18% (ff_hot_3v0),
+the worst ratio error -0.98% (ff_hot_wcs), the spread after 75 ns at most 0.062% and the creep at most
+0.006 mV. The ``stability`` testbench at the same crossings (schematic with the extracted core) reads at least
+67.0 degrees (the integrator in reset at ff_hot_3v0) and 13.5 dB (the dump buffer at ss_cold_3v6) over its ten
+loops, and at tt and 85 C and at ff and -20 C (``--at temp=85`` and ``--at temp=-20``) at least 71.1 and 68.1
+degrees.
 
 Charge threshold in the channel
 -------------------------------

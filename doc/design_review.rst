@@ -258,3 +258,8 @@ below.
      - The port and the bot_ground switch were added to the schematic and to ``layout/tag_core.py`` in one
        commit. The sign-off run of ``tag_core`` (DRC, LVS with 16 ports, extraction and the core row) and every
        channel testbench of the sign-off run of ``knitag`` on the extracted core cover it.
+   * - Q6
+     - A case run found the qth_dac integrator in reset, driving the tracking AZ capacitor, at 49 degrees at
+       ff_hot, a loop no testbench opened.
+     - Miller capacitor 20 um square, nulling resistor 36 kOhm.
+     - ``stability``, three qth_dac loops at every corner.

@@ -73,8 +73,8 @@ where a testbench prints more than one. Each row is met at every corner where it
 | probe peak time against the shaper (`probe_time`) | within 25 ns | 12.5 ns | 10.5 ns | 8.0 ns | 12.5 ns | 10.5 ns | 8.0 ns | `probe` |
 | supply power in normal mode (`power`) | at most 2 mW at tt | 1.57 mW | 1.41 mW | 1.73 mW (not bound) | 1.57 mW | | | `power` |
 | the same, with room for the sequencer (project row `power_analog`) | at most 1.70 mW at tt | 1.568 mW |  |  | 1.573 mW |  |  | `power` |
-| lowest phase margin of seven loops (`phase_margin`) | at least 60° | 71.0° | 72.0° | 70.0° | 70.8° | 71.9° | 69.9° | `stability` |
-| lowest gain margin of seven loops (`gain_margin`) | at least 10 dB | 17.9 dB | 18.5 dB | 17.3 dB | 17.9 dB | 18.5 dB | 17.3 dB | `stability` |
+| lowest phase margin of ten loops (`phase_margin`) | at least 60° | 71.0° | 72.0° | 66.5° | 70.8° | 71.8° | 66.2° | `stability` |
+| lowest gain margin of ten loops (`gain_margin`) | at least 10 dB | 17.9 dB | 13.9 dB | 17.3 dB | 17.9 dB | 13.9 dB | 17.3 dB | `stability` |
 | shaper baseline (project row) | 0.9 to 1.1 V | 1.004 V | 1.072 V | 0.929 V | 1.003 V | 1.072 V | 0.929 V | `frames` |
 | VBL movement during a 5 pe frame (project row) | at most 1 mV | 0.017 mV | 0.021 mV | 0.018 mV | 0.015 mV | 0.016 mV | 0.016 mV | `frames` |
 | the same at SH (project row) | at most 1 mV | 0.15 mV | 0.19 mV | 0.16 mV | 0.13 mV | 0.14 mV | 0.15 mV | `frames` |
@@ -91,7 +91,16 @@ where a testbench prints more than one. Each row is met at every corner where it
 | QTH mode: the same at code 50 (1.0 pe) (project row `qth_code50`) | within ±0.060 pe | | | | -0.011 pe | -0.014 pe | -0.005 pe | `qth` |
 | QTH mode: wrong decisions in the 8 frames at code 15 (project row `function_qth`) | 0 | | | | 0 | 0 | 0 | `frames_qth`, sequencer in d_cosim |
 | QTH mode: supply power in normal mode (project row `power_analog_qth`) | at most 1.70 mW at tt |  |  |  | 1.631 mW |  |  | `power_qth` |
-| DAC unit against its design value, four mismatch samples (project row `qth_dac_ratio`) | within ±1% |  |  |  | -0.31% to +0.75% | -0.40% to +0.68% | -0.20% to +0.83% | `qth_dac`, schematic |
+| DAC unit against its design value, four mismatch samples (project row `qth_dac_ratio`) | within ±1% |  |  |  | -0.32% to +0.73% | -0.43% to +0.66% | -0.22% to +0.81% | `qth_dac`, schematic |
+
+The rows `phase_margin`, `gain_margin` and `qth_dac_ratio` come from `signoff sim` on commit 62849dc, after the
+integrator of `qth_dac` got its new compensation: `signoff sim signoff/knitag.toml stability --corner
+tt,ss_cold,ff_hot`, with `--schematic` for the schematic columns, and the `qth_dac` testbench with its four
+mismatch samples a corner. The ten loops are those of the preamplifier, the two Sallen-Key stages, the last
+stage, the VBL buffer and its local loop, the probe buffer, and three of `qth_dac`: the integrator in reset
+while the AZ top plate tracks SH, the integrator integrating, and the dump buffer. The lowest phase margin at
+ff_hot is the integrator in reset, and the lowest gain margin at ss_cold is the dump buffer. The design notes
+give each loop's figures.
 
 The schematic run of `droop` at ff_hot stopped with "timestep too small" at 9.38 us, so that case has no
 schematic figure. The same case runs through on the extracted core. The model testbench runs only on the
