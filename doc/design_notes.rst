@@ -1764,6 +1764,13 @@ phase between -66 and -90 degrees, so its crossing moves from 12 to 22 MHz there
 after the window grew from at most 0.038% to 0.057% of code 63 and the amplifier's output noise at tt from 390
 to 447 uV, while ``qth``, ``frames_qth`` and ``power_qth`` read as before at every corner.
 
+**Operating point of the held AZ top plate.** With the top plate held in the integrating copy, the
+``stability`` testbench's operating point was singular and fell back to a transient operating point, which left
+the other loops on wrong bias (the VBL loop's crossing was not found). 1 TOhm from every node to ground mended
+it on the extracted core but not on the schematic core at ff_hot, where a ``.nodeset`` of the plate, gmin =
+1e-10 and more stepping did not help either. With 10 GOhm (``rshunt``, in that testbench only) dynamic gmin
+stepping completes on both views at every corner, and the ten loops moved by at most 0.6 degrees.
+
 **Figures.** The table gives the ``qth_dac`` testbench (``signoff sim signoff/knitag.toml qth_dac --corner
 CORNER --samples 0``, schematic of ``bias``, ``level_up`` and ``qth_dac``, commit 62849dc) at the nominal sample,
 and the range over the eight mismatch samples of ``--samples 8`` where a row says so. The loop margins come from
