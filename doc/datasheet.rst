@@ -155,7 +155,9 @@ The DELAY code places the peak hold on the peak of the shaped pulse at your part
    SYNC edge.
 3. Set DELAY = round((t_peak - t_probe) / 25 ns) - L, with t_probe = 10 ns (the probe buffer's delay, 9.3 ns
    at typical in the ``probe`` testbench, 12.5 ns since the power cut) and L = 3 cycles of SYNC latency.
-4. Release TEST. It takes effect when the sequencer is idle.
+4. Release TEST. It takes effect when the sequencer is idle. In QTH mode, wait out the 0.4 ms of "Charge
+   threshold mode" after RST_N rises, or after you release TEST if QMODE changed while TEST was high, before you
+   rely on the decisions.
 
 Every testbench that needs a DELAY code runs this procedure first at its own corner. It gives DELAY = 34 at tt,
 39 at ss_cold and 29 at ff_hot (``model`` testbench in the sign-off run, extracted core). The peak hold then
@@ -229,7 +231,7 @@ model-params``, no mismatch) gives:
 
 From 0.8 pe at ff_hot and at 1.0 pe at ss_cold the error passes 0.08 pe. If you need a tighter
 threshold there, use the charge threshold mode below, whose step follows the gain, or scale VTH with the gain
-that you measure on the probe pin in test mode.
+that you measure on the probe pin in test mode, in a frame after the first one after reset (see "Test mode").
 
 Charge threshold mode
 ---------------------
@@ -275,11 +277,16 @@ has settled before the peak is held:
      - The integrator's reset closes with the holds.
 
 QMODE and QCODE are registered at cycle 0, so a change in the middle of a frame takes effect at the next one.
-While the sequencer is idle, the mode also follows the QMODE pin, so that the integrator is on before the first
-baseline is held in the new mode. The integrator's amplifier inputs move VCM by 1.2 mV when the mode changes,
-which VCM's low-pass removes in about 0.4 ms (scratch transient of the ``qth_dac`` testbench at tt, schematic),
-so let QMODE settle for 0.4 ms before you rely on the decisions. In VTH mode the DAC, its amplifiers and the
-IREF copy draw 0.001 uA (``qth_dac`` testbench).
+While the sequencer is idle outside test mode, the mode also follows the QMODE pin. In test mode it keeps its
+value, so a QMODE change made while TEST is high takes effect when the sequencer leaves test mode. The mode
+register resets to VTH mode, so the DAC and the integrator are off while RST_N is low, and with QMODE high they
+turn on five clock edges after RST_N rises, on the edge at which the sequencer also takes a TEST held high
+through reset (scratch run of the sequencer RTL in Icarus, not kept). The integrator's amplifier inputs move
+VCM by 1.2 mV when the mode changes, which VCM's low-pass removes in about 0.4 ms (scratch transient of the
+``qth_dac`` testbench at tt, schematic). The decisions therefore count from 0.4 ms after the mode changes:
+after a QMODE change, after TEST is released if QMODE changed while TEST was high, and in QTH mode after RST_N
+rises (see "Power-up and reset"). In VTH mode the DAC, its amplifiers and the IREF copy draw 0.001 uA
+(``qth_dac`` testbench).
 
 The ``qth`` testbench bisects the injected charge at which HIT turns on after a 5 pe frame, as ``threshold``
 does, at codes 5, 15 and 50. The error against the programmed charge is as follows, with four mismatch samples a
@@ -315,7 +322,9 @@ the VTH threshold, the error barely moves with the corner. Nearly all of it is a
 -0.017 pe: the AZ switches' edges move the bottom plate while the integrator, then a follower in reset, holds
 it more loosely than the AVSS switch does in VTH mode, and the reset opens at cycle 1 before the plate has come
 back. The design notes give the runs behind this. The eight frames of ``frames`` at code 15 decide correctly at
-every corner in QTH mode (``frames_qth``, sign-off run, sequencer in d_cosim).
+every corner in QTH mode (``frames_qth``, sign-off run, sequencer in d_cosim). The first of them comes 4.3 us
+after RST_N rises, inside the 0.4 ms above, and carries 0 pe, which no threshold step above zero turns into a
+hit.
 
 The unit against its design value, with C_q at its own corner taken out, reads -0.32% to +0.73% at tt,
 -0.43% to +0.66% at ss_cold and -0.22% to +0.81% at ff_hot over four mismatch samples a corner, and +0.03%,
@@ -395,10 +404,19 @@ sign-off run). The limit is 2 mV.
 Test mode
 ---------
 
-With TEST high and the sequencer idle, both holds track and the probe buffer drives PROBE from the peak-hold
-node. Into a 10 pF tester input the probe peak is within 0.017%, 0.026% and 0.010% of the shaper's peak at tt,
-ss_cold and ff_hot, and comes 12.5 ns, 10.5 ns and 8.0 ns after it (``probe`` testbench, sign-off run). HIT stays
-low in test mode. The probe buffer draws no current when TEST is low.
+With TEST high and the sequencer idle, both holds track and the probe buffer drives PROBE from the peak-hold node.
+Into a 10 pF tester input the probe peak is within 0.017%, 0.026% and 0.010% of the shaper's peak at tt, ss_cold
+and ff_hot, and comes 12.5 ns, 10.5 ns and 8.0 ns after it, in a test frame 2.3 us after RST_N rises with TEST
+high through reset (``probe`` testbench, sign-off run). The probe buffer is off until the sequencer takes TEST, so
+PROBE starts from 0 V and rises from about 0.2 us after RST_N rises. Scratch copies of the ``probe`` testbench at
+every corner (schematic blocks with the extracted core, sequencer in d_cosim, not kept) held TEST high through
+reset, raised RST_N at 0.6 us and sent a 2 pe pulse in each frame. With the first SYNC 300 ns after RST_N, PROBE
+was still rising at the SYNC edge (0.71 V against its 1.07 V baseline at ss_cold), so the probe's peak above its
+level there read 5.7%, 99.8% and -0.64% off the shaper's at tt, ss_cold and ff_hot. With the first SYNC 400 ns
+after RST_N it read -0.055%, +0.060% and -0.029%, and the frames 4 us and 8 us later read within 0.027% in both
+runs. The probe's peak came 8.7 ns to 12.5 ns after the shaper's in every first frame, as in the later ones. The
+first frame after reset therefore gives you the peak time for DELAY, but a gain that you measure on the probe pin
+comes from a later frame. HIT stays low in test mode. The probe buffer draws no current when TEST is low.
 
 Power
 -----
@@ -495,7 +513,7 @@ drifts between the two holds of a frame. DVDD must be inside its range before RS
 can come up first. CLK need not run while RST_N is low, because the sequencer is held in asynchronous reset,
 and every sequencer output is known from the moment RST_N is low (reset test of the ``logic`` testbench). The
 first SYNC edge can come 300 ns after RST_N rises, and that first frame is the one in which you run the tester
-procedure.
+procedure. It gives you the peak time, but not the probe's amplitude (see "Test mode").
 
 Both low-passes are an rhigh resistor (0.5 um wide, 2028.5 um long with its 14 bends) into 6,667 um2 of
 cap_cmim. At the slow corner the resistor is 1700 ohm/sq times 2028.5 um / 0.42 um of effective width, raised
@@ -525,7 +543,19 @@ as follows (``vcm_filter`` testbench, sign-off run).
 
 The ``power_up`` testbench ramps each supply from 0 V over 10 us, DVDD first and DVDD last, holds RST_N for
 1.1 ms, sends the first SYNC 307 ns after RST_N rises and decides frames of 0.45 and 0.15 pe correctly from
-the next frame on at tt, ss_cold and ff_hot (sign-off run).
+the next frame on at tt, ss_cold and ff_hot, in VTH mode (sign-off run).
+
+In QTH mode the decisions count only from 0.4 ms after RST_N rises (see "Charge threshold mode"). The DAC and the
+integrator are off in reset. When RST_N rises, the mirror gate charges from the 1 uA copy of IREF, and the
+integrator output comes within 1 mV of VCM 4.8 us (tt) and 5.4 us (ss_cold) after RST_N rises. A frame before that
+can miss a hit. In a scratch run of the channel fixture at tt and ss_cold (schematic blocks with the extracted
+core, sequencer in d_cosim, not kept, and no sign-off testbench runs it), QMODE was high and QCODE 15 through
+reset, TEST was low, RST_N rose at 0.6 us, SYNC came every 4 us from 1.007 us with DELAY at the tester's code, and
+a 1 pe pulse came 20 ns after each SYNC. The first frame's threshold step at the AZ top plate was 5.2 mV (tt) and
+6.6 mV (ss_cold), about a tenth of the threshold, and it still reported the 1 pe pulse. The second frame missed
+it, because the integrator output came up to VCM between that frame's baseline hold and its decision, and the step
+was 1.010 V and 1.041 V in place of about 55 mV. From the third frame the steps were 49.7 mV to 56.0 mV, and every
+decision was right.
 
 Shaper pulse
 ------------

@@ -2069,6 +2069,17 @@ its end with the same trip, -0.014 pe. The ``qth`` deck now has the shunt, and `
 every corner read the same figures as before (code 15 -0.033 to -0.011 pe over its samples, code 5 -0.017 pe,
 code 50 -0.014 to -0.005 pe).
 
+**QTH mode and the probe right after reset.** The sequencer's mode register resets to VTH mode, so ``q_on`` is
+low in reset and the DAC and integrator start only when RST_N rises. In test mode the register keeps its value,
+but with TEST and QMODE high through reset the sequencer takes both on the same clock edge (scratch run of the
+sequencer RTL in Icarus), so the integrator starts then too. Scratch runs of the channel fixture with QMODE high
+through reset (schematic blocks with the extracted core, sequencer in d_cosim) showed the integrator output
+coming up to VCM inside the second frame after RST_N, which then missed a 1 pe pulse. The probe buffer is off
+until the sequencer takes TEST, and in a frame 300 ns after RST_N the probe was still rising at the SYNC edge.
+Neither was changed in the circuit. The datasheet now lets QTH decisions count 0.4 ms after RST_N rises or
+after the mode changes, takes the probe's amplitude from a later frame, and gives the figures of those runs in
+"Power-up and reset" and "Test mode".
+
 
 Sign-off run time under 30 minutes
 ----------------------------------
