@@ -263,3 +263,65 @@ below.
        ff_hot, a loop no testbench opened.
      - Miller capacitor 20 um square, nulling resistor 36 kOhm.
      - ``stability``, three qth_dac loops at every corner.
+
+Review of the drawn DAC, the fixed offset and the start after reset
+-------------------------------------------------------------------
+
+The plan's sections on the fixed offset of the charge threshold, on the charge threshold after reset and test
+mode, and on drawing ``qth_dac`` and ``csa`` were read by one reviewer with no part in them, against the
+specification, the plan and the built cells, by hand calculation. L6 came from a case run on the built channel.
+None of these parts is built yet, so each finding stands in ``signoff/pending`` under the key named below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 26 38
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - Magic extracts every finger, so the DAC's 110 units with their cascodes and dummies would come to about
+       220 devices against the 14 instances the channel simulates now, about 10 minutes more sign-off on
+       8 cores.
+     - The channel simulates the project's own extraction of the DAC, with parallel devices of equal terminals
+       and sizes merged into one instance and every net capacitance kept. The block's own configuration
+       simulates Magic's netlist.
+     - Not yet (``qth_dac_drawn``). To be covered by one ``threshold`` sample's run time before and after, and
+       the sign-off time that ``.ci/run`` prints.
+   * - L2
+     - Rf drawn in rhigh fails LVS, and moved to rhigh in the schematic its temperature coefficient splits
+       Rf Cf from Rpz Cpz by 12% at -20 C and 14% at 85 C, a tail of about 1.5% against the 0.05% row. About
+       5 fF across Cf uses most of the tail row's margin at tt.
+     - Rf is drawn as the schematic's rppd serpentine with dummy ends, and Cpz is matched again to the
+       extracted decay.
+     - Not yet (``csa_drawn``). To be covered by the tail row of ``inl`` on the extracted CSA at every corner.
+   * - L3
+     - Code 50 less code 5 already reads +0.006, +0.003 and +0.012 pe at tt, ss_cold and ff_hot, so removing
+       exactly the 0.8 units of fixed offset would leave code 50 at +0.013 pe at ff_hot. Holding AZ_BOT from
+       VCM through a switch would move the integrator's offset (about 1.6 mV at one sigma) from the baseline
+       into the step, 0.023 pe at 3 sigma.
+     - The repair is judged by the intercept of a line through codes 5, 15 and 50 (under 0.005 pe at every
+       corner), and a stiff hold of the plate comes from the integrator's own output.
+     - Not yet (``qth_offset``). To be covered by ``qth`` at its three codes at every corner.
+   * - L4
+     - The unit is trimmed by the diode width (0.98157 um, off the 5 nm grid and 1.9% from the 1 um bit
+       units), so an array of identical units fails LVS, and 1 um diodes move the unit by 2.2%.
+     - All 110 units are 1 um, and the unit is trimmed by the side of C_q (about 0.03% a grid step).
+     - Not yet (``qth_dac_drawn``). To be covered by ``qth_dac_ratio`` and the DAC's own configuration on its
+       extraction.
+   * - L5
+     - The lock check asks every configuration to include the locked limits file of its name, and a block's
+       configuration cannot take its corners from the channel's file without its rows.
+     - The lock holds ``qth_dac.limits.toml`` and ``csa.limits.toml`` with kind, kit and corners, and the
+       project copies them. Each block's row is the project's, in its own configuration.
+     - Not yet (``qth_dac_drawn`` and ``csa_drawn``). To be covered by the sign-off run of each configuration.
+   * - L6
+     - With QMODE high through reset, the DAC and integrator start when RST_N rises and reach VCM about 5 us
+       later. In scratch runs of the channel fixture (schematic blocks with the extracted core) the second
+       frame after RST_N missed a 1 pe pulse at tt and ss_cold, with a step of about 1 V at the AZ top plate.
+       ``frames_qth`` cannot show it, because its first normal frame is 0 pe.
+     - Not built in the circuit. The datasheet asks for 0.4 ms after RST_N rises, or after the mode changes,
+       before the QTH decisions count.
+     - Not yet (``qth_after_reset``). To be covered by ``power_up`` in QTH mode in both supply orders and a
+       first normal frame above the threshold in ``frames_qth``.
