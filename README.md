@@ -124,19 +124,21 @@ width, each by `function_typical`, a swapped pair of gates in the drawn core by 
 strobe edge by `logic_bench`.
 
 The transistors draw 1.573 mW at typical in VTH mode and 1.631 mW in QTH mode, and the routed sequencer an
-estimated 0.090 mW on the flow's frame workload in QTH mode, so the channel comes to about 1.66 mW in VTH mode
-and 1.72 mW in QTH mode. The sequencer runs in d_cosim and draws nothing in the channel testbenches, so its share
-comes from the flow testbench. `signoff/pending` holds the share of each noise source, which is not printed, and
-the layouts of `qth_dac` and `csa`, which are not drawn yet. None is a gating row.
+estimated 0.090 mW on the flow's frame workload in QTH mode, so the channel comes to about 1.66 mW in VTH mode and
+1.72 mW in QTH mode. The sequencer runs in d_cosim and draws nothing in the channel testbenches, so its share
+comes from the flow testbench. `signoff/pending` holds the share of each noise source, which is not printed, the
+layouts of `qth_dac` and `csa`, which are not drawn yet, and the charge threshold's fixed offset and its start
+after reset, which are not repaired yet. None is a gating row.
 
-`.ci/run` on a clean clone of commit aa0de4b with an empty HOME exited 0: `make check` passed (613 sequencer
-checks, 100 unit tests), `knitag` ended `SIGNOFF PASS` (its simulations 1360 s, its three planted faults 257 s)
-and `tag_core` ended `SIGNOFF PASS` (268 s, started on five cores beside the faults of `knitag`). The whole
-sign-off took 1631 s (27.2 minutes) on 8 cores, which `.ci/run` prints on every run, against the 30 minutes
-that the plan allows. The threshold testbench bisects in six frames over 0.1 pe either side of 0.3 pe (0.003 pe
-steps), the power-up testbench takes 200 ns steps through the quiet reset, and the overload and pile-up
-testbenches run at the looser tolerance of the threshold testbench. The design notes give the runs behind these
-changes, and the event-domain clocks that were tried and given up, under "Sign-off run time under 30 minutes".
+`.ci/run` on a clean clone of commit 20d556e with an empty HOME exited 0: `make check` passed (613 sequencer
+checks, 100 unit tests), `knitag` ended `SIGNOFF PASS` (its simulations 1599 s, its three planted faults 354 s)
+and `tag_core` ended `SIGNOFF PASS` (386 s, started on five cores beside the faults of `knitag`). The whole
+sign-off took 1993 s (33.2 minutes) on 8 cores, which `.ci/run` prints on every run, so it misses the 30 minutes
+that the plan aims at. The whole sign-off of commit aa0de4b took 1631 s. The threshold testbench bisects in six
+frames over 0.1 pe either side of 0.3 pe (0.003 pe steps), the power-up testbench takes 200 ns steps through the
+quiet reset, and the overload and pile-up testbenches run at the looser tolerance of the threshold testbench. The
+design notes give the runs behind these changes, and the event-domain clocks that were tried and given up, under
+"Sign-off run time under 30 minutes".
 
 The short testbenches were run at the corner crossings (slow and cold at 3.6 V, fast and hot at 3.0 V, and ss, ff
 and tt transistors against the other passive corner) with `make crossings` on commit 0c2e32a, with the charge
