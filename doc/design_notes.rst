@@ -2070,7 +2070,7 @@ every corner read the same figures as before (code 15 -0.033 to -0.011 pe over i
 code 50 -0.014 to -0.005 pe).
 
 **QTH mode and the probe right after reset.** The sequencer's mode register resets to VTH mode, so ``q_on`` is
-low in reset and the DAC and integrator start only when RST_N rises. In test mode the register keeps its value,
+low in reset, and with QMODE high the DAC and integrator start only after RST_N rises. In test mode the register keeps its value,
 but with TEST and QMODE high through reset the sequencer takes both on the same clock edge (scratch run of the
 sequencer RTL in Icarus), so the integrator starts then too. Scratch runs of the channel fixture with QMODE high
 through reset (schematic blocks with the extracted core, sequencer in d_cosim) showed the integrator output
